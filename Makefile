@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile   duffel-phase DQ slice: benches, tests and sign-off
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: lane test unit signoff pending plots lane-slow lane-fast sweeps clean
+
+# ----------------------------------------------------------------------------
+# Read lane at typical
+# ----------------------------------------------------------------------------
+lane:
+	$(SIGNOFF) sim signoff/duffel.toml lane --corner typical
+
+lane-slow:
+	$(SIGNOFF) sim signoff/duffel.toml lane --corner slow
+
+lane-fast:
+	$(SIGNOFF) sim signoff/duffel.toml lane --corner fast
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q -rxX tests
+
+pending:
+	@echo "==== signoff/pending: open items ===="
+	@cat signoff/pending
+	@echo "====================================="
+
+signoff:
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+plots:
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py
+
+clean:
+	rm -rf build

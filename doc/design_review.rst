@@ -1,0 +1,176 @@
+.. ============================================================================
+.. design_review.rst   review findings of the plan and their tests
+.. ============================================================================
+
+=====================================
+duffel-phase design review findings
+=====================================
+
+1 Scope
+=======
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below was shown by a worked case,
+and the plan was fixed. A second set of cases (C1 to C5) came from a later
+reading of the plan and the specification. No limit was eased.
+
+2 Findings
+==========
+
+The following table lists each finding with its failing case, severity, fix,
+the test or run that covers it and its status at this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A search step decided on vote sums sampled before its own code reached
+       the slicers (5 to 8 words of latency against a decision at word 4), so
+       a start at code 0 could end at the anti-lock point.
+     - fatal
+     - The MSB step is dropped (c and c+32 both centre an eye). Every word
+       carries the code epoch it was sampled at, and a step ends on the first
+       word of its own epoch. Lock is booked at 36 word clocks.
+     - Logic bench sweep of the RCLK-to-WCLK phase; lock_time over 200
+       starts; fault that decides one word early.
+     - Not built: the logic, the model and the fault do not exist yet.
+   * - R2
+     - A search frozen at a wrong code, or ended in FAIL with DQ held high,
+       scored as locked, because lock was judged against the final code.
+     - serious
+     - Lock is judged modulo 32 against the model's eye-centre code, FAIL and
+       time-out count as not locked, an empty step repeats (three repeats end
+       in FAIL), and lock is declared after four clean PRBS-7 words.
+     - Logic bench cases with DQ held high, a closed eye and non-PRBS data;
+       a planted 8-code search offset must move model.lock_wclk.
+     - Not built.
+   * - R3
+     - A binary code carry (31 to 32, 15 to 16) decoded a far code for about
+       50 ps, made a runt clock pulse, and div4 (no reset) slipped a whole
+       word.
+     - serious
+     - pi6 takes a code only when two successive edges of its own output
+       agree, its decode moves one unit cell for each code step, and the
+       stepper moves at most 8 codes a word.
+     - Bench ``codestep``: pi6, clk_buf, div4 and demux4 with code lines
+       skewed by 90 ps, steps across 15/16, 31/32, 47/48, 63/0 and by 8.
+     - See section 3.
+   * - R4
+     - The gearbox flops launch TX data 0.28 to 0.62 ns after TCLK while ser4
+       sent D0 in the same half cycle, so the write eye closed to 0.26 UI.
+     - fatal
+     - ser4 registers its inputs a full TCLK after launch, each 2:1 stage is
+       a flop and a half-cycle latch, and the final stage's inputs are
+       latched on CK.
+     - Bench ``write`` with D0 to D3 launched by clock-to-Q delays of the
+       corner, bits checked at the far-end pin.
+     - See section 3.
+   * - R5
+     - The neighbours switched only VDDQ and drew a fixed VDD current, so the
+       jitter row would read about 1 ps.
+     - serious
+     - Each neighbour replays this slice's own VDD current on its own PRBS
+       phase, VSS has its own package network, and the bench clocks carry
+       1 ps rms of seeded jitter.
+     - Lane at slow with neighbours switching and quiet; both figures
+       recorded, and they must differ.
+     - See section 3.
+   * - R6
+     - A code stepper on TCLK missed setup by about 1 ns on the slow library.
+     - fatal
+     - The stepper runs on WCLK; only tx_gearbox stays on TCLK. The flow
+       times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
+     - flow_setup_slack and flow_hold_slack.
+     - Not built: the logic and the flow do not exist yet.
+   * - R7
+     - An I/Q skew that the INL limit allows moves the data-to-edge spacing by
+       94 ps, against 31 ps booked, and duty error was not booked.
+     - serious
+     - pi6 holds the spacing within 250 +- 47 ps; the budget books 47 ps for
+       it and 30 ps for duty.
+     - Row pi_spacing on the ``pi`` bench; known-answer test of budget.py.
+     - Row built; budget.py not built.
+   * - R8
+     - 200 fF of ESD and four slicers filled the 260 fF pad budget before the
+       driver's drain.
+     - minor
+     - The pad node with driver, ODT and slicers is budgeted at 600 fF.
+     - Row pad_cap: .ac of the pad with the driver present (OE low), C from
+       Im(Y) at 1 GHz, at every corner.
+     - See section 3.
+   * - R9
+     - The energy table's clock buffer line and total were wrong.
+     - minor
+     - Table corrected to 33.4 mW (16.7 pJ/bit).
+     - read_energy and read_energy_stretch on the lane.
+     - See section 3.
+   * - R10
+     - An undriven strobe (both lines at VDDQ) with a ringing VDDQ could open
+       the gate early.
+     - serious
+     - dqs_rx works up to VDDQ common mode with a designed 50 mV offset
+       toward high.
+     - Bench ``strobe``: undriven 1 us on a ringing VDDQ, GATE_OPEN must stay
+       low, at every corner.
+     - See section 3.
+   * - R11
+     - One LD edge could not catch all four shift registers, so edge bits
+       came out a cycle late while data bits stayed right.
+     - serious
+     - Each demux4 loads on its own clock with LD retimed as an enable, and
+       RCLK rises in the common stable window of the 16 outputs.
+     - Bench ``demux``: clk_buf, div4 and four demux4 with data and edge bits
+       checked against a known pattern.
+     - See section 3.
+   * - C1
+     - LD retimed on four clocks 250 ps apart: a corner-dependent launch delay
+       of 200 to 450 ps makes the 90 degree stream load one cycle early or
+       late, so votes pair edges with the wrong bits while the data-only lane
+       passes.
+     - serious
+     - See section 3.
+     - Bench ``demux`` at every corner, edge bits checked.
+     - See section 3.
+   * - C2
+     - After training, a write or an idle gap moves the code (write data
+       votes, integral path), and dropping GATE_EN restarts a search that
+       expects PRBS-7, so user data ends in FAIL.
+     - serious
+     - A HOLD state freezes the code and integral outside read bursts; the
+       next gate opening resumes TRACK, and a search runs only on a training
+       request.
+     - Logic bench case train, write, gap, read.
+     - Not built: the logic does not exist yet; the rule is in the pending
+       list.
+   * - C3
+     - No block drives DQS or DQS# in a write, so the DRAM has no strobe.
+     - serious
+     - dq_drv copies on DQS and DQS#, fed by a strobe serialiser on the 90
+       degree clock with preamble and output-enable control.
+     - Write bench measuring the strobe position in the DQ eye.
+     - Not built; listed in the pending list.
+   * - C4
+     - A data-to-edge spacing of 297 ps, inside the 47 ps budget, leaves the
+       data clock 3 codes off the eye centre, outside the +-2 code lock
+       window.
+     - serious
+     - The spacing is held to 250 +- 15 ps at every code as an own row, on
+       the schematic now and on the extracted pi6 later.
+     - Row pi_spacing_tight on the ``pi`` bench.
+     - See section 3.
+   * - C5
+     - Ties of early and late votes near the eye centre repeat a step, and
+       four ties end a good search in FAIL about once in 10,000 steps.
+     - moderate
+     - Repeat or fail only on a word with no transitions; on a nonzero tie
+       keep the bit and continue.
+     - Logic bench forced-tie case.
+     - Not built: the logic does not exist yet; the rule is in the pending
+       list.
