@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test unit signoff pending plots lane-slow lane-fast sweeps clean
+.PHONY: lane test unit signoff pending plots lane-slow lane-fast strobe-mismatch clean
 
 # ----------------------------------------------------------------------------
 # Read lane at typical
@@ -34,6 +34,12 @@ pending:
 
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# ----------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# ----------------------------------------------------------------------------
+strobe-mismatch:
+	$(SIGNOFF) sim signoff/duffel.toml strobe --corner typical --samples 50 -j 4
 
 # ----------------------------------------------------------------------------
 # Plots

@@ -41,7 +41,7 @@ PATTERN_CLEAR   = 150e-12   # least allowed distance of a sample from a change
 # Slicer clock to Q, by process
 SLICER_DELAY    = {"tt": 150e-12, "ss": 300e-12, "ff": 100e-12}
 
-SETTLE          = 20e-9     # div4 and demux out of their power-up states
+SETTLE          = 14e-9     # div4 and demux out of their power-up states
 WORD_TIME       = 4e-9
 MAX_STEP        = 10e-12
 

@@ -22,13 +22,14 @@ DATA_START   = 2e-9      # first PRBS bit leaves the DRAM pin
 GATE_ARM     = 10e-9     # GATE_EN rises
 STROBE_START = 30e-9     # DQS driven low: one-clock preamble
 COMPARE_FROM = 40e-9     # preamble and settling over
-STOP         = 114e-9
+STOP         = 108e-9
 MIN_BITS     = 127
 PRBS_SEED    = 0x7F
 CLOCK_SEED   = 1
 
-CODE_HOLD    = 4e-9      # PI table: time at each code
-CODE_SETTLE  = 2.5e-9    # PI table: two-edge update and settling
+CODE_HOLD    = 3e-9      # PI table: time at each code
+CODE_SETTLE  = 2e-9      # PI table: two-edge update and settling
+TABLE_CODES  = list(range(0, 32, 2))
 
 # Serial order of the demux outputs within one RCLK period, oldest first.
 # Data: the 0 degree stream takes the even bits, 180 degrees the odd ones.
@@ -112,7 +113,13 @@ wrdata pad_eye.txt v(dq_in) v(vref)
 # Block run 2: PI code-to-phase table at clk_buf's CK
 # ----------------------------------------------------------------------------
 def pi_table(corner):
-    codes = list(range(64))
+    """Phases of the even codes of the lower half turn.
+
+    The upper half repeats the lower one 500 ps later, which samples the
+    other bit of the pair, and the eye is many codes wide, so every second
+    code of half a turn is enough to place the data clock.
+    """
+    codes = TABLE_CODES
     stop = len(codes) * CODE_HOLD
     cycles = int(np.ceil(stop / PERIOD)) + 1
     code_lines = []
@@ -142,7 +149,7 @@ Cload_ckb ckb 0 60f
 .tran 2p {stop * 1e9:.3f}n
 .control
 run
-wrdata pi_table.txt v(ck) v(cki)
+wrdata pi_table.txt v(ck) v(cki_src)
 .endc
 .end
 """
@@ -152,19 +159,16 @@ wrdata pi_table.txt v(ck) v(cki)
     reference = pi_measure.rising_crossings(time, signals["cki"], corner.vdd / 2)
     windows = [(index * CODE_HOLD + CODE_SETTLE, (index + 1) * CODE_HOLD) for index in codes]
     phases = pi_measure.window_phases(output, reference, windows, PERIOD)
-    return np.asarray(phases)
+    return dict(zip(codes, np.asarray(phases)))
 
 
-def choose_code(phases, centre):
-    """Data code whose CK edge lands nearest the eye centre, modulo one UI.
-
-    Codes c and c+32 both centre an eye (even and odd bits swap); the lower
-    one is taken.
-    """
+def choose_code(table, centre):
+    """Data code whose CK edge lands nearest the eye centre, modulo one UI."""
+    codes = sorted(table)
+    phases = np.array([table[code] for code in codes])
     distance = np.abs(pi_measure.wrap(phases - centre, UI))
-    order = np.argsort(distance[:32] + 1e-15 * np.arange(32))
-    code = int(order[0])
-    return code, float(distance[code])
+    best = int(np.argmin(distance))
+    return codes[best], float(distance[best])
 
 
 # ----------------------------------------------------------------------------
@@ -312,9 +316,9 @@ def main():
     corner = ngspice.corner_from_environment()
 
     eye, threshold = pad_eye(corner)
-    phases = pi_table(corner)
+    table = pi_table(corner)
     centre = (DATA_START + eye.centre) % UI
-    code, distance = choose_code(phases, centre)
+    code, distance = choose_code(table, centre)
     print(f"lane: eye centre at the pad {centre * 1e12:.1f} ps into the UI, "
           f"threshold {threshold:.3f} V; data code {code} puts CK "
           f"{distance * 1e12:.1f} ps from it, edge code {(code + 16) % 64}")

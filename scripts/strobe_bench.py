@@ -259,11 +259,13 @@ def low_time_threshold(corner):
         opened = int(measure.count_in(open_rises, start + SWEEP_LOW_AT - 1.0, stop) > 0)
         if driven:
             fall = measure.first_after(dqs_falls, start + 1.0)
-            rise = measure.first_after(dqs_rises, fall if fall is not None else stop)
-            if fall is None or rise is None or fall > stop:
+            if fall is None or fall > stop:
                 if opened:
                     raise measure.MeasureError(f"gate opened with no DQS pulse in slot {index}")
                 continue
+            rise = measure.first_after(dqs_rises, fall)
+            if rise is None or rise > stop:
+                raise measure.MeasureError(f"DQS stayed low past slot {index}")
             gate_widths.append(rise - fall)
             gate_opened.append(opened)
         else:
@@ -277,8 +279,8 @@ def low_time_threshold(corner):
 
 
 def main():
-    corner = ngspice.corner_from_environment()
     try:
+        corner = ngspice.corner_from_environment()
         offset = receiver_offset(corner)
         false_opens, opened, delay, supply, ring = strobe_run(corner)
         low_time, glitch = low_time_threshold(corner)

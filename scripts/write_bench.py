@@ -3,6 +3,7 @@
 # write_bench.py   PRBS-7 write eye at the far-end DRAM pin
 # ============================================================================
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +30,7 @@ CLOCK_OHMS     = 50
 CLOCK_JITTER   = 1e-12         # rms, one seeded sample an edge
 DATA_EDGE      = 100e-12       # 20 to 80 %
 DATA_OHMS      = 1000          # output of the logic's launching flop
-CLOCK_TO_Q     = {"tt": 0.28e-9, "ss": 0.62e-9, "ff": 0.20e-9}
+CLOCK_TO_Q     = {"tt": 0.28e-9, "ss": 0.62e-9, "ff": 0.20e-9}   # launching flops
 WORDS          = 44            # four bits a TCLK period
 SETTLE         = 12e-9         # serialiser latency, channel and start-up
 MINIMUM_BITS   = 127
@@ -111,7 +112,8 @@ Xdecap_vddq vddq       vss  die_decap
 * slice, OE high and segments S5 to S0 on
 Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vdd vdd vdd vdd vdd vdd pad vddq vdd vss write_slice
 
-* rest of the die pad
+* The pad's ESD and slicer inputs are not cells of this bench, so a
+* capacitor of their budgeted size stands in for them.
 Cpad_rest pad vss {PAD_REST_FF}f
 
 * channel and DRAM pin
@@ -132,10 +134,20 @@ wrdata write.dat v(pin) v(pad) vdd_current vddq_current
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def figures(time, waves, bits, corner):
-    pin = waves["pin"]
-    threshold = VREF_RATIO * corner.vddq
-    t_start, t_stop = SETTLE, time[-1] - UI
+WriteEye = namedtuple("WriteEye", "errors compared height width start stop bits")
+
+
+def write_eye(time, pin, bits, threshold, t_start):
+    """Bits and eye of PIN from T_START to one UI before the record ends.
+
+    The sampling phase is the centre of the open eye. The bits sampled there
+    are aligned with BITS, and the eye is then folded on the bits sent, so a
+    wrong or missing bit closes it. START and STOP bound the folded window,
+    which holds BITS whole UI.
+    """
+    time = np.asarray(time, dtype=float)
+    bits = np.asarray(bits)
+    t_stop = time[-1] - UI
 
     # sampling phase from the open eye
     first = measure.eye(time, pin, UI, threshold, t_start, t_stop)
@@ -150,21 +162,24 @@ def figures(time, waves, bits, corner):
     # eye folded on the bits sent
     lag = comparison.lag
     low, high = max(0, -lag), min(count, len(bits) - lag)
-    fold_start, fold_stop = boundary + low * UI, boundary + high * UI
-    folded = measure.eye(time, pin, UI, threshold, fold_start, fold_stop,
+    start, stop = boundary + low * UI, boundary + high * UI
+    folded = measure.eye(time, pin, UI, threshold, start, stop,
                          bits=bits[low + lag:high + lag])
+    return WriteEye(comparison.errors, comparison.compared, folded.height, folded.width,
+                    start, stop, high - low)
 
-    # supply energy
+
+def figures(time, waves, bits, corner):
+    found = write_eye(time, waves["pin"], bits, VREF_RATIO * corner.vddq, SETTLE)
     energy = measure.energy_per_bit(
         time, {"vdd": waves["vdd_current"], "vddq": waves["vddq_current"]},
-        {"vdd": corner.vdd, "vddq": corner.vddq}, high - low, fold_start, fold_stop)
-
+        {"vdd": corner.vdd, "vddq": corner.vddq}, found.bits, found.start, found.stop)
     return {
-        "write.bit_errors": comparison.errors,
-        "write.bits_compared": comparison.compared,
-        "write.eye_height_mv": folded.height * 1e3,
-        "write.eye_width_ui": folded.width,
-        "write.energy_pj_per_bit": energy.per_bit * 1e12,
+        "bit_errors": found.errors,
+        "bits_compared": found.compared,
+        "eye_height_mv": found.height * 1e3,
+        "eye_width_ui": found.width,
+        "energy_pj_per_bit": energy.per_bit * 1e12,
     }
 
 

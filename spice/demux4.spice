@@ -21,8 +21,8 @@ Cw_clock_p  clock_p  VSS 3f                          $ wire, about 20 um
 * master latch until well after the local clock has closed it.
 XMPIN      data_in_n          D                  VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNIN      data_in_n          D                  VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, light load on the slicer
-XRIN   data_in_n data_slow VSS sky130_fd_pr__res_high_po w=0.35 l=5      $ about 5 kOhm with its head
-XCIN   data_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3                 $ about 18 fF, 80 ps with XRIN
+XRIN   data_in_n data_slow VSS sky130_fd_pr__res_high_po w=0.35 l=3      $ about 3.5 kOhm with its head
+XCIN   data_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5             $ about 14 fF, 150 ps with XRIN and XMPIN
 XMPDLY     data_in            data_slow          VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNDLY     data_in            data_slow          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 XMPDAT     data_n             data_in            VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall

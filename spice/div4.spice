@@ -72,16 +72,16 @@ XMPLD      load_master_keep   clock_n            load_master        VDD sky130_f
 XMNLD      load_master_keep   clock_p            load_master        VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMPLE      load_master_n      clock_n            load_slave         VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMNLE      load_master_n      clock_p            load_slave         VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
-XMPLF      load_early         load_slave         VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the next pass gate
-XMNLF      load_early         load_slave         VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives the next pass gate
+XMPLF      load_early         load_slave         VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the LD delay
+XMNLF      load_early         load_slave         VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives the LD delay
 XMPLG      load_slave_keep    load_early         VDD                VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMNLG      load_slave_keep    load_early         VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMPLH      load_slave_keep    clock_p            load_slave         VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMNLH      load_slave_keep    clock_n            load_slave         VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 
-* A fixed RC delay holds LD off the demux sampling edges. It moves far
-* less over the corners than gate delay, so the same LD edge clears the
-* data CK edge that launched it and the edge CKB edge that samples it.
+* LD must change after the data CK edge that launches it and well before
+* the edge CKB edge 750 ps later, which samples it in two of the demux4.
+* Part of its delay is an RC, which moves less over the corners than gates.
 XRLD   load_early load_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=2      $ about 2.5 kOhm with its head
 XCLD   load_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                  $ about 8 fF, 30 ps with XRLD
 XMPLD1     load_out_n         load_delayed       VDD                VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 1.5x, squares the RC edge

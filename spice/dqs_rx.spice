@@ -14,11 +14,12 @@ XMtail2 tail2 nbias VSS  VSS  sky130_fd_pr__nfet_01v8      w=20  l=1    ad=5.8  
 * ----------------------------------------------------------------------------
 * Offset divider
 * ----------------------------------------------------------------------------
-* INN reaches its gate through a 2.8 % divider, so 0 V differential reads
-* as INP 50 mV above INN at a VDDQ common mode; INP has the same series arm.
+* INN reaches its gate through a divider of about 2.5 %, so 0 V differential
+* reads as INP 45 mV above INN at a VDDQ common mode, and the second stage
+* adds about 5 mV. INP has the same series arm.
 XRsp    INP   gatep VSS  sky130_fd_pr__res_high_po  w=2   l=1.6    $ matches the INN series arm
 XRsn    INN   gaten VSS  sky130_fd_pr__res_high_po  w=2   l=1.6    $ upper arm, 0.45 kohm
-XRsh    gaten VSS   VSS  sky130_fd_pr__res_high_po  w=2   l=110    $ lower arm, 18 kohm
+XRsh    gaten VSS   VSS  sky130_fd_pr__res_high_po  w=2   l=118    $ lower arm, 19 kohm
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -37,8 +38,8 @@ XMd3    m3    m3    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.35 ad=1.16
 XMd4    m4    m4    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ lvt diode, low drop
 XMm5    x     m3    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1:1 mirror
 XMm6    m6    m4    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1:1 mirror
-XMd7    m6    m6    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ short L, fast return mirror
-XMm8    x     m6    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ short L, fast return mirror
+XMd7    m6    m6    VSS   VSS  sky130_fd_pr__nfet_01v8      w=2   l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ return mirror
+XMm8    x     m6    VSS   VSS  sky130_fd_pr__nfet_01v8      w=2   l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ return mirror
 
 * Each diode is kept on by a small sink, because a mirror that shuts off
 * recovers slowly and stretches every edge.

@@ -73,17 +73,17 @@ XMP4 Y B2 N3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94
 * master
 XTMN D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min W pass gate
 XTMP D CK M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ min W pass gate
-XIMN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min W
-XIMP MB M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for mobility
+XIMN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, drives slave
+XIMP MB M VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x for mobility
 XKMN1 M MB K1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 XKMN2 K1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 XKMP1 M MB K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 XKMP2 K2 CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 * slave
-XTSN MB CK S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min W pass gate
-XTSP MB CKB S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min W pass gate
-XISN Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ min W
-XISP Q S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 2x for mobility
+XTSN MB CK S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x, short clock to Q
+XTSP MB CKB S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, short clock to Q
+XISN Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 2x, short clock to Q
+XISP Q S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ 2x for mobility
 XKSN1 S Q K3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper
 XKSN2 K3 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 XKSP1 S Q K4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper
@@ -204,13 +204,15 @@ XMCT  TC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13
 XMCLD CX CX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ mirror load
 XMCLO CY CX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ mirror load
 XCK1  CY CZ VDD VSS pi6_inv
-XCK2  CZ CK VDD VSS pi6_clkinv
+XCK2  CZ CW VDD VSS pi6_buf
+XCK4  CW CK VDD VSS pi6_clkinv
 XCK3  CK CKB VDD VSS pi6_clkinv
 Cw_ck  CK  VSS 15f  $ wire, about 100 um
+Cw_cw  CW  VSS 3f   $ wire, about 20 um
 Cw_ckb CKB VSS 15f  $ wire, about 100 um
 
 * ----------------------------------------------------------------------------
-* Code registers: two samples and the hold register
+* Code samples on two successive output edges
 * ----------------------------------------------------------------------------
 XF5  C5 CK CKB F5 FB5 VDD VSS pi6_flop
 XF4  C4 CK CKB F4 FB4 VDD VSS pi6_flop
@@ -243,72 +245,107 @@ XAH  X5 X4 X3 AH VDD VSS pi6_nand3
 XAL  X2 X1 X0 AL VDD VSS pi6_nand3
 XEN  AH AL EN VDD VSS pi6_nor2
 XENB EN ENB VDD VSS pi6_inv
-
-XH5  G5 EN ENB CK CKB H5 HB5 VDD VSS pi6_hold
-XH4  G4 EN ENB CK CKB H4 HB4 VDD VSS pi6_hold
-XH3  G3 EN ENB CK CKB H3 HB3 VDD VSS pi6_hold
-XH2  G2 EN ENB CK CKB H2 HB2 VDD VSS pi6_hold
-XH1  G1 EN ENB CK CKB H1 HB1 VDD VSS pi6_hold
-XH0  G0 EN ENB CK CKB H0 HB0 VDD VSS pi6_hold
+Cw_en  EN  VSS 10f  $ wire, about 80 um
+Cw_enb ENB VSS 10f  $ wire, about 80 um
 
 * ----------------------------------------------------------------------------
 * Decode: quadrant one-hot and step thermometer
 * ----------------------------------------------------------------------------
-XSD0 H5  H4  SN0 VDD VSS pi6_nor2
-XSD1 H5  HB4 SN1 VDD VSS pi6_nor2
-XSD2 HB5 H4  SN2 VDD VSS pi6_nor2
-XSD3 HB5 HB4 SN3 VDD VSS pi6_nor2
-XSB0 SN0 S0 VDD VSS pi6_buf
-XSB1 SN1 S1 VDD VSS pi6_buf
-XSB2 SN2 S2 VDD VSS pi6_buf
-XSB3 SN3 S3 VDD VSS pi6_buf
+* The decode sits ahead of the hold register, so its carry hazards settle
+* a cycle before they could reach the unit switches.
+XSD0 G5  G4  DS0 VDD VSS pi6_nor2
+XSD1 G5  GB4 DS1 VDD VSS pi6_nor2
+XSD2 GB5 G4  DS2 VDD VSS pi6_nor2
+XSD3 GB5 GB4 DS3 VDD VSS pi6_nor2
+
+* upper step pair k3 k2 against group, lower pair k1 k0 within it
+XHE0 G3  G2  HEQ0 VDD VSS pi6_nor2
+XHG0 HEQ0 HGT0 VDD VSS pi6_inv
+XHE1 G3  GB2 HEQ1 VDD VSS pi6_nor2
+XHE2 GB3 G2  HEQ2 VDD VSS pi6_nor2
+XHG2 G3  G2  HGT2B VDD VSS pi6_nand2
+XHG2I HGT2B HGT2 VDD VSS pi6_inv
+XLG0 G1  G0  LGT0B VDD VSS pi6_nor2
+XLG0I LGT0B LGT0 VDD VSS pi6_inv
+XLG2 G1  G0  LGT2B VDD VSS pi6_nand2
+XLG2I LGT2B LGT2 VDD VSS pi6_inv
+
+* unit j steps (DTB low) when k > j
+XD0  HEQ0 LGT0 HGT0 DTB0 VDD VSS pi6_aoi21
+XD1  HEQ0 G1   HGT0 DTB1 VDD VSS pi6_aoi21
+XD2  HEQ0 LGT2 HGT0 DTB2 VDD VSS pi6_aoi21
+XD4  HEQ1 LGT0 G3   DTB4 VDD VSS pi6_aoi21
+XD5  HEQ1 G1   G3   DTB5 VDD VSS pi6_aoi21
+XD6  HEQ1 LGT2 G3   DTB6 VDD VSS pi6_aoi21
+XD8  HEQ2 LGT0 HGT2 DTB8 VDD VSS pi6_aoi21
+XD9  HEQ2 G1   HGT2 DTB9 VDD VSS pi6_aoi21
+XD10 HEQ2 LGT2 HGT2 DTB10 VDD VSS pi6_aoi21
+XD12 HGT2 LGT0 DTB12 VDD VSS pi6_nand2
+XD13 HGT2 G1   DTB13 VDD VSS pi6_nand2
+XD14 HGT2 LGT2 DTB14 VDD VSS pi6_nand2
+
+* ----------------------------------------------------------------------------
+* Hold register on the decoded lines, loaded on agreement
+* ----------------------------------------------------------------------------
+XRS0  DS0   EN ENB CK CKB RS0 RSB0 VDD VSS pi6_hold
+XRS1  DS1   EN ENB CK CKB RS1 RSB1 VDD VSS pi6_hold
+XRS2  DS2   EN ENB CK CKB RS2 RSB2 VDD VSS pi6_hold
+XRS3  DS3   EN ENB CK CKB RS3 RSB3 VDD VSS pi6_hold
+XRT0  DTB0  EN ENB CK CKB RTB0 RT0 VDD VSS pi6_hold
+XRT1  DTB1  EN ENB CK CKB RTB1 RT1 VDD VSS pi6_hold
+XRT2  DTB2  EN ENB CK CKB RTB2 RT2 VDD VSS pi6_hold
+XRT3  HEQ0  EN ENB CK CKB RTB3 RT3 VDD VSS pi6_hold
+XRT4  DTB4  EN ENB CK CKB RTB4 RT4 VDD VSS pi6_hold
+XRT5  DTB5  EN ENB CK CKB RTB5 RT5 VDD VSS pi6_hold
+XRT6  DTB6  EN ENB CK CKB RTB6 RT6 VDD VSS pi6_hold
+XRT7  GB3   EN ENB CK CKB RTB7 RT7 VDD VSS pi6_hold
+XRT8  DTB8  EN ENB CK CKB RTB8 RT8 VDD VSS pi6_hold
+XRT9  DTB9  EN ENB CK CKB RTB9 RT9 VDD VSS pi6_hold
+XRT10 DTB10 EN ENB CK CKB RTB10 RT10 VDD VSS pi6_hold
+XRT11 HGT2B EN ENB CK CKB RTB11 RT11 VDD VSS pi6_hold
+XRT12 DTB12 EN ENB CK CKB RTB12 RT12 VDD VSS pi6_hold
+XRT13 DTB13 EN ENB CK CKB RTB13 RT13 VDD VSS pi6_hold
+XRT14 DTB14 EN ENB CK CKB RTB14 RT14 VDD VSS pi6_hold
+
+* switch drivers, two stages each so that S and T move together
+XSB0 RS0 S0 VDD VSS pi6_buf
+XSB1 RS1 S1 VDD VSS pi6_buf
+XSB2 RS2 S2 VDD VSS pi6_buf
+XSB3 RS3 S3 VDD VSS pi6_buf
 Cw_s0 S0 VSS 20f  $ wire, about 150 um
 Cw_s1 S1 VSS 20f  $ wire, about 150 um
 Cw_s2 S2 VSS 20f  $ wire, about 150 um
 Cw_s3 S3 VSS 20f  $ wire, about 150 um
 
-* upper step pair k3 k2 against group, lower pair k1 k0 within it
-XHG0 H3  H2  HEQ0 VDD VSS pi6_nor2
-XHG0I HEQ0 HGT0 VDD VSS pi6_inv
-XHE1 H3  HB2 HEQ1 VDD VSS pi6_nor2
-XHE2 HB3 H2  HEQ2 VDD VSS pi6_nor2
-XHG2 H3  H2  HGT2B VDD VSS pi6_nand2
-XHG2I HGT2B HGT2 VDD VSS pi6_inv
-XLG0 H1  H0  LGT0B VDD VSS pi6_nor2
-XLG0I LGT0B LGT0 VDD VSS pi6_inv
-XLG2 H1  H0  LGT2B VDD VSS pi6_nand2
-XLG2I LGT2B LGT2 VDD VSS pi6_inv
-
-* unit j steps when k > j
-XD0  HEQ0 LGT0 HGT0 TB0 VDD VSS pi6_aoi21
-XD1  HEQ0 H1   HGT0 TB1 VDD VSS pi6_aoi21
-XD2  HEQ0 LGT2 HGT0 TB2 VDD VSS pi6_aoi21
-XD4  HEQ1 LGT0 H3   TB4 VDD VSS pi6_aoi21
-XD5  HEQ1 H1   H3   TB5 VDD VSS pi6_aoi21
-XD6  HEQ1 LGT2 H3   TB6 VDD VSS pi6_aoi21
-XD8  HEQ2 LGT0 HGT2 TB8 VDD VSS pi6_aoi21
-XD9  HEQ2 H1   HGT2 TB9 VDD VSS pi6_aoi21
-XD10 HEQ2 LGT2 HGT2 TB10 VDD VSS pi6_aoi21
-XD12 HGT2 LGT0 TB12 VDD VSS pi6_nand2
-XD13 HGT2 H1   TB13 VDD VSS pi6_nand2
-XD14 HGT2 LGT2 TB14 VDD VSS pi6_nand2
-XT0  TB0  T0  VDD VSS pi6_inv
-XT1  TB1  T1  VDD VSS pi6_inv
-XT2  TB2  T2  VDD VSS pi6_inv
-XT3  HGT0 T3  VDD VSS pi6_buf
-XT3B HEQ0 TB3 VDD VSS pi6_buf
-XT4  TB4  T4  VDD VSS pi6_inv
-XT5  TB5  T5  VDD VSS pi6_inv
-XT6  TB6  T6  VDD VSS pi6_inv
-XT7  H3   T7  VDD VSS pi6_buf
-XT7B HB3  TB7 VDD VSS pi6_buf
-XT8  TB8  T8  VDD VSS pi6_inv
-XT9  TB9  T9  VDD VSS pi6_inv
-XT10 TB10 T10 VDD VSS pi6_inv
-XT11 HGT2 T11 VDD VSS pi6_buf
-XT11B HGT2B TB11 VDD VSS pi6_buf
-XT12 TB12 T12 VDD VSS pi6_inv
-XT13 TB13 T13 VDD VSS pi6_inv
-XT14 TB14 T14 VDD VSS pi6_inv
+XTB0  RTB0  TB0  VDD VSS pi6_buf
+XTB1  RTB1  TB1  VDD VSS pi6_buf
+XTB2  RTB2  TB2  VDD VSS pi6_buf
+XTB3  RTB3  TB3  VDD VSS pi6_buf
+XTB4  RTB4  TB4  VDD VSS pi6_buf
+XTB5  RTB5  TB5  VDD VSS pi6_buf
+XTB6  RTB6  TB6  VDD VSS pi6_buf
+XTB7  RTB7  TB7  VDD VSS pi6_buf
+XTB8  RTB8  TB8  VDD VSS pi6_buf
+XTB9  RTB9  TB9  VDD VSS pi6_buf
+XTB10 RTB10 TB10 VDD VSS pi6_buf
+XTB11 RTB11 TB11 VDD VSS pi6_buf
+XTB12 RTB12 TB12 VDD VSS pi6_buf
+XTB13 RTB13 TB13 VDD VSS pi6_buf
+XTB14 RTB14 TB14 VDD VSS pi6_buf
+XT0   RT0   T0   VDD VSS pi6_buf
+XT1   RT1   T1   VDD VSS pi6_buf
+XT2   RT2   T2   VDD VSS pi6_buf
+XT3   RT3   T3   VDD VSS pi6_buf
+XT4   RT4   T4   VDD VSS pi6_buf
+XT5   RT5   T5   VDD VSS pi6_buf
+XT6   RT6   T6   VDD VSS pi6_buf
+XT7   RT7   T7   VDD VSS pi6_buf
+XT8   RT8   T8   VDD VSS pi6_buf
+XT9   RT9   T9   VDD VSS pi6_buf
+XT10  RT10  T10  VDD VSS pi6_buf
+XT11  RT11  T11  VDD VSS pi6_buf
+XT12  RT12  T12  VDD VSS pi6_buf
+XT13  RT13  T13  VDD VSS pi6_buf
+XT14  RT14  T14  VDD VSS pi6_buf
 
 .ends pi6
