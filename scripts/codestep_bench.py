@@ -56,6 +56,7 @@ def code_sources(vdd):
             start = at + CODE_SKEW_PS * rank / 5
             points += [(start, level), (start + CODE_EDGE_PS, new)]
             level = new
+        points.append(((START_NS + len(PATH) * HOLD_NS + 1.0) * 1e3, level))
         text = " ".join(f"{time:.1f}p {value * vdd:.4g}" for time, value in points)
         lines.append(f"Vcode{bit} src_c{bit} 0 pwl({text})")
         lines.append(f"Rcode{bit} src_c{bit} c{bit} {CODE_OHMS:g}")
@@ -86,6 +87,7 @@ def data_source(vdd, phase_ps, stop_ps, pattern):
             points += [(edge - DATA_EDGE_PS / 2, level), (edge + DATA_EDGE_PS / 2, new)]
             level = new
         bit += 1
+    points.append((stop_ps + 1000.0, level))
     text = " ".join(f"{time:.1f}p {value * vdd:.4g}" for time, value in points)
     return f"Vdata src_d 0 pwl({text})\nRdata src_d d {DATA_OHMS:g}"
 
@@ -94,7 +96,7 @@ def data_source(vdd, phase_ps, stop_ps, pattern):
 # Decks
 # ----------------------------------------------------------------------------
 def probe_deck(corner):
-    codes = " ".join(f"Vcode{bit} c{bit} 0 0" for bit in range(6))
+    codes = "\n".join(f"Vcode{bit} c{bit} 0 0" for bit in range(6))
     return f"""pi6 and clk_buf phase at code 0
 .include {corner.header}
 .include {corner.netlist}

@@ -157,7 +157,8 @@ wrdata pi_table.txt v(ck) v(cki_src)
     time, signals = ngspice.read_wrdata(corner.folder / "pi_table.txt", ["ck", "cki"])
     output = pi_measure.rising_crossings(time, signals["ck"], corner.vdd / 2)
     reference = pi_measure.rising_crossings(time, signals["cki"], corner.vdd / 2)
-    windows = [(index * CODE_HOLD + CODE_SETTLE, (index + 1) * CODE_HOLD) for index in codes]
+    windows = [(index * CODE_HOLD + CODE_SETTLE, (index + 1) * CODE_HOLD)
+               for index in range(len(codes))]
     phases = pi_measure.window_phases(output, reference, windows, PERIOD)
     return dict(zip(codes, np.asarray(phases)))
 

@@ -70,6 +70,7 @@ def code_sources(codes, vdd, start_ns, hold_ns):
                 points.append((at, level))
                 points.append((at + CODE_EDGE_PS, new))
                 level = new
+        points.append(((start_ns + len(codes) * hold_ns + 1.0) * 1e3, level))
         text = " ".join(f"{time:.1f}p {value * vdd:.4g}" for time, value in points)
         lines.append(f"Vcode{bit} src_c{bit} 0 pwl({text})")
         lines.append(f"Rcode{bit} src_c{bit} c{bit} {CODE_OHMS:g}")

@@ -39,7 +39,7 @@ PAD_REST_FF    = 270           # ESD, four slicer inputs and their wire
 TIME_STEP      = 1e-12
 MAXIMUM_STEP   = 5e-12
 
-SIGNALS = ["pin", "pad", "vdd_current", "vddq_current"]
+SIGNALS = ["pin", "vdd_current", "vddq_current"]
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +125,7 @@ Xdram       pin        vddq_dram dram_term
 tran {TIME_STEP:g} {stop:g} 0 {MAXIMUM_STEP:g}
 let vdd_current = -i(vvdd)
 let vddq_current = -i(vvddq)
-wrdata write.dat v(pin) v(pad) vdd_current vddq_current
+wrdata write.dat v(pin) vdd_current vddq_current
 .endc
 .end
 """
@@ -147,6 +147,8 @@ def write_eye(time, pin, bits, threshold, t_start):
     """
     time = np.asarray(time, dtype=float)
     bits = np.asarray(bits)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time: fewer than two samples")
     t_stop = time[-1] - UI
 
     # sampling phase from the open eye

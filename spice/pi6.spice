@@ -14,14 +14,25 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 .subckt pi6_buf A Y VDD VSS
 XMN1 X A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ first stage, light input
 XMP1 X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for mobility
-XMN2 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ drives 32 switch gates
+XMN2 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ drives 16 switch gates
 XMP2 Y X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 2x for mobility
 .ends pi6_buf
 
 .subckt pi6_clkinv A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF of flop clock gates
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 3 into the clock driver
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x for mobility
 .ends pi6_clkinv
+
+* The converter output stops near 0.45 V, so its inverter trips high.
+.subckt pi6_ckin A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, off at 0.45 V
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x, trip near 1 V
+.ends pi6_ckin
+
+.subckt pi6_clkdrv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 130 fF of flop clock gates
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x for mobility
+.ends pi6_clkdrv
 
 .subckt pi6_nand2 A B Y VDD VSS
 XMN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, two in series
@@ -68,26 +79,19 @@ XMP3 Y B1 N3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94
 XMP4 Y B2 N3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ 4x, two in series
 .ends pi6_aoi22
 
-* Static master-slave flop, rising edge of CK
+* Master-slave flop, rising edge of CK. Its nodes are refreshed every
+* 1 ns output cycle, so it carries no keepers.
 .subckt pi6_flop D CK CKB Q QB VDD VSS
 * master
 XTMN D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min W pass gate
 XTMP D CK M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ min W pass gate
 XIMN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, drives slave
 XIMP MB M VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x for mobility
-XKMN1 M MB K1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
-XKMN2 K1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
-XKMP1 M MB K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
-XKMP2 K2 CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 * slave
 XTSN MB CK S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x, short clock to Q
 XTSP MB CKB S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, short clock to Q
 XISN Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 2x, short clock to Q
 XISP Q S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ 2x for mobility
-XKSN1 S Q K3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper
-XKSN2 K3 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
-XKSP1 S Q K4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper
-XKSP2 K4 CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 * complement
 XQB Q QB VDD VSS pi6_inv
 .ends pi6_flop
@@ -101,25 +105,31 @@ XSOP Q EN D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 XFLOP D CK CKB Q QB VDD VSS pi6_flop
 .ends pi6_hold
 
+* Y = A1 when S is high, else A0
+.subckt pi6_mux2 A0 A1 S SB Y VDD VSS
+XM0N A0 SB Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min W pass gate
+XM0P A0 S Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min W pass gate
+XM1N A1 S Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min W pass gate
+XM1P A1 SB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min W pass gate
+.ends pi6_mux2
+
 * ----------------------------------------------------------------------------
-* Unit cell: one tail steered to phase q (TB high) or q+1 (T high)
+* Unit cell: one tail steered to the phase whose Gray code is H1 H0
 * ----------------------------------------------------------------------------
-.subckt pi6_unit IP IN QP QN OUTP OUTN T TB S0 S1 S2 S3 VBN VSS
+* One step of a unit's phase flips one of its two lines, so the tail moves
+* between two adjacent pairs and never passes through a third.
+.subckt pi6_unit IP IN QP QN OUTP OUTN H1 H1B H0 H0B VBN VSS
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 35 uA, 1.4x reference
 
-* step switch
-XMA A TB TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMB B T TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 mV drop at 35 uA
+* phases 0 and 1, or 2 and 3
+XMX X H1B TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
+XMY Y H1 TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 mV drop at 35 uA
 
-* quadrant switches
-XMA0 P0 S0 A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMA1 P1 S1 A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMA2 P2 S2 A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMA3 P3 S3 A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMB0 P1 S0 B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMB1 P2 S1 B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMB2 P3 S2 B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
-XMB3 P0 S3 B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
+* phase within the pair
+XMX0 P0 H0B X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
+XMX1 P1 H0  X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
+XMY2 P2 H0  Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
+XMY3 P3 H0B Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV drop at 35 uA
 
 * phase pairs, the negative phases with crossed gates
 XM0L OUTN IP P0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L, linear range
@@ -131,8 +141,10 @@ XM2R OUTP IP P2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd
 XM3L OUTN QN P3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L, linear range
 XM3R OUTP QP P3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L, linear range
 
-Cw_t  T  VSS 3f  $ wire, about 20 um
-Cw_tb TB VSS 3f  $ wire, about 20 um
+Cw_h1  H1  VSS 3f  $ wire, about 20 um
+Cw_h1b H1B VSS 3f  $ wire, about 20 um
+Cw_h0  H0  VSS 3f  $ wire, about 20 um
+Cw_h0b H0B VSS 3f  $ wire, about 20 um
 .ends pi6_unit
 
 * ----------------------------------------------------------------------------
@@ -175,22 +187,22 @@ Cw_qn QN VSS 25f  $ wire, about 150 um
 XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=1.9  $ 1 kohm, 0.28 V common-mode drop
 XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=1.9  $ 1 kohm, 0.28 V common-mode drop
 
-XU0  IP IN QP QN OUTP OUTN T0  TB0  S0 S1 S2 S3 VBN VSS pi6_unit
-XU1  IP IN QP QN OUTP OUTN T1  TB1  S0 S1 S2 S3 VBN VSS pi6_unit
-XU2  IP IN QP QN OUTP OUTN T2  TB2  S0 S1 S2 S3 VBN VSS pi6_unit
-XU3  IP IN QP QN OUTP OUTN T3  TB3  S0 S1 S2 S3 VBN VSS pi6_unit
-XU4  IP IN QP QN OUTP OUTN T4  TB4  S0 S1 S2 S3 VBN VSS pi6_unit
-XU5  IP IN QP QN OUTP OUTN T5  TB5  S0 S1 S2 S3 VBN VSS pi6_unit
-XU6  IP IN QP QN OUTP OUTN T6  TB6  S0 S1 S2 S3 VBN VSS pi6_unit
-XU7  IP IN QP QN OUTP OUTN T7  TB7  S0 S1 S2 S3 VBN VSS pi6_unit
-XU8  IP IN QP QN OUTP OUTN T8  TB8  S0 S1 S2 S3 VBN VSS pi6_unit
-XU9  IP IN QP QN OUTP OUTN T9  TB9  S0 S1 S2 S3 VBN VSS pi6_unit
-XU10 IP IN QP QN OUTP OUTN T10 TB10 S0 S1 S2 S3 VBN VSS pi6_unit
-XU11 IP IN QP QN OUTP OUTN T11 TB11 S0 S1 S2 S3 VBN VSS pi6_unit
-XU12 IP IN QP QN OUTP OUTN T12 TB12 S0 S1 S2 S3 VBN VSS pi6_unit
-XU13 IP IN QP QN OUTP OUTN T13 TB13 S0 S1 S2 S3 VBN VSS pi6_unit
-XU14 IP IN QP QN OUTP OUTN T14 TB14 S0 S1 S2 S3 VBN VSS pi6_unit
-XU15 IP IN QP QN OUTP OUTN VSS VDD  S0 S1 S2 S3 VBN VSS pi6_unit
+XU0  IP IN QP QN OUTP OUTN A0  AB0  B0  BB0  VBN VSS pi6_unit
+XU1  IP IN QP QN OUTP OUTN A1  AB1  B1  BB1  VBN VSS pi6_unit
+XU2  IP IN QP QN OUTP OUTN A2  AB2  B2  BB2  VBN VSS pi6_unit
+XU3  IP IN QP QN OUTP OUTN A3  AB3  B3  BB3  VBN VSS pi6_unit
+XU4  IP IN QP QN OUTP OUTN A4  AB4  B4  BB4  VBN VSS pi6_unit
+XU5  IP IN QP QN OUTP OUTN A5  AB5  B5  BB5  VBN VSS pi6_unit
+XU6  IP IN QP QN OUTP OUTN A6  AB6  B6  BB6  VBN VSS pi6_unit
+XU7  IP IN QP QN OUTP OUTN A7  AB7  B7  BB7  VBN VSS pi6_unit
+XU8  IP IN QP QN OUTP OUTN A8  AB8  B8  BB8  VBN VSS pi6_unit
+XU9  IP IN QP QN OUTP OUTN A9  AB9  B9  BB9  VBN VSS pi6_unit
+XU10 IP IN QP QN OUTP OUTN A10 AB10 B10 BB10 VBN VSS pi6_unit
+XU11 IP IN QP QN OUTP OUTN A11 AB11 B11 BB11 VBN VSS pi6_unit
+XU12 IP IN QP QN OUTP OUTN A12 AB12 B12 BB12 VBN VSS pi6_unit
+XU13 IP IN QP QN OUTP OUTN A13 AB13 B13 BB13 VBN VSS pi6_unit
+XU14 IP IN QP QN OUTP OUTN A14 AB14 B14 BB14 VBN VSS pi6_unit
+XU15 IP IN QP QN OUTP OUTN A15 AB15 B15 BB15 VBN VSS pi6_unit
 
 Cw_outp OUTP VSS 25f  $ wire, about 150 um
 Cw_outn OUTN VSS 25f  $ wire, about 150 um
@@ -198,15 +210,15 @@ Cw_outn OUTN VSS 25f  $ wire, about 150 um
 * ----------------------------------------------------------------------------
 * Local clock from the output
 * ----------------------------------------------------------------------------
-XMCP  CX OUTP TC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 fF on each output
-XMCN  CY OUTN TC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 fF on each output
+XMCP  CX OUTP TC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 fF on each output
+XMCN  CY OUTN TC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 fF on each output
 XMCT  TC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 80 uA, 3.2x reference
-XMCLD CX CX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ mirror load
-XMCLO CY CX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ mirror load
-XCK1  CY CZ VDD VSS pi6_inv
-XCK2  CZ CW VDD VSS pi6_buf
-XCK4  CW CK VDD VSS pi6_clkinv
-XCK3  CK CKB VDD VSS pi6_clkinv
+XMCLD CX CX VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ mirror load, small for slew
+XMCLO CY CX VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ mirror load, small for slew
+XCK1  CY CZ VDD VSS pi6_ckin
+XCK2  CZ CW VDD VSS pi6_clkinv
+XCK3  CW CK VDD VSS pi6_clkdrv
+XCK4  CK CKB VDD VSS pi6_clkdrv
 Cw_ck  CK  VSS 15f  $ wire, about 100 um
 Cw_cw  CW  VSS 3f   $ wire, about 20 um
 Cw_ckb CKB VSS 15f  $ wire, about 100 um
@@ -249,14 +261,10 @@ Cw_en  EN  VSS 10f  $ wire, about 80 um
 Cw_enb ENB VSS 10f  $ wire, about 80 um
 
 * ----------------------------------------------------------------------------
-* Decode: quadrant one-hot and step thermometer
+* Decode: step thermometer and unit phases
 * ----------------------------------------------------------------------------
 * The decode sits ahead of the hold register, so its carry hazards settle
 * a cycle before they could reach the unit switches.
-XSD0 G5  G4  DS0 VDD VSS pi6_nor2
-XSD1 G5  GB4 DS1 VDD VSS pi6_nor2
-XSD2 GB5 G4  DS2 VDD VSS pi6_nor2
-XSD3 GB5 GB4 DS3 VDD VSS pi6_nor2
 
 * upper step pair k3 k2 against group, lower pair k1 k0 within it
 XHE0 G3  G2  HEQ0 VDD VSS pi6_nor2
@@ -283,69 +291,93 @@ XD10 HEQ2 LGT2 HGT2 DTB10 VDD VSS pi6_aoi21
 XD12 HGT2 LGT0 DTB12 VDD VSS pi6_nand2
 XD13 HGT2 G1   DTB13 VDD VSS pi6_nand2
 XD14 HGT2 LGT2 DTB14 VDD VSS pi6_nand2
+XDT0  DTB0  DT0  VDD VSS pi6_inv
+XDT1  DTB1  DT1  VDD VSS pi6_inv
+XDT2  DTB2  DT2  VDD VSS pi6_inv
+XDT4  DTB4  DT4  VDD VSS pi6_inv
+XDT5  DTB5  DT5  VDD VSS pi6_inv
+XDT6  DTB6  DT6  VDD VSS pi6_inv
+XDT8  DTB8  DT8  VDD VSS pi6_inv
+XDT9  DTB9  DT9  VDD VSS pi6_inv
+XDT10 DTB10 DT10 VDD VSS pi6_inv
+XDT12 DTB12 DT12 VDD VSS pi6_inv
+XDT13 DTB13 DT13 VDD VSS pi6_inv
+XDT14 DTB14 DT14 VDD VSS pi6_inv
+
+* Gray code of each unit's phase q + t: (g1, g0) when it has not stepped,
+* (g0, not g1) when it has, with g1 = q1 and g0 = q1 xor q0.
+XGX  G5 G4 GB5 GB4 GZ VDD VSS pi6_aoi22
+Cw_gz  GZ  VSS 10f  $ wire, about 80 um
+Cw_g5  G5  VSS 10f  $ wire, about 80 um
+Cw_gb5 GB5 VSS 10f  $ wire, about 80 um
+
+XMA0  G5  GZ  DT0  DTB0  DA0  VDD VSS pi6_mux2
+XMB0  GZ  GB5 DT0  DTB0  DB0  VDD VSS pi6_mux2
+XMA1  G5  GZ  DT1  DTB1  DA1  VDD VSS pi6_mux2
+XMB1  GZ  GB5 DT1  DTB1  DB1  VDD VSS pi6_mux2
+XMA2  G5  GZ  DT2  DTB2  DA2  VDD VSS pi6_mux2
+XMB2  GZ  GB5 DT2  DTB2  DB2  VDD VSS pi6_mux2
+XMA3  G5  GZ  HGT0 HEQ0  DA3  VDD VSS pi6_mux2
+XMB3  GZ  GB5 HGT0 HEQ0  DB3  VDD VSS pi6_mux2
+XMA4  G5  GZ  DT4  DTB4  DA4  VDD VSS pi6_mux2
+XMB4  GZ  GB5 DT4  DTB4  DB4  VDD VSS pi6_mux2
+XMA5  G5  GZ  DT5  DTB5  DA5  VDD VSS pi6_mux2
+XMB5  GZ  GB5 DT5  DTB5  DB5  VDD VSS pi6_mux2
+XMA6  G5  GZ  DT6  DTB6  DA6  VDD VSS pi6_mux2
+XMB6  GZ  GB5 DT6  DTB6  DB6  VDD VSS pi6_mux2
+XMA7  G5  GZ  G3   GB3   DA7  VDD VSS pi6_mux2
+XMB7  GZ  GB5 G3   GB3   DB7  VDD VSS pi6_mux2
+XMA8  G5  GZ  DT8  DTB8  DA8  VDD VSS pi6_mux2
+XMB8  GZ  GB5 DT8  DTB8  DB8  VDD VSS pi6_mux2
+XMA9  G5  GZ  DT9  DTB9  DA9  VDD VSS pi6_mux2
+XMB9  GZ  GB5 DT9  DTB9  DB9  VDD VSS pi6_mux2
+XMA10 G5  GZ  DT10 DTB10 DA10 VDD VSS pi6_mux2
+XMB10 GZ  GB5 DT10 DTB10 DB10 VDD VSS pi6_mux2
+XMA11 G5  GZ  HGT2 HGT2B DA11 VDD VSS pi6_mux2
+XMB11 GZ  GB5 HGT2 HGT2B DB11 VDD VSS pi6_mux2
+XMA12 G5  GZ  DT12 DTB12 DA12 VDD VSS pi6_mux2
+XMB12 GZ  GB5 DT12 DTB12 DB12 VDD VSS pi6_mux2
+XMA13 G5  GZ  DT13 DTB13 DA13 VDD VSS pi6_mux2
+XMB13 GZ  GB5 DT13 DTB13 DB13 VDD VSS pi6_mux2
+XMA14 G5  GZ  DT14 DTB14 DA14 VDD VSS pi6_mux2
+XMB14 GZ  GB5 DT14 DTB14 DB14 VDD VSS pi6_mux2
 
 * ----------------------------------------------------------------------------
-* Hold register on the decoded lines, loaded on agreement
+* Hold register on the unit lines, loaded on agreement
 * ----------------------------------------------------------------------------
-XRS0  DS0   EN ENB CK CKB RS0 RSB0 VDD VSS pi6_hold
-XRS1  DS1   EN ENB CK CKB RS1 RSB1 VDD VSS pi6_hold
-XRS2  DS2   EN ENB CK CKB RS2 RSB2 VDD VSS pi6_hold
-XRS3  DS3   EN ENB CK CKB RS3 RSB3 VDD VSS pi6_hold
-XRT0  DTB0  EN ENB CK CKB RTB0 RT0 VDD VSS pi6_hold
-XRT1  DTB1  EN ENB CK CKB RTB1 RT1 VDD VSS pi6_hold
-XRT2  DTB2  EN ENB CK CKB RTB2 RT2 VDD VSS pi6_hold
-XRT3  HEQ0  EN ENB CK CKB RTB3 RT3 VDD VSS pi6_hold
-XRT4  DTB4  EN ENB CK CKB RTB4 RT4 VDD VSS pi6_hold
-XRT5  DTB5  EN ENB CK CKB RTB5 RT5 VDD VSS pi6_hold
-XRT6  DTB6  EN ENB CK CKB RTB6 RT6 VDD VSS pi6_hold
-XRT7  GB3   EN ENB CK CKB RTB7 RT7 VDD VSS pi6_hold
-XRT8  DTB8  EN ENB CK CKB RTB8 RT8 VDD VSS pi6_hold
-XRT9  DTB9  EN ENB CK CKB RTB9 RT9 VDD VSS pi6_hold
-XRT10 DTB10 EN ENB CK CKB RTB10 RT10 VDD VSS pi6_hold
-XRT11 HGT2B EN ENB CK CKB RTB11 RT11 VDD VSS pi6_hold
-XRT12 DTB12 EN ENB CK CKB RTB12 RT12 VDD VSS pi6_hold
-XRT13 DTB13 EN ENB CK CKB RTB13 RT13 VDD VSS pi6_hold
-XRT14 DTB14 EN ENB CK CKB RTB14 RT14 VDD VSS pi6_hold
-
-* switch drivers, two stages each so that S and T move together
-XSB0 RS0 S0 VDD VSS pi6_buf
-XSB1 RS1 S1 VDD VSS pi6_buf
-XSB2 RS2 S2 VDD VSS pi6_buf
-XSB3 RS3 S3 VDD VSS pi6_buf
-Cw_s0 S0 VSS 20f  $ wire, about 150 um
-Cw_s1 S1 VSS 20f  $ wire, about 150 um
-Cw_s2 S2 VSS 20f  $ wire, about 150 um
-Cw_s3 S3 VSS 20f  $ wire, about 150 um
-
-XTB0  RTB0  TB0  VDD VSS pi6_buf
-XTB1  RTB1  TB1  VDD VSS pi6_buf
-XTB2  RTB2  TB2  VDD VSS pi6_buf
-XTB3  RTB3  TB3  VDD VSS pi6_buf
-XTB4  RTB4  TB4  VDD VSS pi6_buf
-XTB5  RTB5  TB5  VDD VSS pi6_buf
-XTB6  RTB6  TB6  VDD VSS pi6_buf
-XTB7  RTB7  TB7  VDD VSS pi6_buf
-XTB8  RTB8  TB8  VDD VSS pi6_buf
-XTB9  RTB9  TB9  VDD VSS pi6_buf
-XTB10 RTB10 TB10 VDD VSS pi6_buf
-XTB11 RTB11 TB11 VDD VSS pi6_buf
-XTB12 RTB12 TB12 VDD VSS pi6_buf
-XTB13 RTB13 TB13 VDD VSS pi6_buf
-XTB14 RTB14 TB14 VDD VSS pi6_buf
-XT0   RT0   T0   VDD VSS pi6_buf
-XT1   RT1   T1   VDD VSS pi6_buf
-XT2   RT2   T2   VDD VSS pi6_buf
-XT3   RT3   T3   VDD VSS pi6_buf
-XT4   RT4   T4   VDD VSS pi6_buf
-XT5   RT5   T5   VDD VSS pi6_buf
-XT6   RT6   T6   VDD VSS pi6_buf
-XT7   RT7   T7   VDD VSS pi6_buf
-XT8   RT8   T8   VDD VSS pi6_buf
-XT9   RT9   T9   VDD VSS pi6_buf
-XT10  RT10  T10  VDD VSS pi6_buf
-XT11  RT11  T11  VDD VSS pi6_buf
-XT12  RT12  T12  VDD VSS pi6_buf
-XT13  RT13  T13  VDD VSS pi6_buf
-XT14  RT14  T14  VDD VSS pi6_buf
+* Every state of this register selects one phase for each unit, so the
+* output runs from power-up.
+XRA0  DA0  EN ENB CK CKB A0  AB0  VDD VSS pi6_hold
+XRB0  DB0  EN ENB CK CKB B0  BB0  VDD VSS pi6_hold
+XRA1  DA1  EN ENB CK CKB A1  AB1  VDD VSS pi6_hold
+XRB1  DB1  EN ENB CK CKB B1  BB1  VDD VSS pi6_hold
+XRA2  DA2  EN ENB CK CKB A2  AB2  VDD VSS pi6_hold
+XRB2  DB2  EN ENB CK CKB B2  BB2  VDD VSS pi6_hold
+XRA3  DA3  EN ENB CK CKB A3  AB3  VDD VSS pi6_hold
+XRB3  DB3  EN ENB CK CKB B3  BB3  VDD VSS pi6_hold
+XRA4  DA4  EN ENB CK CKB A4  AB4  VDD VSS pi6_hold
+XRB4  DB4  EN ENB CK CKB B4  BB4  VDD VSS pi6_hold
+XRA5  DA5  EN ENB CK CKB A5  AB5  VDD VSS pi6_hold
+XRB5  DB5  EN ENB CK CKB B5  BB5  VDD VSS pi6_hold
+XRA6  DA6  EN ENB CK CKB A6  AB6  VDD VSS pi6_hold
+XRB6  DB6  EN ENB CK CKB B6  BB6  VDD VSS pi6_hold
+XRA7  DA7  EN ENB CK CKB A7  AB7  VDD VSS pi6_hold
+XRB7  DB7  EN ENB CK CKB B7  BB7  VDD VSS pi6_hold
+XRA8  DA8  EN ENB CK CKB A8  AB8  VDD VSS pi6_hold
+XRB8  DB8  EN ENB CK CKB B8  BB8  VDD VSS pi6_hold
+XRA9  DA9  EN ENB CK CKB A9  AB9  VDD VSS pi6_hold
+XRB9  DB9  EN ENB CK CKB B9  BB9  VDD VSS pi6_hold
+XRA10 DA10 EN ENB CK CKB A10 AB10 VDD VSS pi6_hold
+XRB10 DB10 EN ENB CK CKB B10 BB10 VDD VSS pi6_hold
+XRA11 DA11 EN ENB CK CKB A11 AB11 VDD VSS pi6_hold
+XRB11 DB11 EN ENB CK CKB B11 BB11 VDD VSS pi6_hold
+XRA12 DA12 EN ENB CK CKB A12 AB12 VDD VSS pi6_hold
+XRB12 DB12 EN ENB CK CKB B12 BB12 VDD VSS pi6_hold
+XRA13 DA13 EN ENB CK CKB A13 AB13 VDD VSS pi6_hold
+XRB13 DB13 EN ENB CK CKB B13 BB13 VDD VSS pi6_hold
+XRA14 DA14 EN ENB CK CKB A14 AB14 VDD VSS pi6_hold
+XRB14 DB14 EN ENB CK CKB B14 BB14 VDD VSS pi6_hold
+XRA15 G5   EN ENB CK CKB A15  AB15  VDD VSS pi6_hold
+XRB15 GZ   EN ENB CK CKB B15  BB15  VDD VSS pi6_hold
 
 .ends pi6

@@ -20,13 +20,28 @@ Cw_tclk_n     tclk_n VSS    6f                                                  
 XMck_in_p    ck_b  CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ 2x N, balanced edges
 XMck_in_n    ck_b  CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ small pin load
 XMck_true_p  ck_p  ck_b  VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 2x N, balanced edges
-XMck_true_n  ck_p  ck_b  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ drives 12 clock gates
+XMck_true_n  ck_p  ck_b  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ output mux, latch, delay
 XMckb_in_p   ckb_b CKB   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ 2x N, balanced edges
 XMckb_in_n   ckb_b CKB   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ small pin load
 XMckb_true_p ck_n  ckb_b VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 2x N, balanced edges
-XMckb_true_n ck_n  ckb_b VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ drives 12 clock gates
+XMckb_true_n ck_n  ckb_b VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ output mux, latch, delay
 Cw_ck_p      ck_p  VSS   3.75f                                                                               $ wire, about 25 um
 Cw_ck_n      ck_n  VSS   3.75f                                                                               $ wire, about 25 um
+
+* Retiming clock, three gate delays late so that its falling edge lands
+* near the middle of the stream bits, whose TCLK path is gate delays too.
+XMretime_delay1_p      retime_stage1      ck_n               VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMretime_delay1_n      retime_stage1      ck_n               VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, delay stage
+XMretime_delay2_p      retime_stage2      retime_stage1      VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMretime_delay2_n      retime_stage2      retime_stage1      VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, delay stage
+XMretime_true_p        retime_p           retime_stage2      VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ 2x N, balanced edges
+XMretime_true_n        retime_p           retime_stage2      VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives 8 clock gates
+XMretime_comp_delay1_p retime_comp_stage1 ck_p               VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMretime_comp_delay1_n retime_comp_stage1 ck_p               VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, delay stage
+XMretime_comp_delay2_p retime_comp_stage2 retime_comp_stage1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMretime_comp_delay2_n retime_comp_stage2 retime_comp_stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, delay stage
+XMretime_comp_p        retime_n           retime_comp_stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ 2x N, balanced edges
+XMretime_comp_n        retime_n           retime_comp_stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives 8 clock gates
 
 * ----------------------------------------------------------------------------
 * Input register on TCLK
@@ -159,50 +174,53 @@ Cw_odd        odd           VSS    2.25f                                        
 * ----------------------------------------------------------------------------
 * Final 2:1 stage on CK
 * ----------------------------------------------------------------------------
-* Both streams are sampled on the falling CK edge, half a bit after
-* they change at a TCLK edge, so the TCLK to CK skew has 0.5 ns each side.
-XMretime_even_master_pass_n  retime_even_master_store ck_p                     even                    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMretime_even_master_pass_p  retime_even_master_store ck_n                     even                    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+* Both streams are sampled on the delayed falling CK edge, near the middle
+* of their 1 ns bits.
+* retiming flops
+XMretime_even_master_pass_n  retime_even_master_store retime_p                 even                    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_even_master_pass_p  retime_even_master_store retime_n                 even                    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
 XMretime_even_master_inv_p   retime_even_master       retime_even_master_store VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
 XMretime_even_master_inv_n   retime_even_master       retime_even_master_store VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
 XMretime_even_master_keep_pd retime_even_master_up    retime_even_master       VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_even_master_keep_pc retime_even_master_store ck_p                     retime_even_master_up   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_even_master_keep_nc retime_even_master_store ck_n                     retime_even_master_down VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_even_master_keep_pc retime_even_master_store retime_p                 retime_even_master_up   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_even_master_keep_nc retime_even_master_store retime_n                 retime_even_master_down VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
 XMretime_even_master_keep_nd retime_even_master_down  retime_even_master       VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_even_slave_pass_n   retime_even_slave_store  ck_n                     retime_even_master      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMretime_even_slave_pass_p   retime_even_slave_store  ck_p                     retime_even_master      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_even_slave_pass_n   retime_even_slave_store  retime_n                 retime_even_master      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_even_slave_pass_p   retime_even_slave_store  retime_p                 retime_even_master      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
 XMretime_even_slave_inv_p    late_even                retime_even_slave_store  VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
 XMretime_even_slave_inv_n    late_even                retime_even_slave_store  VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
 XMretime_even_slave_keep_pd  retime_even_slave_up     late_even                VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_even_slave_keep_pc  retime_even_slave_store  ck_n                     retime_even_slave_up    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_even_slave_keep_nc  retime_even_slave_store  ck_p                     retime_even_slave_down  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_even_slave_keep_pc  retime_even_slave_store  retime_n                 retime_even_slave_up    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_even_slave_keep_nc  retime_even_slave_store  retime_p                 retime_even_slave_down  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
 XMretime_even_slave_keep_nd  retime_even_slave_down   late_even                VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_master_pass_n   retime_odd_master_store  ck_p                     odd                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMretime_odd_master_pass_p   retime_odd_master_store  ck_n                     odd                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_odd_master_pass_n   retime_odd_master_store  retime_p                 odd                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_odd_master_pass_p   retime_odd_master_store  retime_n                 odd                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
 XMretime_odd_master_inv_p    retime_odd_master        retime_odd_master_store  VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
 XMretime_odd_master_inv_n    retime_odd_master        retime_odd_master_store  VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
 XMretime_odd_master_keep_pd  retime_odd_master_up     retime_odd_master        VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_master_keep_pc  retime_odd_master_store  ck_p                     retime_odd_master_up    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_master_keep_nc  retime_odd_master_store  ck_n                     retime_odd_master_down  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_odd_master_keep_pc  retime_odd_master_store  retime_p                 retime_odd_master_up    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_odd_master_keep_nc  retime_odd_master_store  retime_n                 retime_odd_master_down  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
 XMretime_odd_master_keep_nd  retime_odd_master_down   retime_odd_master        VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_slave_pass_n    retime_odd_slave_store   ck_n                     retime_odd_master       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMretime_odd_slave_pass_p    retime_odd_slave_store   ck_p                     retime_odd_master       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_odd_slave_pass_n    retime_odd_slave_store   retime_n                 retime_odd_master       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMretime_odd_slave_pass_p    retime_odd_slave_store   retime_p                 retime_odd_master       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
 XMretime_odd_slave_inv_p     late_odd                 retime_odd_slave_store   VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
 XMretime_odd_slave_inv_n     late_odd                 retime_odd_slave_store   VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
 XMretime_odd_slave_keep_pd   retime_odd_slave_up      late_odd                 VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_slave_keep_pc   retime_odd_slave_store   ck_n                     retime_odd_slave_up     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMretime_odd_slave_keep_nc   retime_odd_slave_store   ck_p                     retime_odd_slave_down   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_odd_slave_keep_pc   retime_odd_slave_store   retime_n                 retime_odd_slave_up     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMretime_odd_slave_keep_nc   retime_odd_slave_store   retime_p                 retime_odd_slave_down   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
 XMretime_odd_slave_keep_nd   retime_odd_slave_down    late_odd                 VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMhold_odd_pass_n            hold_odd_store           ck_p                     late_odd                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMhold_odd_pass_p            hold_odd_store           ck_n                     late_odd                VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
-XMhold_odd_inv_p             hold_odd_inverse         hold_odd_store           VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
-XMhold_odd_inv_n             hold_odd_inverse         hold_odd_store           VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
-XMhold_odd_keep_pd           hold_odd_up              hold_odd_inverse         VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMhold_odd_keep_pc           hold_odd_store           ck_p                     hold_odd_up             VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMhold_odd_keep_nc           hold_odd_store           ck_n                     hold_odd_down           VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMhold_odd_keep_nd           hold_odd_down            hold_odd_inverse         VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
-XMhold_odd_out_p             hold_odd                 hold_odd_inverse         VDD                     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
-XMhold_odd_out_n             hold_odd                 hold_odd_inverse         VSS                     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, drives the mux
+
+* odd bit held through CK low
+XMhold_odd_pass_n  hold_odd_store   ck_p             late_odd      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMhold_odd_pass_p  hold_odd_store   ck_n             late_odd      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, one gate load
+XMhold_odd_inv_p   hold_odd_inverse hold_odd_store   VDD           VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMhold_odd_inv_n   hold_odd_inverse hold_odd_store   VSS           VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, storage
+XMhold_odd_keep_pd hold_odd_up      hold_odd_inverse VDD           VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMhold_odd_keep_pc hold_odd_store   ck_p             hold_odd_up   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMhold_odd_keep_nc hold_odd_store   ck_n             hold_odd_down VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMhold_odd_keep_nd hold_odd_down    hold_odd_inverse VSS           VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, clocked keeper
+XMhold_odd_out_p   hold_odd         hold_odd_inverse VDD           VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N, balanced edges
+XMhold_odd_out_n   hold_odd         hold_odd_inverse VSS           VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, drives the mux
 
 * output mux, even bit while CK is high
 * Transmission gates fed by static drivers leave no floating stack node

@@ -136,3 +136,8 @@ def test_threshold_outside_the_swing_raises():
     time, pin = pin_wave(SENT)
     with pytest.raises(ValueError):
         write_bench.write_eye(time, pin, SENT, HIGH + 0.1, T_START)
+
+
+def test_empty_record_raises():
+    with pytest.raises(ValueError):
+        write_bench.write_eye([], [], SENT, level(0.5), T_START)
