@@ -16,15 +16,13 @@ Cw_clock_p  clock_p  VSS 3f                          $ wire, about 20 um
 * ----------------------------------------------------------------------------
 * Input and shift register
 * ----------------------------------------------------------------------------
-* In the slice the 270 degree slicer shares CK with its demux4 and its bit
-* moves soon after the edge, while the 180 degree bit reaches its demux4
-* only 200 ps ahead of the edge at slow. D is delayed by about the local
-* clock's insertion delay plus 30 ps, in loaded gates that track it.
-XMPIN      data_in_n          D                  VDD                VDD sky130_fd_pr__pfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ balanced edges into XCIN
-XMNIN      data_in_n          D                  VSS                VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ balanced edges into XCIN
-XCIN   data_in_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5             $ about 14 fF, sets the delay
+* In the slice the 270 degree slicer shares CK with its demux4, so its bit
+* may move soon after the edge, while the 180 degree bit reaches its demux4
+* only 200 ps ahead of the edge at slow. Three gates on D split the margin.
+XMPIN      data_in_n          D                  VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
+XMNIN      data_in_n          D                  VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, light load on the slicer
 XMPDLY     data_in            data_in_n          VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
-XMNDLY     data_in            data_in_n          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XMNDLY     data_in            data_in_n          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, hold delay
 XMPDAT     data_n             data_in            VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNDAT     data_n             data_in            VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, one pass gate
 * The register holds the inverted bit; the output drivers restore it.

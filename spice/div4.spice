@@ -83,7 +83,7 @@ XMNLH      load_slave_keep    clock_n            load_slave         VSS sky130_f
 * the edge CKB edge 750 ps later, which samples it in two of the demux4.
 * Part of its delay is an RC, which moves less over the corners than gates.
 XRLD   load_early load_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=2      $ about 2.5 kOhm with its head
-XCLD   load_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                  $ about 8 fF, 30 ps with XRLD
+XCLD   load_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                  $ about 8 fF, some 50 ps with XRLD and the flop
 XMPLD1     load_out_n         load_delayed       VDD                VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 1.5x, squares the RC edge
 XMNLD1     load_out_n         load_delayed       VSS                VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, squares the RC edge
 XMPLD2     LD                 load_out_n         VDD                VDD sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 3x, four demux4 and 200 um of wire
