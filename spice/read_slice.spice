@@ -32,10 +32,10 @@ Cw_pd_p   pd_p VSS 5f     $ wire, about 30 um
 Cw_pd_n   pd_n VSS 5f     $ wire, about 30 um
 Cw_pe_p   pe_p VSS 5f     $ wire, about 30 um
 Cw_pe_n   pe_n VSS 5f     $ wire, about 30 um
-Cw_ckd    ckd  VSS 15f    $ wire, about 100 um to slicers, demux and div4
-Cw_ckdb   ckdb VSS 15f    $ wire, about 100 um
-Cw_cke    cke  VSS 15f    $ wire, about 100 um
-Cw_ckeb   ckeb VSS 15f    $ wire, about 100 um
+Cw_ckd    ckd  VSS 15f    $ wire, about 100 um to a slicer, two demux and div4
+Cw_ckdb   ckdb VSS 6f     $ wire, about 40 um to one slicer
+Cw_cke    cke  VSS 6f     $ wire, about 40 um to one slicer
+Cw_ckeb   ckeb VSS 15f    $ wire, about 100 um to a slicer and two demux
 
 * ----------------------------------------------------------------------------
 * Slicers at 0, 90, 180 and 270 degrees
@@ -48,10 +48,14 @@ xs270 dq_in vref ckeb s270 s270b VDD VSS                    sa_slicer
 * ----------------------------------------------------------------------------
 * Demultiplexers and divider
 * ----------------------------------------------------------------------------
-xm000 s000 ckd  ld RD0 RD2 RD4 RD6 VDD VSS                  demux4
-xm180 s180 ckdb ld RD1 RD3 RD5 RD7 VDD VSS                  demux4
-xm090 s090 cke  ld RE0 RE2 RE4 RE6 VDD VSS                  demux4
-xm270 s270 ckeb ld RE1 RE3 RE5 RE7 VDD VSS                  demux4
+* Two clock domains 250 ps apart: LD, launched on data CK, only has to
+* settle before edge CKB some 750 ps later. Each slicer holds its decision
+* for a cycle, so the 0 degree stream is captured on edge CKB and the 90
+* degree stream on data CK. Edge bit RE(k) is the sample just before RD(k).
+xm000 s000 ckeb ld RD0 RD2 RD4 RD6 VDD VSS                  demux4
+xm180 s180 ckd  ld RD1 RD3 RD5 RD7 VDD VSS                  demux4
+xm090 s090 ckd  ld RE1 RE3 RE5 RE7 VDD VSS                  demux4
+xm270 s270 ckeb ld RE0 RE2 RE4 RE6 VDD VSS                  demux4
 xdiv  ckd RCLK ld VDD VSS                                   div4
 Cw_ld ld VSS 20f          $ wire, about 150 um to four demux
 
