@@ -106,3 +106,149 @@ block and kept in the order they were met.
      - The outputs were read 450 ps after the edge.
      - They are read 950 ps after; a trial is undecided only when Q and QB
        are within 10 % of VDD.
+
+4 Interpolator
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first-cut pi6 had 1204 transistors, and a 12 ns run of pi6 and
+       clk_buf took 118 CPU seconds, so the lane could not run in CI time.
+     - Every unit cell had its own four-way quadrant switches and phase
+       pairs, and the two-edge code check ran on static flops behind a
+       decoded hold register of 23 bits.
+     - pi6 was redrawn with 367 transistors: 16 unit tails on a row and
+       column steering tree, four shared phase pairs, TSPC flop banks, a
+       match line and a Gray-coded quadrant (5.5 CPU seconds for the same
+       run).
+   * - The local clock reached only 0.8 V in short pulses.
+     - One replica-biased inverter after AC coupling gave about 7 times gain
+       at 1 GHz on a 0.35 V swing.
+     - A five-transistor comparator on OUTP and OUTN, then an inverter
+       skewed to trip near 1 V.
+   * - 142 ps clock pulses on the code-step bench at typical (step 0 to 56).
+     - The update latch drove the 10 um sign switches directly, and its weak
+       pull-up held a quadrant bit at 0.85 V for a cycle.
+     - Two driver inverters after every latch output.
+   * - Output swing at slow was 207 mV, under 250 mV.
+     - The input shaping RC was too slow at high R and C, so the pairs did
+       not switch fully and the swing varied with the code.
+     - Phase pairs 5 um wide, shaping MIM 6 fF, loads 1 kohm.
+   * - At slow the update latch half-opened in a cycle where the two samples
+       disagreed.
+     - The flops' output pull-down, the match-line stacks and its pull-up
+       were too weak at 125 C.
+     - Flop output stage, match stacks and pull-up widened; comparator tail
+       90 uA.
+   * - The shortest CK pulse at slow is 252 ps against 375 ps (open).
+     - A -8 step across a quadrant boundary updates about 450 ps after the
+       output crossing at slow, which lands on the next crossing.
+     - Not fixed yet: the update must be timed midway between crossings.
+
+5 Clock buffer, divider and demultiplexer
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - clk_buf duty was 45.7 % at 250 mV swing.
+     - The first stage was biased by its own feedback resistor, and the
+       second stage's trip point was off.
+     - Both gates are biased from a shorted replica inverter through 20
+       kohm, and the second-stage PMOS is 2.8 um (0.5 to 2.1 % over
+       corners).
+   * - One LD launched on data CK could not be caught by four demux clocks
+       250 ps apart with a corner-independent order.
+     - A launch delay of 200 to 450 ps moves across a 250 ps slot.
+     - Only two demux clock domains remain (data CK and edge CKB, 750 ps
+       after LD's launch); LD margin is at least 192 ps at every corner.
+   * - LD reached the edge CKB demux only 44 ps before its sampling edge.
+     - The RC in the LD path added about 350 ps.
+     - RC cut to 2.5 kohm and 8 fF; LD arrives 300 to 570 ps after data CK.
+   * - The 270 degree stream had 23 ps of capture hold.
+     - The demux's own clock buffer delays its sampling by about 140 ps
+       after the slicer's clock.
+     - Three inverters of delay on D (an RC behind one inverter gave 31
+       errors in 256 at slow).
+   * - The demux bench overran 10 minutes at fast.
+     - Three runs of about 3 minutes each on a loaded machine.
+     - Shorter settling and 4 words for the +-47 ps runs; 30 minutes
+       allowed.
+
+6 Strobe path
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - A PMOS input pair in dqs_rx was off at a VDDQ common mode.
+     - VDD equals VDDQ at every corner.
+     - NMOS low-Vt pair with a 0.3 V load drop; the offset is set by a
+       resistor ratio on INN.
+   * - The low-time threshold spread from 0.45 to 0.73 ns over corners.
+     - Resistor and capacitor both rise at slow, and five gate delays
+       added to the slow side.
+     - Gate-oxide capacitor in place of MIM and fewer gates (454 to 697 ps).
+   * - The receiver took about 400 ps.
+     - The second-stage mirror diodes shut off and recovered slowly.
+     - Keep-alive sinks on the diodes and a 250 uA tail (about 300 ps).
+   * - The open delay was too long.
+     - Four gates in the open path.
+     - DQS goes straight into the set NAND, and GATE_OPEN is the latch node.
+   * - The bench missed the preamble's falling edge.
+     - The undriven strobe starts at 0 V differential.
+     - The edge finder starts from the driven level.
+
+7 Write path
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - A rising DOUT edge after a single 0 came 14 ps early.
+     - The clocked-inverter output mux kept charge on its stack node.
+     - Transmission gates fed by static drivers (1.4 ps spread).
+   * - Falling DOUT edges lagged rising ones by 12 to 22 ps.
+     - The PMOS side of the output chain was weak.
+     - Output PMOS at 2.6 times the NMOS width.
+   * - Retiming had about 0.1 ns of room at slow.
+     - The 1 Gb/s streams change 0.28 to 0.38 ns after TCLK at slow, close
+       to the falling CK edge.
+     - The retiming clock is three gate delays later.
+   * - The write eye was 0.42 UI wide at slow.
+     - dq_drv's pull-down was about 54 ohm at slow, its falling pad edge
+       took 225 ps against 132 ps rising, and its DIN buffer rose 76 ps late.
+     - NOR pre-driver stack 14 um, balanced DIN buffer (20/9 um), segment
+       NMOS 15 um and poly 14.5 um long: 0.805 UI at slow (ten recorded
+       trials, 0.42 to 0.83 UI).
+   * - A crowbar current flowed on the falling pad edge.
+     - With a 50 um pull-up PMOS, the 4 um turn-off PMOS released it 90 ps
+       after the pull-down turned on.
+     - Turn-off PMOS 10 um.
+   * - Rising edges crossed 0.7 VDDQ about 50 ps early at slow.
+     - With the poly high the pin's low level is about 0.46 VDDQ, so the
+       mid-swing sits near 0.73 VDDQ.
+     - The falling path gets the stronger pre-driver and leads by 10 to 20 ps.
+   * - Driver impedance misses 40 ohm +-15 % at slow (49 ohm) and fast (30
+       ohm pull-down) (open).
+     - The generic poly drifts +24 % at slow and -17 % at fast, and the pad
+       capacitance rules out a larger PMOS share.
+     - Not fixed: the logic's segment register is the calibration, and the
+       logic is not built.

@@ -35,7 +35,8 @@ WORDS          = 44            # four bits a TCLK period
 SETTLE         = 12e-9         # serialiser latency, channel and start-up
 MINIMUM_BITS   = 127
 VREF_RATIO     = 0.7           # mid-swing of the VDDQ-terminated pin
-PAD_REST_FF    = 270           # ESD, four slicer inputs and their wire
+SLICERS        = 4
+SLICER_LOAD_FF = 15            # input load budget of one slicer
 TIME_STEP      = 1e-12
 MAXIMUM_STEP   = 5e-12
 
@@ -86,7 +87,7 @@ def data_sources(corner, bits):
 # ----------------------------------------------------------------------------
 def deck(corner, bits, stop):
     return f"""\
-* write bench, serialiser and driver into the channel, {corner.name}
+* write bench, serialiser, driver and pad into the channel, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {WRITE_SLICE}
@@ -109,12 +110,13 @@ Xdecap_vddq vddq       vss  die_decap
 * data from the logic
 {data_sources(corner, bits)}
 
-* slice, OE high and segments S5 to S0 on
-Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vdd vdd vdd vdd vdd vdd pad vddq vdd vss write_slice
+* slice, OE high, segments S5 to S0 on, ODT off
+Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vdd vdd vdd vdd vdd vdd vss pad dq_in vddq vdd vss
++ write_slice
 
-* The pad's ESD and slicer inputs are not cells of this bench, so a
-* capacitor of their budgeted size stands in for them.
-Cpad_rest pad vss {PAD_REST_FF}f
+* The slicers are not cells of this bench, so their budgeted input load
+* stands in for them behind the pad.
+Cslicers dq_in vss {SLICERS * SLICER_LOAD_FF}f
 
 * channel and DRAM pin
 Xchannel    pin        pad  channel

@@ -3,9 +3,10 @@
 * ============================================================================
 * Upper level: connects the leaf blocks and carries the wire estimates of the
 * nets between them. It is included by the decks and never listed as a cell.
+* DQ_IN is the pad's output to the read slicers, which the bench loads.
 
 .subckt write_slice D0 D1 D2 D3 TCLK CKI CKIB OE S6 S5 S4 S3 S2 S1 S0
-+ PAD VDDQ VDD VSS
++ ODT_EN PAD DQ_IN VDDQ VDD VSS
 
 * ----------------------------------------------------------------------------
 * Serialiser and driver
@@ -13,6 +14,12 @@
 xser     D0 D1 D2 D3 TCLK CKI CKIB serial VDD VSS                 ser4
 xdriver  serial OE S6 S5 S4 S3 S2 S1 S0 PAD VDDQ VDD VSS         dq_drv
 Cw_serial serial VSS 7.5f  $ wire, about 50 um serialiser to driver
+
+* ----------------------------------------------------------------------------
+* Pad and termination
+* ----------------------------------------------------------------------------
+xpad     PAD DQ_IN ODT_EN VDDQ VSS                              dq_pad
+Cw_DQ_IN  DQ_IN  VSS 12f   $ wire, about 80 um pad to four slicers
 
 * ----------------------------------------------------------------------------
 * Routes from the logic and the clock spine
@@ -27,6 +34,7 @@ Cw_CKIB   CKIB   VSS 15f   $ wire, about 100 um
 
 * static enables
 Cw_OE     OE     VSS 15f   $ wire, about 100 um
+Cw_ODT_EN ODT_EN VSS 15f   $ wire, about 100 um
 Cw_S6     S6     VSS 15f   $ wire, about 100 um
 Cw_S5     S5     VSS 15f   $ wire, about 100 um
 Cw_S4     S4     VSS 15f   $ wire, about 100 um
