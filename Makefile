@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test unit signoff pending plots lane-slow lane-fast strobe-mismatch clean
+.PHONY: lane test unit signoff pending plots lane-slow lane-fast lane-quiet strobe-mismatch clean
 
 # ----------------------------------------------------------------------------
 # Read lane at typical
@@ -40,6 +40,9 @@ signoff:
 # ----------------------------------------------------------------------------
 strobe-mismatch:
 	$(SIGNOFF) sim signoff/duffel.toml strobe --corner typical --samples 50 -j 4
+
+lane-quiet:
+	$(SIGNOFF) sim signoff/duffel.toml lane_quiet --corner slow
 
 # ----------------------------------------------------------------------------
 # Plots

@@ -145,10 +145,19 @@ block and kept in the order they were met.
        were too weak at 125 C.
      - Flop output stage, match stacks and pull-up widened; comparator tail
        90 uA.
-   * - The shortest CK pulse at slow is 252 ps against 375 ps (open).
-     - A -8 step across a quadrant boundary updates about 450 ps after the
-       output crossing at slow, which lands on the next crossing.
-     - Not fixed yet: the update must be timed midway between crossings.
+   * - The shortest CK pulse at slow was 252 ps against 375 ps.
+     - The pseudo-NMOS match line rises in about 350 ps at slow, and the
+       mid-rail NAND behind it opened the update latch about 140 ps after
+       the clock fell, so the update landed on the next output crossing.
+     - A load gate that switches near 0.6 V on the match line (358 ps at
+       slow).
+   * - Quadrant-crossing -8 steps still gave 343 to 368 ps at slow.
+     - The fold decode went through minimum inverters and NOR gates, so the
+       unit current moved 150 to 250 ps after the logic bits, at the output
+       fall.
+     - Drive-size inverters and wider NOR gates in the fold decode (398 ps
+       at slow, 394 at typical, 408 at fast). Faster Gray drivers alone
+       gained only 12 ps, because they also drive a sign switch.
 
 5 Clock buffer, divider and demultiplexer
 =========================================

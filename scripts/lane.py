@@ -2,6 +2,7 @@
 # ============================================================================
 # lane.py   read lane: PRBS-7 from the DRAM pin to the demux
 # ============================================================================
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -165,8 +166,12 @@ wrdata pi_table.txt v(ck) v(cki_src)
 
 def choose_code(table, centre):
     """Data code whose CK edge lands nearest the eye centre, modulo one UI."""
+    if not table:
+        raise ValueError("empty PI table")
     codes = sorted(table)
-    phases = np.array([table[code] for code in codes])
+    phases = np.array([table[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(phases)) or not np.isfinite(centre):
+        raise ValueError("PI table or eye centre is not finite")
     distance = np.abs(pi_measure.wrap(phases - centre, UI))
     best = int(np.argmin(distance))
     return codes[best], float(distance[best])
@@ -314,6 +319,10 @@ def lane_figures(corner, time, signals):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="read lane at one corner")
+    parser.add_argument("--quiet", action="store_true",
+                        help="neighbouring slices draw no current (jitter reference)")
+    arguments = parser.parse_args()
     corner = ngspice.corner_from_environment()
 
     eye, threshold = pad_eye(corner)
@@ -324,7 +333,9 @@ def main():
           f"threshold {threshold:.3f} V; data code {code} puts CK "
           f"{distance * 1e12:.1f} ps from it, edge code {(code + 16) % 64}")
 
-    time, signals, cpu = run_lane(corner, code)
+    neighbours = 0 if arguments.quiet else 1
+    print(f"lane: neighbouring slices {'quiet' if arguments.quiet else 'switching'}")
+    time, signals, cpu = run_lane(corner, code, neighbours_active=neighbours)
     figures = lane_figures(corner, time, signals)
     figures["code"] = code
     figures["cpu_seconds_per_bit"] = cpu / (STOP / UI)

@@ -12,10 +12,10 @@ XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v
 .ends pi6_inv
 
 .subckt pi6_nor2 A B Y VDD VSS
-XMNA          Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
-XMNB          Y            B            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
-XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series, settles in 100 ps
-XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series, settles in 100 ps
+XMNA          Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
+XMNB          Y            B            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
+XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ two in series, settles in 100 ps
+XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ two in series, settles in 100 ps
 .ends pi6_nor2
 
 .subckt pi6_nand2 A B Y VDD VSS
@@ -273,7 +273,13 @@ Cw_match      match        VSS          6f                                      
 * The update latch opens in the low half of the clock when the samples
 * agree. Its input comes from the older bank, which holds until the next
 * rising edge, so closing the latch races nothing.
-XLOAD         clock_n      match        load_n       VDD VSS pi6_nand2
+* The load gate trips near 0.6 V on the match line. The pull-up is slowest
+* at slow, and a mid-rail trip there held the update back by 120 ps, into
+* the next output crossing.
+XMLOADC       load_n       clock_n      load_inner   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series, 25 fF of latch gates
+XMLOADM       load_inner   match        VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ trips near 0.6 V on the match line
+XMLOADP       load_n       clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ closes the latch on the rising clock
+XMLOADQ       load_n       match        VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum, keeps the trip low
 Cw_load_n     load_n       VSS          6f                                                                                                      $ wire, about 40 um
 
 * ----------------------------------------------------------------------------
@@ -303,12 +309,12 @@ XDGRAY0N      gray0_stored gray0_n      VDD VSS pi6_drive
 XDGRAY0       gray0_n      gray0        VDD VSS pi6_drive
 XDFOLD3N      fold3_stored fold3_n      VDD VSS pi6_drive
 XDFOLD3       fold3_n      fold3        VDD VSS pi6_drive
-XUI2          fold2_stored fold2_n      VDD VSS pi6_inv
-XUB2          fold2_n      fold2        VDD VSS pi6_inv
-XUI1          fold1_stored fold1_n      VDD VSS pi6_inv
-XUB1          fold1_n      fold1        VDD VSS pi6_inv
-XUI0          fold0_stored fold0_n      VDD VSS pi6_inv
-XUB0          fold0_n      fold0        VDD VSS pi6_inv
+XUI2          fold2_stored fold2_n      VDD VSS pi6_drive
+XUB2          fold2_n      fold2        VDD VSS pi6_drive
+XUI1          fold1_stored fold1_n      VDD VSS pi6_drive
+XUB1          fold1_n      fold1        VDD VSS pi6_drive
+XUI0          fold0_stored fold0_n      VDD VSS pi6_drive
+XUB0          fold0_n      fold0        VDD VSS pi6_drive
 Cw_gray1      gray1        VSS          6f                                                                                                      $ wire, about 40 um
 Cw_gray1_n    gray1_n      VSS          6f                                                                                                      $ wire, about 40 um
 Cw_gray0      gray0        VSS          6f                                                                                                      $ wire, about 40 um
@@ -325,10 +331,10 @@ XRON0         fold3        fold2        row_on0      VDD VSS pi6_nor2
 XRON1         fold3        fold2_n      row_on1      VDD VSS pi6_nor2
 XRON2         fold3_n      fold2        row_on2      VDD VSS pi6_nor2
 XRON3         fold3_n      fold2_n      row_on3      VDD VSS pi6_nor2
-XROFF0        row_on0      row_off0     VDD VSS pi6_inv
-XROFF1        row_on1      row_off1     VDD VSS pi6_inv
-XROFF2        row_on2      row_off2     VDD VSS pi6_inv
-XROFF3        row_on3      row_off3     VDD VSS pi6_inv
+XROFF0        row_on0      row_off0     VDD VSS pi6_drive
+XROFF1        row_on1      row_off1     VDD VSS pi6_drive
+XROFF2        row_on2      row_off2     VDD VSS pi6_drive
+XROFF3        row_on3      row_off3     VDD VSS pi6_drive
 Cw_row_on0    row_on0      VSS          5f                                                                                                      $ wire, about 35 um
 Cw_row_off0   row_off0     VSS          5f                                                                                                      $ wire, about 35 um
 Cw_row_on1    row_on1      VSS          5f                                                                                                      $ wire, about 35 um
