@@ -35,6 +35,17 @@ block and kept in the order they were met.
      - The first-cut pi6 had 1272 transistors, and each code was held 4 ns.
      - The lane measures the 16 even codes of half a turn, 3 ns each; pi6 is
        being redrawn to a budget of 400 transistors.
+   * - The whole transistor lane timed out after 40 minutes at typical; a
+       6 ns slice of it took 250 CPU seconds.
+     - The lane has 11,358 circuit equations, ngspice's default sparse
+       solver spent a third of the time factoring, and the 2 ps print step
+       capped every time step at 2 ps.
+     - ``.option klu`` and a 10 ps print step: 3 ns of lane in 21 s of
+       transient instead of 102 s, with the step still set by the
+       truncation error on every edge.
+   * - The lane's PI table at slow found no CK crossing in its last window.
+     - The run stopped exactly at the end of the last window.
+     - The run goes one period past the last window.
    * - No figure of a bench was read by signoff.
      - Benches printed dotted names (``pad.cap_ff = ...``); signoff reads
        bare names and adds the bench name.

@@ -28,6 +28,8 @@ MIN_BITS     = 127
 PRBS_SEED    = 0x7F
 CLOCK_SEED   = 1
 
+# KLU and a 10 ps print step: the default sparse solver and a 2 ps step cap
+# made the lane five times slower for the same waveforms
 CODE_HOLD    = 3e-9      # PI table: time at each code
 CODE_SETTLE  = 2e-9      # PI table: two-edge update and settling
 TABLE_CODES  = list(range(0, 32, 2))
@@ -93,7 +95,8 @@ xs2   dq_in vref 0 q2 q2b vdd 0 sa_slicer
 xs3   dq_in vref 0 q3 q3b vdd 0 sa_slicer
 xs4   dq_in vref 0 q4 q4b vdd 0 sa_slicer
 
-.tran 2p {stop * 1e9:.3f}n
+.option klu
+.tran 10p {stop * 1e9:.3f}n
 .control
 run
 wrdata pad_eye.txt v(dq_in) v(vref)
@@ -121,7 +124,8 @@ def pi_table(corner):
     code of half a turn is enough to place the data clock.
     """
     codes = TABLE_CODES
-    stop = len(codes) * CODE_HOLD
+    # one period past the last window, so that its crossing is inside the run
+    stop = len(codes) * CODE_HOLD + PERIOD
     cycles = int(np.ceil(stop / PERIOD)) + 1
     code_lines = []
     for bit in range(5, -1, -1):
@@ -147,7 +151,8 @@ xbuf outp outn ck ckb vdd 0 clk_buf
 Cload_ck  ck  0 60f
 Cload_ckb ckb 0 60f
 
-.tran 2p {stop * 1e9:.3f}n
+.option klu
+.tran 10p {stop * 1e9:.3f}n
 .control
 run
 wrdata pi_table.txt v(ck) v(cki_src)
@@ -244,7 +249,8 @@ xslice dq_pad dqs_pad dqsb_pad cki ckq ckib ckqb
 + rclk gate_open vdd_slice vddq_slice vdd_strobe vddq_strobe vss_die read_slice
 {logic_loads()}
 
-.tran 2p {STOP * 1e9:.3f}n
+.option klu
+.tran 10p {STOP * 1e9:.3f}n
 .control
 run
 wrdata lane.txt {" ".join(f"v({name})" for name in DATA_ORDER + EDGE_ORDER)} v(rclk) v(xslice.ckd) v(dq_pad) v(xslice.dq_in) v(xslice.vref) v(gate_open) v(xslice.dqs_rx_out) v(dqs_pad) v.xneighbours_vdd.vsense#branch vsense_vddq#branch vsense_vdds#branch vsense_vddqs#branch v(vdd_die,vss_die) v(vddq_die,vss_die)
