@@ -135,8 +135,11 @@ the test or run that covers it and its status at this revision.
        late, so votes pair edges with the wrong bits while the data-only lane
        passes.
      - serious
-     - See section 3.
-     - Bench ``demux`` at every corner, edge bits checked.
+     - The 0 and 270 degree streams are captured on edge CKB and the 90 and
+       180 degree streams on data CK, so LD, launched on data CK, has 750 ps
+       to reach the last demux and the load order is fixed at every corner.
+     - Bench ``demux`` at every corner, edge bits checked; the lane's vote
+       check at an off-centre code is not built.
      - See section 3.
    * - C2
      - After training, a write or an idle gap moves the code (write data
@@ -174,3 +177,60 @@ the test or run that covers it and its status at this revision.
      - Logic bench forced-tie case.
      - Not built: the logic does not exist yet; the rule is in the pending
        list.
+
+3 Status of the tests
+=====================
+
+The following table gives, for each finding with a built test, the row that
+holds it and its worst figure over the typical, slow and fast corners. All
+figures come from ``signoff run signoff/duffel.toml`` on the schematic
+netlists (no layout is extracted yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 32
+
+   * - ID
+     - Row
+     - Worst figure
+     - Status
+   * - R3
+     - codestep_pulse, codestep_order
+     - 393.6 ps shortest CK pulse (typical); no order error
+     - Met at every corner.
+   * - R4
+     - write_prbs, write_bits, write_eye_height, write_eye_width
+     - 0 errors in 149 bits; 515.6 mV and 0.805 UI (slow)
+     - Met at every corner.
+   * - R5
+     - rclk_jitter (slow, neighbours switching); bench lane_quiet
+     - LANE_JITTER
+     - The quiet-neighbour run is a make target (make lane-quiet), not in
+       CI; see signoff/pending.
+   * - R7
+     - pi_spacing (47 ps)
+     - 3.8 ps (typical)
+     - Met at every corner; budget.py is not built.
+   * - R8
+     - pad_cap
+     - 577.4 fF (slow)
+     - Met at every corner; a planted fault (ESD diodes sized for the
+       pair) must fail it, and does.
+   * - R9
+     - read_energy, read_energy_stretch
+     - LANE_ENERGY
+     - See the lane.
+   * - R10
+     - strobe_false_open, strobe_opens, strobe_offset
+     - 0 false opens; 51.8 mV designed offset
+     - Met at every corner without mismatch; 4 mismatch samples run by
+       hand, the 50-sample run is a make target (make strobe-mismatch).
+   * - R11, C1
+     - demux_bits, demux_ld_setup, demux_ld_hold, demux_window
+     - 0 errors in 384 data and edge bits; LD margin 192 ps (fast)
+     - Met at every corner, edge phase at 0 and +-47 ps.
+   * - C4
+     - pi_spacing_tight (15 ps)
+     - 3.8 ps (typical)
+     - Met at every corner on the schematic; the extracted pi6 does not
+       exist yet.

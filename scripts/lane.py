@@ -28,10 +28,8 @@ MIN_BITS     = 127
 PRBS_SEED    = 0x7F
 CLOCK_SEED   = 1
 
-# KLU and a 10 ps print step: the default sparse solver and a 2 ps step cap
-# made the lane five times slower for the same waveforms
-CODE_HOLD    = 3e-9      # PI table: time at each code
-CODE_SETTLE  = 2e-9      # PI table: two-edge update and settling
+CODE_HOLD    = 4e-9      # PI table: time at each code
+CODE_SETTLE  = 2.8e-9    # PI table: two-edge update and settling
 TABLE_CODES  = list(range(0, 32, 2))
 
 # Serial order of the demux outputs within one RCLK period, oldest first.
@@ -40,6 +38,9 @@ DATA_ORDER = ["rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7"]
 EDGE_ORDER = ["re0", "re1", "re2", "re3", "re4", "re5", "re6", "re7"]
 
 
+# Every deck runs on KLU with a 10 ps print step: the default sparse solver
+# and the 2 ps step cap that a 2 ps print step sets made the lane five times
+# slower for the same waveforms.
 def includes(corner, extra=()):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in extra]
@@ -118,6 +119,9 @@ wrdata pad_eye.txt v(dq_in) v(vref)
 # ----------------------------------------------------------------------------
 def pi_table(corner):
     """Phases of the even codes of the lower half turn.
+
+    Each reading window is 1.2 ns, so that it holds at least one crossing
+    even when the phase sits on a window edge and the clocks jitter.
 
     The upper half repeats the lower one 500 ps later, which samples the
     other bit of the pair, and the eye is many codes wide, so every second
@@ -308,13 +312,15 @@ def lane_figures(corner, time, signals):
     figures["rclk_jitter_pp_ps"] = jitter.pp * 1e12
 
     # energy: the slice's own read blocks, and one eighth of the strobe path
+    # The sense sources sit in series from the die rail into the slice, so
+    # their branch current is already positive out of the supply.
     bits = (time[-1] - COMPARE_FROM) / UI
     slice_energy = measure.energy_per_bit(
-        time, {"vdd": -signals["i_vdd"], "vddq": -signals["i_vddq"]},
+        time, {"vdd": signals["i_vdd"], "vddq": signals["i_vddq"]},
         {"vdd": signals["vdd_die"], "vddq": signals["vddq_die"]},
         bits, COMPARE_FROM, time[-1])
     strobe_energy = measure.energy_per_bit(
-        time, {"vdd": -signals["i_vdd_strobe"], "vddq": -signals["i_vddq_strobe"]},
+        time, {"vdd": signals["i_vdd_strobe"], "vddq": signals["i_vddq_strobe"]},
         {"vdd": signals["vdd_die"], "vddq": signals["vddq_die"]},
         bits, COMPARE_FROM, time[-1])
     figures["energy_pj_per_bit"] = (slice_energy.per_bit + strobe_energy.per_bit / 8) * 1e12
