@@ -204,7 +204,8 @@ netlists (no layout is extracted yet).
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - LANE_JITTER
+     - 34.0 ps at slow with the neighbours switching (typical 30.0, fast
+       19.3)
      - The quiet-neighbour run is a make target (make lane-quiet), not in
        CI; see signoff/pending.
    * - R7
@@ -218,8 +219,8 @@ netlists (no layout is extracted yet).
        pair) must fail it, and does.
    * - R9
      - read_energy, read_energy_stretch
-     - LANE_ENERGY
-     - See the lane.
+     - 12.9 pJ/bit at typical
+     - Met, the stretch row too.
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
      - 0 false opens; 51.8 mV designed offset
