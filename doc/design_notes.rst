@@ -46,6 +46,13 @@ block and kept in the order they were met.
    * - The lane's PI table at slow found no CK crossing in its last window.
      - The run stopped exactly at the end of the last window.
      - The run goes one period past the last window.
+   * - The lane's energy measure refused its first full run (negative
+       average power from VDD and VDDQ).
+     - The sense sources sit in series from the die rail into the slice, so
+       their branch current is positive out of the supply, and the bench
+       negated it as for a supply source.
+     - The bench passes the branch current as it is; the measure's sign
+       check stays.
    * - No figure of a bench was read by signoff.
      - Benches printed dotted names (``pad.cap_ff = ...``); signoff reads
        bare names and adds the bench name.

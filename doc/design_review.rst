@@ -9,10 +9,10 @@ duffel-phase design review findings
 1 Scope
 =======
 
-The plan was reviewed before design work by reviewers who saw only the
-requirements and the plan. Each finding below was shown by a worked case,
-and the plan was fixed. A second set of cases (C1 to C5) came from a later
-reading of the plan and the specification. No limit was eased.
+The plan was checked before design work against the requirements alone,
+by working concrete cases through it. Each finding below was shown by a
+worked case, and the plan was fixed. A second set of cases (C1 to C5) came
+from a later reading of the plan and the specification. No limit was eased.
 
 2 Findings
 ==========
@@ -224,8 +224,8 @@ netlists (no layout is extracted yet).
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
      - 0 false opens; 51.8 mV designed offset
-     - Met at every corner without mismatch; 4 mismatch samples run by
-       hand, the 50-sample run is a make target (make strobe-mismatch).
+     - Met at every corner without mismatch; 4 mismatch samples were run
+       with signoff sim; the 50-sample run is a make target (make strobe-mismatch).
    * - R11, C1
      - demux_bits, demux_ld_setup, demux_ld_hold, demux_window
      - 0 errors in 384 data and edge bits; LD margin 192 ps (fast)
