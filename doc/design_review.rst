@@ -204,10 +204,11 @@ netlists (no layout is extracted yet).
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 34.0 ps at slow with the neighbours switching (typical 30.0, fast
-       19.3)
-     - The quiet-neighbour run is a make target (make lane-quiet), not in
-       CI; see signoff/pending.
+     - 34.0 ps at slow with the neighbours switching, 10.3 ps with them
+       quiet (typical 26.7, fast 19.3, switching)
+     - Met. The quiet-neighbour run is the make target lane-quiet, run once
+       at slow and recorded here; it is not in CI because it doubles the
+       lane's cost.
    * - R7
      - pi_spacing (47 ps)
      - 3.8 ps (typical)

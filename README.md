@@ -33,17 +33,16 @@ parts in bench/ and scripts/duffel/.
 ## 2 Results
 
 Every figure below comes from ngspice on the schematic netlists of the
-blocks (no layout is extracted yet and no model is built). The read-lane
-figures come from `signoff sim signoff/duffel.toml lane --corner C`, each a
-single run of 136 compared bits after a 40 ns preamble; all other figures
-come from `signoff run signoff/duffel.toml`, worst over the typical, slow
-and fast corners. The following table lists them.
+blocks (no layout is extracted yet and no model is built), in the run of
+`make test` (`signoff run signoff/duffel.toml`) on a clean clone of this
+revision. Each read-lane figure is a single run of 136 compared bits after a
+40 ns preamble. The following table lists them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | lane bit errors, PRBS-7 at 2 Gb/s | 0 | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane |
-| read eye at the pad, height / width | | 555 mV / 0.87 UI | 579 mV / 0.82 UI | 549 mV / 0.80 UI | schematic, lane |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 30.0 ps | 34.0 ps | 19.3 ps | schematic, lane |
+| read eye at the pad, height / width | | 564 mV / 0.88 UI | 579 mV / 0.82 UI | 549 mV / 0.80 UI | schematic, lane |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 26.7 ps | 34.0 ps | 19.3 ps | schematic, lane |
 | read-path energy | 25 pJ/bit at typical (stretch 15) | 12.9 pJ/bit | 10.5 pJ/bit | 15.8 pJ/bit | schematic, lane |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
@@ -57,7 +56,12 @@ and fast corners. The following table lists them.
 
 Read-lane energy at typical is 6.3 mW from VDD and 15.4 mW from VDDQ (mostly
 the DQ termination) for the slice, plus one eighth of the strobe path's
-32.9 mW. The lane runs the schematic pi6 at a data code chosen from its own block runs
+32.9 mW. The lane costs 4.3 to 5.8 CPU seconds a simulated bit, against a
+planned 1.5, and the whole of `make test` took 23 minutes on 8 cores.
+
+The recovered-clock jitter is made by the neighbouring slices: at slow it is
+34.0 ps with them switching and 10.3 ps with them quiet (`make lane-quiet`,
+one run of the same deck with the neighbours' loads off). The lane runs the schematic pi6 at a data code chosen from its own block runs
 at that corner (the PI's code-to-phase table and the eye centre at the pad),
 not the extracted pi6 at a code found by the logic on the model, which the
 row lane_prbs asks for; signoff marks it met on the schematic. The short lane runs prove no low error rate: 136 bits were
