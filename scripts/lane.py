@@ -120,12 +120,11 @@ wrdata pad_eye.txt v(dq_in) v(vref)
 def pi_table(corner):
     """Phases of the even codes of the lower half turn.
 
-    Each reading window is 1.2 ns, so that it holds at least one crossing
-    even when the phase sits on a window edge and the clocks jitter.
-
     The upper half repeats the lower one 500 ps later, which samples the
     other bit of the pair, and the eye is many codes wide, so every second
-    code of half a turn is enough to place the data clock.
+    code of half a turn is enough to place the data clock. Each reading
+    window is 1.2 ns, so that it holds at least one crossing even when the
+    phase sits on a window edge and the clocks jitter.
     """
     codes = TABLE_CODES
     # one period past the last window, so that its crossing is inside the run
