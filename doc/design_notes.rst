@@ -63,6 +63,12 @@ block and kept in the order they were met.
    * - Two LC cells a section were 5.9 ps off a continuous line at 5 GHz.
      - Too few cells for the frequency.
      - Three cells a section (3 ps at 5 GHz).
+   * - A scratch interpolator run grew to 21 GB and was stopped.
+     - A PWL source had a single point.
+     - Every PWL in the benches ends with a hold point.
+   * - ngspice rejected the channel section's parameters.
+     - ``pi`` is not defined inside subcircuit parameter expressions.
+     - The constant 6.283185 is written out.
    * - Lumping the loss every 50 ps was 1.5 dB off at 5 GHz.
      - The periodic lumps reflect near 10 GHz.
      - That option was rejected.
