@@ -57,7 +57,7 @@ revision. Each read-lane figure is a single run of 136 compared bits after a
 Read-lane energy at typical is 6.3 mW from VDD and 15.4 mW from VDDQ (mostly
 the DQ termination) for the slice, plus one eighth of the strobe path's
 32.9 mW. The lane costs 4.3 to 5.8 CPU seconds a simulated bit, against a
-planned 1.5, and the whole of `make test` took 21 to 23 minutes on 8 cores.
+planned 1.5, and the whole of `make test` took 21 to 26 minutes on 8 cores (three clean-clone runs).
 
 The recovered-clock jitter is made by the neighbouring slices: at slow it is
 34.0 ps with them switching and 10.3 ps with them quiet (`make lane-quiet`,
