@@ -53,3 +53,27 @@ plots:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+RTL       := $(wildcard rtl/*.sv)
+
+.PHONY: rtl-lint rtl-synth
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module duffel_logic $(RTL)
+
+rtl-synth:
+	@mkdir -p build
+	$(YOSYS) -q -p "read_slang $(RTL) --top duffel_logic; synth -top duffel_logic; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/rtl_synth.txt stat"
+
+# ----------------------------------------------------------------------------
+# Model and logic
+# ----------------------------------------------------------------------------
+.PHONY: logic
+
+logic:
+	$(SIGNOFF) sim signoff/duffel.toml logic --out build/sim_model
