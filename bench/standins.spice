@@ -15,7 +15,7 @@
 * ----------------------------------------------------------------------------
 * Pad, reference, driver
 * ----------------------------------------------------------------------------
-.subckt dq_pad PAD OUT ODT_EN VDDQ VSS
+.subckt dq_pad PAD OUT T4 T3 T2 T1 T0 VDDQ VSS
 Rodt   PAD VDDQ 60
 Cesd   PAD VSS  200f
 Rseries PAD OUT 2

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from duffel import ngspice  # noqa: E402
+from duffel import ngspice, trim  # noqa: E402
 from duffel.ngspice import SimulationError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -22,7 +22,6 @@ SWEEP_POINTS   = 61
 MINIMUM_DROP   = 0.01      # in VDDQ, below it the termination current is too small
 SLICERS        = 4
 WIRE_FF        = 12        # pad to four slicers, as in the read slice
-SEGMENTS_ON    = 6
 LEAK_POINTS    = 19
 
 CLOCK_PERIOD   = 1e-9
@@ -124,8 +123,13 @@ def supplies(corner):
 
 
 def driver(oe, segments):
-    enables = " ".join("oe_high" if k < segments else "0" for k in reversed(range(7)))
+    enables = trim.code_nodes(segments, trim.DRIVER_SEGMENTS, "oe_high", "0")
     return f"XDRV din {oe} {enables} pad vddq vdd 0 dq_drv\n"
+
+
+def pad(odt, high="vdd"):
+    legs = trim.code_nodes(odt, trim.ODT_LEGS, high, "0")
+    return f"XPAD pad out {legs} vddq 0 dq_pad\n"
 
 
 def slicers(clocks):
@@ -133,7 +137,7 @@ def slicers(clocks):
                    for k, clock in enumerate(clocks))
 
 
-def capacitance_deck(corner):
+def capacitance_deck(corner, odt):
     """Both static clock levels: the slicer inputs load the pad more while latched."""
     bias = VREF_RATIO * corner.vddq
     readout = ("let pad_ire_{0} = real(-i(vpad))\nlet pad_iim_{0} = imag(-i(vpad))\n"
@@ -142,7 +146,7 @@ def capacitance_deck(corner):
     return (header(corner, "pad capacitance")
             + supplies(corner)
             + f"VPAD pad 0 DC {bias:.6g} AC 1\n"
-            + "XPAD pad out vddq vddq 0 dq_pad\n"
+            + pad(odt)
             + f"Cw_out out 0 {WIRE_FF}f\n"
             + "XREF vref vddq 0 vref_gen\n"
             + "VCLK clk 0 0\n"
@@ -157,15 +161,21 @@ def capacitance_deck(corner):
             + ".endc\n.end\n")
 
 
-def termination_deck(corner):
-    step = (1 - SWING_LOW) * corner.vddq / (SWEEP_POINTS - 1)
+def termination_deck(corner, odt):
+    """The swing at the code, then every leg off over the whole pad range."""
+    vq = corner.vddq
+    step = (1 - SWING_LOW) * vq / (SWEEP_POINTS - 1)
     return (header(corner, "termination")
-            + f"VDDQ vddq 0 {corner.vddq}\n"
-            + f"VPAD pad 0 DC {corner.vddq}\n"
-            + "XPAD pad out vddq vddq 0 dq_pad\n"
-            + f".dc VPAD {SWING_LOW * corner.vddq:.6g} {corner.vddq + step / 2:.6g} {step:.6g}\n"
+            + f"VDDQ vddq 0 {vq}\n"
+            + f"VCODE code 0 {corner.vdd}\n"
+            + f"VPAD pad 0 DC {vq}\n"
+            + pad(odt, "code")
+            + f".dc VPAD {SWING_LOW * vq:.6g} {vq + step / 2:.6g} {step:.6g}\n"
             + ".control\nrun\n"
             + "wrdata termination.dat v(pad) i(vpad)\n"
+            + "alter VCODE dc=0\n"
+            + f"dc VPAD 0 {vq:.6g} {vq / (LEAK_POINTS - 1):.6g}\n"
+            + "wrdata odt_off.dat i(vpad)\n"
             + ".endc\n.end\n")
 
 
@@ -203,7 +213,7 @@ def kickback_deck(corner):
             + ".endc\n.end\n")
 
 
-def driver_deck(corner):
+def driver_deck(corner, segments):
     vq = corner.vddq
     return (header(corner, "driver strength")
             + supplies(corner)
@@ -211,7 +221,7 @@ def driver_deck(corner):
             + f"VOE oe 0 {vq}\n"
             + f"VDIN din 0 {vq}\n"
             + f"VPAD pad 0 DC {vq / 2:.6g}\n"
-            + driver("oe", SEGMENTS_ON)
+            + driver("oe", segments)
             + ".control\n"
             + "op\nlet pullup_current = i(vpad)\nprint pullup_current\n"
             + "alter VDIN dc=0\n"
@@ -222,7 +232,7 @@ def driver_deck(corner):
             + ".endc\n.end\n")
 
 
-def edge_deck(corner):
+def edge_deck(corner, segments):
     vq = corner.vddq
     width = DATA_HIGH - DATA_EDGE
     return (header(corner, "driver edges")
@@ -231,8 +241,8 @@ def edge_deck(corner):
             + f"VOE oe 0 {vq}\n"
             + f"VDIN dinx 0 PULSE(0 {corner.vdd} 0.5n {DATA_EDGE:.6g} {DATA_EDGE:.6g} {width:.6g} 4n)\n"
             + f"RDIN dinx din {DATA_OHMS}\n"
-            + driver("oe", SEGMENTS_ON)
-            + "XPAD pad out 0 vddq 0 dq_pad\n"
+            + driver("oe", segments)
+            + pad(0)
             + f"VTT vtt 0 {vq / 2:.6g}\n"
             + f"RLINE pad vtt {LINE_OHMS}\n"
             + f".tran 1p {EDGE_STOP:.6g}\n"
@@ -249,8 +259,8 @@ def edge_deck(corner):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def measure_capacitance(corner):
-    log = ngspice.run(capacitance_deck(corner), "capacitance", corner.folder)
+def measure_capacitance(corner, odt):
+    log = ngspice.run(capacitance_deck(corner, odt), "capacitance", corner.folder)
     capacitance = []
     for level in ["low", "high"]:
         names = [f"pad_{part}_{level}" for part in ["ire", "iim", "vre", "vim"]]
@@ -261,13 +271,15 @@ def measure_capacitance(corner):
     return {"cap_ff": max(capacitance) * 1e15}
 
 
-def measure_termination(corner):
-    ngspice.run(termination_deck(corner), "termination", corner.folder)
+def measure_termination(corner, odt):
+    ngspice.run(termination_deck(corner, odt), "termination", corner.folder)
     _, wave = ngspice.read_wrdata(corner.folder / "termination.dat", ["pad", "current"])
     resistance = termination_resistance(corner.vddq, wave["pad"], wave["current"],
                                         MINIMUM_DROP * corner.vddq)
+    _, off = ngspice.read_wrdata(corner.folder / "odt_off.dat", ["current"])
     return {"odt_ohm_min": float(np.min(resistance)),
-            "odt_ohm_max": float(np.max(resistance))}
+            "odt_ohm_max": float(np.max(resistance)),
+            "odt_off_leak_ua": peak_leakage(off["current"]) * 1e6}
 
 
 def measure_reference(corner):
@@ -282,8 +294,8 @@ def measure_reference(corner):
     return figures
 
 
-def measure_driver(corner):
-    log = ngspice.run(driver_deck(corner), "driver", corner.folder)
+def measure_driver(corner, segments):
+    log = ngspice.run(driver_deck(corner, segments), "driver", corner.folder)
     found = ngspice.measures(log, ["pullup_current", "pulldown_current"])
     half = corner.vddq / 2
     # i(VPAD) is the current that the driver pushes into the pad source
@@ -291,7 +303,7 @@ def measure_driver(corner):
                "drv_pulldown_ohm": output_resistance(0.0, half, found["pulldown_current"])}
     _, wave = ngspice.read_wrdata(corner.folder / "leakage.dat", ["current"])
     figures["drv_hiz_leak_ua"] = peak_leakage(wave["current"]) * 1e6
-    log = ngspice.run(edge_deck(corner), "edges", corner.folder)
+    log = ngspice.run(edge_deck(corner, segments), "edges", corner.folder)
     found = ngspice.measures(log, ["rise_time", "fall_time"])
     figures["drv_rise_ps"] = found["rise_time"] * 1e12
     figures["drv_fall_ps"] = found["fall_time"] * 1e12
@@ -301,11 +313,14 @@ def measure_driver(corner):
 def main():
     try:
         corner = ngspice.corner_from_environment()
-        figures = {}
-        figures.update(measure_capacitance(corner))
-        figures.update(measure_termination(corner))
+        odt = trim.odt_code(corner)
+        segments = trim.driver_code(corner)
+        print(f"pad: {trim.describe(odt, segments)}")
+        figures = {"odt_code": odt.code, "drv_code": segments.code}
+        figures.update(measure_capacitance(corner, odt.code))
+        figures.update(measure_termination(corner, odt.code))
         figures.update(measure_reference(corner))
-        figures.update(measure_driver(corner))
+        figures.update(measure_driver(corner, segments.code))
     except (SimulationError, ValueError) as error:
         print(f"pad bench failed: {error}", file=sys.stderr)
         return 1

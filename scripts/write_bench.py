@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from duffel import measure, ngspice, stimulus  # noqa: E402
+from duffel import measure, ngspice, stimulus, trim  # noqa: E402
 from duffel.ngspice import SimulationError  # noqa: E402
 
 WRITE_SLICE = ROOT / "spice" / "write_slice.spice"
@@ -85,7 +85,9 @@ def data_sources(corner, bits):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(corner, bits, stop):
+def deck(corner, bits, stop, segments):
+    enables = trim.code_nodes(segments, trim.DRIVER_SEGMENTS, "vdd", "vss")
+    legs = trim.code_nodes(0, trim.ODT_LEGS, "vdd", "vss")
     return f"""\
 * write bench, serialiser, driver and pad into the channel, {corner.name}
 .include {corner.header}
@@ -110,8 +112,8 @@ Xdecap_vddq vddq       vss  die_decap
 * data from the logic
 {data_sources(corner, bits)}
 
-* slice, OE high, segments S5 to S0 on, ODT off
-Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vdd vdd vdd vdd vdd vdd vss pad dq_in vddq vdd vss
+* slice, OE high, segments at the driver code, ODT off
+Xslice d0 d1 d2 d3 tclk ck ckb vdd {enables} {legs} pad dq_in vddq vdd vss
 + write_slice
 
 * The slicers are not cells of this bench, so their budgeted input load
@@ -189,11 +191,15 @@ def figures(time, waves, bits, corner):
 
 def main():
     corner = ngspice.corner_from_environment()
+    driver = trim.driver_code(corner)
+    print(f"write: {trim.describe(driver=driver)}")
     bits = serial_bits()
     stop = WORDS * TCLK_PERIOD
-    ngspice.run(deck(corner, bits, stop), "write", corner.folder)
+    ngspice.run(deck(corner, bits, stop, driver.code), "write", corner.folder)
     time, waves = ngspice.read_wrdata(corner.folder / "write.dat", SIGNALS)
-    for name, value in figures(time, waves, bits, corner).items():
+    found = figures(time, waves, bits, corner)
+    found["drv_code"] = driver.code
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,7 +1,7 @@
 * ============================================================================
-* dq_pad.spice   DQ pad with ESD diodes and switched termination
+* dq_pad.spice   DQ pad with ESD diodes and trimmed termination
 * ============================================================================
-.subckt dq_pad PAD OUT ODT_EN VDDQ VSS
+.subckt dq_pad PAD OUT T4 T3 T2 T1 T0 VDDQ VSS
 
 * ----------------------------------------------------------------------------
 * ESD diodes
@@ -14,15 +14,53 @@ Xesd_p         PAD       VDDQ      sky130_fd_pr__diode_pd2nw_05v5_esd  area=93.5
 * ----------------------------------------------------------------------------
 * Termination
 * ----------------------------------------------------------------------------
-* gate inverter
-XPinv          ODT_GATE  ODT_EN    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=4   l=0.15 nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 ns into the switch gate
-XNinv          ODT_GATE  ODT_EN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2   l=0.15 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 ns into the switch gate
+* Legs 0 to 2 give 73 ohm, leg 3 brings it to 60 ohm and leg 4 to 49 ohm at
+* typical. Codes 3, 4 and 5 thus step by about 1.22, the square root of a
+* leg's spread from fast to slow, so every corner has a code near 60 ohm.
+* The poly widths hold the current density to 1.4 mA/um, which legs 0 to 2
+* reach at the lowest pad level at fast.
 
-* switch and poly
-XPodt          ODT_MID   ODT_GATE  VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=300 l=0.15 nf=30  ad=43.5 as=46.4 pd=309 ps=329    $ about 11 ohm, keeps the 60 ohm linear
-Xrodt          ODT_MID   PAD       sky130_fd_pr__res_generic_po  w=16 l=13.6 r=7.3                                           $ 41 ohm body, r: two heads of 44 licons
-Cpoly_ODT_MID  ODT_MID   VSS       11.6f                                                                                     $ poly over field, half of 218 um2
-Cpoly_PAD      PAD       VSS       11.6f                                                                                     $ poly over field, half of 218 um2
+* gate inverters, static
+XPinv0         ODT_G0    T0        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=2   l=0.15 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ about 1 ns into the switch gate
+XNinv0         ODT_G0    T0        VSS   VSS   sky130_fd_pr__nfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 1 ns into the switch gate
+XPinv1         ODT_G1    T1        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=2   l=0.15 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ about 1 ns into the switch gate
+XNinv1         ODT_G1    T1        VSS   VSS   sky130_fd_pr__nfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 1 ns into the switch gate
+XPinv2         ODT_G2    T2        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=2   l=0.15 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ about 1 ns into the switch gate
+XNinv2         ODT_G2    T2        VSS   VSS   sky130_fd_pr__nfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 1 ns into the switch gate
+XPinv3         ODT_G3    T3        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 1 ns into the switch gate
+XNinv3         ODT_G3    T3        VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 1 ns into the switch gate
+XPinv4         ODT_G4    T4        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 0.5 ns into the switch gate
+XNinv4         ODT_G4    T4        VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 0.5 ns into the switch gate
+
+* legs 0 to 2, 219 ohm each
+* Legs that are on at every corner get a switch of a tenth of the leg. The
+* pad then sees its drain and channel through the poly only weakly, and the
+* leg stays linear over the swing.
+XPodt0         ODT_M0    ODT_G0    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=160 l=0.15 nf=32  ad=23.2 as=24.65 pd=169.3 ps=179.9  $ about 21 ohm, a tenth of the leg
+Xrodt0         ODT_M0    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.45 r=26.7                                        $ 171 ohm body, r: two heads of 12 licons
+XPodt1         ODT_M1    ODT_G1    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=160 l=0.15 nf=32  ad=23.2 as=24.65 pd=169.3 ps=179.9  $ about 21 ohm, a tenth of the leg
+Xrodt1         ODT_M1    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.45 r=26.7                                        $ 171 ohm body, r: two heads of 12 licons
+XPodt2         ODT_M2    ODT_G2    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=160 l=0.15 nf=32  ad=23.2 as=24.65 pd=169.3 ps=179.9  $ about 21 ohm, a tenth of the leg
+Xrodt2         ODT_M2    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.45 r=26.7                                        $ 171 ohm body, r: two heads of 12 licons
+
+* leg 3, 337 ohm
+XPodt3         ODT_M3    ODT_G3    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=55  l=0.15 nf=10  ad=7.975 as=9.57 pd=57.9 ps=69.48   $ about 62 ohm, a fifth of the leg, off only at fast
+Xrodt3         ODT_M3    PAD       sky130_fd_pr__res_generic_po  w=2.9 l=13.85 r=40                                          $ 235 ohm body, r: two heads of 8 licons
+
+* leg 4, 276 ohm
+* Leg 4 is off at typical, where its drain loads the pad fully, and on at
+* slow, where the pad sees the switch through the poly. A switch of two
+* fifths of the leg balances the two.
+XPodt4         ODT_M4    ODT_G4    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=32  l=0.15 nf=6   ad=4.64 as=6.187 pd=33.74 ps=44.99  $ about 107 ohm, two fifths of the leg
+Xrodt4         ODT_M4    PAD       sky130_fd_pr__res_generic_po  w=3.5 l=8.91 r=35.6                                         $ 125 ohm body, r: two heads of 9 licons
+
+* poly over field, heads included
+Cpoly_ODT_M0   ODT_M0    VSS       4.1f                                                                                      $ half of 77 um2
+Cpoly_ODT_M1   ODT_M1    VSS       4.1f                                                                                      $ half of 77 um2
+Cpoly_ODT_M2   ODT_M2    VSS       4.1f                                                                                      $ half of 77 um2
+Cpoly_ODT_M3   ODT_M3    VSS       2.5f                                                                                      $ half of 46 um2
+Cpoly_ODT_M4   ODT_M4    VSS       2f                                                                                        $ half of 38 um2
+Cpoly_PAD      PAD       VSS       16.8f                                                                                     $ pad halves of the five legs
 
 * ----------------------------------------------------------------------------
 * Series resistor to the slicers
@@ -32,7 +70,15 @@ Xrser          PAD       OUT       sky130_fd_pr__res_generic_po  w=4 l=2 r=30.4 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw_PAD         PAD       VSS       8f                                                                                        $ wire, about 40 um
-Cw_ODT_MID     ODT_MID   VSS       3f                                                                                        $ wire, about 20 um
-Cw_ODT_GATE    ODT_GATE  VSS       6f                                                                                        $ wire, about 40 um
+Cw_PAD         PAD       VSS       10f                                                                                       $ wire, about 50 um along the legs
+Cw_ODT_M0      ODT_M0    VSS       1.5f                                                                                      $ wire, about 10 um
+Cw_ODT_M1      ODT_M1    VSS       1.5f                                                                                      $ wire, about 10 um
+Cw_ODT_M2      ODT_M2    VSS       1.5f                                                                                      $ wire, about 10 um
+Cw_ODT_M3      ODT_M3    VSS       1.5f                                                                                      $ wire, about 10 um
+Cw_ODT_M4      ODT_M4    VSS       1.5f                                                                                      $ wire, about 10 um
+Cw_ODT_G0      ODT_G0    VSS       3f                                                                                        $ wire, about 20 um
+Cw_ODT_G1      ODT_G1    VSS       3f                                                                                        $ wire, about 20 um
+Cw_ODT_G2      ODT_G2    VSS       3f                                                                                        $ wire, about 20 um
+Cw_ODT_G3      ODT_G3    VSS       3f                                                                                        $ wire, about 20 um
+Cw_ODT_G4      ODT_G4    VSS       3f                                                                                        $ wire, about 20 um
 .ends dq_pad

@@ -8,18 +8,23 @@
 * of the energy can be booked apart: it serves the eight slices of a byte.
 
 .subckt read_slice DQ DQS DQSB CKI CKQ CKIB CKQB
-+ CD5 CD4 CD3 CD2 CD1 CD0 CE5 CE4 CE3 CE2 CE1 CE0 ODT_EN GATE_EN
++ CD5 CD4 CD3 CD2 CD1 CD0 CE5 CE4 CE3 CE2 CE1 CE0 T4 T3 T2 T1 T0 GATE_EN
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7
 + RCLK GATE_OPEN VDD VDDQ VDD_S VDDQ_S VSS
 
 * ----------------------------------------------------------------------------
 * Pad, termination and reference
 * ----------------------------------------------------------------------------
-xpad     DQ dq_in ODT_EN VDDQ VSS                           dq_pad
+xpad     DQ dq_in T4 T3 T2 T1 T0 VDDQ VSS                   dq_pad
 xdriver  VSS VSS VSS VSS VSS VSS VSS VSS VSS DQ VDDQ VDD VSS dq_drv
 xvref    vref VDDQ VSS                                      vref_gen
 Cw_dq_in dq_in VSS 12f    $ wire, about 80 um pad to four slicers
 Cw_vref  vref  VSS 12f    $ wire, about 80 um to four slicers
+Cw_T4    T4    VSS 22.5f  $ wire, about 150 um to the DQ and strobe pads
+Cw_T3    T3    VSS 22.5f  $ wire, about 150 um to the DQ and strobe pads
+Cw_T2    T2    VSS 22.5f  $ wire, about 150 um to the DQ and strobe pads
+Cw_T1    T1    VSS 22.5f  $ wire, about 150 um to the DQ and strobe pads
+Cw_T0    T0    VSS 22.5f  $ wire, about 150 um to the DQ and strobe pads
 
 * ----------------------------------------------------------------------------
 * Interpolators and clock buffers
@@ -62,8 +67,9 @@ Cw_ld ld VSS 20f          $ wire, about 150 um to four demux
 * ----------------------------------------------------------------------------
 * Strobe path
 * ----------------------------------------------------------------------------
-xpad_dqs  DQS  dqs_in  ODT_EN VDDQ_S VSS                    dq_pad
-xpad_dqsb DQSB dqsb_in ODT_EN VDDQ_S VSS                    dq_pad
+* The strobe pads take the DQ pad's ODT code.
+xpad_dqs  DQS  dqs_in  T4 T3 T2 T1 T0 VDDQ_S VSS            dq_pad
+xpad_dqsb DQSB dqsb_in T4 T3 T2 T1 T0 VDDQ_S VSS            dq_pad
 xdqs_rx   dqs_in dqsb_in dqs_rx_out VDD_S VSS                      dqs_rx
 xdqs_gate dqs_rx_out GATE_EN GATE_OPEN VDD_S VSS                   dqs_gate
 Cw_dqs_rx_out dqs_rx_out VSS 8f      $ wire, about 50 um

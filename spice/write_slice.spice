@@ -6,7 +6,7 @@
 * DQ_IN is the pad's output to the read slicers, which the bench loads.
 
 .subckt write_slice D0 D1 D2 D3 TCLK CKI CKIB OE S6 S5 S4 S3 S2 S1 S0
-+ ODT_EN PAD DQ_IN VDDQ VDD VSS
++ T4 T3 T2 T1 T0 PAD DQ_IN VDDQ VDD VSS
 
 * ----------------------------------------------------------------------------
 * Serialiser and driver
@@ -18,7 +18,7 @@ Cw_serial serial VSS 7.5f  $ wire, about 50 um serialiser to driver
 * ----------------------------------------------------------------------------
 * Pad and termination
 * ----------------------------------------------------------------------------
-xpad     PAD DQ_IN ODT_EN VDDQ VSS                              dq_pad
+xpad     PAD DQ_IN T4 T3 T2 T1 T0 VDDQ VSS                      dq_pad
 Cw_DQ_IN  DQ_IN  VSS 12f   $ wire, about 80 um pad to four slicers
 
 * ----------------------------------------------------------------------------
@@ -34,7 +34,11 @@ Cw_CKIB   CKIB   VSS 15f   $ wire, about 100 um
 
 * static enables
 Cw_OE     OE     VSS 15f   $ wire, about 100 um
-Cw_ODT_EN ODT_EN VSS 15f   $ wire, about 100 um
+Cw_T4     T4     VSS 15f   $ wire, about 100 um
+Cw_T3     T3     VSS 15f   $ wire, about 100 um
+Cw_T2     T2     VSS 15f   $ wire, about 100 um
+Cw_T1     T1     VSS 15f   $ wire, about 100 um
+Cw_T0     T0     VSS 15f   $ wire, about 100 um
 Cw_S6     S6     VSS 15f   $ wire, about 100 um
 Cw_S5     S5     VSS 15f   $ wire, about 100 um
 Cw_S4     S4     VSS 15f   $ wire, about 100 um

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import pad_bench  # noqa: E402
+from duffel import ngspice  # noqa: E402
 
 GHZ = 1e9
 FF = 1e-15
@@ -140,3 +141,27 @@ def test_leakage_magnitude_of_either_sign():
 def test_leakage_rejects_bad_sweeps(current):
     with pytest.raises(ValueError):
         pad_bench.peak_leakage(current)
+
+
+# ----------------------------------------------------------------------------
+# Code lines in the decks
+# ----------------------------------------------------------------------------
+CORNER = ngspice.Corner("typical", "tt", 1.8, 1.8, 27, 1, Path("header.spice"),
+                        Path("cells.spice"), Path("run"))
+
+
+def test_pad_legs_on_from_t0():
+    assert pad_bench.pad(4) == "XPAD pad out 0 vdd vdd vdd vdd vddq 0 dq_pad\n"
+    assert pad_bench.pad(0) == "XPAD pad out 0 0 0 0 0 vddq 0 dq_pad\n"
+
+
+def test_driver_segments_on_from_s0():
+    assert pad_bench.driver("oe", 5) == "XDRV din oe 0 0 oe_high oe_high oe_high oe_high oe_high pad vddq vdd 0 dq_drv\n"
+
+
+def test_decks_carry_the_codes():
+    assert "XPAD pad out 0 0 code code code vddq 0 dq_pad" in pad_bench.termination_deck(CORNER, 3)
+    assert "XPAD pad out vdd vdd vdd vdd vdd vddq 0 dq_pad" in pad_bench.capacitance_deck(CORNER, 5)
+    edges = pad_bench.edge_deck(CORNER, 7)
+    assert "XPAD pad out 0 0 0 0 0 vddq 0 dq_pad" in edges
+    assert "XDRV din oe " + " ".join(["oe_high"] * 7) in edges

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import write_bench  # noqa: E402
-from duffel import stimulus  # noqa: E402
+from duffel import ngspice, stimulus  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
@@ -141,3 +141,14 @@ def test_threshold_outside_the_swing_raises():
 def test_empty_record_raises():
     with pytest.raises(ValueError):
         write_bench.write_eye([], [], SENT, level(0.5), T_START)
+
+
+# ----------------------------------------------------------------------------
+# Codes in the deck
+# ----------------------------------------------------------------------------
+def test_deck_sets_the_driver_code_and_leaves_the_odt_off():
+    corner = ngspice.Corner("typical", "tt", 1.8, 1.8, 27, 1, Path("header.spice"),
+                            Path("cells.spice"), Path("run"))
+    text = write_bench.deck(corner, SENT, 8 * NS, 5)
+    assert ("Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vss vdd vdd vdd vdd vdd "
+            "vss vss vss vss vss pad dq_in vddq vdd vss") in text
