@@ -407,24 +407,61 @@ The following table gives the FAIL causes.
      - no lock within 64 word clocks of the gate opening
 
 Every captured word carries the code epoch it was sampled at, and a search
-step decides on the first word sampled wholly at its trial code. That word
-reaches the search five word clocks after the code change at most RCLK
-phases and six at worst, so five steps take 25 to 30 word clocks. The word
-that decides bit 0 counts as the first CHECK word. A downward step can move
-RCLK so that two words reach the FIFO reader in one word clock. The reader
-takes one word a clock, so the later steps of that search then take one
-word clock more.
+step decides on the first word sampled wholly at its trial code. An RCLK
+beat takes a new epoch only if the edge that captures it comes more than
+14 ns after the WCLK edge that changed the code (one synchroniser stage on
+the falling edge of RCLK and three on the rising edge), and a word takes
+the epoch of its first beat. The following table gives the latencies
+behind that figure for the idealised parameters of the logic bench and for
+the slow block run, with the code lines settled at pi6 at the WCLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Event after the WCLK edge
+     - Idealised (ns)
+     - Slow (ns)
+   * - pi6 takes the code (2 or 3 of its output edges)
+     - 2.0
+     - 3.0
+   * - CKB of that edge, the last sample at the old code
+     - 2.5
+     - 3.5
+   * - capture of the beat holding that sample (8.25 ns of demux and
+       RX_DATA pipeline, RCLK delay, phase step of 8 codes)
+     - 11.1
+     - 12.4
+   * - earliest capture that takes the new epoch
+     - 14.0
+     - 14.0
+   * - margin
+     - 2.9
+     - 1.6
+
+The margin covers code lines that settle at pi6 after the epoch register
+changes. The first word of an epoch is then the first word sampled wholly
+at the new code at about half the RCLK phases and the next word at the
+others. It reaches the search four or five word clocks after the code
+change, so five steps take 20 to 25 word clocks. The word that decides bit
+0 counts as the first CHECK word. A downward step can move RCLK so that two
+words reach the FIFO reader in one word clock. The reader takes one word a
+clock, so the later steps of that search then take one word clock more.
 
 LOCK_TIME counts WCLK edges from the first edge that samples GATE_OPEN high
 up to and including the edge that declares lock. The first step starts two
-edges after that first edge, so a lock takes 31 to 36 word clocks when every
+edges after that first edge, so a lock takes 26 to 31 word clocks when every
 step and CHECK word succeeds at once, and a sequencer that has not declared
 lock by the 64th edge goes to FAIL. A training run that should stay in TRACK
 after lock sets READ_EN together with TRAIN, because TRACK falls to HOLD when
-READ_EN is clear. ARM holds GATE_EN low while READ_EN is clear, so a training
-request made during a read waits for the next read that the host announces
-with READ_EN, and the gate never opens on the postamble of the running
-burst.
+READ_EN is clear. ARM holds GATE_EN low while READ_EN is clear, so the host
+chooses the read whose preamble starts the search. A host that requests
+training during a read writes TRAIN with READ_EN still set. It clears
+READ_EN so that GATE_EN, which falls one WCLK edge after the write, is low
+in the last word of the running burst before its postamble, and it sets
+READ_EN again for the next read, whose preamble starts the search. A read
+that follows back to back, its preamble in the postamble, needs no such
+write.
 
 4 Data conventions
 ==================

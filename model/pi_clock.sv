@@ -4,7 +4,8 @@
 // CK rises at n T + pi_phase_ps[c] and falls (CKB rises) clkbuf_duty_pct of
 // T later, T = 2 ui_ps. A new code c' is taken once pi_update_edges
 // successive rising edges have seen it on CODE, and the next rise moves by
-// pi_phase_ps[c'] - pi_phase_ps[c], wrapped into half a turn.
+// pi_phase_ps[c'] - pi_phase_ps[c], wrapped into half a turn. APPLIED
+// changes with that next rise.
 `timescale 1ps/1fs
 
 module pi_clock (
@@ -15,7 +16,7 @@ module pi_clock (
 );
   import duffel_params::*;
 
-  int  applied, pending, sightings, seen;
+  int  applied, placed, pending, sightings, seen;
   real period_ps, rise_ps, next_ps;
 
   initial begin
@@ -26,11 +27,15 @@ module pi_clock (
     applied   = $isunknown(CODE) ? 0 : int'(CODE);
     pending   = applied;
     sightings = 0;
+    placed    = applied;
     rise_ps   = pi_phase_ps[applied];
     APPLIED   = applied;
 
     forever begin
+      // APPLIED names the code that placed this edge. The edge that takes
+      // a new code still sits at the old one, so it changes a rise later.
       #(rise_ps - $realtime);
+      APPLIED = placed;
       CK  = 1;
       CKB = 0;
 
@@ -44,7 +49,6 @@ module pi_clock (
         if (sightings >= pi_update_edges) begin
           applied   = pending;
           sightings = 0;
-          APPLIED   = applied;
         end
       end
 
@@ -56,6 +60,7 @@ module pi_clock (
       CK  = 0;
       CKB = 1;
       rise_ps = next_ps;
+      placed  = applied;
     end
   end
 

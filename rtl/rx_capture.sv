@@ -18,24 +18,32 @@ module rx_capture (
     // ------------------------------------------------------------------------
     // Epoch synchroniser and settle delay
     // ------------------------------------------------------------------------
-    // Two stages synchronise the Gray epoch and two more hold it back by 8 ns,
-    // so a beat takes a new epoch only if its oldest sample came at least 4 ns
-    // after pi6 applied the code. The second stage changes 4.5 to 9 ns after
-    // the WCLK edge, pi6 applies the code within 4 ns of that edge, and the
-    // oldest sample of a beat is up to 8.5 ns older than its RCLK edge.
+    // The first stage samples on the falling edge and three more follow on
+    // the rising edge, so a beat takes a new epoch only if its RCLK edge
+    // comes more than 14 ns after the WCLK edge that changed the code. pi6
+    // takes a code on its second or third 1 ns output edge, at most 3 ns
+    // after that edge, and the CKB half of that output edge holds the last
+    // sample at the old code. The beat holding it is captured 8.25 ns later
+    // plus the RCLK delay and the phase step, at most 12.4 ns after the edge
+    // at slow. The 1.6 ns left covers code lines that settle late.
     logic [3:0] epoch_meta;
     logic [3:0] epoch_sync;
     logic [3:0] epoch_settling;
     logic [3:0] epoch_settled;
 
+    always_ff @(negedge rclk or negedge rst_n) begin
+        if (!rst_n)
+            epoch_meta <= 4'd0;
+        else
+            epoch_meta <= epoch_gray;
+    end
+
     always_ff @(posedge rclk or negedge rst_n) begin
         if (!rst_n) begin
-            epoch_meta     <= 4'd0;
             epoch_sync     <= 4'd0;
             epoch_settling <= 4'd0;
             epoch_settled  <= 4'd0;
         end else begin
-            epoch_meta     <= epoch_gray;
             epoch_sync     <= epoch_meta;
             epoch_settling <= epoch_sync;
             epoch_settled  <= epoch_settling;

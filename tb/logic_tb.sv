@@ -166,9 +166,13 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   // Sequencer history
   // ----------------------------------------------------------------------------
-  int searches = 0, last_state = IDLE;
+  int  searches = 0, openings = 0, last_state = IDLE;
+  real gate_fall_ps = 0.0;
 
   bit trace = 0;
+
+  always @(posedge GATE_OPEN) openings++;
+  always @(negedge GATE_EN) gate_fall_ps = $realtime;
 
   always @(negedge WCLK) begin
     if (state() == SEARCH && last_state != SEARCH) searches++;
@@ -350,6 +354,8 @@ module logic_tb;
   task automatic case_rclk_sweep(input int start_code, input int boundary);
     string outcome;
     int shift, ideal, locks, counted_before, stale_before, tags_before, unmatched_before;
+    int fastest, slowest;
+    logic [15:0] lock_time;
     real delay_ps, centre_ps;
     begin_case($sformatf("rclk_sweep_start%0d_target%0d_%0d", start_code, boundary, boundary + 1));
     centre_ps = pi_phase_ps[boundary] + (pi_phase_ps[boundary + 1] - pi_phase_ps[boundary]) / 2
@@ -362,6 +368,8 @@ module logic_tb;
     tags_before = stale_tags;
     unmatched_before = unmatched_words;
     locks = 0;
+    fastest = 255;
+    slowest = 0;
     for (shift = 0; shift < 16; shift++) begin
       RST_N = 0;
       words(1);
@@ -371,6 +379,9 @@ module logic_tb;
       train(delay_ps, start_code, PATTERN_PRBS7, 80, 0);
       await_outcome(70);
       if (dut.locked && code_distance(CODE_DATA, ideal) <= 2) locks++;
+      read(LOCK_TIME, lock_time);
+      if (dut.locked && lock_time[7:0] < fastest) fastest = lock_time[7:0];
+      if (dut.locked && lock_time[7:0] > slowest) slowest = lock_time[7:0];
       check(dut.locked && code_distance(CODE_DATA, ideal) <= 2,
             $sformatf("shift %0d ns: code %0d, ideal %0d, state %0d", shift + 1, CODE_DATA, ideal, state()));
       words(6);
@@ -381,8 +392,8 @@ module logic_tb;
     check(stale_tags == tags_before, $sformatf("%0d counted words with a stale tag", stale_tags - tags_before));
     check(unmatched_words == unmatched_before, $sformatf("%0d counted words not found among the beats",
                                                          unmatched_words - unmatched_before));
-    end_case($sformatf("%0d of 16 phases locked within 2 of ideal %0d; %0d counted words, %0d off epoch",
-                       locks, ideal, counted_words - counted_before,
+    end_case($sformatf("%0d of 16 phases locked within 2 of ideal %0d in %0d to %0d words; %0d counted words, %0d off epoch",
+                       locks, ideal, fastest, slowest, counted_words - counted_before,
                        stale_words - stale_before + stale_tags - tags_before));
   endtask
 
@@ -495,14 +506,23 @@ module logic_tb;
     words(24);
   endtask
 
-  // The request comes inside a long read. With BACK_TO_BACK the next read
-  // follows at once, its preamble in the postamble; otherwise the DRAM
-  // releases DQS after the postamble and the next read comes GAP words on.
+  // The host ends its read window in the burst's last word at the slice.
+  // GATE_EN falls at the second WCLK edge after the register write, two and
+  // a half words after the call, so the postamble finds the gate low.
+  task automatic end_read(input real data_end_ps);
+    for (int count = 0; count < 400 && $realtime + 3.5 * WORD_PS <= data_end_ps; count++) words(1);
+    reg_write(CTRL, 16'h0000);
+  endtask
+
+  // The request comes inside a long read with READ_EN still set. With
+  // BACK_TO_BACK the next read follows at once, its preamble in the
+  // postamble. Otherwise the host clears READ_EN as the running burst ends,
+  // and after a gap it sets READ_EN again and the DRAM sends the next read.
   task automatic case_train_during_read(input string name, input bit back_to_back);
-    string outcome;
+    string outcome, gap;
     logic [15:0] status;
-    int ideal, count, searched;
-    real delay_ps;
+    int ideal, count, searched, searches_before, openings_before;
+    real delay_ps, data_end_ps, request_ps;
     begin_case(name);
     reset_logic(2);
     delay_ps = 740.0;
@@ -514,11 +534,27 @@ module logic_tb;
 
     reg_write(START, 16'd45);
     reg_write(CTRL, TRAIN | READ_EN);
+    gap = "";
     if (back_to_back) begin
       dram_read(32 * 90, PATTERN_PRBS7, 0);
     end else begin
+      searches_before = searches;
+      openings_before = openings;
+      data_end_ps = model.dram_idle_ps - 2 * ui_ps;
+      request_ps = $realtime;
+      end_read(data_end_ps);
       await_dram_idle();
       words(20);
+      check(gate_fall_ps > request_ps, "GATE_EN did not rise for the running burst");
+      check(gate_fall_ps <= data_end_ps, $sformatf("GATE_EN fell %.1f ns after the burst's data",
+                                                   (gate_fall_ps - data_end_ps) / 1000.0));
+      check(openings == openings_before, $sformatf("%0d gate openings before the next read",
+                                                   openings - openings_before));
+      check(searches == searches_before && state() == ARM,
+            $sformatf("state %0d after %0d searches in the gap", state(), searches - searches_before));
+      gap = $sformatf("GATE_EN low %.1f ns before the postamble, ", (data_end_ps - gate_fall_ps) / 1000.0);
+      reg_write(CTRL, READ_EN);
+      for (count = 0; count < 8 && !GATE_EN; count++) words(1);
       dram_read(32 * 90, PATTERN_PRBS7, 0);
     end
     searched = 0;
@@ -534,7 +570,7 @@ module logic_tb;
       check(0, $sformatf("no lock: state %0d, cause %0d", status[2:0], status[6:5]));
       outcome = $sformatf("state %0d, cause %0d", status[2:0], status[6:5]);
     end
-    end_case(outcome);
+    end_case({gap, outcome});
     words(30);
   endtask
 
