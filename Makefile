@@ -77,3 +77,53 @@ rtl-synth:
 
 logic:
 	$(SIGNOFF) sim signoff/duffel.toml logic --out build/sim_model
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# These runs are outside CI. `make -k -j 2 crossed` keeps two runs going and
+# goes on past a case that fails.
+.PHONY: crossed
+
+CROSSED_RUNS := slicer_A slicer_B slicer_C_low slicer_C_high slicer_D_slow slicer_D_fast \
+                demux_A demux_B demux_C_low demux_C_high demux_D_slow demux_D_fast \
+                codestep_A codestep_B codestep_C_low codestep_C_high codestep_D_slow codestep_D_fast \
+                pi_A pi_B pi_C_low pi_C_high pi_D_slow pi_D_fast \
+                channel_C_low channel_C_high
+
+CROSSED_CONFIG_A      := signoff/duffel.toml
+CROSSED_CONFIG_B      := signoff/duffel.toml
+CROSSED_CONFIG_C_low  := crossed/duffel_crossed.toml
+CROSSED_CONFIG_C_high := crossed/duffel_crossed.toml
+CROSSED_CONFIG_D_slow := signoff/duffel.toml
+CROSSED_CONFIG_D_fast := signoff/duffel.toml
+
+CROSSED_CORNER_A      := --corner slow --at temp=-40
+CROSSED_CORNER_B      := --corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71
+CROSSED_CORNER_C_low  := --corner slow_passives_low
+CROSSED_CORNER_C_high := --corner fast_passives_high
+CROSSED_CORNER_D_slow := --corner slow --at vddq=1.89
+CROSSED_CORNER_D_fast := --corner fast --at vddq=1.71
+
+crossed_bench = $(firstword $(subst _, ,$(1)))
+crossed_case  = $(patsubst $(call crossed_bench,$(1))_%,%,$(1))
+
+crossed: $(addprefix crossed-,$(CROSSED_RUNS))
+
+crossed-%:
+	$(SIGNOFF) sim $(CROSSED_CONFIG_$(call crossed_case,$*)) $(call crossed_bench,$*) \
+	    $(CROSSED_CORNER_$(call crossed_case,$*)) -j 1 --out build/crossed/$*
+
+# ----------------------------------------------------------------------------
+# Planted 8-code search offset on the idealised model, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: search-offset
+
+search-offset:
+	rm -rf build/search_offset && mkdir -p build/search_offset/tree/run
+	cp -r rtl model tb scripts build/search_offset/tree/
+	cd build/search_offset/tree && patch -p1 < ../../../tests/faults/search_offset_8.patch
+	cd build/search_offset/tree && $(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); \
+	from duffel import model_run, lock_measure; \
+	worst, median, failed, starts = lock_measure.lock_figures(model_run.run_starts('model/ideal_params.txt', 'run', 200)); \
+	print(f'search offset of 8 codes: lock_wclk = {worst}, median = {median}, failed_starts = {failed} of {starts}')"

@@ -59,7 +59,7 @@ def sources(bench="lock_tb"):
 
 def compile_bench(folder, bench):
     """Compile BENCH with the model and the logic into FOLDER/BENCH.vvp."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{bench}.vvp"
     command = ["iverilog", "-g2012", "-s", bench, "-o", str(output)]
@@ -84,7 +84,7 @@ def compile_model(folder):
 
 
 def run_vvp(program, folder, plusargs, timeout=TIMEOUT_S):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     command = ["vvp", "-n", str(program)] + [f"+{name}={value}" for name, value in plusargs.items()]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
@@ -201,7 +201,7 @@ def results_of(params_path, header, records, prefix):
 # ----------------------------------------------------------------------------
 def run_starts(params_path, folder, starts=200, seed=1):
     """Train from STARTS phases spread over one turn of data delay."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     program = compile_model(folder)
     out = folder / "lock_starts.txt"
     prefix = folder / "lock_dump"
@@ -220,7 +220,7 @@ def run_training(params_path, folder, start_code, data_delay_ps=0.0):
     when the code did not settle within 2 of the ideal code. A run in which
     the logic declared no lock raises ModelRunError, since it found no code.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     program = compile_model(folder)
     out = folder / "training.txt"
     prefix = folder / "training"
