@@ -1,0 +1,618 @@
+.. ============================================================================
+.. crossed_corners.rst   crossed supply, temperature and passive cases
+.. ============================================================================
+
+=================================
+duffel-phase crossed corners
+=================================
+
+1 Scope
+=======
+
+The three locked corners put the transistors, the supplies, the temperature
+and the passives at matching extremes. The specification's ranges (VDD and
+VDDQ each at 1.8 V ±5 %, −40 to 125 °C) also allow crossed cases. These
+cases are run outside CI, once, on the shortest bench of each block, and a
+case that breaks a block is written down here with what was seen.
+
+This set covers the benches ``slicer``, ``demux``, ``codestep`` and ``pi``,
+and the bench part ``channel``. The crossed cases of the benches ``pad``,
+``write`` and ``strobe`` are not part of this set, because those blocks were
+being reworked when it was run.
+
+2 Cases
+=======
+
+Cases A, B and D move one quantity of a locked corner with ``--at``. Case C
+uses the configuration ``crossed/duffel_crossed.toml``, which includes the
+slice's configuration and adds two corners with the passives at the extreme
+opposite the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 12 14 30
+
+   * - Case
+     - Process
+     - VDD (V)
+     - VDDQ (V)
+     - Temperature (°C)
+     - Resistors, capacitors
+     - Options
+   * - A
+     - ss
+     - 1.71
+     - 1.71
+     - −40
+     - high
+     - ``--corner slow --at temp=-40``
+   * - B
+     - ff
+     - 1.71
+     - 1.71
+     - 125
+     - low
+     - ``--corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71``
+   * - C low
+     - ss
+     - 1.71
+     - 1.71
+     - 125
+     - low
+     - ``--corner slow_passives_low``
+   * - C high
+     - ff
+     - 1.89
+     - 1.89
+     - −40
+     - high
+     - ``--corner fast_passives_high``
+   * - D slow
+     - ss
+     - 1.71
+     - 1.89
+     - 125
+     - high
+     - ``--corner slow --at vddq=1.89``
+   * - D fast
+     - ff
+     - 1.89
+     - 1.71
+     - −40
+     - low
+     - ``--corner fast --at vddq=1.71``
+
+Of these benches, only ``slicer`` reads VDDQ (its input common mode is 0.7
+VDDQ). The benches ``pi``, ``codestep`` and ``demux`` do not use it, so
+their D runs simulate the same decks as the locked slow and fast corners and
+serve as the comparison for cases A and B. The channel is built of plain R,
+L and C elements that the kit's corners do not reach, and it is run at C
+only.
+
+3 Running the set
+=================
+
+Each run has its own folder, ``build/crossed/BENCH_CASE``, and uses one
+core. The make target ``crossed`` runs the whole set, and
+``crossed-BENCH_CASE`` runs one case, for example ``make crossed-pi_A``.
+``make -k -j 2 crossed`` keeps two runs going and goes on past a case that
+fails. The set took about two hours of wall time with two runs at a time.
+
+CPU time is the user and system time of the run and its ngspice processes.
+The ``slicer`` runs include the 50 mismatch samples of the row
+``slicer_offset``, whose figure is the mean's magnitude plus three standard
+deviations. All figures are on the schematics. In the figure tables a missed
+row is marked, and *failed* means that the bench stopped with an error and
+printed no figure for the row.
+
+4 Results
+=========
+
+4.1 Slicer
+----------
+
+.. list-table:: Runs of the bench slicer
+   :header-rows: 1
+   :widths: 10 70 10 10
+
+   * - Case
+     - Command
+     - CPU (s)
+     - Outcome
+   * - A
+     - ``signoff sim signoff/duffel.toml slicer --corner slow --at temp=-40 -j 1 --out build/crossed/slicer_A``
+     - 663
+     - met
+   * - B
+     - ``signoff sim signoff/duffel.toml slicer --corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71 -j 1 --out build/crossed/slicer_B``
+     - 700
+     - met
+   * - C low
+     - ``signoff sim crossed/duffel_crossed.toml slicer --corner slow_passives_low -j 1 --out build/crossed/slicer_C_low``
+     - 734
+     - met
+   * - C high
+     - ``signoff sim crossed/duffel_crossed.toml slicer --corner fast_passives_high -j 1 --out build/crossed/slicer_C_high``
+     - 668
+     - met
+   * - D slow
+     - ``signoff sim signoff/duffel.toml slicer --corner slow --at vddq=1.89 -j 1 --out build/crossed/slicer_D_slow``
+     - 761
+     - failed
+   * - D fast
+     - ``signoff sim signoff/duffel.toml slicer --corner fast --at vddq=1.71 -j 1 --out build/crossed/slicer_D_fast``
+     - 692
+     - met
+
+.. list-table:: Figures of the bench slicer against the rows
+   :header-rows: 1
+   :widths: 22 18 10 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C low
+     - C high
+     - D slow
+     - D fast
+   * - slicer_resolve
+     - at most 300 ps
+     - 212.5
+     - 176.4
+     - 222.5
+     - 137.3
+     - 225.8
+     - 136.1
+   * - slicer_offset
+     - at least -40, at most 40 mV
+     - 26.55
+     - 30.95
+     - 29.18
+     - 28.12
+     - failed
+     - 26.33
+   * - slicer_valid
+     - at most 300 ps
+     - 212.5
+     - 176.4
+     - 222.5
+     - 137.3
+     - 225.8
+     - 136.1
+   * - slicer_hold
+     - at least 50 ps
+     - 147.9
+     - 120.2
+     - 157.6
+     - 89.51
+     - 158.8
+     - 88.81
+   * - slicer_input
+     - at most 15 fF
+     - 13.37
+     - 13.51
+     - 13.19
+     - 13.71
+     - 13.28
+     - 13.66
+
+Every row was met except at D slow, where the row ``slicer_offset`` has no
+figure. Mismatch sample 30 stopped the offset search with an undecided trial
+at −14.65 mV (Q at 0.851 V and QB at 0.761 V at the end of the trial), after
+the search had bracketed that sample's trip point between −14.84 and −14.45
+mV. At this case the slicer runs from VDD at 1.71 V with its input common
+mode at 1.32 V, the highest common mode against the lowest VDD in the set,
+and it did not decide an input within 0.2 mV of its trip point in the time
+that a trial allows. The other 49 samples and the nominal run finished.
+Their offsets span −25.9 to 22.3 mV, and over those 49 samples the mean's
+magnitude plus three standard deviations is 32.6 mV. This value is taken
+from the samples' logs and is not the row's figure. The run is kept in
+``build/crossed/slicer_D_slow`` (sample 30 under
+``spec/slicer/slow_vddq_1.89_sample_30``).
+
+4.2 Demultiplexer and clock buffer
+----------------------------------
+
+.. list-table:: Runs of the bench demux
+   :header-rows: 1
+   :widths: 10 70 10 10
+
+   * - Case
+     - Command
+     - CPU (s)
+     - Outcome
+   * - A
+     - ``signoff sim signoff/duffel.toml demux --corner slow --at temp=-40 -j 1 --out build/crossed/demux_A``
+     - 369
+     - failed
+   * - B
+     - ``signoff sim signoff/duffel.toml demux --corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71 -j 1 --out build/crossed/demux_B``
+     - 751
+     - met
+   * - C low
+     - ``signoff sim crossed/duffel_crossed.toml demux --corner slow_passives_low -j 1 --out build/crossed/demux_C_low``
+     - 553
+     - met
+   * - C high
+     - ``signoff sim crossed/duffel_crossed.toml demux --corner fast_passives_high -j 1 --out build/crossed/demux_C_high``
+     - 810
+     - met
+   * - D slow
+     - ``signoff sim signoff/duffel.toml demux --corner slow --at vddq=1.89 -j 1 --out build/crossed/demux_D_slow``
+     - 434
+     - met
+   * - D fast
+     - ``signoff sim signoff/duffel.toml demux --corner fast --at vddq=1.71 -j 1 --out build/crossed/demux_D_fast``
+     - 736
+     - met
+
+.. list-table:: Figures of the bench demux against the rows
+   :header-rows: 1
+   :widths: 22 18 10 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C low
+     - C high
+     - D slow
+     - D fast
+   * - demux_bits
+     - at most 0
+     - failed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - demux_checked
+     - at least 384
+     - failed
+     - 432
+     - 384
+     - 384
+     - 384
+     - 384
+   * - demux_window
+     - at least 2.25 ns
+     - failed
+     - 3.65
+     - 3.648
+     - 3.665
+     - 3.647
+     - 3.665
+   * - demux_ld_setup
+     - at least 150 ps
+     - failed
+     - 419.5
+     - 269.7
+     - 419.2
+     - 206.6
+     - 463.1
+   * - demux_ld_hold
+     - at least 150 ps
+     - failed
+     - 224.6
+     - 371.4
+     - 224
+     - 420.7
+     - 192
+   * - clkbuf_duty
+     - at most 3 %
+     - failed
+     - 0.67
+     - 2.05
+     - 0.55
+     - 2.1
+     - 0.55
+   * - clkbuf_supply
+     - at most 1.2 mA
+     - failed
+     - 0.409
+     - 0.342
+     - 0.389
+     - 0.342
+     - 0.39
+
+Case A failed. The bench stopped in its first edge-phase run with "RCLK edge
+without its data CK launch edge", and printed no figure. In that run's
+waveform (``build/crossed/demux_A/spec/demux/slow_temp_-40.0``), clk_buf
+driven by the bench's 300 mV sine in place of the interpolator gives its
+first data CK rising edge at 10.73 ns, so the first RCLK edge after the 12
+ns settling time, at 13.29 ns, follows only three data CK edges, and the
+bench's word check needs ten. After it starts, every one of the four clock
+outputs is high for about 56 % of the period, a duty error of about 6 %
+against the row ``clkbuf_duty`` limit of 3 %. These two observations are
+read from the waveform and are not the bench's figures. The same bench at
+the locked slow corner (D slow) met every row, with a duty error of 2.1 %.
+
+4.3 Code steps
+--------------
+
+.. list-table:: Runs of the bench codestep
+   :header-rows: 1
+   :widths: 10 70 10 10
+
+   * - Case
+     - Command
+     - CPU (s)
+     - Outcome
+   * - A
+     - ``signoff sim signoff/duffel.toml codestep --corner slow --at temp=-40 -j 1 --out build/crossed/codestep_A``
+     - 528
+     - missed
+   * - B
+     - ``signoff sim signoff/duffel.toml codestep --corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71 -j 1 --out build/crossed/codestep_B``
+     - 506
+     - met
+   * - C low
+     - ``signoff sim crossed/duffel_crossed.toml codestep --corner slow_passives_low -j 1 --out build/crossed/codestep_C_low``
+     - 556
+     - met
+   * - C high
+     - ``signoff sim crossed/duffel_crossed.toml codestep --corner fast_passives_high -j 1 --out build/crossed/codestep_C_high``
+     - 701
+     - met
+   * - D slow
+     - ``signoff sim signoff/duffel.toml codestep --corner slow --at vddq=1.89 -j 1 --out build/crossed/codestep_D_slow``
+     - 394
+     - met
+   * - D fast
+     - ``signoff sim signoff/duffel.toml codestep --corner fast --at vddq=1.71 -j 1 --out build/crossed/codestep_D_fast``
+     - 504
+     - met
+
+.. list-table:: Figures of the bench codestep against the rows
+   :header-rows: 1
+   :widths: 22 18 10 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C low
+     - C high
+     - D slow
+     - D fast
+   * - codestep_pulse
+     - at least 375 ps
+     - **339.8 missed**
+     - 399.8
+     - 399
+     - 410.3
+     - 398.1
+     - 408.3
+   * - codestep_order
+     - at most 0
+     - **10 missed**
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Case A missed both rows. The shortest CK pulse was 339.8 ps at 75.29 ns,
+against at least 375 ps, and 10 of 54 words broke their bit order. The
+locked slow corner (D slow) met both rows. In the waveform
+(``build/crossed/codestep_A/spec/codestep/slow_temp_-40.0``), CK is high for
+a median of 555 ps of each period, against 523 ps at D slow, which is the
+clock buffer's duty error seen at case A in the ``demux`` bench. After code
+changes CK also shows 22 pulses longer than 620 ps, up to 1.46 ns, where D
+slow shows 10, none longer than 667 ps. The shortest pulse, a low of 339.8
+ps at 75.29 ns, lies between high pulses of 655 and 1145 ps, 4.9 ns after
+the step from code 31 to 32. The broken words come in pairs, at 37.4 and
+41.4 ns, 78.7 and 86.6 ns, 187.9 and 192.8 ns, 214.3 and 222.3 ns, and 235.1
+and 240.0 ns, each after a code change. These values are read from the
+waveforms and are not the bench's figures.
+
+4.4 Interpolator
+----------------
+
+.. list-table:: Runs of the bench pi
+   :header-rows: 1
+   :widths: 10 70 10 10
+
+   * - Case
+     - Command
+     - CPU (s)
+     - Outcome
+   * - A
+     - ``signoff sim signoff/duffel.toml pi --corner slow --at temp=-40 -j 1 --out build/crossed/pi_A``
+     - 329
+     - failed
+   * - B
+     - ``signoff sim signoff/duffel.toml pi --corner fast --at temp=125 --at vdd=1.71 --at vddq=1.71 -j 1 --out build/crossed/pi_B``
+     - 359
+     - met
+   * - C low
+     - ``signoff sim crossed/duffel_crossed.toml pi --corner slow_passives_low -j 1 --out build/crossed/pi_C_low``
+     - 329
+     - met
+   * - C high
+     - ``signoff sim crossed/duffel_crossed.toml pi --corner fast_passives_high -j 1 --out build/crossed/pi_C_high``
+     - 406
+     - met
+   * - D slow
+     - ``signoff sim signoff/duffel.toml pi --corner slow --at vddq=1.89 -j 1 --out build/crossed/pi_D_slow``
+     - 333
+     - met
+   * - D fast
+     - ``signoff sim signoff/duffel.toml pi --corner fast --at vddq=1.71 -j 1 --out build/crossed/pi_D_fast``
+     - 311
+     - met
+
+.. list-table:: Figures of the bench pi against the rows
+   :header-rows: 1
+   :widths: 22 18 10 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C low
+     - C high
+     - D slow
+     - D fast
+   * - pi_codes
+     - at least 64, at most 64
+     - failed
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+   * - pi_monotonic
+     - at most 0
+     - failed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pi_inl
+     - at most 3 LSB
+     - failed
+     - 0.82
+     - 0.8406
+     - 0.8957
+     - 0.789
+     - 1.149
+   * - pi_spacing
+     - at most 47 ps
+     - failed
+     - 2.086
+     - 2.476
+     - 2.814
+     - 2.537
+     - 2.338
+   * - pi_spacing_tight
+     - at most 15 ps
+     - failed
+     - 2.086
+     - 2.476
+     - 2.814
+     - 2.537
+     - 2.338
+   * - pi_supply
+     - at most 1.5 mA
+     - failed
+     - 1.044
+     - 1
+     - 1.052
+     - 0.8666
+     - 1.245
+   * - pi_swing_low
+     - at least 250 mV
+     - failed
+     - 270.4
+     - 255.5
+     - 413
+     - 260.9
+     - 419.1
+   * - pi_swing_high
+     - at most 500 mV
+     - failed
+     - 345.6
+     - 332
+     - 496
+     - 337
+     - 482.4
+   * - pi_common_mode
+     - at least 150 mV
+     - failed
+     - 191.1
+     - 186.3
+     - 230.2
+     - 195.7
+     - 227.9
+   * - pi_common_mode_high
+     - at most 450 mV
+     - failed
+     - 206.2
+     - 200.6
+     - 260.4
+     - 213.6
+     - 249.5
+
+Case A failed. The bench stopped with "no output crossing in window
+1.845e+05 to 1.86e+05", the read window of code 29. In the waveform
+(``build/crossed/pi_A/spec/pi/slow_temp_-40.0``), when the code changes from
+28 to 29 at 180 ns, the differential output of pi6 stays high for 1.06 ns,
+runs about half a period late for two cycles, makes an 80 ps runt low at
+182.60 ns, and then settles. The CK output of clk_buf follows with uneven
+edges at 181.76, 183.00 and 184.38 ns and has no rising edge from 184.38 to
+186.36 ns. The same code sweep at the locked slow corner (D slow) met every
+row. The swing rows hold with the least margin at C. At C low the smallest
+swing, 255.5 mV, is 5.5 mV above its limit, and at C high the largest swing,
+496 mV, is 4 mV below its limit.
+
+4.5 Channel
+-----------
+
+.. list-table:: Runs of the bench channel
+   :header-rows: 1
+   :widths: 10 70 10 10
+
+   * - Case
+     - Command
+     - CPU (s)
+     - Outcome
+   * - C low
+     - ``signoff sim crossed/duffel_crossed.toml channel --corner slow_passives_low -j 1 --out build/crossed/channel_C_low``
+     - 3
+     - met
+   * - C high
+     - ``signoff sim crossed/duffel_crossed.toml channel --corner fast_passives_high -j 1 --out build/crossed/channel_C_high``
+     - 4
+     - met
+
+.. list-table:: Figures of the bench channel against the rows
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Row
+     - Limit
+     - C low
+     - C high
+   * - channel_loss
+     - at least 4.95, at most 5.05 dB
+     - 4.9999
+     - 4.9999
+   * - channel_pulse_check
+     - at most 1 %
+     - 0.0147
+     - 0.0147
+
+The channel gave the same figures at both C corners, since its elements are
+plain R, L and C that the kit's resistor and capacitor corners do not move.
+
+5 Blocks broken by a crossed case
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 40 36
+
+   * - Block
+     - Case
+     - What was seen
+     - Run folder
+   * - pi6
+     - A
+     - The output goes wrong for about 2.5 ns after the one-code step from
+       28 to 29, and the code sweep stops without a phase at code 29.
+     - ``build/crossed/pi_A``
+   * - clk_buf
+     - A
+     - Duty error of about 6 % on all four outputs (limit 3 %), a start-up
+       of 10.7 ns from a 300 mV sine, and the ``codestep`` rows missed.
+     - ``build/crossed/demux_A``, ``build/crossed/codestep_A``
+   * - sa_slicer
+     - D slow
+     - An offset trial within 0.2 mV of the trip point left undecided, so
+       the row ``slicer_offset`` has no figure.
+     - ``build/crossed/slicer_D_slow``
+
+No block broke at B or C. Every run of the set was made.
