@@ -39,9 +39,19 @@ UNIT_INTERVAL  = 0.5
 RING_SETTLED   = 100.0
 
 # ----------------------------------------------------------------------------
+# Receiver trip ramps (V, ns)
+# ----------------------------------------------------------------------------
+TRIP_HIGH      = 0.2
+TRIP_LOW       = -0.8
+TRIP_HOLD      = 10.0
+TRIP_RAMP      = 200.0
+
+# ----------------------------------------------------------------------------
 # Low-time sweep (ns)
 # ----------------------------------------------------------------------------
-SWEEP_WIDTHS   = np.round(np.arange(0.10, 1.001, 0.025), 3)
+SEARCH_FIRST   = np.round(np.linspace(0.15, 1.05, 7), 3)
+SEARCH_POINTS  = 4
+SEARCH_ROUNDS  = 3                # 6 ps between the last two widths
 SWEEP_SLOT     = 6.0
 SWEEP_LOW_AT   = 3.0
 
@@ -99,18 +109,33 @@ def header_and_cells(corner):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def trip_ramp_times():
+    """Start and end of the falling and of the rising differential ramp."""
+    fall_start = TRIP_HOLD
+    fall_end = fall_start + TRIP_RAMP
+    rise_start = fall_end + TRIP_HOLD
+    rise_end = rise_start + TRIP_RAMP
+    return (fall_start, fall_end), (rise_start, rise_end)
+
+
 def offset_deck(corner):
-    return f"""strobe receiver offset at the VDDQ common mode
+    """The receiver's two trip points, read on slow ramps at the VDDQ common
+    mode, because its hysteresis makes a DC sweep jump between branches."""
+    (fall_start, fall_end), (rise_start, rise_end) = trip_ramp_times()
+    ramp = pwl([(0.0, TRIP_HIGH), (fall_start, TRIP_HIGH), (fall_end, TRIP_LOW),
+                (rise_start, TRIP_LOW), (rise_end, TRIP_HIGH), (rise_end + TRIP_HOLD, TRIP_HIGH)])
+    return f"""strobe receiver trip points at the VDDQ common mode
 {header_and_cells(corner)}
 Vsupply  vdd    0  {{vdd}}
-Vdiff    diff   0  0
+Vdiff    diff   0  pwl({ramp})
 Epos     inp    0  vol='vddq + v(diff) / 2'
 Eneg     inn    0  vol='vddq - v(diff) / 2'
 Xrx      inp inn out vdd 0  dqs_rx
 Cload    out    0  10f
+.tran 50p {rise_end + TRIP_HOLD}n
 .control
-dc Vdiff -0.2 0.2 0.0005
-wrdata offset.txt v(out)
+run
+wrdata offset.txt v(diff) v(out)
 .endc
 .end
 """
@@ -146,8 +171,8 @@ Xline_t  pin_true  pad_true   strobe_line
 Xline_c  pin_comp  pad_comp   strobe_line
 
 * pads, receiver, gate
-Xpad_t   pad_true  rx_true  vdd_die vddq_die vss_die  dq_pad
-Xpad_c   pad_comp  rx_comp  vdd_die vddq_die vss_die  dq_pad
+Xpad_t   pad_true  rx_true  vss_die vdd_die vdd_die vdd_die vdd_die vddq_die vss_die  dq_pad
+Xpad_c   pad_comp  rx_comp  vss_die vdd_die vdd_die vdd_die vdd_die vddq_die vss_die  dq_pad
 Xrx      rx_true rx_comp dqs vdd_blocks vss_die        dqs_rx
 Cw_dqs   dqs  vss_die  8f
 Venable  enable_source 0  pwl({enable})
@@ -164,14 +189,14 @@ wrdata strobe.txt v(rx_true,rx_comp) v(gate_open,vss_die) v(vddq_die,vss_die) i(
 """
 
 
-def sweep_deck(corner):
-    """Two runs of DQS low pulses, one a slot with the gate re-armed in each:
-    first against a driven strobe (DQS# high during the pulse), then as
-    glitches of DQS alone on an undriven strobe."""
+def sweep_deck(corner, slots, output):
+    """DQS low pulses of the (width, driven) SLOTS, one a slot with the gate
+    re-armed in each: driven ones against a driven strobe (DQS# high during
+    the pulse), the others as glitches of DQS alone on an undriven strobe."""
     vdd, vddq = corner.vdd, corner.vddq
     low_level = 0.4 * vddq
     true_points, complement_points, enable_points = [(0.0, vddq)], [(0.0, low_level)], [(0.0, 0.0)]
-    for index, (width, driven) in enumerate(sweep_slots()):
+    for index, (width, driven) in enumerate(slots):
         start = index * SWEEP_SLOT
         enable_points += [(start + 0.5, 0.0), (start + 0.55, vdd),
                           (start + SWEEP_SLOT - 0.5, vdd), (start + SWEEP_SLOT - 0.45, 0.0)]
@@ -182,7 +207,7 @@ def sweep_deck(corner):
         complement_points += [(start + 0.1, complement_points[-1][1]), (start + 0.1 + EDGE, resting)]
         if driven:
             complement_points += [(fall, resting), (fall + EDGE, vddq), (rise, vddq), (rise + EDGE, resting)]
-    stop = len(sweep_slots()) * SWEEP_SLOT
+    stop = len(slots) * SWEEP_SLOT
     return f"""strobe gate low-time sweep through the receiver
 {header_and_cells(corner)}
 Vsupply  vdd  0  {{vdd}}
@@ -201,23 +226,27 @@ Csync    gate_open 0  5f
 .tran 5p {stop}n
 .control
 run
-wrdata sweep.txt v(gate_open) v(dqs)
+wrdata {output} v(gate_open) v(dqs)
 .endc
 .end
 """
 
 
-def sweep_slots():
-    return [(width, True) for width in SWEEP_WIDTHS] + [(width, False) for width in SWEEP_WIDTHS]
-
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def receiver_offset(corner):
+def receiver_trips(corner):
+    """Designed offset toward high (rising trip) and the falling trip."""
     ngspice.run(offset_deck(corner), "strobe_offset", corner.folder)
-    sweep, signals = ngspice.read_wrdata(corner.folder / "offset.txt", ["out"])
-    return measure.offset_toward_high(sweep, signals["out"], corner.vdd / 2)
+    time, signals = ngspice.read_wrdata(corner.folder / "offset.txt", ["diff", "out"])
+    time = time * 1e9
+    (fall_start, fall_end), (rise_start, rise_end) = trip_ramp_times()
+    falling = (time >= fall_start) & (time <= fall_end)
+    rising = (time >= rise_start) & (time <= rise_end)
+    threshold = corner.vdd / 2
+    offset = measure.offset_toward_high(signals["diff"][rising], signals["out"][rising], threshold)
+    fall_trip = measure.falling_trip(signals["diff"][falling], signals["out"][falling], threshold)
+    return offset, fall_trip
 
 
 def strobe_run(corner):
@@ -237,53 +266,86 @@ def strobe_run(corner):
     _, delay = measure.open_delay(strobe_falls, strobe_rises, open_rises, PREAMBLE_AT)
     opened = measure.opened_in_time(delay, OPEN_LIMIT)
 
+    dqs_fall = measure.first_after(measure.falling_edges(time, signals["dqs"], *band), PREAMBLE_AT)
+    if dqs_fall is None:
+        raise measure.MeasureError("DQS at the gate did not fall in the preamble")
+    dqs_rise = measure.first_after(measure.rising_edges(time, signals["dqs"], *band), dqs_fall)
+    if dqs_rise is None:
+        raise measure.MeasureError("DQS at the gate did not rise after the preamble")
+
     supply = measure.average(time, signals["sense"], PREAMBLE_AT, STOP_AT - 0.5)
     ring = measure.peak_to_peak(time, signals["vddq"], ENABLE_AT + RING_SETTLED, PREAMBLE_AT)
-    return false_opens, opened, delay, supply, ring
+    return false_opens, opened, delay, dqs_rise - dqs_fall, supply, ring
 
 
-def low_time_threshold(corner):
-    """Shortest DQS low time at the gate input that opens it, and shortest
-    glitch of DQS alone at the pad of an undriven strobe that opens it."""
-    ngspice.run(sweep_deck(corner), "strobe_sweep", corner.folder)
-    time, signals = ngspice.read_wrdata(corner.folder / "sweep.txt", ["gate_open", "dqs"])
+def sweep_round(corner, name, slots):
+    """Run one sweep deck. Returns, for each slot, whether the gate opened
+    and the DQS low time at the gate input (None where DQS did not go low)."""
+    ngspice.run(sweep_deck(corner, slots, f"{name}.txt"), name, corner.folder)
+    time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", ["gate_open", "dqs"])
     time = time * 1e9
     band = (0.3 * corner.vdd, 0.7 * corner.vdd)
     open_rises = measure.rising_edges(time, signals["gate_open"], *band)
     dqs_falls = measure.falling_edges(time, signals["dqs"], *band)
     dqs_rises = measure.rising_edges(time, signals["dqs"], *band)
 
-    gate_widths, gate_opened, glitch_widths, glitch_opened = [], [], [], []
-    for index, (width, driven) in enumerate(sweep_slots()):
+    results = []
+    for index in range(len(slots)):
         start, stop = index * SWEEP_SLOT, (index + 1) * SWEEP_SLOT - 0.5
         opened = int(measure.count_in(open_rises, start + SWEEP_LOW_AT - 1.0, stop) > 0)
-        if driven:
-            fall = measure.first_after(dqs_falls, start + 1.0)
-            if fall is None or fall > stop:
-                if opened:
-                    raise measure.MeasureError(f"gate opened with no DQS pulse in slot {index}")
-                continue
-            rise = measure.first_after(dqs_rises, fall)
-            if rise is None or rise > stop:
-                raise measure.MeasureError(f"DQS stayed low past slot {index}")
-            gate_widths.append(rise - fall)
-            gate_opened.append(opened)
-        else:
-            glitch_widths.append(width)
-            glitch_opened.append(opened)
+        fall = measure.first_after(dqs_falls, start + 1.0)
+        if fall is None or fall > stop:
+            if opened:
+                raise measure.MeasureError(f"{name}: gate opened with no DQS low in slot {index}")
+            results.append((opened, None))
+            continue
+        rise = measure.first_after(dqs_rises, fall)
+        if rise is None or rise > stop:
+            raise measure.MeasureError(f"{name}: DQS stayed low past slot {index}")
+        results.append((opened, rise - fall))
+    return results
 
-    order = np.argsort(gate_widths)
-    gate = measure.shortest_opening(np.asarray(gate_widths)[order], np.asarray(gate_opened)[order])
-    glitch = measure.shortest_opening(glitch_widths, glitch_opened)
-    return gate, glitch
+
+def low_time_threshold(corner):
+    """Shortest DQS low at the gate input that opens it, the driven low at
+    the pads behind it, and the shortest glitch of DQS alone at the pad of an
+    undriven strobe that opens it.
+
+    Each is searched over the pad width: a first round spans the whole range,
+    and each further round puts SEARCH_POINTS widths between the last width
+    that stayed closed and the next one. Every round is a full simulation,
+    and the figures are read from all rounds together.
+    """
+    driven, glitch = {}, {}
+    driven_next = glitch_next = SEARCH_FIRST
+    for round_index in range(SEARCH_ROUNDS):
+        slots = [(width, True) for width in driven_next] + [(width, False) for width in glitch_next]
+        results = sweep_round(corner, f"strobe_sweep{round_index}", slots)
+        for (width, is_driven), result in zip(slots, results):
+            (driven if is_driven else glitch)[width] = result
+        if round_index + 1 < SEARCH_ROUNDS:
+            driven_next = np.round(measure.narrowed(*pad_results(driven), SEARCH_POINTS), 4)
+            glitch_next = np.round(measure.narrowed(*pad_results(glitch), SEARCH_POINTS), 4)
+
+    pad_widths, pad_opened = pad_results(driven)
+    pad_low = measure.shortest_opening(pad_widths, pad_opened)
+    gate_low = driven[pad_low][1]
+    glitch_low = measure.shortest_opening(*pad_results(glitch))
+    return gate_low, pad_low, glitch_low
+
+
+def pad_results(results):
+    """Pad widths in rising order and whether each opened the gate."""
+    widths = sorted(results)
+    return widths, [results[width][0] for width in widths]
 
 
 def main():
     try:
         corner = ngspice.corner_from_environment()
-        offset = receiver_offset(corner)
-        false_opens, opened, delay, supply, ring = strobe_run(corner)
-        low_time, glitch = low_time_threshold(corner)
+        offset, fall_trip = receiver_trips(corner)
+        false_opens, opened, delay, preamble_low, supply, ring = strobe_run(corner)
+        low_time, pad_low_time, glitch = low_time_threshold(corner)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"strobe: {error}", file=sys.stderr)
         return 1
@@ -293,9 +355,12 @@ def main():
     if delay is not None:
         print(f"open_delay_ps = {delay * 1e3:.1f}")
     print(f"rx_offset_mv = {offset * 1e3:.2f}")
+    print(f"rx_fall_trip_mv = {fall_trip * 1e3:.1f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
     print(f"vddq_ring_mv = {ring * 1e3:.1f}")
+    print(f"preamble_low_ps = {preamble_low * 1e3:.0f}")
     print(f"low_time_ps = {low_time * 1e3:.0f}")
+    print(f"pad_low_time_ps = {pad_low_time * 1e3:.0f}")
     print(f"glitch_open_ps = {glitch * 1e3:.0f}")
     return 0
 

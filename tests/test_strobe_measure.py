@@ -133,6 +133,23 @@ def test_offset_refuses_an_inverted_receiver():
         measure.offset_toward_high(*comparator(-0.05, rising=False), 0.9)
 
 
+def test_falling_trip_of_a_receiver_with_hysteresis():
+    sweep = np.linspace(0.2, -0.8, 1001)
+    output = 0.9 + 0.9 * np.tanh((sweep + 0.36) / 0.005)
+    assert measure.falling_trip(sweep, output, 0.9) == pytest.approx(-0.36, abs=1e-3)
+
+
+def test_falling_trip_refuses_an_inverted_receiver_or_a_rising_sweep():
+    sweep = np.linspace(0.2, -0.8, 1001)
+    output = 0.9 + 0.9 * np.tanh((sweep + 0.36) / 0.005)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_trip(sweep, output[::-1], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_trip(sweep[::-1], output[::-1], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_trip(np.array(0.2), np.array(1.8), 0.9)
+
+
 def test_trip_point_refuses_none_or_several_crossings():
     sweep = np.linspace(-0.2, 0.2, 41)
     with pytest.raises(measure.MeasureError):
@@ -190,3 +207,20 @@ def test_shortest_opening_refuses_garbled_input():
         measure.shortest_opening([0.3, 0.4], [0, 2])
     with pytest.raises(measure.MeasureError):
         measure.shortest_opening([0.3, 0.4, 0.5], [0, 1])
+
+
+def test_narrowed_fills_the_bracket_of_the_threshold():
+    widths = [0.1, 0.25, 0.4, 0.55]
+    assert measure.narrowed(widths, [0, 0, 1, 1], 4) == pytest.approx([0.28, 0.31, 0.34, 0.37])
+    assert measure.narrowed(widths, [0, 1, 0, 1], 2) == pytest.approx([0.45, 0.5])
+
+
+def test_narrowed_refuses_bad_points_or_a_threshold_out_of_range():
+    with pytest.raises(measure.MeasureError):
+        measure.narrowed([0.1, 0.25], [0, 1], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.narrowed([0.1, 0.25], [0, 1], 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.narrowed([0.1, 0.25], [1, 1], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.narrowed([0.25, 0.1], [0, 1], 3)

@@ -142,6 +142,20 @@ def offset_toward_high(sweep, output, threshold):
     return -trip_point(sweep, output, threshold)
 
 
+def falling_trip(sweep, output, threshold):
+    """Input at which a receiver whose output rises with INP - INN goes low,
+    from a sweep that falls. With hysteresis it sits below the rising trip.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if sweep.ndim != 1 or output.ndim != 1:
+        raise MeasureError("sweep and output must be 1-D and of equal length")
+    sweep, output = _checked(sweep[::-1], output[::-1])
+    if output[-1] <= output[0]:
+        raise MeasureError("output does not fall with the differential input")
+    return trip_point(sweep, output, threshold)
+
+
 # ----------------------------------------------------------------------------
 # Supply and ripple
 # ----------------------------------------------------------------------------
@@ -189,3 +203,17 @@ def shortest_opening(widths, opened):
         raise MeasureError("the longest width did not open the gate")
     last_closed = np.flatnonzero(opened == 0)[-1]
     return float(widths[last_closed + 1])
+
+
+def narrowed(widths, opened, points):
+    """POINTS widths evenly inside the bracket that holds the threshold of
+    shortest_opening: between the last width that stayed closed and the
+    next one.
+    """
+    if int(points) != points or points < 1:
+        raise MeasureError("points must be a whole number of at least one")
+    threshold = shortest_opening(widths, opened)
+    widths = np.asarray(widths, dtype=float)
+    below = widths[np.flatnonzero(widths == threshold)[0] - 1]
+    step = (threshold - below) / (points + 1)
+    return [float(below + step * index) for index in range(1, int(points) + 1)]
