@@ -92,6 +92,19 @@ block and kept in the order they were met.
      - It read peak to peak after 8 ns, and VREF recovers over 80 ns.
      - The measure is the largest move from the resting VREF over the run;
        the decoupling was raised from 8.1 to 12.7 pF (2.7 mV at fast).
+   * - The single-leg ODT missed +-15 %, 49.9 to 51.2 ohm at fast and 72.8 to
+       74.3 ohm at slow.
+     - Generic poly drifts with the corners, and there was no trim.
+     - Five thermometer legs of unequal weight (73, 60 and 49 ohm with three,
+       four and five on at typical), the code found by a DC search at the
+       corner: 61.1 to 61.5 ohm at fast (three on), 59.9 to 60.4 at typical
+       (four), 60.3 to 61.9 at slow (five).
+   * - A first five-leg sizing put the pad node at about 606 fF at slow with
+       leg 4 off.
+     - Each switch was a fifth of its leg. An off switch's drain loads the pad
+       fully, an on switch only through its poly.
+     - Switches of a tenth of the leg on legs 0 to 2 and of two fifths on leg
+       4: 589 fF at slow at the trim code, 592 fF with leg 4 off.
 
 3 Slicer
 ========
@@ -110,7 +123,7 @@ block and kept in the order they were met.
    * - Offset sigma was 14 mV over 8 samples.
      - The 2/0.15 um latch NMOS referred about 0.4 of its offset to the
        input, and the kit's mismatch is 1.42 times worse at L = 0.15 um.
-     - Input pair 8 um, latch NMOS 2.5/0.2 um: sigma 9.55 mV, |mean| + 3
+     - Input pair 8 um, latch NMOS 2.5/0.2 um: sigma 9.55 mV, \|mean\| + 3
        sigma 28.7 mV.
    * - Hysteresis reached -11 mV.
      - The floating tail drew charge through the pair during reset, so the
@@ -182,6 +195,21 @@ block and kept in the order they were met.
      - Drive-size inverters and wider NOR gates in the fold decode (398 ps
        at slow, 394 at typical, 408 at fast). Faster Gray drivers alone
        gained only 12 ps, because they also drive a sign switch.
+   * - pi6 kept the old code for three output edges on about half of the one-
+       code steps, against two planned.
+     - The update lands near the third output crossing after the code change,
+       sometimes just after it.
+     - None in pi6. The model's block runs measure the edge count (3 at every
+       corner) and write it to the parameter file, and the logic's epoch tag
+       allows for it.
+   * - A PI table deck started with two runt CK edges and read code 0 about 6
+       ps late for over 30 ns.
+     - The DC operating point held another code in pi6, and at code 0 the Q
+       axis carries no current, so its node floated at a start-dependent
+       voltage.
+     - The deck holds the code before the first for 6 ns and enters every code
+       by a one-code step. pi6 keeps about 4 ps of history dependence at codes
+       where one axis is empty.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
@@ -244,6 +272,41 @@ block and kept in the order they were met.
    * - The bench missed the preamble's falling edge.
      - The undriven strobe starts at 0 V differential.
      - The edge finder starts from the driven level.
+   * - A 225 ps low on DQS alone opened the gate at fast (350 ps at slow).
+     - The receiver went low near the top of DQS's falling edge and recovered
+       on its 50 mV offset alone, and the gate's RC timer spread from 454 to
+       697 ps.
+     - A degeneration capacitor and 100 uA of hysteresis in dqs_rx, and in
+       dqs_gate a ramp that falls while DQS is low and is sensed near 0.7 V:
+       456, 546 and 654 ps at fast, typical and slow.
+   * - A falling ramp sensed by a CMOS inverter spread 1.44 to 1 over the
+       crossed cases (818 ps at slow and -40 C).
+     - The inverter's trip point followed the PMOS threshold, which moves
+       about 0.4 V from -40 to 125 C.
+     - A ratioed NMOS sense against an always-on PMOS load (1.29 to 1).
+   * - An early timer had almost no capacitance.
+     - The MOS capacitor's gate was tied to VSS.
+     - Gate on the ramp, source and drain on VSS.
+   * - A high_po resistor in series did not cancel the timer's temperature
+       drift.
+     - ngspice ignores the temperature coefficients of this kit model's
+       expression-valued body.
+     - Not used; the timer does not rely on it.
+   * - The receiver's offset sigma rose from about 7 to 22 mV with the first
+       degeneration, and one sample read low at 0 V.
+     - The first stage's DC gain fell to about 1, so the low-Vt PMOS mirrors'
+       mismatch reached the input almost unattenuated.
+     - 3 kohm degeneration, an 8 um second-stage pair and 12 um mirrors: sigma
+       11.2 mV over 8 bench samples.
+   * - The opening delay reached 521 ps at slow.
+     - The wider second stage loaded the rising path.
+     - A 400 uA second-stage tail and the return mirror at 2/0.3 um: 453 ps.
+   * - The DC offset sweep could not read the receiver.
+     - With hysteresis the sweep jumps between the two branches.
+     - Two slow transient ramps, one for each trip point.
+   * - The low-time and glitch sweep of 74 slots cost 51 s.
+     - Every slot was a full deck at a 25 ps step.
+     - Three narrowing search rounds at down to 6 ps, 14 s.
 
 7 Write path
 ============
@@ -279,9 +342,153 @@ block and kept in the order they were met.
      - With the poly high the pin's low level is about 0.46 VDDQ, so the
        mid-swing sits near 0.73 VDDQ.
      - The falling path gets the stronger pre-driver and leads by 10 to 20 ps.
-   * - Driver impedance misses 40 ohm +-15 % at slow (49 ohm) and fast (30
-       ohm pull-down) (open).
+   * - Driver impedance missed 40 ohm +-15 % at slow (49 ohm) and fast (30
+       ohm pull-down) with six segments on.
      - The generic poly drifts +24 % at slow and -17 % at fast, and the pad
        capacitance rules out a larger PMOS share.
-     - Not fixed: the logic's segment register is the calibration, and the
-       logic is not built.
+     - No circuit change. The segment code is the trim, found by a DC search
+       at each corner: seven on at slow (42.2 and 42.7 ohm), six at typical
+       (40.5 and 38.0 ohm), five at fast (41.1 and 36.4 ohm).
+
+8 Logic
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Training searched from the start code instead of the first trial.
+     - In IDLE, loading the start code took priority over loading the trial at
+       the request edge, because it was decoded from the current state.
+     - It is decoded from the next state.
+   * - WCLK paths of about 19 ns at ss_n40C_1v60 in a first timing estimate.
+     - Popcount, search, slew limiter and epoch logic sat in one path, and the
+       loop adders in another.
+     - Vote counts registered in two halves, search decisions applied
+       directly, the Gray epoch precomputed, the loop filter pipelined in
+       three stages.
+   * - LOCK_TIME rose to 36 words after a FIFO read rework.
+     - The flush left the reader two entries behind.
+     - The reader restarts one entry behind the writer, and the first word's
+       PRBS check after a flush is not counted.
+   * - The planted early-decision fault left lock_time unchanged (worst 23
+       words with and without it).
+     - rx_capture tagged a beat with the new epoch only 16 ns after the code
+       change, while the last beat holding an old-code sample is captured
+       within 11 to 12.4 ns, so every step waited a word.
+     - The tag is taken after 14 ns (a falling-edge first stage and three
+       rising-edge stages), with 1.6 ns of margin at slow. The worst lock fell
+       from 23 to 18 words on the idealised set, and the fault now fails
+       lock_time.
+   * - A tighter tag of 12 ns counted words holding an old-code sample at the
+       slow block-run parameters.
+     - pi6 needs three output edges there and RCLK lags CK by 504 ps.
+     - The 14 ns tag.
+   * - A training request during a read, followed by a gap, ended in FAIL.
+     - The gate re-armed while the burst was still running and opened on its
+       postamble with no data after it.
+     - ARM raises GATE_EN only while the host's READ_EN is set, and the host
+       clears READ_EN at the end of each read.
+   * - Icarus could not force a variable driven through a continuous port, so
+       the forced-tie case stopped compiling.
+     - The vote counts were variables.
+     - The tie is forced on the model's RX_DATA and RX_EDGE.
+
+9 Model and block runs
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first model took several minutes for 200 starts in Icarus.
+     - Superposition of the pulse response cost 30 to 80 us of CPU a sample.
+     - Exact per-pattern tables on the pulse grid, a cached steady span and a
+       table of jitter draws (about a minute for 200 starts).
+   * - The pattern table differed from the bit-by-bit sum by 0.11 mV.
+     - The pulse's first sample is not zero, so the sum jumped at each bit
+       start while the table interpolated across it.
+     - The pulse rises from zero one step before its first sample in both
+       paths (4e-11 mV).
+   * - The model labelled the edge on which pi6 takes a code with the new
+       code.
+     - That edge and its CKB half still sit at the old phase, so the stale-
+       word check was 1 ns lenient.
+     - The applied code changes with the first rise at the new phase.
+   * - The first 64-code PI table deck cost about 1.2 CPU s a simulated ns.
+     - Every corner of the jittered PWL clocks is a breakpoint (16 per ns),
+       after which ngspice cuts the step below 1 ps.
+     - Bench waveforms are B-source pwl() tables on a 20 ps grid; phases stay
+       within 0.3 ps.
+   * - The slicer run cost 176 CPU s.
+     - 44 trials evaluated the 116 static transistors of dq_drv at a 5 ps step
+       cap.
+     - The driver is replaced in that characterisation deck by its own
+       capacitance from an .ac run at the corner (235 fF at typical), with
+       7-step bisections: 28 to 35 s.
+   * - Block runs at fast reached 282 CPU s against the 300 s budget.
+     - ff at -40 C costs twice the CPU an iteration of typical.
+     - The PI table in one deck: 196.5 s.
+   * - The first budget eye read a 443 ps eye as closed.
+     - The fold started half a UI before the pulse peak, so the open span
+       crossed the fold's end.
+     - Each bit's trace spans one UI either side of its peak.
+   * - Slicer aperture reads 43, 52 and 35 ps at typical, slow and fast
+       against 30 ps booked (open).
+     - The StrongARM's sampling window with CK edges of 44 to 63 ps.
+     - None yet; the budget margin stays at 290 to 310 ps.
+   * - The slicer offset with the slice's own input networks is +10, +6 and
+       +16 mV before mismatch, which the balanced-network slicer_offset row
+       does not see.
+     - Kickback through the pad's series resistor against VREF's large
+       decoupling.
+     - None; the model takes it through slicer_offset_mv.
+   * - The worst lock over 200 starts moved from 46 to 22 words at fast
+       between a two-deck and a one-deck PI table that differ by at most 3 ps
+       a code.
+     - Both tables are within single-edge jitter, and a few starts settle one
+       code either side of the +-2 window's edge.
+     - None in the tables. The tighter epoch tag brought the worst to 22.
+
+10 Crossed corners
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The demux bench stopped at slow transistors and -40 C (RCLK edge
+       without its data CK launch edge) (open).
+     - clk_buf, driven by the bench's 300 mV input, started toggling only at
+       10.7 ns, inside the bench's 12 ns settling, and its duty error was
+       about 6 %.
+     - None yet; listed on signoff/pending.
+   * - codestep missed at slow transistors and -40 C (shortest pulse 339.8 ps,
+       10 order errors) (open).
+     - The clk_buf duty error plus CK pulses stretched up to 1.46 ns after
+       code changes.
+     - None yet; listed on signoff/pending.
+   * - The pi bench stopped at slow transistors and -40 C with no CK crossing
+       in code 29's window (open).
+     - After the step from 28 to 29 pi6's output stayed high for 1.06 ns, ran
+       half a period late for two cycles and made an 80 ps runt, and clk_buf
+       lost edges.
+     - None yet; listed on signoff/pending.
+   * - slicer_offset was not measured at slow with VDDQ at 1.89 V (open).
+     - One mismatch sample left an offset trial within 0.2 mV of its trip
+       point undecided in the time a trial allows.
+     - None yet; listed on signoff/pending.
+   * - dq_drv leaks 51 uA with OE low at fast transistors and 125 C (open).
+     - Subthreshold leakage of the 350 um of pull-up PMOS; the ODT legs all
+       off leak 64 uA there.
+     - None; longer or higher-threshold pull-ups would add drain capacitance
+       to a pad node at 589 of 600 fF.

@@ -40,7 +40,7 @@ the test or run that covers it and its status at this revision.
        word of its own epoch. Lock is booked at 36 word clocks.
      - Logic bench sweep of the RCLK-to-WCLK phase; lock_time over 200
        starts; fault that decides one word early.
-     - Not built: the logic, the model and the fault do not exist yet.
+     - See section 3.
    * - R2
      - A search frozen at a wrong code, or ended in FAIL with DQ held high,
        scored as locked, because lock was judged against the final code.
@@ -50,7 +50,7 @@ the test or run that covers it and its status at this revision.
        in FAIL), and lock is declared after four clean PRBS-7 words.
      - Logic bench cases with DQ held high, a closed eye and non-PRBS data;
        a planted 8-code search offset must move model.lock_wclk.
-     - Not built.
+     - See section 3.
    * - R3
      - A binary code carry (31 to 32, 15 to 16) decoded a far code for about
        50 ps, made a runt clock pulse, and div4 (no reset) slipped a whole
@@ -96,7 +96,7 @@ the test or run that covers it and its status at this revision.
      - pi6 holds the spacing within 250 +- 47 ps; the budget books 47 ps for
        it and 30 ps for duty.
      - Row pi_spacing on the ``pi`` bench; known-answer test of budget.py.
-     - Row built; budget.py not built.
+     - See section 3.
    * - R8
      - 200 fF of ESD and four slicers filled the 260 fF pad budget before the
        driver's drain.
@@ -150,8 +150,7 @@ the test or run that covers it and its status at this revision.
        next gate opening resumes TRACK, and a search runs only on a training
        request.
      - Logic bench case train, write, gap, read.
-     - Not built: the logic does not exist yet; the rule is in the pending
-       list.
+     - See section 3.
    * - C3
      - No block drives DQS or DQS# in a write, so the DRAM has no strobe.
      - serious
@@ -175,8 +174,81 @@ the test or run that covers it and its status at this revision.
      - Repeat or fail only on a word with no transitions; on a nonzero tie
        keep the bit and continue.
      - Logic bench forced-tie case.
-     - Not built: the logic does not exist yet; the rule is in the pending
-       list.
+     - See section 3.
+
+   * - D1
+     - The transistor lane cost 4.3 to 5.8 CPU seconds a simulated bit
+       against 1.5, so the model, the extracted pi6, the flow and IBIS
+       could not fit in the planned 30-minute CI run.
+     - serious
+     - @D1FIX@
+     - The lane prints cpu_seconds_per_bit at every corner; the README
+       gives the clean-clone CI time.
+     - See section 3.
+   * - D2
+     - A 225 ps low on DQS alone opened the gate at fast (350 ps at slow),
+       because the receiver recovered with only its 50 mV designed offset
+       as overdrive.
+     - serious
+     - @D2FIX@
+     - Row strobe_glitch (at least 400 ps) at every corner, with
+       strobe_open_delay and strobe_low_time.
+     - See section 3.
+   * - D3
+     - The single-leg ODT read 50 ohm at fast and 74 ohm at slow, and six
+       driver segments 30 to 50 ohm, outside +-15 %.
+     - serious
+     - dq_pad has five thermometer ODT legs of unequal weight (73, 60 and
+       49 ohm with three, four and five on at typical), and the driver's
+       segment code is its trim. Each bench finds both codes at its corner
+       by a DC search, which stands in for the impedance calibration that
+       is not built yet.
+     - Rows odt_low, odt_high, driver_pullup and driver_pulldown at every
+       corner, with pad_cap.
+     - See section 3.
+   * - D4
+     - The slicer was characterised between equal resistors and the eye was
+       measured on the pad against the mean VREF, while in the slice INP
+       sees the pad through 30 ohm and INN sees VREF's decoupling.
+     - serious
+     - The model's block runs measure the slicer's offset, sampling delay
+       and aperture with the slice's own pad and VREF networks on INP and
+       INN, and the lane and the model take every eye on
+       v(dq_in) - v(vref).
+     - model_eye_height, model_eye_width and model_margin at every corner.
+     - See section 3.
+   * - E1
+     - The driver enables skip the serialiser's pipeline, so the last bits
+       and strobe edges of a burst leave an undriven pad.
+     - serious
+     - TX_OE and TX_DQS_OE reach the drivers with the data's latency.
+     - Write bench with single and back-to-back bursts launched at the
+       gearbox's timing.
+     - Not built: the write strobe and the enable path through ser4 are on
+       the pending list (write_strobe). tx_gearbox already delays its own
+       enables.
+   * - E2
+     - A training request followed by the host's write of the pattern lets
+       the slice's own write strobe open the gate, and CHECK passes on the
+       slice's own PRBS-7 at the write eye's phase.
+     - serious
+     - GATE_EN stays low from the start of a write until its postamble and
+       a round-trip guard are over, and an opening is accepted only with no
+       write in flight.
+     - Logic bench case train_write_read.
+     - See section 3.
+   * - E3
+     - A gate held open by a write during TRACK, or a training request
+       during a read, either resumes on the level of GATE_OPEN or never sees
+       a new opening.
+     - serious
+     - An opening is a synchronised rising edge of GATE_OPEN, GATE_EN drops
+       for two words at every training request and stays low through every
+       write, and ARM raises GATE_EN only while the host's READ_EN is set,
+       so a request during a read waits for the next read.
+     - Logic bench cases read_write_read, train_during_read and
+       train_during_read_gap.
+     - See section 3.
 
 3 Status of the tests
 =====================

@@ -13,6 +13,7 @@ import numpy as np
 
 Comparison = namedtuple("Comparison", "errors compared lag")
 Eye = namedtuple("Eye", "height width centre")
+Margin = namedtuple("Margin", "left right smallest")
 Jitter = namedtuple("Jitter", "pp edges")
 Energy = namedtuple("Energy", "per_bit power")
 
@@ -351,6 +352,58 @@ def eye(time, signal, ui, threshold, t_start, t_stop, bits=None):
         centre = (span[0] + span[1]) / 2
     centre = (origin - t_start + centre) % ui
     return Eye(float(height.max()), float(width), float(centre))
+
+
+# ----------------------------------------------------------------------------
+# Sampling margin
+# ----------------------------------------------------------------------------
+def sampling_margin(time, vdiff, clock, clock_level, ui, t_start, t_stop):
+    """Distances from the data clock's sampling instants to the eye edges.
+
+    VDIFF is the difference that the slicers resolve, so the eye is folded
+    modulo UI over T_START to T_STOP and its edges are taken at zero. The
+    data clock samples the even bits on its rising crossings of CLOCK_LEVEL
+    and the odd bits on its falling ones, since the 180 degree slicer runs
+    on its complement. Every instant in the window is placed in the fold
+    within half a UI of the eye centre. Returns Margin(left, right,
+    smallest) in seconds: the worst instant's distance to the left edge,
+    the worst instant's distance to the right edge, and the smaller of the
+    two. An instant outside the eye gives a negative distance.
+    """
+    time, vdiff = _record(time, vdiff, "vdiff")
+    clock = _record(time, clock, "clock")[1]
+    instants = crossings(time, clock, clock_level, "both")
+    window = (instants >= t_start) & (instants <= t_stop)
+    if not np.any(window):
+        raise ValueError(f"clock: no crossing of {clock_level:g} V in the window")
+    return sampling_margin_at(time, vdiff, instants[window], ui, t_start, t_stop)
+
+
+def sampling_margin_at(time, vdiff, instants, ui, t_start, t_stop):
+    """sampling_margin() for sampling INSTANTS given as times, such as a model's."""
+    time, vdiff = _record(time, vdiff, "vdiff")
+    instants = _vector(instants, "instants")
+    ui = _scalar(ui, "ui")
+    if ui <= 0:
+        raise ValueError(f"ui: {ui:g} s is not positive")
+    t_start, t_stop = _window(time, t_start, t_stop)
+
+    # eye edges at zero
+    opening = eye(time, vdiff, ui, 0.0, t_start, t_stop)
+    if opening.width <= 0:
+        raise ValueError("vdiff: the eye is closed at zero, no edges to measure from")
+    half = opening.width * ui / 2
+
+    # sampling instants in the window
+    instants = instants[(instants >= t_start) & (instants <= t_stop)]
+    if instants.size == 0:
+        raise ValueError("instants: none in the window")
+
+    # distances in the fold
+    offset = (instants - t_start - opening.centre + ui / 2) % ui - ui / 2
+    left = float(np.min(half + offset))
+    right = float(np.min(half - offset))
+    return Margin(left, right, min(left, right))
 
 
 # ----------------------------------------------------------------------------
