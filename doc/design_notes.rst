@@ -72,6 +72,44 @@ block and kept in the order they were met.
    * - Lumping the loss every 50 ps was 1.5 dB off at 5 GHz.
      - The periodic lumps reflect near 10 GHz.
      - That option was rejected.
+   * - The transistor lane cost 4.3 to 5.8 CPU seconds a simulated bit against
+       the planned 1.5 (7.4 on a loaded machine) (open).
+     - Every corner of a PWL voltage source is a breakpoint, after which
+       ngspice restarts with a tenth of the gap to the next; the four jittered
+       clocks put a corner every 60 ps, so 45 % of the 26,000 steps were under
+       2 ps. The operating point also spent 4,400 Newton iterations in gmin
+       stepping that never converged.
+     - Clocks, data, strobe and enables are behavioural sources on pwl(time)
+       with a flat end, gmin stepping is skipped (the same operating point),
+       and reltol is 2e-3: 12,700 steps and 3.5 to 4.3 CPU seconds a bit,
+       every figure within 1 %. 1.5 is not reached.
+   * - Time-step caps of 15, 20 and 40 ps, and trtol 3 with a 20 ps cap, each
+       saved up to 18 % of the iterations.
+     - Truncation-error control lets millivolt errors through on the slow
+       interpolator waveforms, which at those slopes are picoseconds: 1.4, 2.7
+       and 3.4 ps of data clock edge against a 5 ps-cap run, where the 10 ps
+       cap gives 0.6 ps.
+     - The 10 ps cap stays.
+   * - Gear integration took more steps and put the data clock edges 1.9 ps
+       late; device bypass reached an operating point drawing 31 mA from VDD
+       and moved edges by up to 38 ps.
+     - Gear's damping, and bypass accepting stale device evaluations.
+     - Both rejected.
+   * - The neighbours' ODT currents as behavioural sources put 33 mV errors on
+       the die ground.
+     - The corners of their 18 mA ramps fell inside a step, and the package
+       inductance turns a slope step into a voltage step.
+     - They stay PWL voltage sources, which land on their corners.
+   * - itl1=1000 found the lane's operating point in 560 iterations, but in
+       another demux latch state.
+     - The lane has several DC solutions.
+     - Source stepping alone, which reaches the same state as before.
+   * - The lane measured its eye on the pad against the mean VREF.
+     - VREF and the pad move together from 1.02 to 1.41 V against board ground
+       in the compared window, and the slicers resolve their difference.
+     - The eye and the sampling margin are taken on v(dq_in) - v(vref) at zero
+       (567.4 mV and 0.860 UI at typical, against 565.0 mV and 0.879 UI on the
+       pad).
 
 2 Pad, reference and driver
 ===========================

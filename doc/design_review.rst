@@ -181,7 +181,12 @@ the test or run that covers it and its status at this revision.
        against 1.5, so the model, the extracted pi6, the flow and IBIS
        could not fit in the planned 30-minute CI run.
      - serious
-     - @D1FIX@
+     - The lane's bench sources are behavioural pwl() tables, which set no
+       breakpoints, the operating point skips gmin stepping, and reltol is
+       2e-3. The 10 ps step cap that holds the data clock's edges within
+       0.6 ps is kept. Twelve attempts are recorded in the design notes;
+       the cost fell from 7.4 to 3.5 CPU seconds a bit at typical, and 1.5
+       is not reached.
      - The lane prints cpu_seconds_per_bit at every corner; the README
        gives the clean-clone CI time.
      - See section 3.
@@ -190,7 +195,11 @@ the test or run that covers it and its status at this revision.
        because the receiver recovered with only its 50 mV designed offset
        as overdrive.
      - serious
-     - @D2FIX@
+     - dqs_rx gains a degenerated first stage whose capacitor adds
+       overdrive on the return, and 100 uA of hysteresis, so a DQS-alone low
+       starts a quarter of the way down the edge. dqs_gate's timer is a ramp
+       that falls only while DQS is low, sensed near 0.7 V by a ratioed NMOS
+       so that its threshold does not follow the PMOS threshold.
      - Row strobe_glitch (at least 400 ps) at every corner, with
        strobe_open_delay and strobe_low_time.
      - See section 3.

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from duffel import measure, ngspice, pi_measure, stimulus  # noqa: E402
+from duffel import lane_model, measure, ngspice, stimulus, trim  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing of the run
@@ -28,9 +28,6 @@ MIN_BITS     = 127
 PRBS_SEED    = 0x7F
 CLOCK_SEED   = 1
 
-CODE_HOLD    = 4e-9      # PI table: time at each code
-CODE_SETTLE  = 2.8e-9    # PI table: two-edge update and settling
-TABLE_CODES  = list(range(0, 32, 2))
 
 # Serial order of the demux outputs within one RCLK period, oldest first.
 # Data: the 0 degree stream takes the even bits, 180 degrees the odd ones.
@@ -40,7 +37,15 @@ EDGE_ORDER = ["re0", "re1", "re2", "re3", "re4", "re5", "re6", "re7"]
 
 # Every deck runs on KLU with a 10 ps print step: the default sparse solver
 # and the 2 ps step cap that a 2 ps print step sets made the lane five times
-# slower for the same waveforms.
+# slower for the same waveforms. The 10 ps cap is kept on purpose, since caps
+# of 15 and 20 ps moved the data clock's edges by 1.4 and 2.7 ps against a
+# 5 ps run. The lane skips gmin stepping, which never converged on it and
+# spent 4400 Newton iterations before the source stepping that finds the same
+# operating point, and runs at reltol 2e-3, which moved no data clock edge by
+# more than 0.3 ps.
+LANE_OPTIONS = "klu gminsteps=0 reltol=2e-3"
+
+
 def includes(corner, extra=()):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in extra]
@@ -57,14 +62,32 @@ def code_sources(prefix, node_prefix, code, vdd):
     return "\n".join(lines)
 
 
+# The bench's edges are B sources with pwl(time): a PWL voltage source sets a
+# breakpoint at every corner, and ngspice restarts from a step of a tenth of
+# the gap to the next one. The jittered clocks alone put a corner every 60 ps,
+# each followed by about ten steps of 0.01 to 2 ps.
+def pwl_source(name, positive, negative, points):
+    """'B... V = pwl(time, ...)' line through POINTS, held at the last value."""
+    times = [time for time, _ in points]
+    if len(points) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{name}: PWL needs two or more points at rising times")
+    # pwl() carries its last slope on past the last point, so a flat end is added
+    points = list(points) + [(times[-1] + 1e-6, points[-1][1])]
+    pairs = [f"{time * 1e12:.4f}p, {value:.6g}" for time, value in points]
+    rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"{name} {positive} {negative} V = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
 def clock_sources(corner, cycles):
     """The four 1 GHz phases, 80 ps edges, 1 ps rms seeded jitter, through 50 ohm."""
-    sources = stimulus.quadrature_clock_sources(
-        ["cki_src", "ckq_src", "ckib_src", "ckqb_src"], cycles, 0.0, corner.vdd,
-        period=PERIOD, edge=80e-12, jitter=1e-12, seed=CLOCK_SEED)
-    resistors = "\n".join(f"Rclock_{name} {name}_src {name} 50"
-                          for name in ("cki", "ckq", "ckib", "ckqb"))
-    return sources + "\n" + resistors
+    rng = np.random.default_rng(CLOCK_SEED)
+    lines = []
+    for index, name in enumerate(("cki", "ckq", "ckib", "ckqb")):
+        points = stimulus.clock_points(PERIOD, 80e-12, 0.0, corner.vdd, cycles,
+                                       phase=index * PERIOD / 4, jitter=1e-12, rng=rng)
+        lines.append(pwl_source(f"Bclock{index * 90:03d}", f"{name}_src", 0, points))
+    lines += [f"Rclock_{name} {name}_src {name} 50" for name in ("cki", "ckq", "ckib", "ckqb")]
+    return "\n".join(lines)
 
 
 def sent_bits():
@@ -73,122 +96,9 @@ def sent_bits():
 
 
 # ----------------------------------------------------------------------------
-# Block run 1: eye at the pad
-# ----------------------------------------------------------------------------
-def pad_eye(corner):
-    """Eye centre at the pad, as a phase in [0, UI) from the bit grid of time 0."""
-    bits = sent_bits()[:120]
-    stop = DATA_START + len(bits) * UI
-    deck = f"""duffel-phase pad eye, corner {corner.name}
-{includes(corner, ["bench/channel.spice", "bench/dram.spice"])}
-
-Vvddq vddq 0 {corner.vddq}
-Vvdd  vdd  0 {corner.vdd}
-Ven   en   0 1
-{stimulus.nrz_source("Vdq", "dq_src", 0, bits, UI, 80e-12, 0.0, corner.vddq, DATA_START)}
-xdram dq_pin dq_src en dram_driver
-xline dq_pin dq_pad channel
-xpad  dq_pad dq_in vdd vddq 0 dq_pad
-xdrv  0 0 0 0 0 0 0 0 0 dq_pad vddq vdd 0 dq_drv
-xvref vref vddq 0 vref_gen
-xs1   dq_in vref 0 q1 q1b vdd 0 sa_slicer
-xs2   dq_in vref 0 q2 q2b vdd 0 sa_slicer
-xs3   dq_in vref 0 q3 q3b vdd 0 sa_slicer
-xs4   dq_in vref 0 q4 q4b vdd 0 sa_slicer
-
-.option klu
-.tran 10p {stop * 1e9:.3f}n
-.control
-run
-wrdata pad_eye.txt v(dq_in) v(vref)
-.endc
-.end
-"""
-    ngspice.run(deck, "pad_eye", corner.folder)
-    time, signals = ngspice.read_wrdata(corner.folder / "pad_eye.txt", ["dq_in", "vref"])
-    start = DATA_START + 20 * UI
-    threshold = float(np.mean(signals["vref"][time > start]))
-    # the channel delay is not a whole UI, so fold from the bit grid and let
-    # the eye find its own centre
-    result = measure.eye(time, signals["dq_in"], UI, threshold, start, stop - UI)
-    return result, threshold
-
-
-# ----------------------------------------------------------------------------
-# Block run 2: PI code-to-phase table at clk_buf's CK
-# ----------------------------------------------------------------------------
-def pi_table(corner):
-    """Phases of the even codes of the lower half turn.
-
-    The upper half repeats the lower one 500 ps later, which samples the
-    other bit of the pair, and the eye is many codes wide, so every second
-    code of half a turn is enough to place the data clock. Each reading
-    window is 1.2 ns, so that it holds at least one crossing even when the
-    phase sits on a window edge and the clocks jitter.
-    """
-    codes = TABLE_CODES
-    # one period past the last window, so that its crossing is inside the run
-    stop = len(codes) * CODE_HOLD + PERIOD
-    cycles = int(np.ceil(stop / PERIOD)) + 1
-    code_lines = []
-    for bit in range(5, -1, -1):
-        levels = [corner.vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        points = []
-        for index, level in enumerate(levels):
-            start = index * CODE_HOLD
-            if index == 0:
-                points.append((0.0, level))
-            elif level != levels[index - 1]:
-                points += [(start, levels[index - 1]), (start + 100e-12, level)]
-        points.append((stop, levels[-1]))
-        code_lines.append(f"Vcode{bit} c{bit}_src 0 {stimulus.pwl(points)}")
-        code_lines.append(f"Rcode{bit} c{bit}_src c{bit} 1k")
-    deck = f"""duffel-phase PI table for the lane, corner {corner.name}
-{includes(corner)}
-
-Vvdd vdd 0 {corner.vdd}
-{clock_sources(corner, cycles)}
-{chr(10).join(code_lines)}
-xpi  cki ckib ckq ckqb c5 c4 c3 c2 c1 c0 outp outn vdd 0 pi6
-xbuf outp outn ck ckb vdd 0 clk_buf
-Cload_ck  ck  0 60f
-Cload_ckb ckb 0 60f
-
-.option klu
-.tran 10p {stop * 1e9:.3f}n
-.control
-run
-wrdata pi_table.txt v(ck) v(cki_src)
-.endc
-.end
-"""
-    ngspice.run(deck, "pi_table", corner.folder)
-    time, signals = ngspice.read_wrdata(corner.folder / "pi_table.txt", ["ck", "cki"])
-    output = pi_measure.rising_crossings(time, signals["ck"], corner.vdd / 2)
-    reference = pi_measure.rising_crossings(time, signals["cki"], corner.vdd / 2)
-    windows = [(index * CODE_HOLD + CODE_SETTLE, (index + 1) * CODE_HOLD)
-               for index in range(len(codes))]
-    phases = pi_measure.window_phases(output, reference, windows, PERIOD)
-    return dict(zip(codes, np.asarray(phases)))
-
-
-def choose_code(table, centre):
-    """Data code whose CK edge lands nearest the eye centre, modulo one UI."""
-    if not table:
-        raise ValueError("empty PI table")
-    codes = sorted(table)
-    phases = np.array([table[code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(phases)) or not np.isfinite(centre):
-        raise ValueError("PI table or eye centre is not finite")
-    distance = np.abs(pi_measure.wrap(phases - centre, UI))
-    best = int(np.argmin(distance))
-    return codes[best], float(distance[best])
-
-
-# ----------------------------------------------------------------------------
 # Main run: the whole read lane
 # ----------------------------------------------------------------------------
-def lane_deck(corner, code, neighbours_active=1):
+def lane_deck(corner, code, odt, neighbours_active=1):
     bits = sent_bits()
     cycles = int(np.ceil(STOP / PERIOD)) + 1
     strobe_cycles = int((STOP - STROBE_START) / PERIOD)
@@ -223,19 +133,18 @@ Vsense_vddqs vddq_die vddq_strobe 0
 {clock_sources(corner, cycles)}
 {code_sources("cd", "cd", code, corner.vdd)}
 {code_sources("ce", "ce", edge_code, corner.vdd)}
-Vodt_en  odt_en_src  0 {corner.vdd}
-Rodt_en  odt_en_src  odt_en 1k
-Vgate_en gate_en_src 0 PWL(0 0 {GATE_ARM * 1e12:.0f}p 0 {GATE_ARM * 1e12 + 100:.0f}p {corner.vdd})
+{trim.code_sources('odt', odt, trim.ODT_LEGS, corner.vdd)}
+{pwl_source("Bgate_en", "gate_en_src", 0, [(0.0, 0.0), (GATE_ARM, 0.0), (GATE_ARM + 100e-12, corner.vdd)])}
 Rgate_en gate_en_src gate_en 1k
 
 * ----------------------------------------------------------------------------
 * DRAM pin and channels
 * ----------------------------------------------------------------------------
 Ven_dq  en_dq  0 1
-Ven_dqs en_dqs 0 PWL(0 0 {(STROBE_START - ramp) * 1e12:.0f}p 0 {STROBE_START * 1e12:.0f}p 1)
-{stimulus.nrz_source("Vdq", "dq_src", 0, bits, UI, 80e-12, 0.0, corner.vddq, DATA_START)}
-{stimulus.nrz_source("Vdqs", "dqs_src", 0, strobe_bits, UI, 80e-12, 0.0, corner.vddq, STROBE_START, idle=0.0)}
-{stimulus.nrz_source("Vdqsb", "dqsb_src", 0, [1 - bit for bit in strobe_bits], UI, 80e-12, 0.0, corner.vddq, STROBE_START, idle=corner.vddq)}
+{pwl_source("Ben_dqs", "en_dqs", 0, [(0.0, 0.0), (STROBE_START - ramp, 0.0), (STROBE_START, 1.0)])}
+{pwl_source("Bdq", "dq_src", 0, stimulus.nrz_points(bits, UI, 80e-12, 0.0, corner.vddq, DATA_START))}
+{pwl_source("Bdqs", "dqs_src", 0, stimulus.nrz_points(strobe_bits, UI, 80e-12, 0.0, corner.vddq, STROBE_START, idle=0.0))}
+{pwl_source("Bdqsb", "dqsb_src", 0, stimulus.nrz_points([1 - bit for bit in strobe_bits], UI, 80e-12, 0.0, corner.vddq, STROBE_START, idle=corner.vddq))}
 xdram_dq   dq_pin   dq_src   en_dq  dram_driver
 xdram_dqs  dqs_pin  dqs_src  en_dqs dram_driver
 xdram_dqsb dqsb_pin dqsb_src en_dqs dram_driver
@@ -247,12 +156,12 @@ xline_dqsb dqsb_pin dqsb_pad channel
 * Slice and the logic's input loads
 * ----------------------------------------------------------------------------
 xslice dq_pad dqs_pad dqsb_pad cki ckq ckib ckqb
-+ cd5 cd4 cd3 cd2 cd1 cd0 ce5 ce4 ce3 ce2 ce1 ce0 odt_en gate_en
++ cd5 cd4 cd3 cd2 cd1 cd0 ce5 ce4 ce3 ce2 ce1 ce0 odt4 odt3 odt2 odt1 odt0 gate_en
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3 re4 re5 re6 re7
 + rclk gate_open vdd_slice vddq_slice vdd_strobe vddq_strobe vss_die read_slice
 {logic_loads()}
 
-.option klu
+.option {LANE_OPTIONS}
 .tran 10p {STOP * 1e9:.3f}n
 .control
 run
@@ -279,12 +188,26 @@ LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
                    "i_vdd", "i_vddq", "i_vdd_strobe", "i_vddq_strobe", "vdd_die", "vddq_die"])
 
 
-def run_lane(corner, code, name="lane", neighbours_active=1):
+def run_lane(corner, code, odt, name="lane", neighbours_active=1):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(lane_deck(corner, code, neighbours_active), name, corner.folder, timeout=3600)
+    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", LANE_COLUMNS)
     return time, signals, cpu
+
+
+def eye_figures(corner, time, signals):
+    """Eye and sampling margin on the difference that the slicers resolve."""
+    difference = signals["dq_in"] - signals["vref"]
+    stop = time[-1] - UI
+    eye = measure.eye(time, difference, UI, 0.0, COMPARE_FROM, stop)
+    margin = measure.sampling_margin(time, difference, signals["ckd"], corner.vdd / 2, UI,
+                                     COMPARE_FROM, stop)
+    return {"eye_height_mv": eye.height * 1e3,
+            "eye_width_ui": eye.width,
+            "sampling_margin_ps": margin.smallest * 1e12,
+            "sampling_margin_left_ps": margin.left * 1e12,
+            "sampling_margin_right_ps": margin.right * 1e12}
 
 
 def lane_figures(corner, time, signals):
@@ -299,12 +222,8 @@ def lane_figures(corner, time, signals):
     figures["bit_errors"] = comparison.errors
     figures["bits_compared"] = comparison.compared
 
-    # eye at the pad
-    threshold = float(np.mean(signals["vref"][window]))
-    stop = time[-1] - UI
-    eye = measure.eye(time, signals["dq_in"], UI, threshold, COMPARE_FROM, stop)
-    figures["eye_height_mv"] = eye.height * 1e3
-    figures["eye_width_ui"] = eye.width
+    # eye and sampling margin
+    figures.update(eye_figures(corner, time, signals))
 
     # recovered clock
     jitter = measure.jitter_pp(time[window], signals["ckd"][window], corner.vdd / 2, PERIOD)
@@ -336,20 +255,33 @@ def main():
     arguments = parser.parse_args()
     corner = ngspice.corner_from_environment()
 
-    eye, threshold = pad_eye(corner)
-    table = pi_table(corner)
-    centre = (DATA_START + eye.centre) % UI
-    code, distance = choose_code(table, centre)
-    print(f"lane: eye centre at the pad {centre * 1e12:.1f} ps into the UI, "
-          f"threshold {threshold:.3f} V; data code {code} puts CK "
-          f"{distance * 1e12:.1f} ps from it, edge code {(code + 16) % 64}")
+    # block runs and one training of the model
+    training = lane_model.train(corner)
+    code = training.code
+    lock = "not within 2 codes of the model's eye centre" if training.lock_wclk is None \
+        else f"{training.lock_wclk} word clocks"
+    print(f"lane: the logic trained on the model from code {lane_model.START_CODE} and found "
+          f"data code {code} (edge code {(code + 16) % 64}), lock {lock}; ODT code "
+          f"{training.odt_code} from the DC search")
 
+    # transistor deck at that code
     neighbours = 0 if arguments.quiet else 1
     print(f"lane: neighbouring slices {'quiet' if arguments.quiet else 'switching'}")
-    time, signals, cpu = run_lane(corner, code, neighbours_active=neighbours)
+    time, signals, cpu = run_lane(corner, code, training.odt_code, neighbours_active=neighbours)
     figures = lane_figures(corner, time, signals)
     figures["code"] = code
+    if training.lock_wclk is not None:
+        figures["model_lock_wclk"] = training.lock_wclk
     figures["cpu_seconds_per_bit"] = cpu / (STOP / UI)
+
+    # model against transistors
+    model = lane_model.model_eye(training.params, training.prefix, UI)
+    transistors = lane_model.EyeFigures(figures["eye_height_mv"], figures["eye_width_ui"],
+                                        figures["sampling_margin_ps"])
+    figures["model_eye_height_mv"] = model.height_mv
+    figures["model_eye_width_ui"] = model.width_ui
+    figures["model_sampling_margin_ps"] = model.margin_ps
+    figures.update(lane_model.comparison(model, transistors))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -358,6 +290,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, lane_model.model_run.ModelRunError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

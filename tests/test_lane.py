@@ -1,5 +1,5 @@
 # ============================================================================
-# test_lane.py   code choice and figures of the lane bench
+# test_lane.py   deck and figures of the lane bench
 # ============================================================================
 import sys
 from pathlib import Path
@@ -11,52 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import lane  # noqa: E402
-
-
-# ----------------------------------------------------------------------------
-# Code choice
-# ----------------------------------------------------------------------------
-def ideal_table(offset=0.0):
-    return {code: (offset + code * 15.625e-12) % 1e-9 for code in lane.TABLE_CODES}
-
-
-def test_code_lands_on_the_centre():
-    table = ideal_table()
-    code, distance = lane.choose_code(table, 250e-12)
-    assert code == 16
-    assert distance == pytest.approx(0.0, abs=1e-15)
-
-
-def test_centre_is_taken_modulo_one_ui():
-    table = ideal_table()
-    code, _ = lane.choose_code(table, 250e-12 + lane.UI)
-    assert code == 16
-    code, _ = lane.choose_code(table, 31.25e-12)
-    assert code == 2
-
-
-def test_nearest_code_wins_in_both_orders():
-    table = {4: 100e-12, 6: 120e-12}
-    assert lane.choose_code(table, 112e-12)[0] == 6
-    table = {4: 120e-12, 6: 100e-12}
-    assert lane.choose_code(table, 112e-12)[0] == 4
-
-
-def test_distance_wraps_across_the_ui():
-    table = {0: 490e-12, 2: 300e-12}
-    code, distance = lane.choose_code(table, 5e-12)
-    assert code == 0
-    assert distance == pytest.approx(15e-12, abs=1e-15)
-
-
-def test_empty_table_fails():
-    with pytest.raises(ValueError):
-        lane.choose_code({}, 100e-12)
-
-
-def test_garbled_phase_fails():
-    with pytest.raises(ValueError):
-        lane.choose_code({0: float("nan"), 2: 100e-12}, 100e-12)
+from duffel import stimulus  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -74,3 +29,103 @@ def test_sent_bits_cover_the_run():
     bits = lane.sent_bits()
     assert len(bits) * lane.UI >= lane.STOP - lane.DATA_START
     assert set(np.unique(bits)) == {0, 1}
+
+
+# ----------------------------------------------------------------------------
+# Eye on the difference
+# ----------------------------------------------------------------------------
+# Rising data edges cross zero 20 ps after the bit boundary and falling ones
+# 20 ps before it, so the difference eye is 460 ps wide about the bit's middle.
+SKEW = 20e-12
+SWING = 0.3
+
+
+def difference_record(clock_offset, bounce):
+    time = np.arange(0.0, lane.STOP, 1e-12)
+    bits = lane.sent_bits()
+    times, levels = [0.0], [-SWING]
+    level = -SWING
+    for index, bit in enumerate(bits):
+        target = SWING if bit else -SWING
+        if target != level:
+            centre = index * lane.UI + (SKEW if bit else -SKEW)
+            times += [centre - 50e-12, centre + 50e-12]
+            levels += [level, target]
+            level = target
+    times.append(lane.STOP + lane.UI)
+    levels.append(level)
+    data = np.interp(time, times, levels)
+    vref = 1.26 + bounce * np.sin(2 * np.pi * 159e6 * time)
+
+    # data clock rising in the even bits, falling in the odd ones
+    phase = (time - (lane.UI / 2 + clock_offset)) % lane.PERIOD
+    ckd = np.where(phase < lane.PERIOD / 2, 1.8, 0.0)
+    ckd = np.convolve(ckd, np.ones(21) / 21, mode="same")
+    return time, {"dq_in": vref + data, "vref": vref, "ckd": ckd}
+
+
+class Corner:
+    vdd = 1.8
+
+
+# A 70 mV bounce shared by the pad and VREF would close a pad eye read
+# against the mean VREF by 140 mV.
+@pytest.mark.parametrize("bounce", [0.0, 0.07])
+def test_eye_is_taken_on_the_difference(bounce):
+    time, signals = difference_record(-50e-12, bounce)
+    figures = lane.eye_figures(Corner(), time, signals)
+    assert figures["eye_height_mv"] == pytest.approx(2 * SWING * 1e3, abs=1.0)
+    assert figures["eye_width_ui"] == pytest.approx(1 - 2 * SKEW / lane.UI, abs=0.004)
+
+
+@pytest.mark.parametrize("offset", [-50e-12, 50e-12])
+def test_sampling_margin_follows_the_data_clock(offset):
+    time, signals = difference_record(offset, 0.07)
+    figures = lane.eye_figures(Corner(), time, signals)
+    half = (lane.UI / 2 - SKEW) * 1e12
+    assert figures["sampling_margin_left_ps"] == pytest.approx(half + offset * 1e12, abs=2.0)
+    assert figures["sampling_margin_right_ps"] == pytest.approx(half - offset * 1e12, abs=2.0)
+    assert figures["sampling_margin_ps"] == pytest.approx(half - 50.0, abs=2.0)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural PWL sources
+# ----------------------------------------------------------------------------
+def pwl_pairs(text):
+    body = text[text.index("pwl(time,") + len("pwl(time,"):text.rindex(")")]
+    words = [word.strip() for word in body.replace("\n+", " ").split(",")]
+    scale = {"p": 1e-12, "n": 1e-9}
+    numbers = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+               for word in words]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def test_pwl_source_holds_its_last_value():
+    text = lane.pwl_source("Bx", "a", 0, [(0.0, 0.0), (100e-12, 1.0), (200e-12, 0.5)])
+    assert text.startswith("Bx a 0 V = pwl(time,")
+    pairs = pwl_pairs(text)
+    assert pairs[:3] == pytest.approx(np.array([[0.0, 0.0], [100e-12, 1.0], [200e-12, 0.5]]))
+    assert pairs[-1][0] > lane.STOP
+    assert pairs[-1][1] == 0.5
+
+
+@pytest.mark.parametrize("points", [[(0.0, 1.0)], [(0.0, 0.0), (0.0, 1.0)],
+                                    [(0.0, 0.0), (2e-9, 1.0), (1e-9, 0.0)]])
+def test_pwl_source_refuses_bad_points(points):
+    with pytest.raises(ValueError):
+        lane.pwl_source("Bx", "a", 0, points)
+
+
+def test_clock_edges_match_the_seeded_pwl_clocks():
+    text = lane.clock_sources(Corner(), 12)
+    reference = stimulus.quadrature_clock_sources(
+        ["cki_src", "ckq_src", "ckib_src", "ckqb_src"], 12, 0.0, 1.8,
+        period=lane.PERIOD, edge=80e-12, jitter=1e-12, seed=lane.CLOCK_SEED)
+    blocks = text.split("Bclock")[1:]
+    expected = reference.split("Vclock")[1:]
+    assert len(blocks) == len(expected) == 4
+    for block, wanted in zip(blocks, expected):
+        pairs = pwl_pairs(block)[:-1]
+        times, values = stimulus.parse_pwl(wanted)
+        assert pairs[:, 0] == pytest.approx(times, abs=1e-16)
+        assert pairs[:, 1] == pytest.approx(values, abs=1e-6)

@@ -460,6 +460,120 @@ def test_eye_refuses_garbled_input():
 
 
 # ----------------------------------------------------------------------------
+# sampling_margin
+# ----------------------------------------------------------------------------
+# The difference eye with a 0.25 post cursor crosses zero 0 to 50 ps after
+# each bit boundary, so it is open from 50 to 500 ps: centre 275 ps, half
+# width 225 ps. The half-rate clock rises in the even bits and falls in the
+# odd ones.
+MARGIN_CENTRE = 275 * PS
+MARGIN_HALF = 225 * PS
+MARGIN_STOP = START + WHOLE * UI
+
+
+def margin_record(offset, displaced=None):
+    """Difference eye and a 1 ns clock whose edges sit OFFSET from its centre.
+
+    DISPLACED = (edge index, shift) moves one rising edge by its own amount.
+    """
+    grid = np.arange(0.0, MARGIN_STOP + 3 * NS, 1 * PS)
+    time, signal = nrz_with_isi(EYE_BITS, UI, RISE, 0.0, AMPLITUDE, 0.25)
+    edges = 1 * NS + MARGIN_CENTRE + offset + 2 * UI * np.arange(WHOLE // 2 + 4)
+    if displaced is not None:
+        edges[displaced[0]] += displaced[1]
+    clock_time, clock_wave = clock(edges, 2 * UI)
+    return (grid, np.interp(grid, time, signal), np.interp(grid, clock_time, clock_wave))
+
+
+@pytest.mark.parametrize("offset", [-100 * PS, 100 * PS])
+def test_margin_of_an_off_centre_clock(offset):
+    time, vdiff, ck = margin_record(offset)
+    result = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
+    assert result.left == pytest.approx(MARGIN_HALF + offset, abs=2 * PS)
+    assert result.right == pytest.approx(MARGIN_HALF - offset, abs=2 * PS)
+    assert abs(result.right - result.left) == pytest.approx(200 * PS, abs=3 * PS)
+    assert result.smallest == pytest.approx(MARGIN_HALF - 100 * PS, abs=2 * PS)
+
+
+def test_margin_of_a_centred_clock():
+    time, vdiff, ck = margin_record(0.0)
+    result = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
+    assert result.left == pytest.approx(MARGIN_HALF, abs=2 * PS)
+    assert result.right == pytest.approx(MARGIN_HALF, abs=2 * PS)
+
+
+def test_margin_folds_the_falling_edges():
+    # a duty error moves every falling edge 40 ps late, into the right side
+    grid = np.arange(0.0, MARGIN_STOP + 3 * NS, 1 * PS)
+    time, signal = nrz_with_isi(EYE_BITS, UI, RISE, 0.0, AMPLITUDE, 0.25)
+    times, levels = [0.0], [0.0]
+    for edge in 1 * NS + MARGIN_CENTRE + 2 * UI * np.arange(WHOLE // 2 + 4):
+        fall = edge + UI + 40 * PS
+        times += [edge - 50 * PS, edge + 50 * PS, fall - 50 * PS, fall + 50 * PS]
+        levels += [0.0, VDD, VDD, 0.0]
+    ck = np.interp(grid, times, levels)
+    result = measure.sampling_margin(grid, np.interp(grid, time, signal), ck, VDD / 2, UI,
+                                     START, MARGIN_STOP)
+    assert result.left == pytest.approx(MARGIN_HALF, abs=2 * PS)
+    assert result.right == pytest.approx(MARGIN_HALF - 40 * PS, abs=2 * PS)
+
+
+@pytest.mark.parametrize("shift", [-30 * PS, 30 * PS])
+def test_margin_takes_the_worst_instant_on_either_side(shift):
+    time, vdiff, ck = margin_record(0.0, displaced=(20, shift))
+    result = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
+    assert result.left == pytest.approx(MARGIN_HALF + min(shift, 0.0), abs=2 * PS)
+    assert result.right == pytest.approx(MARGIN_HALF - max(shift, 0.0), abs=2 * PS)
+    assert result.smallest == pytest.approx(MARGIN_HALF - 30 * PS, abs=2 * PS)
+
+
+def test_margin_outside_the_eye_is_negative():
+    time, vdiff, ck = margin_record(-235 * PS)
+    result = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
+    assert result.left == pytest.approx(-10 * PS, abs=2 * PS)
+    assert result.smallest < 0
+
+
+def test_margin_refuses_missing_or_garbled_input():
+    time, vdiff, ck = margin_record(0.0)
+    with pytest.raises(ValueError):
+        measure.sampling_margin([], [], [], VDD / 2, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck[:-1], VDD / 2, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, None, VDD / 2, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, np.where(time > 5 * NS, np.nan, ck), VDD / 2,
+                                UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck, "half", UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck, VDD / 2, 0.0, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, MARGIN_STOP, START)
+
+
+def test_margin_refuses_signals_without_crossings():
+    time, vdiff, ck = margin_record(0.0)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, np.full(time.size, VDD), VDD / 2, UI,
+                                START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck, VDD + 0.1, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff + 1.0, ck, VDD / 2, UI, START, MARGIN_STOP)
+
+
+def test_margin_refuses_a_closed_eye():
+    # one bit held at zero for its whole UI touches the threshold at every phase
+    time, vdiff, ck = margin_record(0.0)
+    boundary = START + 40 * UI
+    vdiff = np.where((time >= boundary) & (time < boundary + UI), 0.0, vdiff)
+    with pytest.raises(ValueError, match="closed"):
+        measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
+
+
+# ----------------------------------------------------------------------------
 # jitter_pp
 # ----------------------------------------------------------------------------
 PERIOD = 4 * NS
