@@ -504,22 +504,35 @@ block and kept in the order they were met.
    * - What failed
      - Cause
      - Fix
-   * - The demux bench stopped at slow transistors and -40 C (RCLK edge
-       without its data CK launch edge) (open).
-     - clk_buf, driven by the bench's 300 mV input, started toggling only at
-       10.7 ns, inside the bench's 12 ns settling, and its duty error was
-       about 6 %.
-     - None yet; listed on signoff/pending.
+   * - clk_buf at slow transistors and -40 C started toggling only at 10.7 ns
+       on the demux bench's 300 mV input, with about 6 % duty error, and the
+       bench stopped.
+     - The replica-biased first inverter carried 1.8 uA at its trip point
+       (15.8 uA at slow and 125 C), so its output swung only 0.33 to 1.0 V.
+     - Low-Vt first stage and replica (PMOS 1.5/0.35 um, NMOS 0.65/0.15 um):
+       16 uA at slow and -40 C, duty error 1.75 % there and 0.55 to 2.15 % at
+       the locked corners.
    * - codestep missed at slow transistors and -40 C (shortest pulse 339.8 ps,
-       10 order errors) (open).
+       10 order errors).
      - The clk_buf duty error plus CK pulses stretched up to 1.46 ns after
-       code changes.
-     - None yet; listed on signoff/pending.
-   * - The pi bench stopped at slow transistors and -40 C with no CK crossing
-       in code 29's window (open).
-     - After the step from 28 to 29 pi6's output stayed high for 1.06 ns, ran
-       half a period late for two cycles and made an 80 ps runt, and clk_buf
-       lost edges.
+       code changes by pi6's failing hold register.
+     - The pi6 and clk_buf repairs above: 382.8 ps and no order error.
+   * - The pi bench at slow transistors and -40 C read wrong phases for codes
+       5 to 13 and 20 to 28 and stopped at code 29.
+     - pi6's local clock peaked at only 0.8 to 1.17 V for up to 270 ps,
+       because its skewed inverter and clock driver carried under 2 uA at
+       their trip point with both thresholds near VDD. The TSPC sample flops
+       lost their outputs in those pulses, and the update latch loaded wrong
+       codes.
+     - Skewed inverter at 3.36/1.1 um and clock driver at 6/3 um: 1.54 V and
+       264 ps at slow and -40 C. The pi rows are met there and at the three
+       locked corners.
+   * - After the pi6 and clk_buf repair the demux bench at slow transistors
+       and -40 C gives 14 bit errors, all with the edge phase 47 ps early
+       (open).
+     - LD reaches the edge-CKB demux of the 0 degree stream only 150.1 ps
+       before its sampling edge there (206.9 ps at slow); not confirmed
+       further.
      - None yet; listed on signoff/pending.
    * - slicer_offset was not measured at slow with VDDQ at 1.89 V (open).
      - One mismatch sample left an offset trial within 0.2 mV of its trip

@@ -19,8 +19,8 @@ Cw_INN   INN    VSS 4f                                   $ wire, about 20 um, an
 * Both gates are biased from a shorted replica of the first inverter, not
 * from their own outputs: an inverter's output average sits off its trip
 * point for a large sine, and that offset would show up as duty error.
-XMPR   trip   trip   VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ copy of XMP1P
-XMNR   trip   trip   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ copy of XMN1P
+XMPR   trip   trip   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of XMP1P
+XMNR   trip   trip   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ copy of XMN1P
 XRBP   trip   gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=21                                $ about 20 kOhm, 100 MHz corner
 XRBN   trip   gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=21                                $ matches XRBP
 Cw_trip  trip   VSS 2f                                   $ wire, about 15 um
@@ -28,10 +28,12 @@ Cw_trip  trip   VSS 2f                                   $ wire, about 15 um
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XMP1P  amp_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ trip near mid-rail
-XMN1P  amp_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ small, limits bias current
-XMP1N  amp_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ matches XMP1P
-XMN1N  amp_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ matches XMN1P
+* Low-Vt devices keep the stage biased at ss and -40 C, where a standard-Vt
+* inverter at its trip point carries under 2 uA and loses its gain at 1 GHz.
+XMP1P  amp_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ trip near stage 2's
+XMN1P  amp_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ small, limits bias current
+XMP1N  amp_n gate_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches XMP1P
+XMN1N  amp_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ matches XMN1P
 
 * ----------------------------------------------------------------------------
 * Second stage and cross coupling

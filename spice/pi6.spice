@@ -195,15 +195,17 @@ Cw_outn       OUTN         VSS          8f                                      
 * ----------------------------------------------------------------------------
 * The comparator output swings from its tail node to VDD, so the next
 * inverter has a strong PMOS and trips near 1 V.
+* At ss and -40 C half these inverter widths gave a clock pulse of 0.95 V
+* and 150 ps, and the sample flops lost their outputs in it.
 XMOP          mirror       OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ switches fully on 0.25 V
 XMON          amplified    OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ switches fully on 0.25 V
 XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference, sharp at slow
 XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ mirror load
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ mirror load
-XMPSK         clock_n      amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94          $ 4x, trips near 1 V
-XMNSK         clock_n      amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16  as=0.16  pd=1.68  ps=1.68          $ against XMPSK
-XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ 60 fF of flop clock gates
-XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 60 fF of flop clock gates
+XMPSK         clock_n      amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3   ps=7.3           $ 8x, trips near 0.9 V
+XMNSK         clock_n      amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78  ps=2.78          $ against XMPSK
+XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on the flop gates at ss cold
+XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ full swing on the flop gates at ss cold
 Cw_clock      clock        VSS          15f                                                                                                     $ wire, about 100 um
 Cw_clock_n    clock_n      VSS          4f                                                                                                      $ wire, about 30 um
 
