@@ -616,3 +616,53 @@ plain R, L and C that the kit's resistor and capacitor corners do not move.
      - ``build/crossed/slicer_D_slow``
 
 No block broke at B or C. Every run of the set was made.
+
+6 Repair of case A
+==================
+
+pi6's local clock inverter and driver were doubled, and clk_buf's first
+stage and its replica moved to low-Vt devices (design notes, section 10).
+The benches below were then run once more at case A and at the locked
+corners, on a copy of the repaired tree, with the same commands as in
+section 3 (``-j 1``). The lane, the model and the crossed cases B, C and D
+were not run again outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 44 28
+
+   * - Bench
+     - Case
+     - Figures
+     - Result
+   * - pi
+     - A
+     - 64 codes, no backward step, INL 0.92 LSB, spacing error 2.4 ps,
+       0.87 mA, swing 323 to 392 mV
+     - every row met
+   * - pi
+     - typical, slow, fast
+     - INL 1.02, 0.87 and 1.33 LSB, supply 1.06, 0.90 and 1.27 mA
+     - every row met
+   * - codestep
+     - A
+     - shortest CK pulse 382.8 ps, no order error
+     - both rows met
+   * - codestep
+     - slow, fast
+     - 410.5 and 407.1 ps, no order error
+     - both rows met
+   * - demux
+     - A
+     - 14 bit errors of 432, all with the edge phase 47 ps early, LD setup
+       150.1 ps, duty error 1.75 %, window 3.69 ns
+     - demux_bits missed; listed on signoff/pending
+   * - demux
+     - typical, slow, fast
+     - no bit error, LD setup 353, 207 and 463 ps, duty error 0.65, 2.15
+       and 0.55 %
+     - every row met
+
+At case A the demux errors sit in the edge-CKB copy of the 0 degree stream,
+where LD arrives only 150 ps before its sampling edge. The div4-to-demux4
+load path is not mended yet.

@@ -12,7 +12,9 @@ duffel-phase design review findings
 The plan was checked before design work against the requirements alone,
 by working concrete cases through it. Each finding below was shown by a
 worked case, and the plan was fixed. A second set of cases (C1 to C5) came
-from a later reading of the plan and the specification. No limit was eased.
+from a later reading of the plan and the specification, and a reading of the
+first transistor lane and of the revised plan added D1 to D4 and E1 to E3.
+No limit was eased.
 
 2 Findings
 ==========
@@ -264,8 +266,9 @@ the test or run that covers it and its status at this revision.
 
 The following table gives, for each finding with a built test, the row that
 holds it and its worst figure over the typical, slow and fast corners. All
-figures come from ``signoff run signoff/duffel.toml`` on the schematic
-netlists (no layout is extracted yet).
+figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
+of this revision, on the schematic netlists (no layout is extracted yet) and,
+for the lock rows, on the model with the logic.
 
 .. list-table::
    :header-rows: 1
@@ -277,43 +280,89 @@ netlists (no layout is extracted yet).
      - Status
    * - R3
      - codestep_pulse, codestep_order
-     - 393.6 ps shortest CK pulse (typical); no order error
+     - 394.8 ps shortest CK pulse (typical); no order error
      - Met at every corner.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
-     - 0 errors in 149 bits; 515.6 mV and 0.805 UI (slow)
+     - 0 errors in 149 bits; 564.8 mV and 0.882 UI (slow)
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 34.0 ps at slow with the neighbours switching, 10.3 ps with them
-       quiet (typical 26.7, fast 19.3, switching)
+     - 29.0 ps at slow with the neighbours switching (typical 23.0, fast
+       14.9); 34.0 and 10.3 ps switching and quiet in an earlier run at slow
      - Met. The quiet-neighbour run is the make target lane-quiet, run once
-       at slow and recorded here; it is not in CI because it doubles the
-       lane's cost.
+       at slow before the bench sources and pi6 changed and not repeated;
+       it is not in CI because it doubles the lane's cost.
    * - R7
      - pi_spacing (47 ps)
-     - 3.8 ps (typical)
-     - Met at every corner; budget.py is not built.
+     - 3.0 ps (typical); budget margin 287 ps (slow)
+     - Met at every corner. budget.py's known-answer test (an I/Q skew of
+       6 LSB gives 93.75 ps) passes, and the own row budget_margin holds
+       its margin at 0 ps or more.
    * - R8
      - pad_cap
-     - 577.4 fF (slow)
+     - 589.1 fF (slow, five ODT legs on)
      - Met at every corner; a planted fault (ESD diodes sized for the
        pair) must fail it, and does.
    * - R9
      - read_energy, read_energy_stretch
-     - 12.9 pJ/bit at typical
+     - 13.0 pJ/bit at typical
      - Met, the stretch row too.
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
-     - 0 false opens; 51.8 mV designed offset
-     - Met at every corner without mismatch; 4 mismatch samples were run
-       with signoff sim; the 50-sample run is a make target (make strobe-mismatch).
+     - 0 false opens; 56.0 mV designed offset (fast)
+     - Met at every corner without mismatch; 8 mismatch samples were run
+       with signoff sim after the D2 repair, none opened; the 50-sample run
+       is a make target (make strobe-mismatch) and was not run.
    * - R11, C1
      - demux_bits, demux_ld_setup, demux_ld_hold, demux_window
-     - 0 errors in 384 data and edge bits; LD margin 192 ps (fast)
+     - 0 errors in 384 data and edge bits; LD margin 192.1 ps (fast)
      - Met at every corner, edge phase at 0 and +-47 ps.
    * - C4
      - pi_spacing_tight (15 ps)
-     - 3.8 ps (typical)
+     - 3.0 ps (typical)
      - Met at every corner on the schematic; the extracted pi6 does not
        exist yet.
+   * - R1
+     - lock_time, lock_starts; logic bench rclk_sweep cases; fault
+       search_decides_early
+     - 26 word clocks worst over 200 starts (typical; slow 23, fast 22),
+       median 13, no failed start; 64 sweep runs locked with no word off
+       its epoch
+     - Met at every corner. The early-decision fault fails lock_time
+       (caught in CI).
+   * - R2
+     - logic bench cases dq_held_high, closed_eye, pattern_1100,
+       prbs15_data; make search-offset
+     - each ends in FAIL with its cause; the 8-code search offset leaves
+       200 of 200 starts off the eye centre at the end of the run
+     - Met. The search-offset run is outside CI (idealised parameters).
+   * - C2, C5
+     - logic bench cases hold_write_gap_read and forced_tie
+     - TRACK resumed at the held code with no search; every tied bit kept
+     - Met.
+   * - D1
+     - lane cpu_seconds_per_bit
+     - 4.0, 3.7 and 4.8 CPU seconds a simulated bit (typical, slow, fast);
+       whole CI run 33 minutes on 8 cores
+     - Not met against 1.5, after twelve recorded attempts; on
+       signoff/pending (lane_cost).
+   * - D2
+     - strobe_glitch, strobe_open_delay, strobe_low_time
+     - 456 ps glitch (fast), 453 ps open delay (slow), 673 ps low time
+       (slow)
+     - Met at every corner and at the crossed cases of the strobe bench.
+   * - D3
+     - odt_low, odt_high, driver_pullup, driver_pulldown, pad_cap
+     - 59.9 to 61.9 ohm ODT, 36.4 to 42.7 ohm driver, 589.1 fF (slow)
+     - Met at every corner at the codes of the DC search.
+   * - D4
+     - model_eye_height, model_eye_width, model_margin
+     - 5.1 %, 4.2 % and 7.9 % worst (fast, fast, slow)
+     - Met at every corner, both eyes on v(dq_in) - v(vref).
+   * - E2, E3
+     - logic bench cases train_write_read, read_write_read,
+       train_during_read, train_during_read_gap
+     - each locks within +-2 codes of the read eye or resumes TRACK as
+       required
+     - Met.
