@@ -15,10 +15,10 @@ VDDQ each at 1.8 V ±5 %, −40 to 125 °C) also allow crossed cases. These
 cases are run outside CI, once, on the shortest bench of each block, and a
 case that breaks a block is written down here with what was seen.
 
-This set covers the benches ``slicer``, ``demux``, ``codestep`` and ``pi``,
-and the bench part ``channel``. The crossed cases of the benches ``pad``,
-``write`` and ``strobe`` are not part of this set, because those blocks were
-being reworked when it was run.
+Sections 4 and 5 cover the benches ``slicer``, ``demux``, ``codestep`` and
+``pi``, and the bench part ``channel``. The benches ``pad``, ``write`` and
+``strobe`` were run at the crossed cases after their blocks were reworked,
+and are given in section 7. Section 6 gives the repair of case A.
 
 2 Cases
 =======
@@ -666,3 +666,84 @@ were not run again outside CI.
 At case A the demux errors sit in the edge-CKB copy of the 0 degree stream,
 where LD arrives only 150 ps before its sampling edge. The div4-to-demux4
 load path is not mended yet.
+
+7 Pad, write and strobe benches
+===============================
+
+The pad, write and strobe benches were run at the crossed cases after the
+termination and strobe repairs, each once with ``signoff sim
+signoff/duffel.toml BENCH`` and the options below (``--out`` folders under
+build/). Case B of the pad and write benches was run at 125 C alone, at
+125 C with VDD at 1.71 V, and with both supplies at 1.71 V. The strobe
+bench's case B set VDD to 1.71 V and left VDDQ at 1.89 V. Case C was not
+run for these benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Case
+     - pad (ODT code, ODT range, pad node, driver code and pull-up /
+       pull-down, Hi-Z leakage)
+     - write (errors, eye height and width)
+   * - A: ``--corner slow --at temp=-40``
+     - 4, 64.8 to 65.7 ohm, 577 fF, 6: 45.4 / 39.4 ohm; every row met
+     - 0 errors, 580 mV, 0.852 UI
+   * - B: ``--corner fast --at temp=125``
+     - 4, 57.7 to 58.0 ohm, 517 fF, 6: 38.4 / 38.3 ohm; driver_hiz
+       missed at 51.35 uA
+     - 0 errors, 670 mV, 0.886 UI
+   * - B: ``... --at vdd=1.71``
+     - the same; driver_hiz missed at 51.35 uA
+     - 0 errors, 664 mV, 0.843 UI
+   * - B: ``... --at vdd=1.71 --at vddq=1.71``
+     - 4, 58.2 to 58.7 ohm, 526 fF; driver_hiz missed at 35.06 uA
+     - 0 errors, 598 mV, 0.894 UI
+   * - D: ``--corner slow --at vddq=1.89``
+     - 5, 59.4 to 60.7 ohm, 577 fF, 7: 40.8 / 41.4 ohm; every row met
+     - 0 errors, 626 mV, 0.816 UI
+   * - D: ``--corner fast --at vddq=1.71``
+     - 3, 61.8 to 62.3 ohm, 534 fF, 5: 43.3 / 37.3 ohm; every row met
+     - 0 errors, 606 mV, 0.874 UI
+
+The driver's Hi-Z leakage at fast and 125 C is subthreshold leakage of its
+350 um of pull-up PMOS (51 uA at a 0 V pad, 0.9 uA at 1.79 V), and the ODT
+legs all off leak 64 uA there. It stays on signoff/pending.
+
+The strobe bench met every row in each case it ran, as the following table
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 14 14
+
+   * - Case
+     - open delay
+     - offset
+     - low time
+     - DQS-alone glitch
+     - false opens
+   * - A: ``--corner slow --at temp=-40``
+     - 393.4 ps
+     - 49.96 mV
+     - 592 ps
+     - 564 ps
+     - 0
+   * - B: ``--corner fast --at temp=125 --at vdd=1.71``
+     - 360.5 ps
+     - 69.61 mV
+     - 559 ps
+     - 522 ps
+     - 0
+   * - D: ``--corner slow --at vddq=1.89``
+     - 454.2 ps
+     - 61.21 mV
+     - 673 ps
+     - 648 ps
+     - 0
+   * - D: ``--corner fast --at vddq=1.71``
+     - 260.0 ps
+     - 52.57 mV
+     - 499 ps
+     - 462 ps
+     - 0
