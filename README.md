@@ -92,6 +92,10 @@ and four clean PRBS-7 words, 26 to 31 word clocks after the opening. The
 logic bench runs on the committed idealised parameter set
 model/ideal_params.txt, written by model/ideal_params.py.
 
+doc/plots/read_eye.png shows the typical read eye of this run on both
+waveforms, the transistor lane and the model (made by scripts/plot_eye.py
+from the lane's run folder).
+
 The short lane runs prove no low error rate: 136 bits were compared at each
 corner, and ngspice's devices are silent in transient, so the only random
 jitter is the bench clocks' 1 ps rms. The recovered-clock jitter is made by
