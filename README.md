@@ -81,8 +81,9 @@ and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
 lane costs 4.0, 3.7 and 4.8 CPU seconds a simulated bit at typical, slow and
-fast in this run, against a planned 1.5. The whole of `make test` took
-33 minutes on 8 cores in the clean-clone run (177 CPU minutes), against the planned 30.
+fast (3.8, 3.7 and 4.6 in a second clean-clone run of the same code), against
+a planned 1.5. The whole of `make test` took 33 minutes on 8 cores in each of
+the two clean-clone runs (177 CPU minutes), against the planned 30.
 
 The model's lock time is the first word clock after the gate opening from
 which the code stays within +-2 codes (modulo 32) of the ideal eye-centre
