@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test unit signoff pending plots lane-slow lane-fast lane-quiet strobe-mismatch clean
+.PHONY: lane test unit signoff pending plots lane-slow lane-fast lane-quiet strobe-mismatch clean layout
 
 # ----------------------------------------------------------------------------
 # Read lane at typical
@@ -32,8 +32,20 @@ pending:
 	@cat signoff/pending
 	@echo "====================================="
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+PDK     ?= sky130A
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	mkdir -p build/gds && rm -f build/gds/pi6.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pi6.tcl </dev/null
+	test -s build/gds/pi6.gds
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
@@ -50,6 +62,7 @@ lane-quiet:
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
+	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py
 
 clean:
 	rm -rf build

@@ -543,3 +543,73 @@ block and kept in the order they were met.
        off leak 64 uA there.
      - None; longer or higher-threshold pull-ups would add drain capacitance
        to a pad node at 589 of 600 fF.
+
+11 Layout of pi6
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Three devices of the schematic could not be drawn as written.
+     - The load resistors were 2 um wide and the shaping resistors and the
+       reference 0.35 um wide as generic res_high_po, which the kit's
+       generator draws only in its fixed widths, and the shaping MIM
+       capacitors were 1.8 um square, under the kit's 2 um.
+     - res_high_po_1p41 at 3.14 um and res_high_po_0p35 at 4.63 and 30.15 um
+       (the same resistance at typical, from a DC run of each), and 2 um MIM
+       capacitors.
+   * - LVS found nearly one net.
+     - Tcl truncated the halves of integer widths (1, 2, 5, 10), so gate vias
+       landed on the source and drain stripes.
+     - Every half is computed as a division by 2.0.
+   * - Every generator call failed.
+     - A drawing procedure named ``snap`` replaced Magic's own command, which
+       the generators use.
+     - The procedure was renamed.
+   * - LVS shorted ip to qp and in to qn.
+     - The I and Q pieces share one track each, and padding them toward the
+       row centre made them overlap.
+     - The phases are padded at their outer ends.
+   * - MIM spacing errors (capm.2b_a, capm.11).
+     - A met3 via island and the channel tracks came within 1.2 um of a
+       bottom plate and 1.34 um of the MIM layer.
+     - Both plates rise on met4 into the channel, the channel starts 0.8 um
+       higher above a capacitor, and the capacitors lie over other devices
+       of their row.
+   * - met3 minimum area (0.24 um2) and one met4 spacing error.
+     - Single-via track pieces were 0.5 um long, and a spine came within
+       0.18 um of a capacitor's met4.
+     - Track pieces of at least 0.8 um, and a 0.5 um margin in the spine-slot
+       test.
+   * - The first drawing was twice its size (63,070 um2), and then 244 um
+       tall.
+     - ``box values`` read the coordinates in lambda, and the capacitor
+       windows blocked spine slots over the whole height.
+     - ``units internal`` before drawing, and a window blocks slots only over
+       its own row and channel.
+   * - The pi6 bench on the extracted layout read one phase for every code.
+     - The comparator sat 30 um from its PMOS half, and amplified and clock_n
+       ran side by side with 5.9 fF between them, so the clock inverter
+       stalled with amplified at 1.16 V.
+     - Comparator and clock inverters under their PMOS halves, clock on the
+       channel's lowest track with an empty track above it, the load gate
+       under the clock_n spine and the latches beside the match rows (load_n
+       from 66 to 34 fF).
+   * - The extracted pi6 then gave 30.5 LSB of INL and 14 backward steps at
+       typical, against 2.8 LSB and none on the schematic.
+     - The channel-routed layout puts 75 fF on the local clock, 25 to 30 fF
+       on the sample flops' outputs and 35 to 60 fF on the update latches'
+       outputs, where the schematic had estimated 4 to 15 fF. The TSPC
+       flops' outputs then rose over four clock cycles, and the update latch
+       moved the stored code across an output crossing. The same netlist
+       with its capacitors removed gave the schematic's figures exactly.
+     - Widths sized for the drawn loads, each tried first on the extracted
+       netlist: clock inverters doubled (6.72/2.2 and 12/6 um), flop output
+       stage 2.5 times, update latch output 2.5 times, sample inverters 1/2
+       um. The extracted pi6 is then monotonic at typical with 1.69 LSB of
+       INL. Doubling the clock inverters alone, or with the latches, left 5
+       to 7 backward steps.

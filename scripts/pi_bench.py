@@ -2,6 +2,7 @@
 # ============================================================================
 # pi_bench.py   phase interpolator code sweep over one turn
 # ============================================================================
+import argparse
 import csv
 import re
 import sys
@@ -27,6 +28,7 @@ WINDOW_NS     = 1.5        # last part of each hold, read for the phase
 CODE_EDGE_PS  = 60.0
 CODE_OHMS     = 500.0
 OUTPUT_LOAD_F = 20e-15
+CLOCK_BUFFER  = ROOT / "spice" / "clk_buf.spice"
 
 
 def has_subckt(netlist, name, seen=None):
@@ -78,24 +80,44 @@ def code_sources(codes, vdd, start_ns, hold_ns):
 
 
 # ----------------------------------------------------------------------------
+# Setups
+# ----------------------------------------------------------------------------
+# buffer      pi6 drives clk_buf from the netlist, CK timed against node CKI
+# capacitors  pi6 drives 20 fF a side, OUTP - OUTN timed against node CKI
+# alone       pi6 drives clk_buf's input, OUTP - OUTN timed against CKI's source
+WAVE_NAMES = {
+    "buffer":     ["ck", "cki", "outp", "outn"],
+    "capacitors": ["outp", "outn", "cki"],
+    "alone":      ["outp", "outn", "src_cki"],
+}
+
+
+def choose_setup(alone, netlist):
+    if alone:
+        return "alone"
+    return "buffer" if has_subckt(netlist, "clk_buf") else "capacitors"
+
+
+# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(corner, with_clock_buffer):
+def deck(corner, setup):
     codes = list(range(CODES))
     stop_ns = START_NS + CODES * HOLD_NS
-    if with_clock_buffer:
+    includes = f".include {corner.header}\n.include {corner.netlist}"
+    if setup in ("buffer", "alone"):
         load = (f"Vbuf vbuf 0 {corner.vdd}\n"
                 "Xbuf outp outn ck ckb vbuf 0 clk_buf\n"
                 "Cck  ck  0 20f\n"
                 "Cckb ckb 0 20f")
-        probes = "v(ck) v(cki) v(outp) v(outn)"
     else:
         load = (f"Coutp outp 0 {OUTPUT_LOAD_F:g}\n"
                 f"Coutn outn 0 {OUTPUT_LOAD_F:g}")
-        probes = "v(outp) v(outn) v(cki)"
+    if setup == "alone" and not has_subckt(corner.netlist, "clk_buf"):
+        includes += f"\n.include {CLOCK_BUFFER}"
+    probes = " ".join(f"v({name})" for name in WAVE_NAMES[setup])
     return f"""pi6 code sweep
-.include {corner.header}
-.include {corner.netlist}
+{includes}
 
 Vdd vdd 0 {corner.vdd}
 {clock_sources(corner.vdd)}
@@ -116,24 +138,41 @@ wrdata pi_wave.txt {probes}
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def measure(folder, corner, with_clock_buffer, log):
-    if with_clock_buffer:
-        names = ["ck", "cki", "outp", "outn"]
-    else:
-        names = ["outp", "outn", "cki"]
-    time, wave = ngspice.read_wrdata(folder / "pi_wave.txt", names)
-    time = time * 1e12
-    if with_clock_buffer:
-        output = pm.rising_crossings(time, wave["ck"], corner.vdd / 2)
-    else:
-        output = pm.rising_crossings(time, wave["outp"] - wave["outn"])
-    reference = pm.rising_crossings(time, wave["cki"], corner.vdd / 2)
-
+def code_windows():
+    """The (start, end) window in ps read for each code's phase."""
     windows = []
     for code in range(CODES):
         end = (START_NS + (code + 1) * HOLD_NS) * 1e3
         windows.append((end - WINDOW_NS * 1e3, end))
-    phases = pm.window_phases(output, reference, windows, PERIOD_PS)
+    return windows
+
+
+def code_phases(time, wave, setup, vdd):
+    """Phase of each code in ps against the CKI clock, TIME in ps."""
+    if setup == "buffer":
+        output = pm.rising_crossings(time, wave["ck"], vdd / 2)
+    else:
+        output = pm.rising_crossings(time, wave["outp"] - wave["outn"])
+    reference_name = "src_cki" if setup == "alone" else "cki"
+    reference = pm.rising_crossings(time, wave[reference_name], vdd / 2)
+    windows = code_windows()
+
+    # A differential crossing near its common mode can chatter, and the
+    # circular mean would then average the extra crossings in silently.
+    if setup != "buffer":
+        for start, end in windows:
+            gaps = np.diff(output[(output >= start) & (output < end)])
+            if np.any(np.abs(gaps - PERIOD_PS) > 0.1 * PERIOD_PS):
+                raise pm.MeasureError(f"output crossings {np.round(gaps, 1)} ps apart in window "
+                                      f"{start:.4g} to {end:.4g}")
+    return pm.window_phases(output, reference, windows, PERIOD_PS)
+
+
+def measure(folder, corner, setup, log):
+    time, wave = ngspice.read_wrdata(folder / "pi_wave.txt", WAVE_NAMES[setup])
+    time = time * 1e12
+    windows = code_windows()
+    phases = code_phases(time, wave, setup, corner.vdd)
 
     swings, drops = [], []
     for name in ("outp", "outn"):
@@ -148,11 +187,16 @@ def measure(folder, corner, with_clock_buffer, log):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="pi6 code sweep over one turn")
+    parser.add_argument("--alone", action="store_true",
+                        help="pi6 alone, loaded by clk_buf's input, phase read at OUTP - OUTN")
+    arguments = parser.parse_args()
+
     corner = ngspice.corner_from_environment()
     folder = corner.folder
-    with_clock_buffer = has_subckt(corner.netlist, "clk_buf")
-    log = ngspice.run(deck(corner, with_clock_buffer), "pi_sweep", folder)
-    phases, swings, drops, supply_ma = measure(folder, corner, with_clock_buffer, log)
+    setup = choose_setup(arguments.alone, corner.netlist)
+    log = ngspice.run(deck(corner, setup), "pi_sweep", folder)
+    phases, swings, drops, supply_ma = measure(folder, corner, setup, log)
 
     with open(folder / "pi_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -7,8 +7,8 @@
 * Logic cells
 * ----------------------------------------------------------------------------
 .subckt pi6_inv A Y VDD VSS
-XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
-XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ 2x for mobility
+XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire to the next flop
+XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 2x for mobility
 .ends pi6_inv
 
 .subckt pi6_nor2 A B Y VDD VSS
@@ -46,9 +46,9 @@ XMN1          first        D            VSS          VSS  sky130_fd_pr__nfet_01v
 XMP3          second       CK           VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ precharge
 XMN2          second       first        lower        VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ fast discharge, short output dip
 XMN3          lower        CK           VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ fast discharge, short output dip
-XMP4          QN           second       VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1           $ restores the output after its dip
-XMN4          QN           CK           bottom       VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ two in series, fast fall at slow
-XMN5          bottom       second       VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ two in series, fast fall at slow
+XMP4          QN           second       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88  ps=6.88        $ restores the output, 25 fF of drawn wire
+XMN4          QN           CK           bottom       VSS  sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78          $ two in series, 25 fF of drawn wire within the clock high
+XMN5          bottom       second       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78          $ two in series, 25 fF of drawn wire within the clock high
 .ends pi6_flop
 
 * True single-phase latch, transparent while GN is low
@@ -56,18 +56,17 @@ XMN5          bottom       second       VSS          VSS  sky130_fd_pr__nfet_01v
 XMP1          upper        D            VDD          VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
 XMP2          first        GN           upper        VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
 XMN1          first        D            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
-XMP3          middle       first        VDD          VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
-XMP4          Q            GN           middle       VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
-XMN2          Q            first        VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
+XMP3          middle       first        VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58          $ two in series, 50 fF of drawn wire
+XMP4          Q            GN           middle       VDD  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58          $ two in series, 50 fF of drawn wire
+XMN2          Q            first        VSS          VSS  sky130_fd_pr__nfet_01v8     w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68        $ 50 fF of drawn wire
 .ends pi6_latch
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XRREF         VDD          bias                      VSS  sky130_fd_pr__res_high_po   w=0.35 l=34                                               $ 35 kohm, 30 uA reference
+XRREF         VDD          bias                      VSS  sky130_fd_pr__res_high_po_0p35 l=30.15                                                $ 34 kohm, 30 uA reference
 XMREF         bias         bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ long L for mirror match
 XCBIAS        bias         VSS                            sky130_fd_pr__cap_mim_m3_1  w=8    l=8                                                $ holds bias against tail steps
-Cw_bias       bias         VSS          20f                                                                                                     $ wire, about 150 um
 
 * ----------------------------------------------------------------------------
 * Input shaping
@@ -77,22 +76,18 @@ Cw_bias       bias         VSS          20f                                     
 XMHIP         in           CKI          shape_i      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHIN         ip           CKIB         shape_i      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHIT         shape_i      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=5.2  l=0.5  ad=1.508 as=1.508 pd=10.98 ps=10.98         $ 78 uA, 2.6x reference
-XRHIP         VDD          ip                        VSS  sky130_fd_pr__res_high_po   w=0.35 l=5                                                $ 6 kohm, 0.47 V swing
-XRHIN         VDD          in                        VSS  sky130_fd_pr__res_high_po   w=0.35 l=5                                                $ 6 kohm, 0.47 V swing
-XCHIP         ip           VDD                            sky130_fd_pr__cap_mim_m3_1  w=1.8  l=1.8                                              $ 6 fF, edge with the gate load
-XCHIN         in           VDD                            sky130_fd_pr__cap_mim_m3_1  w=1.8  l=1.8                                              $ 6 fF, edge with the gate load
-Cw_ip         ip           VSS          8f                                                                                                      $ wire, about 50 um
-Cw_in         in           VSS          8f                                                                                                      $ wire, about 50 um
+XRHIP         VDD          ip                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XRHIN         VDD          in                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XCHIP         ip           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
+XCHIN         in           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 
 XMHQP         qn           CKQ          shape_q      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHQN         qp           CKQB         shape_q      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHQT         shape_q      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=5.2  l=0.5  ad=1.508 as=1.508 pd=10.98 ps=10.98         $ 78 uA, 2.6x reference
-XRHQP         VDD          qp                        VSS  sky130_fd_pr__res_high_po   w=0.35 l=5                                                $ 6 kohm, 0.47 V swing
-XRHQN         VDD          qn                        VSS  sky130_fd_pr__res_high_po   w=0.35 l=5                                                $ 6 kohm, 0.47 V swing
-XCHQP         qp           VDD                            sky130_fd_pr__cap_mim_m3_1  w=1.8  l=1.8                                              $ 6 fF, edge with the gate load
-XCHQN         qn           VDD                            sky130_fd_pr__cap_mim_m3_1  w=1.8  l=1.8                                              $ 6 fF, edge with the gate load
-Cw_qp         qp           VSS          8f                                                                                                      $ wire, about 50 um
-Cw_qn         qn           VSS          8f                                                                                                      $ wire, about 50 um
+XRHQP         VDD          qp                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XRHQN         VDD          qn                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XCHQP         qp           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
+XCHQN         qn           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 
 * ----------------------------------------------------------------------------
 * Unit tails and row-column steering
@@ -159,10 +154,6 @@ XMC2Q         axis_q       column_q2    column2      VSS  sky130_fd_pr__nfet_01v
 XMC2I         axis_i       column_i2    column2      VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ one unit, 40 mV
 XMR12Q        axis_q       fold3        row12        VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58         $ eight units, 50 mV
 XMR12I        axis_i       fold3_n      row12        VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58         $ eight units, 50 mV
-Cw_column0    column0      VSS          4f                                                                                                      $ wire, about 30 um
-Cw_column1    column1      VSS          4f                                                                                                      $ wire, about 30 um
-Cw_column2    column2      VSS          4f                                                                                                      $ wire, about 30 um
-Cw_row12      row12        VSS          4f                                                                                                      $ wire, about 30 um
 
 * ----------------------------------------------------------------------------
 * Sign switches and phase pairs
@@ -171,8 +162,6 @@ XMSIP         source_ip    gray0_n      axis_i       VSS  sky130_fd_pr__nfet_01v
 XMSIN         source_in    gray0        axis_i       VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58         $ 16 units, 50 mV
 XMSQP         source_qp    gray1_n      axis_q       VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58         $ 16 units, 50 mV
 XMSQN         source_qn    gray1        axis_q       VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58         $ 16 units, 50 mV
-Cw_axis_i     axis_i       VSS          6f                                                                                                      $ wire, about 40 um
-Cw_axis_q     axis_q       VSS          6f                                                                                                      $ wire, about 40 um
 
 * At full weight the pairs are about as soft as the shaped swing is wide,
 * so the transfer shape changes little with the weight.
@@ -185,10 +174,8 @@ XMPQPB        OUTP         qn           source_qp    VSS  sky130_fd_pr__nfet_01v
 XMPQNA        OUTN         qn           source_qn    VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.3  ad=1.45  as=1.45  pd=10.58 ps=10.58         $ 0.3 V overdrive at full weight
 XMPQNB        OUTP         qp           source_qn    VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.3  ad=1.45  as=1.45  pd=10.58 ps=10.58         $ 0.3 V overdrive at full weight
 
-XRLP          VDD          OUTP                      VSS  sky130_fd_pr__res_high_po   w=2    l=5                                                $ 1 kohm, 0.48 V full swing
-XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high_po   w=2    l=5                                                $ 1 kohm, 0.48 V full swing
-Cw_outp       OUTP         VSS          8f                                                                                                      $ wire, about 50 um
-Cw_outn       OUTN         VSS          8f                                                                                                      $ wire, about 50 um
+XRLP          VDD          OUTP                      VSS  sky130_fd_pr__res_high_po_1p41 l=2.85                                                 $ 0.91 kohm, swing under 0.5 V at fast
+XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high_po_1p41 l=2.85                                                 $ 0.91 kohm, swing under 0.5 V at fast
 
 * ----------------------------------------------------------------------------
 * Local clock from the output
@@ -197,17 +184,15 @@ Cw_outn       OUTN         VSS          8f                                      
 * inverter has a strong PMOS and trips near 1 V.
 * At ss and -40 C half these inverter widths gave a clock pulse of 0.95 V
 * and 150 ps, and the sample flops lost their outputs in it.
-XMOP          mirror       OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ switches fully on 0.25 V
-XMON          amplified    OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ switches fully on 0.25 V
-XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference, sharp at slow
-XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ mirror load
-XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ mirror load
-XMPSK         clock_n      amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3   ps=7.3           $ 8x, trips near 0.9 V
-XMNSK         clock_n      amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78  ps=2.78          $ against XMPSK
-XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on the flop gates at ss cold
-XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ full swing on the flop gates at ss cold
-Cw_clock      clock        VSS          15f                                                                                                     $ wire, about 100 um
-Cw_clock_n    clock_n      VSS          4f                                                                                                      $ wire, about 30 um
+XMOP          mirror       OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V, drives the wider skewed inverter
+XMON          amplified    OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V, drives the wider skewed inverter
+XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58         $ 180 uA, 6x reference, sharp at slow
+XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
+XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
+XMPSK         clock_n      amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02       $ 8x, trips near 0.9 V, 25 fF of drawn wire
+XMNSK         clock_n      amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ against XMPSK
+XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58         $ full swing on 80 fF of drawn clock wire
+XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on 80 fF of drawn clock wire
 
 * ----------------------------------------------------------------------------
 * Code samples on two successive edges
@@ -236,12 +221,6 @@ XBI3          older_n3     older3       VDD VSS pi6_inv
 XBI2          older_n2     older2       VDD VSS pi6_inv
 XBI1          older_n1     older1       VDD VSS pi6_inv
 XBI0          older_n0     older0       VDD VSS pi6_inv
-Cw_c5         C5           VSS          4f                                                                                                      $ wire, about 30 um
-Cw_c4         C4           VSS          4f                                                                                                      $ wire, about 30 um
-Cw_c3         C3           VSS          4f                                                                                                      $ wire, about 30 um
-Cw_c2         C2           VSS          4f                                                                                                      $ wire, about 30 um
-Cw_c1         C1           VSS          4f                                                                                                      $ wire, about 30 um
-Cw_c0         C0           VSS          4f                                                                                                      $ wire, about 30 um
 
 * Pseudo-NMOS match line: a bit that differs between the two samples
 * pulls it low. It draws current only in the cycles after a code change.
@@ -270,7 +249,6 @@ XMD0B         differ0a     older0       VSS          VSS  sky130_fd_pr__nfet_01v
 XMD0C         match        newer0       differ0c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
 XMD0D         differ0c     older_n0     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
 XMMATCH       match        VSS          VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ rises in 300 ps at slow, 0.25 V low
-Cw_match      match        VSS          6f                                                                                                      $ wire, about 40 um
 
 * The update latch opens in the low half of the clock when the samples
 * agree. Its input comes from the older bank, which holds until the next
@@ -282,7 +260,6 @@ XMLOADC       load_n       clock_n      load_inner   VSS  sky130_fd_pr__nfet_01v
 XMLOADM       load_inner   match        VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ trips near 0.6 V on the match line
 XMLOADP       load_n       clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ closes the latch on the rising clock
 XMLOADQ       load_n       match        VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum, keeps the trip low
-Cw_load_n     load_n       VSS          6f                                                                                                      $ wire, about 40 um
 
 * ----------------------------------------------------------------------------
 * Fold and update
@@ -317,10 +294,6 @@ XUI1          fold1_stored fold1_n      VDD VSS pi6_drive
 XUB1          fold1_n      fold1        VDD VSS pi6_drive
 XUI0          fold0_stored fold0_n      VDD VSS pi6_drive
 XUB0          fold0_n      fold0        VDD VSS pi6_drive
-Cw_gray1      gray1        VSS          6f                                                                                                      $ wire, about 40 um
-Cw_gray1_n    gray1_n      VSS          6f                                                                                                      $ wire, about 40 um
-Cw_gray0      gray0        VSS          6f                                                                                                      $ wire, about 40 um
-Cw_gray0_n    gray0_n      VSS          6f                                                                                                      $ wire, about 40 um
 
 * ----------------------------------------------------------------------------
 * Decode
@@ -337,14 +310,6 @@ XROFF0        row_on0      row_off0     VDD VSS pi6_drive
 XROFF1        row_on1      row_off1     VDD VSS pi6_drive
 XROFF2        row_on2      row_off2     VDD VSS pi6_drive
 XROFF3        row_on3      row_off3     VDD VSS pi6_drive
-Cw_row_on0    row_on0      VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_off0   row_off0     VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_on1    row_on1      VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_off1   row_off1     VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_on2    row_on2      VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_off2   row_off2     VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_on3    row_on3      VSS          5f                                                                                                      $ wire, about 35 um
-Cw_row_off3   row_off3     VSS          5f                                                                                                      $ wire, about 35 um
 
 * columns of the partial row
 XCOL0         fold1        fold0        column_i0    VDD VSS pi6_nor2
