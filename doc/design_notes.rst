@@ -613,3 +613,41 @@ block and kept in the order they were met.
        um. The extracted pi6 is then monotonic at typical with 1.69 LSB of
        INL. Doubling the clock inverters alone, or with the latches, left 5
        to 7 backward steps.
+   * - Redrawn with those widths, the extracted pi6 failed again at typical
+       (an extra output crossing) and made no turn at slow.
+     - The wider skewed inverter loads the comparator output, which then
+       swung only 0.56 to 1.01 V at slow, so the local clock stayed low.
+     - Comparator doubled (inputs 2 um, mirror 3 um, tail 12 um at 180 uA):
+       1.61 LSB at typical and 1.63 LSB at fast on the extracted layout with
+       the loads at 2.95 um, and the same comparator on the previous
+       extraction gave 1.60 LSB at typical.
+   * - At slow the extracted pi6 still makes no turn (open, pi6_inl at slow
+       on signoff/pending after the three attempts above: the first drawing,
+       the flop, latch and clock widths, and the comparator).
+     - The local clock peaks at 1.14 V of 1.71 V on its 75 fF of drawn wire,
+       with the comparator output at 0.51 to 1.18 V.
+     - None yet. The channel-routed drawing puts 5 to 10 times the estimated
+       wire on the clock and code nets; a drawing with the flops and latches
+       as compact cells beside the clock driver is the next step.
+   * - A fourth trial, not kept: the comparator at three times (inputs 3 um,
+       mirror 4.5 um, tail 18 um drawn as two 9 um fingers for the latch-up
+       rule LU.2) gave the local clock its full swing at slow, but the pi6
+       bench then read two output crossings 474.5 ps apart at code 25 there.
+     - At slow the differential output of the mid-quadrant codes is small
+       (235.6 mV least swing at typical in the same trial), and it crossed
+       zero twice in one period; not traced further.
+     - None; the trial also raised the supply to 1.98 mA at typical, and the
+       committed comparator stays at twice.
+   * - The extracted pi6 draws 1.87 to 2.19 mA at typical and fast against
+       1.5 mA, and its output swing and common mode vary over the codes (237
+       to 568 mV and 173 to 311 mV at typical and fast).
+     - The switched wire of the clock and code nets, and the widened clock
+       path. The spread over the codes was not traced further.
+     - None yet. signoff/duffel.toml keeps pi6 on its schematic until the
+       drawn block works at every corner (pi6_layout_key on
+       signoff/pending).
+   * - The widened schematic drew 1.69 mA at fast against 1.5 mA and swung
+       506 mV against 500 mV.
+     - The clock path, comparator and flops sized for the drawn loads.
+     - Loads 0.91 kohm (res_high_po_1p41, 2.85 um): 494 mV at fast. The
+       supply is open (pi_supply on signoff/pending).
