@@ -638,11 +638,15 @@ block and kept in the order they were met.
        zero twice in one period; not traced further.
      - None; the trial also raised the supply to 1.98 mA at typical, and the
        committed comparator stays at twice.
-   * - The extracted pi6 draws 1.87 to 2.19 mA at typical and fast against
-       1.5 mA, and its output swing and common mode vary over the codes (237
-       to 568 mV and 173 to 311 mV at typical and fast).
+   * - The extracted pi6 draws 1.86 to 2.19 mA at typical and fast against
+       1.5 mA, and its output swing and common mode vary over the codes (233
+       to 557 mV and 169 to 304 mV at typical and fast, clean-clone run).
      - The switched wire of the clock and code nets, and the widened clock
-       path. The spread over the codes was not traced further.
+       path. The spread sits at a few codes: in a typical run with the
+       loads at 2.95 um the common-mode drop was 267 to 306 mV at codes 8,
+       20, 40 and 52 and 172 to 219 mV at codes 12, 24, 44 and 56, against
+       219 to 249 mV elsewhere, all where a row of units turns full or
+       empty. It was not traced further.
      - None yet. signoff/duffel.toml keeps pi6 on its schematic until the
        drawn block works at every corner (pi6_layout_key on
        signoff/pending).

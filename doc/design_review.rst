@@ -267,8 +267,10 @@ the test or run that covers it and its status at this revision.
 The following table gives, for each finding with a built test, the row that
 holds it and its worst figure over the typical, slow and fast corners. All
 figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
-of this revision, on the schematic netlists (no layout is extracted yet) and,
-for the lock rows, on the model with the logic.
+of this revision, on the schematic netlists (the slice configuration does
+not simulate the extracted pi6 yet) and, for the lock rows, on the model
+with the logic. The C4 row also gives the extracted pi6 from ``signoff run
+signoff/pi6.toml`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -280,22 +282,24 @@ for the lock rows, on the model with the logic.
      - Status
    * - R3
      - codestep_pulse, codestep_order
-     - 394.8 ps shortest CK pulse (typical); no order error
-     - Met at every corner.
+     - 362.0 ps shortest CK pulse (fast; 384.9 typical, 399.9 slow); no
+       order error
+     - Not met at fast since pi6 was widened for its drawn loads (407.1 ps
+       before); on signoff/pending. Met at typical and slow.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
      - 0 errors in 149 bits; 564.8 mV and 0.882 UI (slow)
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 29.0 ps at slow with the neighbours switching (typical 23.0, fast
-       14.9); 34.0 and 10.3 ps switching and quiet in an earlier run at slow
+     - 25.5 ps at slow with the neighbours switching (typical 17.5, fast
+       17.0); 34.0 and 10.3 ps switching and quiet in an earlier run at slow
      - Met. The quiet-neighbour run is the make target lane-quiet, run once
        at slow before the bench sources and pi6 changed and not repeated;
        it is not in CI because it doubles the lane's cost.
    * - R7
      - pi_spacing (47 ps)
-     - 3.0 ps (typical); budget margin 287 ps (slow)
+     - 3.9 ps (typical); budget margin 290.1 ps (slow)
      - Met at every corner. budget.py's known-answer test (an I/Q skew of
        6 LSB gives 93.75 ps) passes, and the own row budget_margin holds
        its margin at 0 ps or more.
@@ -306,7 +310,7 @@ for the lock rows, on the model with the logic.
        pair) must fail it, and does.
    * - R9
      - read_energy, read_energy_stretch
-     - 13.0 pJ/bit at typical
+     - 14.1 pJ/bit at typical
      - Met, the stretch row too.
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
@@ -319,14 +323,17 @@ for the lock rows, on the model with the logic.
      - 0 errors in 384 data and edge bits; LD margin 192.1 ps (fast)
      - Met at every corner, edge phase at 0 and +-47 ps.
    * - C4
-     - pi_spacing_tight (15 ps)
-     - 3.0 ps (typical)
-     - Met at every corner on the schematic; the extracted pi6 does not
-       exist yet.
+     - pi_spacing_tight (15 ps); spacing_error_ps of bench pi6 in
+       signoff/pi6.toml on the extracted pi6
+     - 3.9 ps on the schematic (typical); 14.6 ps at typical and 7.9 ps at
+       fast on the extracted pi6, not measured at slow
+     - Met at every corner on the schematic. On the extracted pi6 it holds at
+       typical and fast; at slow the phase makes no turn (pi6_inl on
+       signoff/pending).
    * - R1
      - lock_time, lock_starts; logic bench rclk_sweep cases; fault
        search_decides_early
-     - 26 word clocks worst over 200 starts (typical; slow 23, fast 22),
+     - 27 word clocks worst over 200 starts (typical; slow 23, fast 19),
        median 13, no failed start; 64 sweep runs locked with no word off
        its epoch
      - Met at every corner. The early-decision fault fails lock_time
@@ -343,8 +350,8 @@ for the lock rows, on the model with the logic.
      - Met.
    * - D1
      - lane cpu_seconds_per_bit
-     - 4.0, 3.7 and 4.8 CPU seconds a simulated bit (typical, slow, fast);
-       whole CI run 33 minutes on 8 cores
+     - 4.2, 4.1 and 5.0 CPU seconds a simulated bit (typical, slow, fast);
+       whole CI run 50 minutes on 8 cores
      - Not met against 1.5, after twelve recorded attempts; on
        signoff/pending (lane_cost).
    * - D2
@@ -358,7 +365,7 @@ for the lock rows, on the model with the logic.
      - Met at every corner at the codes of the DC search.
    * - D4
      - model_eye_height, model_eye_width, model_margin
-     - 5.1 %, 4.2 % and 7.9 % worst (fast, fast, slow)
+     - 5.4 %, 4.3 % and 8.9 % worst (typical, typical, fast)
      - Met at every corner, both eyes on v(dq_in) - v(vref).
    * - E2, E3
      - logic bench cases train_write_read, read_write_read,

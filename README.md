@@ -11,8 +11,9 @@ drives a seven-segment push-pull driver. At the read preamble the logic
 (duffel_logic, SystemVerilog on a 62.5 MHz word clock) runs a
 successive-approximation search of the interpolator code on bang-bang votes
 and hands it to a second-order loop filter. A real-number model of the
-slice closes the loop around that logic in Icarus. The IBIS model is not
-built yet (section 4).
+slice closes the loop around that logic in Icarus. The interpolator is
+drawn in Magic from a script (layout/pi6.tcl) and checked on its own in
+signoff/pi6.toml. The IBIS model is not built yet (section 4).
 
 ## 1 Block diagram
 
@@ -37,8 +38,9 @@ parts in bench/ and scripts/duffel/.
 
 Every figure below comes from the run of `make test` (`signoff run
 signoff/duffel.toml`) on a clean clone of this revision. Transistor figures
-are ngspice on the schematic netlists of the blocks (no layout is extracted
-yet). Model figures are the real-number model in Icarus, with the logic in
+are ngspice on the schematic netlists of the blocks, pi6's included: the
+slice configuration does not simulate the extracted pi6 yet (section 2.1).
+Model figures are the real-number model in Icarus, with the logic in
 the loop, on parameters that the same bench measured from block runs at that
 corner. Each read-lane figure is a single run of 136 compared bits after a
 40 ns preamble. The following table lists them.
@@ -46,21 +48,22 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane |
-| data code found by the logic on the model, and its lock time | | 31, 13 word clocks | 20, 13 | 4, 11 | model, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 567 mV / 0.861 UI | 542 mV / 0.855 UI | 600 mV / 0.856 UI | schematic, lane |
-| sampling margin of the data clock | | 198.7 ps | 164.8 ps | 181.6 ps | schematic, lane |
-| model against transistors: eye height / width / margin | 20 % each | 5.0 / 2.9 / 4.4 % | 5.1 / 3.8 / 7.9 % | 5.1 / 4.2 / 3.9 % | model and schematic, lane |
-| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 26 / 13 | 23 / 13 | 22 / 13 | model, bench model |
+| data code found by the logic on the model, and its lock time | | 0, 15 word clocks | 23, 23 | 6, 7 | model, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 565 mV / 0.849 UI | 541 mV / 0.855 UI | 600 mV / 0.857 UI | schematic, lane |
+| sampling margin of the data clock | | 170.4 ps | 168.3 ps | 174.6 ps | schematic, lane |
+| model against transistors: eye height / width / margin | 20 % each | 5.4 / 4.3 / 2.8 % | 5.3 / 3.7 / 5.5 % | 5.2 / 4.2 / 8.9 % | model and schematic, lane |
+| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 27 / 13 | 23 / 13 | 19 / 11 | model, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
-| timing budget margin (scripts/budget.py) | 0 ps (own row) | 298 ps | 287 ps | 297 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 23.0 ps | 29.0 ps | 14.9 ps | schematic, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 13.0 pJ/bit | 11.6 pJ/bit | 14.8 pJ/bit | schematic, lane |
+| timing budget margin (scripts/budget.py) | 0 ps (own row) | 294.8 ps | 290.1 ps | 295.5 ps | block runs, bench model |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 17.5 ps | 25.5 ps | 17.0 ps | schematic, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.1 pJ/bit | 12.0 pJ/bit | 15.6 pJ/bit | schematic, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
-| PI codes per 1 ns turn / backward steps / INL | 64 / 0 / 3 LSB | 64 / 0 / 1.02 | 64 / 0 / 0.87 | 64 / 0 / 1.33 | schematic (the rows bind the extracted layout) |
-| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 3.0 ps | 2.8 ps | 2.5 ps | schematic |
-| shortest CK pulse during code steps | 375 ps (own row) | 394.8 ps | 410.5 ps | 407.1 ps | schematic |
+| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.31 | 64 / 0 / 0.86 | 64 / 0 / 2.12 | schematic |
+| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 3.9 ps | 3.1 ps | 2.7 ps | schematic |
+| pi6 supply | 1.5 mA (own row) | 1.43 mA | 1.23 mA | 1.69 mA (missed) | schematic |
+| shortest CK pulse during code steps | 375 ps (own row) | 384.9 ps | 399.9 ps | 362.0 ps (missed) | schematic |
 | ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic |
 | pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic |
@@ -71,19 +74,67 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
-built yet. Read-lane energy at typical is 6.4 mW from VDD and 15.4 mW from
+built yet. Read-lane energy at typical is 8.7 mW from VDD and 15.4 mW from
 VDDQ (mostly the DQ termination) for the slice, plus one eighth of the strobe
-path's 33.4 mW.
+path's 33.4 mW. The VDD share grew by 2.3 mW since pi6's local clock,
+comparator, flops and latches were widened for the loads of its layout.
 
 The lane first makes the model's block runs at its corner (the PI table of
 all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane costs 4.0, 3.7 and 4.8 CPU seconds a simulated bit at typical, slow and
-fast (3.8, 3.7 and 4.6 in a second clean-clone run of the same code), against
-a planned 1.5. The whole of `make test` took 33 minutes on 8 cores in each of
-the two clean-clone runs (177 CPU minutes), against the planned 30.
+lane costs 4.2, 4.1 and 5.0 CPU seconds a simulated bit at typical, slow and
+fast, against a planned 1.5. The whole of `make test`
+took 50 minutes on 8 cores in the clean-clone run (242 CPU minutes),
+against the planned 30 and within the 120 allowed; signoff/pi6.toml takes
+about 11 of them.
+
+### 2.1 Interpolator layout
+
+pi6 is drawn by layout/pi6.tcl in Magic from the kit's device generators;
+`make layout` writes build/gds/pi6.gds in about 15 seconds, and CI draws it
+before each sign-off. Devices stand in rows of one kind, each row with its
+own tap strip and rail. Every terminal rises on met2 into the channel above
+its row, where each net has its own met3 track, and a net that reaches
+several channels joins them on its own met4 spine at the block's side. The
+script places every device and writes out the rows, the fixed tracks and the
+spine order; the other tracks of a channel are assigned by a left-edge pass
+in the script. The sixteen unit tails and their steering switches form a
+common-centroid array over two rows with a dummy at each row end. CKI, CKIB,
+CKQ, CKQB and the shaped phases ip, in, qp and qn run on fixed tracks with
+VSS shields between them, padded to equal length, and the Q half mirrors
+the I half. The load resistors sit together at the centre of the phase row,
+and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
+(scripts/plot_layout.py, with KLayout) shows the drawing.
+
+The following figures come from `signoff run signoff/pi6.toml` in the same
+clean-clone run, on the layout and on its extracted netlist (capacitance
+only). The bench pi6 loads pi6 with clk_buf's input and reads the phase at
+the zero crossing of OUTP - OUTN against the CKI source.
+
+| figure | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors | pass | | | layout |
+| LVS against spice/pi6.spice | match | pass: 379 devices and 14 ports match | | | layout |
+| area | | 16,138 um2 | | | layout |
+| wiring capacitance | | 1,939 fF | | | extracted |
+| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.63 LSB | not measured: the phase makes no turn | 1.66 LSB | extracted, bench pi6 |
+| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.92 LSB | not measured: the phase makes no turn | 64 / 0 / 1.05 LSB | extracted, bench pi6 |
+| data-to-edge spacing error (C4) | 15 ps (own row on the schematic) | 14.6 ps | not measured: the phase makes no turn | 7.9 ps | extracted, bench pi6 |
+| supply | 1.5 mA (budget) | 1.86 mA | not measured | 2.19 mA | extracted, bench pi6 |
+| single-ended output swing over the codes | 250 to 500 mV (own rows on the schematic) | 233 to 505 mV | not measured | 362 to 557 mV | extracted, bench pi6 |
+
+The extracted pi6 misses at slow, and the slice configuration therefore
+still simulates pi6's schematic (pi6_layout_key on signoff/pending). The
+channel-routed drawing puts 5 to 10 times the estimated wire on the local
+clock and the code nets (about 75 fF on the clock, 25 to 30 fF on each
+sample flop's output and 35 to 60 fF on each update latch's output), and at
+slow the local clock peaks at 1.14 V of 1.71 V, so the sample flops never
+take a code. The schematic was widened for those loads (design notes,
+section 11), which costs the pi_supply and codestep_pulse rows at fast on
+the schematic. A planted layout fault, the shaped phases ip and in crossed
+at one phase pair (tests/faults/pi6_layout_phases_crossed.patch), fails LVS.
 
 The model's lock time is the first word clock after the gate opening from
 which the code stays within +-2 codes (modulo 32) of the ideal eye-centre
@@ -107,7 +158,8 @@ sources and the interpolator changed; not repeated at this revision).
 ## 3 Sign-off and commands
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45,
-Icarus Verilog 13, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog 13, Verilator, Yosys, Magic 8.3, Netgen, KLayout and the
+SKY130 kit under `$PDK_ROOT`.
 `signoff run signoff/duffel.toml` runs every bench at the corners of the
 locked limits and holds each figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Every row, block and fault
@@ -118,7 +170,8 @@ signoff/pending, which CI prints.
 |---|---|
 | `make lane` | runs the read lane at typical and prints its figures |
 | `make logic` | runs the logic bench around the model |
-| `make test` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ |
+| `make layout` | draws pi6 in Magic from layout/pi6.tcl into build/gds/pi6.gds |
+| `make test` | runs the unit tests, prints signoff/pending, draws pi6, and runs `signoff run` on each configuration in signoff/ (duffel.toml, then pi6.toml) |
 
 Longer runs that CI does not make are make targets whose results are
 recorded: `make lane-slow`, `make lane-fast`, `make lane-quiet`,
@@ -130,25 +183,34 @@ needs numpy, scipy, matplotlib and pytest, which .ci/run installs.
 
 ## 4 Status
 
-The verdict of `signoff run signoff/duffel.toml` at this revision is
-SIGNOFF OPEN: every failing item is on signoff/pending. The read lane, the
+The verdict of `signoff run signoff/duffel.toml` and of `signoff run
+signoff/pi6.toml` at this revision is SIGNOFF OPEN: every failing item is on
+signoff/pending. The read lane, the
 write path, the slicer, the interpolator, the clock path, the strobe path,
 the logic and the real-number model are built. Three planted faults are
-caught in CI: ESD diodes sized for the pair (pad_cap), a search that decides
-one word early (lock_time) and pi6's code lines C3 and C2 crossed
-(lock_time through the model's PI table). The following parts are not built
-yet, and their rows stand open:
+caught in CI by signoff/duffel.toml: ESD diodes sized for the pair
+(pad_cap), a search that decides one word early (lock_time) and pi6's code
+lines C3 and C2 crossed in schematic and layout alike (lock_time through the
+model's PI table). A fourth, the shaped phases ip and in crossed at one
+phase pair of the layout, is caught by LVS in signoff/pi6.toml. The
+following parts are not built or not finished yet, and their rows stand
+open:
 
 - the OpenROAD flow of the logic;
-- the pi6 layout and its extracted netlist (the interpolator rows and
-  lane_prbs are met on the schematic only), with the layout fault;
+- a pi6 layout that works at every corner: the drawn pi6 passes DRC and
+  LVS and meets pi6_inl at typical and fast, but at slow its local clock
+  does not reach full swing and the phase makes no turn, so
+  signoff/duffel.toml still simulates pi6's schematic (the interpolator
+  rows and lane_prbs are met on the schematic only);
 - the IBIS model;
 - a DQS and DQS# write driver with its strobe serialiser, and the driver
   enables through ser4;
 - the datasheet.
 
-The lane costs 3.7 to 4.8 CPU seconds a simulated bit against the planned
-1.5 (twelve recorded attempts in doc/design_notes.rst). The crossed corners
+The lane costs 4.1 to 5.0 CPU seconds a simulated bit against the planned
+1.5 (twelve recorded attempts in doc/design_notes.rst). pi6's schematic,
+widened for its drawn loads, draws 1.69 mA at fast against 1.5 mA and gives
+a shortest CK pulse of 362 ps at fast against 375 ps during code steps. The crossed corners
 (doc/crossed_corners.rst) found pi6 and clk_buf failing at slow transistors
 and -40 C, and both were repaired; the demux bench still misses there, the
 driver leaks 51 uA in Hi-Z at fast and 125 C, and one slicer offset trial
@@ -162,7 +224,8 @@ signoff/pending.
 | spice/ | leaf blocks and the two upper levels |
 | bench/ | channel, package, DRAM pin, neighbours and the behavioural stand-ins used to bring the lane up |
 | scripts/ | bench scripts run by signoff, the timing budget, plots, and the duffel package (stimuli, measurements, block runs, model runs, trim) |
-| signoff/ | configuration, locked limits and the pending list |
+| layout/ | the Magic script that draws pi6 |
+| signoff/ | configurations, locked limits and the pending list |
 | doc/ | register map, design review, design notes, crossed corners and plots |
 | rtl/ | the logic, duffel_logic, in SystemVerilog |
 | model/ | the real-number model of the slice and its idealised parameter set |
