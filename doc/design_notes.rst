@@ -655,3 +655,19 @@ block and kept in the order they were met.
      - The clock path, comparator and flops sized for the drawn loads.
      - Loads 0.91 kohm (res_high_po_1p41, 2.85 um): 494 mV at fast. The
        supply is open (pi_supply on signoff/pending).
+   * - The shortest CK pulse during code steps fell to 362.0 ps at fast
+       against 375 ps (407.1 ps before), in the clean-clone run of the
+       widened schematic (open).
+     - The wider sample flops, update latches and clock driver move the unit
+       current sooner after a code change, nearer an output crossing; not
+       traced further.
+     - None yet; codestep_pulse on signoff/pending.
+   * - The code-lines fault, first written as a patch to the layout alone,
+       left the slice configuration without a netlist for pi6.
+     - signoff extracts a layout only when it matches its schematic, so the
+       crossed layout gave no extracted pi6 to simulate.
+     - The patch crosses C3 and C2 in the schematic and in the layout alike;
+       the extraction matches and lock_time catches it.
+   * - The layout plot's title ran off the picture of the tall pi6.
+     - The title height was fixed in pixels.
+     - scripts/plot_layout.py shrinks the title to the cell's width.
