@@ -626,9 +626,8 @@ block and kept in the order they were met.
        the flop, latch and clock widths, and the comparator).
      - The local clock peaks at 1.14 V of 1.71 V on its 75 fF of drawn wire,
        with the comparator output at 0.51 to 1.18 V.
-     - None yet. The channel-routed drawing puts 5 to 10 times the estimated
-       wire on the clock and code nets; a drawing with the flops and latches
-       as compact cells beside the clock driver is the next step.
+     - Mended by the fifth attempt, below: a small inverter between the
+       comparator and the clock inverter.
    * - A fourth trial, not kept: the comparator at three times (inputs 3 um,
        mirror 4.5 um, tail 18 um drawn as two 9 um fingers for the latch-up
        rule LU.2) gave the local clock its full swing at slow, but the pi6
@@ -646,10 +645,8 @@ block and kept in the order they were met.
        loads at 2.95 um the common-mode drop was 267 to 306 mV at codes 8,
        20, 40 and 52 and 172 to 219 mV at codes 12, 24, 44 and 56, against
        219 to 249 mV elsewhere, all where a row of units turns full or
-       empty. It was not traced further.
-     - None yet. signoff/duffel.toml keeps pi6 on its schematic until the
-       drawn block works at every corner (pi6_layout_key on
-       signoff/pending).
+       empty. Traced later: the bias line (below).
+     - Mended below: the bias line shielded.
    * - The widened schematic drew 1.69 mA at fast against 1.5 mA and swung
        506 mV against 500 mV.
      - The clock path, comparator and flops sized for the drawn loads.
@@ -671,3 +668,77 @@ block and kept in the order they were met.
    * - The layout plot's title ran off the picture of the tall pi6.
      - The title height was fixed in pixels.
      - scripts/plot_layout.py shrinks the title to the cell's width.
+   * - Fifth attempt at slow. Probed on the extracted netlist at code 3, the
+       comparator output swung 0.51 to 1.17 V as a slow sine, and clock_n
+       fell only to 0.44 V and late, so the clock peaked near 1 V.
+     - Driving the 9 um of the skewed clock inverter's gates and 11 fF of
+       wire, the comparator's output pole sat near 1 GHz: it was a linear
+       amplifier of gain near 1.3 at ss and 125 C, not a switch. Wider
+       inputs alone (4 or 6 um) gave 0.53 to 1.20 V and still no clock.
+     - A skewed inverter of 2.2/0.7 um (4 fF) between the comparator and the
+       clock inverter, with the comparator's inputs crossed so that the
+       clock keeps its phase. The clock then has its full swing at slow even
+       with the comparator tail halved back to 90 uA (6 um).
+   * - With that inverter the clock stopped again at slow at some codes (32 to
+       39 and 42 to 56 kept one phase in a sweep).
+     - The comparator's output is high for only 40 % of the period at those
+       codes, and the 3:1 clock inverter, now driven from the rails, shrank
+       the clock's high pulse to 240 ps, too short for the clock driver.
+     - XMPSK at 3.3 um (1.5:1): the clock is high for 460 ps at slow.
+   * - The swing and common-mode spread at the row changes (codes 8, 20, 40,
+       52 high and 12, 24, 44, 56 low), which also gave 58 LSB of INL at
+       slow in a sweep.
+     - The bias line ran beside the row select lines: 6.8 fF to row_on2 and
+       8.0 fF to row_off3, 57 fF to signal nets in all. A row change kicked
+       the bias, and the unit currents took nanoseconds to recover. With only
+       those capacitances moved to ground in the extracted netlist, the
+       spread was gone at typical (swing 290 to 406 mV).
+     - The bias line runs on the lowest track of its channels under a VSS
+       shield, its spine keeps two empty slots on each side, and a
+       capacitor keeps other spines 1.5 um from its plates: 14 fF from the
+       bias to signal nets, none above 3.2 fF.
+   * - At slow the first code after a turned-off axis (codes 1, 17, 33 and
+       49) read the phase of the code before it.
+     - An axis that carries no unit (Q at code 0, I at code 16 and so on)
+       floats up toward VDD. Its first unit, 30 uA, took 2.5 ns to pull the
+       axis's 55 to 70 fF of drawn wire back down.
+     - A bleed of about 4 uA, an eighth of a unit, on each axis from the
+       bias (XMBLI and XMBLQ, 0.5/1 um): the axis settles 1.8 ns sooner.
+   * - From a code change to a settled output, the extracted pi6 took 4.5 ns
+       in a 19 to 20 step at typical and 6.4 ns in a 3 to 4 step at slow;
+       the schematic takes 3.4 and 3.2 ns in the same steps.
+     - Each stage of the update path was slower on its drawn load. load_n
+       rose only to 0.63 V (XMLOADP 0.84 um against 35 fF of wire and 21 um
+       of latch gates), so the latch never closed; the sample flop's output
+       dipped through VDD/2 at every rising edge at slow (XMN2 and XMN3,
+       1 um, discharged the second stage too slowly); the XOR pass gates
+       (0.42 um) took 1.2 ns on 30 fF; the match line rose in 600 ps; and
+       the latch outputs carried 36 to 50 fF of wire down to the decode
+       (21 fF from gray0_stored to gray1_stored alone).
+     - XMLOADP 3 um, XMLOADC and XMLOADM 4 um, the flops' XMN2 and XMN3
+       2 um, XOR pass gates 1 um, XMMATCH 3 um, the NOR gates' PMOS 6 um,
+       and each latch's first driver drawn beside it, so a latch output
+       carries 6 to 9 fF. A 3 to 4 step at slow then settles 5.35 ns after
+       the code change; wider latches gained nothing, since the latch
+       still opens only in the clock's low half after the match line rises.
+       The pi6 bench now holds each code 8 ns (it held 6), and reads the
+       last 1.5 ns.
+   * - The block runs' PI table on the extracted pi6 read steps of 55 ps and
+       backward steps of 2.7 ps at typical, and at slow, with four edges a
+       code, backward steps of up to 6.7 ps at codes 8, 24, 40 and 56.
+     - The table gave each code two output edges (CODE_TIME 2 ns). When the
+       match line rose after the clock's low half, pi6 never saw a code on
+       two edges and the code was skipped; at slow a code took up to five
+       edges.
+     - CODE_TIME 6 ns. The table measures pi_update_edges for the model
+       (4 at typical and 5 at slow on the extracted pi6, 3 on the
+       schematic).
+   * - The extracted data-to-edge spacing error was 13.5 to 16 ps at typical
+       against the 15 ps of C4: quadrants 0 and 1 were 4 ps long and 2 and 3
+       4 ps short.
+     - The shaping pair's common source shape_i rose on met2 between the two
+       stubs of in, 1.8 fF, while ip had it on one side only (the same for
+       qn and qp).
+     - The tail sits between the two switching devices, and each phase
+       stub has one shape_i stub beside it: 6.0 to 8.3 ps over the three
+       corners.

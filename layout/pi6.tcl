@@ -252,7 +252,7 @@ proc draw_row {row kind y0 elements} {
             set xc [expr {$x + [lindex $element 6]}]
             draw_capacitor $row $y0 $xc $element
             set pw [expr {[lindex $element 2] / 2.0 + 0.93}]
-            lappend ::cap_windows [list [expr {$xc - $pw - 0.5}] [expr {$xc + $pw + 0.5}] $row]
+            lappend ::cap_windows [list [expr {$xc - $pw - 1.5}] [expr {$xc + $pw + 1.5}] $row]
             continue
         }
         lassign [element_extent $element] left right
@@ -308,8 +308,9 @@ proc strap_x {net} {
 }
 
 # Nets that reach several channels get a spine slot free over their whole
-# span, as near as possible to the median of their stubs. Long spans are
-# placed first.
+# span, as near as possible to the median of their stubs. The lone spines
+# (the bias) are placed first and keep two empty slots on each side over
+# the whole height; then long spans go before short ones.
 proc place_spines {rows xmax} {
     array set span {}
     array set xs {}
@@ -334,8 +335,13 @@ proc place_spines {rows xmax} {
     }
     set order [lsort -index 0 $order]
     set order [lsort -integer -decreasing -index 1 $order]
+    foreach net [lreverse $::lone_spines] {
+        set at [lsearch -index 0 $order $net]
+        if {$at >= 0} {set order [linsert [lreplace $order $at $at] 0 [lindex $order $at]]}
+    }
 
-    # A capacitor's met4 holds its slots over its own row and channel.
+    # A capacitor's met4 holds its slots, with 1.5 um to spare, over its own
+    # row and channel.
     array set used {}
     set slots {}
     for {set x $::spine_first} {$x < $xmax - 0.5} {set x [expr {$x + $::spine_pitch}]} {
@@ -364,6 +370,12 @@ proc place_spines {rows xmax} {
         }
         if {$best eq ""} {error "no spine slot left for $net"}
         for {set i $lo} {$i <= $hi} {incr i} {set used($best,$i) 1}
+        if {$net in $::lone_spines} {
+            foreach k {-2 -1 1 2} {
+                set x [on_grid [expr {$best + $k * $::spine_pitch}]]
+                for {set i 0} {$i < [llength $rows]} {incr i} {set used($x,$i) 1}
+            }
+        }
         set ::spine($net) [list $best $lo $hi]
     }
 }
@@ -497,8 +509,8 @@ proc pfet {name w left gate right} {
 proc flop {name d ck qn} {
     set n [list \
         [nfet ${name}_XMN1 0.42 VSS $d ${name}_first] \
-        [nfet ${name}_XMN2 1 ${name}_second ${name}_first ${name}_lower] \
-        [nfet ${name}_XMN3 1 ${name}_lower $ck VSS] \
+        [nfet ${name}_XMN2 2 ${name}_second ${name}_first ${name}_lower] \
+        [nfet ${name}_XMN3 2 ${name}_lower $ck VSS] \
         [nfet ${name}_XMN5 2.1 VSS ${name}_second ${name}_bottom] \
         [nfet ${name}_XMN4 2.1 ${name}_bottom $ck $qn]]
     set p [list \
@@ -519,7 +531,7 @@ proc drive {name a y} {
 
 proc nor2 {name a b y} {
     set n [list [nfet ${name}_XMNA 1 $y $a VSS] [nfet ${name}_XMNB 1 VSS $b $y]]
-    set p [list [pfet ${name}_XMPA 4 VDD $a ${name}_inner] [pfet ${name}_XMPB 4 ${name}_inner $b $y]]
+    set p [list [pfet ${name}_XMPA 6 VDD $a ${name}_inner] [pfet ${name}_XMPB 6 ${name}_inner $b $y]]
     return [list $n $p]
 }
 
@@ -530,8 +542,8 @@ proc nand2 {name a b y} {
 }
 
 proc xor2 {name a an s sn y} {
-    set n [list [nfet ${name}_XMNA 0.42 $a $sn $y] [nfet ${name}_XMNB 0.42 $y $s $an]]
-    set p [list [pfet ${name}_XMPA 0.42 $a $s $y] [pfet ${name}_XMPB 0.42 $y $sn $an]]
+    set n [list [nfet ${name}_XMNA 1 $a $sn $y] [nfet ${name}_XMNB 1 $y $s $an]]
+    set p [list [pfet ${name}_XMPA 1 $a $s $y] [pfet ${name}_XMPB 1 $y $sn $an]]
     return [list $n $p]
 }
 
@@ -674,6 +686,17 @@ proc spaced_track {row net} {
     error "no $net in row $row"
 }
 
+# The bias line runs on the channel's lowest track under a VSS shield: the
+# row and column select lines beside it kicked it at every row change, and
+# the unit currents took nanoseconds to recover.
+proc shielded_track {row net xmax} {
+    set shield [list [list VSS [expr {[strap_x VSS] - 0.25}] [expr {$xmax - 0.3}]]]
+    foreach interval [channel_intervals $row] {
+        if {[lindex $interval 0] eq $net} {return [list [list $interval] $shield]}
+    }
+    error "no $net in row $row"
+}
+
 proc row {name kind elements} {
     lappend ::rows $name
     set ::row_kind($name) $kind
@@ -689,17 +712,13 @@ if {[catch {
     # ------------------------------------------------------------------------
     # Rows, bottom to top
     # ------------------------------------------------------------------------
-    # latch drivers and decode
+    # second drivers and decode
     lassign [gate_rows [list \
-        [drive XDGRAY1N gray1_stored gray1_n] \
         [drive XDGRAY1 gray1_n gray1] \
-        [drive XDGRAY0N gray0_stored gray0_n] \
         [drive XDGRAY0 gray0_n gray0] \
         [xor2 XODD gray1 gray1_n gray0 gray0_n odd] \
         [inv XODDN odd odd_n] \
-        [drive XDFOLD3N fold3_stored fold3_n] \
         [drive XDFOLD3 fold3_n fold3] \
-        [drive XUI2 fold2_stored fold2_n] \
         [drive XUB2 fold2_n fold2] \
         [nor2 XRON0 fold3 fold2 row_on0] \
         [drive XROFF0 row_on0 row_off0] \
@@ -709,9 +728,7 @@ if {[catch {
         [drive XROFF2 row_on2 row_off2] \
         [nor2 XRON3 fold3_n fold2_n row_on3] \
         [drive XROFF3 row_on3 row_off3] \
-        [drive XUI1 fold1_stored fold1_n] \
         [drive XUB1 fold1_n fold1] \
-        [drive XUI0 fold0_stored fold0_n] \
         [drive XUB0 fold0_n fold0] \
         [nor2 XCOL0 fold1 fold0 column_i0] \
         [inv XCOL0Q column_i0 column_q0] \
@@ -725,19 +742,21 @@ if {[catch {
         {m XMC0Q nfet_01v8 1 0.15 axis_q  column_q0 column0} \
         {m XMC0I nfet_01v8 1 0.15 column0 column_i0 axis_i} \
         {m XMC1Q nfet_01v8 1 0.15 axis_q  fold1     column1} \
-        {m XMC1I nfet_01v8 1 0.15 column1 fold1_n   axis_i}]]
+        {m XMC1I nfet_01v8 1 0.15 column1 fold1_n   axis_i} \
+        {m XMBLQ nfet_01v8 0.5 1  axis_q  bias      VSS}]]
     row array1 n [concat [array_row 1] [list \
         {gap 1.0} \
         {m XMC2Q  nfet_01v8 1 0.15 axis_q  column_q2 column2} \
         {m XMC2I  nfet_01v8 1 0.15 column2 column_i2 axis_i} \
         {m XMR12Q nfet_01v8 5 0.15 axis_q  fold3     row12} \
-        {m XMR12I nfet_01v8 5 0.15 row12   fold3_n   axis_i}]]
+        {m XMR12I nfet_01v8 5 0.15 row12   fold3_n   axis_i} \
+        {m XMBLI  nfet_01v8 0.5 1  axis_i  bias      VSS}]]
 
     # I half on the left, Q half its mirror image on the right, loads between.
     # The shaping capacitors lie over the shaping devices and their resistors.
     row phase n {
-        {m XMHIT nfet_01v8 5.2 0.5  VSS     bias shape_i}
-        {m XMHIP nfet_01v8 2   0.15 shape_i CKI  in}
+        {m XMHIP nfet_01v8 2   0.15 in      CKI  shape_i}
+        {m XMHIT nfet_01v8 5.2 0.5  shape_i bias VSS}
         {m XMHIN nfet_01v8 2   0.15 shape_i CKIB ip}
         {r XRHIN sky130_fd_pr__res_high_po_0p35 4.63 VDD in}
         {r XRHIP sky130_fd_pr__res_high_po_0p35 4.63 VDD ip}
@@ -760,8 +779,8 @@ if {[catch {
         {r XRHQP sky130_fd_pr__res_high_po_0p35 4.63 VDD qp -1}
         {r XRHQN sky130_fd_pr__res_high_po_0p35 4.63 VDD qn -1}
         {m XMHQN nfet_01v8 2   0.15 qp      CKQB shape_q}
-        {m XMHQP nfet_01v8 2   0.15 qn      CKQ  shape_q}
-        {m XMHQT nfet_01v8 5.2 0.5  shape_q bias VSS}
+        {m XMHQT nfet_01v8 5.2 0.5  VSS     bias shape_q}
+        {m XMHQP nfet_01v8 2   0.15 shape_q CKQ  qn}
         {c XCHQP 2 2 qp VDD -7.49}
         {c XCHQN 2 2 qn VDD -2.23}
     }
@@ -770,10 +789,11 @@ if {[catch {
     # keeps amplified and clock_n short: coupled along the channel, they
     # held the clock inverter at its trip point.
     row compare n {
-        {m XMOP  nfet_01v8 2   0.15 mirror     OUTP      sense_tail}
-        {m XMON  nfet_01v8 2   0.15 sense_tail OUTN      amplified}
-        {m XMOT  nfet_01v8 12  0.5  VSS        bias      sense_tail}
-        {m XMNSK nfet_01v8 2.2 0.15 VSS        amplified clock_n}
+        {m XMOP  nfet_01v8 2   0.15 mirror     OUTN        sense_tail}
+        {m XMON  nfet_01v8 2   0.15 sense_tail OUTP        amplified}
+        {m XMOT  nfet_01v8 6   0.5  VSS        bias        sense_tail}
+        {m XMNAI nfet_01v8 0.7 0.15 VSS        amplified   amplified_n}
+        {m XMNSK nfet_01v8 2.2 0.15 VSS        amplified_n clock_n}
         {m XMNCK nfet_01v8 6   0.15 VSS        clock_n   clock}
         {m XMREF nfet_01v8 2   0.5  VSS        bias      bias}
         {h XRREF sky130_fd_pr__res_high_po_0p35 30.15 bias VDD}
@@ -781,8 +801,9 @@ if {[catch {
     }
     row compare_p p {
         {m XMOM  pfet_01v8 3    0.15 VDD mirror    mirror}
-        {m XMOA  pfet_01v8 3    0.15 VDD mirror    amplified}
-        {m XMPSK pfet_01v8 6.72 0.15 VDD amplified clock_n}
+        {m XMOA  pfet_01v8 3    0.15 VDD mirror      amplified}
+        {m XMPAI pfet_01v8 2.2  0.15 VDD amplified   amplified_n}
+        {m XMPSK pfet_01v8 3.3  0.15 VDD amplified_n clock_n}
         {m XMPCK pfet_01v8 12   0.15 VDD clock_n   clock}
     }
 
@@ -803,7 +824,7 @@ if {[catch {
     row older_p p $older_p
 
     # load gate first, under the clock_n spine
-    set match_n [list [nfet XMLOADC 2 load_n clock_n load_inner] [nfet XMLOADM 2 load_inner match VSS]]
+    set match_n [list [nfet XMLOADC 4 load_n clock_n load_inner] [nfet XMLOADM 4 load_inner match VSS]]
     foreach i {5 4 3 2 1 0} {
         lappend match_n \
             [nfet XMD${i}B 2 VSS older$i differ${i}a] \
@@ -812,9 +833,9 @@ if {[catch {
             [nfet XMD${i}D 2 differ${i}c older_n$i VSS]
     }
     set match_p [list \
-        [pfet XMMATCH 2 VDD VSS match] \
+        [pfet XMMATCH 3 VDD VSS match] \
         [pfet XMLOADQ 0.42 VDD match load_n] \
-        [pfet XMLOADP 0.84 load_n clock_n VDD]]
+        [pfet XMLOADP 3 load_n clock_n VDD]]
     lassign [gate_rows [list \
         [xor2 XFG0 older5 older_n5 older4 older_n4 gray0_next] \
         [xor2 XFK3 older3 older_n3 older4 older_n4 fold3_next] \
@@ -824,14 +845,22 @@ if {[catch {
     row match_n n [concat $match_n $fold_n]
     row match_p p [concat $match_p $fold_p]
 
-    # update latches, beside the load gate and the fold gates that feed them
+    # update latches, beside the load gate and the fold gates that feed them;
+    # each with its first driver, so a latch output stays inside its cell and
+    # the long way down to the decode is driven by an inverter
     lassign [gate_rows [list \
         [latch XU5 older5 load_n gray1_stored] \
+        [drive XDGRAY1N gray1_stored gray1_n] \
         [latch XU4 gray0_next load_n gray0_stored] \
+        [drive XDGRAY0N gray0_stored gray0_n] \
         [latch XU3 fold3_next load_n fold3_stored] \
+        [drive XDFOLD3N fold3_stored fold3_n] \
         [latch XU2 fold2_next load_n fold2_stored] \
+        [drive XUI2 fold2_stored fold2_n] \
         [latch XU1 fold1_next load_n fold1_stored] \
-        [latch XU0 fold0_next load_n fold0_stored]]] update_n update_p
+        [drive XUI1 fold1_stored fold1_n] \
+        [latch XU0 fold0_next load_n fold0_stored] \
+        [drive XUI0 fold0_stored fold0_n]]] update_n update_p
     row update_n n $update_n
     row update_p p $update_p
 
@@ -849,8 +878,12 @@ if {[catch {
     set dry 0
     set xmax [expr {$xmax + 1.0}]
 
+    set lone_spines {bias}
     place_spines $rows $xmax
-    set fixed_tracks(phase) [matched_tracks phase $xmax]
+    set fixed_tracks(phase) [concat [matched_tracks phase $xmax] [shielded_track phase bias $xmax]]
+    foreach row {array0 array1 compare} {
+        set fixed_tracks($row) [shielded_track $row bias $xmax]
+    }
     foreach row {newer_n newer_p older_n older_p} {
         set fixed_tracks($row) [spaced_track $row clock]
     }

@@ -14,8 +14,8 @@ XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v
 .subckt pi6_nor2 A B Y VDD VSS
 XMNA          Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
 XMNB          Y            B            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
-XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ two in series, settles in 100 ps
-XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ two in series, settles in 100 ps
+XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire in 300 ps at slow
+XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire in 300 ps at slow
 .ends pi6_nor2
 
 .subckt pi6_nand2 A B Y VDD VSS
@@ -32,10 +32,10 @@ XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v
 
 * Y = A xor S
 .subckt pi6_xor A AN S SN Y VDD VSS
-XMNA          Y            SN           A            VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum pass gate
-XMPA          Y            S            A            VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum pass gate
-XMNB          Y            S            AN           VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum pass gate
-XMPB          Y            SN           AN           VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum pass gate
+XMNA          Y            SN           A            VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
+XMPA          Y            S            A            VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
+XMNB          Y            S            AN           VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
+XMPB          Y            SN           AN           VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
 .ends pi6_xor
 
 * True single-phase flop, rising edge, inverted output
@@ -44,8 +44,8 @@ XMP1          upper        D            VDD          VDD  sky130_fd_pr__pfet_01v
 XMP2          first        CK           upper        VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
 XMN1          first        D            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
 XMP3          second       CK           VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ precharge
-XMN2          second       first        lower        VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ fast discharge, short output dip
-XMN3          lower        CK           VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ fast discharge, short output dip
+XMN2          second       first        lower        VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ fast discharge: at 1 um the output dipped past VDD/2 at slow on its drawn wire
+XMN3          lower        CK           VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ fast discharge: at 1 um the output dipped past VDD/2 at slow on its drawn wire
 XMP4          QN           second       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88  ps=6.88        $ restores the output, 25 fF of drawn wire
 XMN4          QN           CK           bottom       VSS  sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78          $ two in series, 25 fF of drawn wire within the clock high
 XMN5          bottom       second       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78          $ two in series, 25 fF of drawn wire within the clock high
@@ -145,6 +145,13 @@ XMF14         axis_i       row_off3     tail14       VSS  sky130_fd_pr__nfet_01v
 XMQ15         axis_q       odd          tail15       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 40 mV at one unit
 XMI15         axis_i       odd_n        tail15       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 40 mV at one unit
 
+* An axis that carries no unit (Q at codes 0 and 32, I at 16 and 48) would
+* float up toward VDD, and on the drawn layout its first unit took 2.5 ns
+* at slow to pull it back. A bleed of an eighth of a unit keeps it biased;
+* it adds the same weight to both axes, which shifts every phase alike.
+XMBLI         axis_i       bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.145 as=0.145 pd=1.58  ps=1.58          $ about 4 uA, an eighth of a unit
+XMBLQ         axis_q       bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.145 as=0.145 pd=1.58  ps=1.58          $ about 4 uA, an eighth of a unit
+
 * column and row nodes
 XMC0Q         axis_q       column_q0    column0      VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ one unit, 40 mV
 XMC0I         axis_i       column_i0    column0      VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ one unit, 40 mV
@@ -180,17 +187,23 @@ XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high
 * ----------------------------------------------------------------------------
 * Local clock from the output
 * ----------------------------------------------------------------------------
-* The comparator output swings from its tail node to VDD, so the next
-* inverter has a strong PMOS and trips near 1 V.
-* At ss and -40 C half these inverter widths gave a clock pulse of 0.95 V
-* and 150 ps, and the sample flops lost their outputs in it.
-XMOP          mirror       OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V, drives the wider skewed inverter
-XMON          amplified    OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V, drives the wider skewed inverter
-XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58         $ 180 uA, 6x reference, sharp at slow
+* The comparator output swings from its tail node to VDD. A small skewed
+* inverter, trip near 0.9 V, is all that loads it: driving the clock
+* inverter's 9 um of gates directly, the comparator was a 1 GHz amplifier of
+* gain near 1 at ss and 125 C on the drawn layout, and the clock never rose.
+* That inverter inverts once more, so the comparator's inputs are crossed
+* and the clock keeps its phase against the output.
+* At ss and -40 C half the clock inverter widths gave a clock pulse of
+* 0.95 V and 150 ps, and the sample flops lost their outputs in it.
+XMOP          mirror       OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
+XMON          amplified    OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
+XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; enough with the light load
 XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
-XMPSK         clock_n      amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02       $ 8x, trips near 0.9 V, 25 fF of drawn wire
-XMNSK         clock_n      amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ against XMPSK
+XMPAI         amplified_n  amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ 3:1, trips near 0.9 V, 4 fF on the comparator
+XMNAI         amplified_n  amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98          $ against XMPAI
+XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18  ps=7.18          $ 1.5:1: the clock high lasts 460 ps at slow, where 3:1 left 240 ps and no clock
+XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ drives the clock driver's 18 um of gates and 25 fF of drawn wire
 XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58         $ full swing on 80 fF of drawn clock wire
 XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on 80 fF of drawn clock wire
 
@@ -224,31 +237,31 @@ XBI0          older_n0     older0       VDD VSS pi6_inv
 
 * Pseudo-NMOS match line: a bit that differs between the two samples
 * pulls it low. It draws current only in the cycles after a code change.
-XMD5A         match        newer_n5     differ5a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD5B         differ5a     older5       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD5C         match        newer5       differ5c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD5D         differ5c     older_n5     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD4A         match        newer_n4     differ4a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD4B         differ4a     older4       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD4C         match        newer4       differ4c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD4D         differ4c     older_n4     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD3A         match        newer_n3     differ3a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD3B         differ3a     older3       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD3C         match        newer3       differ3c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD3D         differ3c     older_n3     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD2A         match        newer_n2     differ2a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD2B         differ2a     older2       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD2C         match        newer2       differ2c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD2D         differ2c     older_n2     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD1A         match        newer_n1     differ1a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD1B         differ1a     older1       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD1C         match        newer1       differ1c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD1D         differ1c     older_n1     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD0A         match        newer_n0     differ0a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD0B         differ0a     older0       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD0C         match        newer0       differ0c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMD0D         differ0c     older_n0     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series beat the pull-up 3:1
-XMMATCH       match        VSS          VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ rises in 300 ps at slow, 0.25 V low
+XMD5A         match        newer_n5     differ5a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD5B         differ5a     older5       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD5C         match        newer5       differ5c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD5D         differ5c     older_n5     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD4A         match        newer_n4     differ4a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD4B         differ4a     older4       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD4C         match        newer4       differ4c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD4D         differ4c     older_n4     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD3A         match        newer_n3     differ3a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD3B         differ3a     older3       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD3C         match        newer3       differ3c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD3D         differ3c     older_n3     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD2A         match        newer_n2     differ2a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD2B         differ2a     older2       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD2C         match        newer2       differ2c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD2D         differ2c     older_n2     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD1A         match        newer_n1     differ1a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD1B         differ1a     older1       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD1C         match        newer1       differ1c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD1D         differ1c     older_n1     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD0A         match        newer_n0     differ0a     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD0B         differ0a     older0       VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD0C         match        newer0       differ0c     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMD0D         differ0c     older_n0     VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series pull match under 0.2 V against XMMATCH
+XMMATCH       match        VSS          VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ rises on 35 fF of drawn wire within the clock low half; one differing bit pulls match to 0.07 to 0.18 V
 
 * The update latch opens in the low half of the clock when the samples
 * agree. Its input comes from the older bank, which holds until the next
@@ -256,9 +269,9 @@ XMMATCH       match        VSS          VDD          VDD  sky130_fd_pr__pfet_01v
 * The load gate trips near 0.6 V on the match line. The pull-up is slowest
 * at slow, and a mid-rail trip there held the update back by 120 ps, into
 * the next output crossing.
-XMLOADC       load_n       clock_n      load_inner   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ two in series, 25 fF of latch gates
-XMLOADM       load_inner   match        VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ trips near 0.6 V on the match line
-XMLOADP       load_n       clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ closes the latch on the rising clock
+XMLOADC       load_n       clock_n      load_inner   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ two in series: 35 fF of drawn wire and 21 um of latch gates early in the clock low half
+XMLOADM       load_inner   match        VSS          VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ trips near 0.6 V on the match line
+XMLOADP       load_n       clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ closes the latch within the clock high on 35 fF of drawn wire and 21 um of latch gates
 XMLOADQ       load_n       match        VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum, keeps the trip low
 
 * ----------------------------------------------------------------------------

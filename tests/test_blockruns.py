@@ -141,7 +141,7 @@ def test_cut_or_missing_deck_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # PI pieces
 # ----------------------------------------------------------------------------
-def test_schedule_gives_each_code_two_periods():
+def test_schedule_gives_each_code_its_code_time():
     changes, windows, tail, stop = br.pi_schedule(list(range(32, 64)))
     assert changes[0][1] == 31
     assert [code for _, code in changes[1:]] == list(range(32, 64))

@@ -51,7 +51,7 @@ RCLK_LOAD_FF    = 40         # logic clock root and wire
 # PI table
 PI_DECKS        = 1
 PI_START        = 6e-9       # first code held while the bias and clk_buf coupling settle
-CODE_TIME       = 2e-9       # two output edges for the update, then the next code
+CODE_TIME       = 6e-9       # six output edges: the drawn pi6 takes a code up to the fifth at slow
 JITTER_EDGES    = 8          # last code held for the jitter
 PI_OUTPUT_GUESS = 140e-12    # pi6 output crossing at code 0, typical
 CLKBUF_GUESS    = 300e-12    # pi6 output to CK, typical
@@ -77,7 +77,7 @@ OFFSET_RANGE    = 0.040      # at the slicer input, either side of the DC trip p
 OFFSET_STEPS    = 7
 PRESET          = 0.150      # at the slicer input, before the preset edge
 STEP_EDGE       = 10e-12     # 0 to 100 %, data edge of the aperture trials
-APERTURE_SWING  = 0.060      # at the slicer input, whole step
+APERTURE_SWING  = 0.100      # at the slicer input, whole step: its 10 % point clears the 16 to 18 mV that the two offset bisections differ by at fast
 APERTURE_RANGE  = 80e-12     # either side of the decision edge
 APERTURE_STEPS  = 7
 RATIOS          = (0.1, 0.5, 0.9)
@@ -215,9 +215,11 @@ def pi_schedule(codes):
     The code before the first is held while the deck settles, so that every
     code is entered by a one-code step as in a sweep over the whole turn.
     A code is applied half a cycle after an expected output edge of the code
-    before it. The next two output edges sample it and pi6 takes it up about
-    the third, so the next code follows two cycles later, and the CK edge
-    that samples the next code the second time belongs wholly to this one.
+    before it. The next two output edges sample it, and pi6 takes it up
+    between the third and, drawn and at slow, the fifth. The next code
+    follows CODE_TIME later, and the CK edge that samples the next code the
+    second time still belongs wholly to this one: pi6 never takes a code
+    before its third edge.
     The last code is held for JITTER_EDGES more edges.
     """
     sequence = [(codes[0] - 1) % CODES] + list(codes)

@@ -12,8 +12,9 @@ drives a seven-segment push-pull driver. At the read preamble the logic
 successive-approximation search of the interpolator code on bang-bang votes
 and hands it to a second-order loop filter. A real-number model of the
 slice closes the loop around that logic in Icarus. The interpolator is
-drawn in Magic from a script (layout/pi6.tcl) and checked on its own in
-signoff/pi6.toml. The IBIS model is not built yet (section 4).
+drawn in Magic from a script (layout/pi6.tcl), checked on its own in
+signoff/pi6.toml, and simulated from its extracted netlist in both copies
+of the slice. The IBIS model is not built yet (section 4).
 
 ## 1 Block diagram
 
@@ -38,8 +39,10 @@ parts in bench/ and scripts/duffel/.
 
 Every figure below comes from the run of `make test` (`signoff run
 signoff/duffel.toml`) on a clean clone of this revision. Transistor figures
-are ngspice on the schematic netlists of the blocks, pi6's included: the
-slice configuration does not simulate the extracted pi6 yet (section 2.1).
+are ngspice on the schematic netlists of the blocks, except pi6, whose
+netlist is extracted from its layout (capacitance only) in both copies
+(section 2.1); the source column says "extracted pi6" where it bears on the
+figure.
 Model figures are the real-number model in Icarus, with the logic in
 the loop, on parameters that the same bench measured from block runs at that
 corner. Each read-lane figure is a single run of 136 compared bits after a
@@ -104,36 +107,44 @@ in the script. The sixteen unit tails and their steering switches form a
 common-centroid array over two rows with a dummy at each row end. CKI, CKIB,
 CKQ, CKQB and the shaped phases ip, in, qp and qn run on fixed tracks with
 VSS shields between them, padded to equal length, and the Q half mirrors
-the I half. The load resistors sit together at the centre of the phase row,
+the I half. The bias line runs on the lowest track of its channels under a
+VSS shield, with empty spine slots beside it, and each update latch has its
+first driver beside it, so that only inverters drive the long way down to
+the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
 The following figures come from `signoff run signoff/pi6.toml` in the same
 clean-clone run, on the layout and on its extracted netlist (capacitance
-only). The bench pi6 loads pi6 with clk_buf's input and reads the phase at
-the zero crossing of OUTP - OUTN against the CKI source.
+only). The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
+and reads the phase at the zero crossing of OUTP - OUTN against the CKI
+source in the last 1.5 ns.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | pass | | | layout |
-| LVS against spice/pi6.spice | match | pass: 379 devices and 14 ports match | | | layout |
-| area | | 16,138 um2 | | | layout |
-| wiring capacitance | | 1,939 fF | | | extracted |
-| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.63 LSB | not measured: the phase makes no turn | 1.66 LSB | extracted, bench pi6 |
-| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.92 LSB | not measured: the phase makes no turn | 64 / 0 / 1.05 LSB | extracted, bench pi6 |
-| data-to-edge spacing error (C4) | 15 ps (own row on the schematic) | 14.6 ps | not measured: the phase makes no turn | 7.9 ps | extracted, bench pi6 |
-| supply | 1.5 mA (budget) | 1.86 mA | not measured | 2.19 mA | extracted, bench pi6 |
-| single-ended output swing over the codes | 250 to 500 mV (own rows on the schematic) | 233 to 505 mV | not measured | 362 to 557 mV | extracted, bench pi6 |
+| LVS against spice/pi6.spice | match | pass: 383 devices and 14 ports match | | | layout |
+| area | | 16,673 um2 | | | layout |
+| wiring capacitance | | 2,078 fF | | | extracted |
+| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.57 LSB | 1.88 LSB | 1.73 LSB | extracted, bench pi6 |
+| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.71 LSB | 64 / 0 / 0.79 LSB | 64 / 0 / 1.09 LSB | extracted, bench pi6 |
+| data-to-edge spacing error (C4) | 15 ps (own row in the slice) | 6.6 ps | 8.3 ps | 6.0 ps | extracted, bench pi6 |
+| supply | 1.5 mA (own row in the slice) | 1.86 mA | 1.60 mA | 2.14 mA | extracted, bench pi6 |
+| single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 299 to 394 mV | 216 to 302 mV | 395 to 485 mV | extracted, bench pi6 |
 
-The extracted pi6 misses at slow, and the slice configuration therefore
-still simulates pi6's schematic (pi6_layout_key on signoff/pending). The
-channel-routed drawing puts 5 to 10 times the estimated wire on the local
-clock and the code nets (about 75 fF on the clock, 25 to 30 fF on each
-sample flop's output and 35 to 60 fF on each update latch's output), and at
-slow the local clock peaks at 1.14 V of 1.71 V, so the sample flops never
-take a code. The schematic was widened for those loads (design notes,
-section 11), which costs the pi_supply and codestep_pulse rows at fast on
-the schematic. A planted layout fault, the shaped phases ip and in crossed
+In the slice, signoff/duffel.toml gives pi6 its layout key, so the pi,
+codestep, model and lane benches simulate the extracted pi6 in both copies,
+and the interpolator rows of section 2 come from it. Its misses stand on
+signoff/pending: the supply at every corner (the clocked code path switches
+at 1 GHz on the drawn wire), the output swing at slow, and the shortest CK
+pulse during code steps at slow and fast, with one demux word out of order
+at slow (codestep_pulse and codestep_order). The drawn pi6 takes a new code
+up to 5.4 ns after its code lines change at slow, against 3.2 to 3.4 ns on
+its schematic, so the pi6 bench holds each code 8 ns and the model's PI
+table 6 ns; the model takes the measured number of output edges
+(pi_update_edges, 4 at typical and fast and 5 at slow, against 3 on the
+schematic). Design notes section 11 has every layout failure met, with its
+cause and fix. A planted layout fault, the shaped phases ip and in crossed
 at one phase pair (tests/faults/pi6_layout_phases_crossed.patch), fails LVS.
 
 The model's lock time is the first word clock after the gate opening from
@@ -197,22 +208,20 @@ following parts are not built or not finished yet, and their rows stand
 open:
 
 - the OpenROAD flow of the logic;
-- a pi6 layout that works at every corner: the drawn pi6 passes DRC and
-  LVS and meets pi6_inl at typical and fast, but at slow its local clock
-  does not reach full swing and the phase makes no turn, so
-  signoff/duffel.toml still simulates pi6's schematic (the interpolator
-  rows and lane_prbs are met on the schematic only);
 - the IBIS model;
 - a DQS and DQS# write driver with its strobe serialiser, and the driver
   enables through ser4;
 - the datasheet.
 
 The lane costs 4.1 to 5.0 CPU seconds a simulated bit against the planned
-1.5 (twelve recorded attempts in doc/design_notes.rst). pi6's schematic,
-widened for its drawn loads, draws 1.69 mA at fast against 1.5 mA and gives
-a shortest CK pulse of 362 ps at fast against 375 ps during code steps. The crossed corners
-(doc/crossed_corners.rst) found pi6 and clk_buf failing at slow transistors
-and -40 C, and both were repaired; the demux bench still misses there, the
+1.5 (twelve recorded attempts in doc/design_notes.rst). The extracted pi6
+draws 1.60 to 2.14 mA against 1.5 mA, swings 216 mV at slow against the
+250 mV floor, and during code steps gives a shortest CK pulse of 249 ps at
+slow and 343.7 ps at fast against 375 ps, with one demux word out of order
+at slow (section 2.1). The crossed corners
+(doc/crossed_corners.rst), run on pi6's schematic before it was drawn and
+not repeated on the extracted pi6, found pi6 and clk_buf failing at slow
+transistors and -40 C, and both were repaired; the demux bench still misses there, the
 driver leaks 51 uA in Hi-Z at fast and 125 C, and one slicer offset trial
 stays undecided at slow with VDDQ at 1.89 V. Each has its reason in
 signoff/pending.
