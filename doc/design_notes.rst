@@ -477,10 +477,11 @@ block and kept in the order they were met.
      - The fold started half a UI before the pulse peak, so the open span
        crossed the fold's end.
      - Each bit's trace spans one UI either side of its peak.
-   * - Slicer aperture reads 43, 52 and 35 ps at typical, slow and fast
-       against 30 ps booked (open).
+   * - Slicer aperture reads 34.5, 50.0 and 45.2 ps at typical, slow and
+       fast against 30 ps booked (open; clean-clone run of this revision,
+       100 mV aperture step, extracted pi6).
      - The StrongARM's sampling window with CK edges of 44 to 63 ps.
-     - None yet; the budget margin stays at 290 to 310 ps.
+     - None yet; the budget margin stays at 277 to 302 ps.
    * - The slicer offset with the slice's own input networks is +10, +6 and
        +16 mV before mismatch, which the balanced-network slicer_offset row
        does not see.
@@ -493,6 +494,13 @@ block and kept in the order they were met.
      - Both tables are within single-edge jitter, and a few starts settle one
        code either side of the +-2 window's edge.
      - None in the tables. The tighter epoch tag brought the worst to 22.
+   * - With the extracted pi6 in the slice, the slicer block run at fast
+       stopped: the bisection of the 10 % aperture point never flipped.
+     - The 10 % step crossed the trip level by 6 mV, and the two offset
+       bisections (input preset high and low) differ by 16 to 18 mV at
+       fast; with the extracted pi6 the trip level moved by 1.1 mV.
+     - A 100 mV aperture step (was 60 mV), whose 10 % point lies 10 mV
+       above the trip level.
 
 10 Crossed corners
 ==================

@@ -267,9 +267,9 @@ the test or run that covers it and its status at this revision.
 The following table gives, for each finding with a built test, the row that
 holds it and its worst figure over the typical, slow and fast corners. All
 figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
-of this revision, on the schematic netlists (the slice configuration does
-not simulate the extracted pi6 yet) and, for the lock rows, on the model
-with the logic. The C4 row also gives the extracted pi6 from ``signoff run
+of this revision, on the schematic netlists of the blocks and the
+extracted netlist of pi6 in both copies and, for the lock rows, on the model
+with the logic. The C4 row also gives pi6 alone from ``signoff run
 signoff/pi6.toml`` in the same run.
 
 .. list-table::
@@ -282,10 +282,11 @@ signoff/pi6.toml`` in the same run.
      - Status
    * - R3
      - codestep_pulse, codestep_order
-     - 362.0 ps shortest CK pulse (fast; 384.9 typical, 399.9 slow); no
-       order error
-     - Not met at fast since pi6 was widened for its drawn loads (407.1 ps
-       before); on signoff/pending. Met at typical and slow.
+     - 249 ps shortest CK pulse (slow; 389.7 typical, 343.7 fast) and one
+       word out of order at slow, on the extracted pi6
+     - Not met at slow and fast since the slice simulates the extracted pi6
+       (on the schematic: 362.0 ps at fast and no order error in the
+       previous revision); both rows on signoff/pending. Met at typical.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
      - 0 errors in 149 bits; 564.8 mV and 0.882 UI (slow)
@@ -325,11 +326,9 @@ signoff/pi6.toml`` in the same run.
    * - C4
      - pi_spacing_tight (15 ps); spacing_error_ps of bench pi6 in
        signoff/pi6.toml on the extracted pi6
-     - 3.9 ps on the schematic (typical); 14.6 ps at typical and 7.9 ps at
-       fast on the extracted pi6, not measured at slow
-     - Met at every corner on the schematic. On the extracted pi6 it holds at
-       typical and fast; at slow the phase makes no turn (pi6_inl on
-       signoff/pending).
+     - 9.9 ps at slow in the slice (5.7 typical, 4.1 fast); pi6 alone 8.3 ps
+       at slow (6.6 typical, 6.0 fast); all on the extracted pi6
+     - Met at every corner on the extracted pi6.
    * - R1
      - lock_time, lock_starts; logic bench rclk_sweep cases; fault
        search_decides_early
