@@ -750,3 +750,13 @@ block and kept in the order they were met.
      - The tail sits between the two switching devices, and each phase
        stub has one shape_i stub beside it: 6.0 to 8.3 ps over the three
        corners.
+   * - In the clean-clone run with the extracted pi6 in the slice, the lane's
+       transistor deck at fast ran past the lane script's own 60-minute
+       ngspice time-out, and the lane gave no figures at fast.
+     - The extracted pi6, 383 devices and 2,833 capacitors in each of two
+       copies, raised the deck's cost from 5.0 CPU seconds a simulated bit
+       to at least 26 at fast (59 CPU minutes when stopped; 13.0 at slow and
+       5.5 at typical), on a machine running eight decks at once.
+     - The lane script's time-out is 110 minutes, inside the bench's 120
+       (the lane and model benches' limits went to 120 and 60 minutes before
+       that run); not yet run in CI (open).

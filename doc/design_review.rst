@@ -269,8 +269,10 @@ holds it and its worst figure over the typical, slow and fast corners. All
 figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
 of this revision, on the schematic netlists of the blocks and the
 extracted netlist of pi6 in both copies and, for the lock rows, on the model
-with the logic. The C4 row also gives pi6 alone from ``signoff run
-signoff/pi6.toml`` in the same run.
+with the logic. The C4 row also gives pi6 alone from ``signoff sim
+signoff/pi6.toml pi6`` at each corner outside CI, since that run stopped
+before signoff/pi6.toml. The lane at fast gave no figures in that run: its
+transistor deck ran past the lane script's 60-minute time-out.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +295,15 @@ signoff/pi6.toml`` in the same run.
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 25.5 ps at slow with the neighbours switching (typical 17.5, fast
-       17.0); 34.0 and 10.3 ps switching and quiet in an earlier run at slow
+     - 43.5 ps at slow with the neighbours switching (typical 20.9, fast
+       not measured: the deck timed out), extracted pi6; 34.0 and 10.3 ps
+       switching and quiet in an earlier run at slow on the schematic
      - Met. The quiet-neighbour run is the make target lane-quiet, run once
        at slow before the bench sources and pi6 changed and not repeated;
        it is not in CI because it doubles the lane's cost.
    * - R7
      - pi_spacing (47 ps)
-     - 3.9 ps (typical); budget margin 290.1 ps (slow)
+     - 9.9 ps (slow, extracted pi6); budget margin 277.3 ps (slow)
      - Met at every corner. budget.py's known-answer test (an I/Q skew of
        6 LSB gives 93.75 ps) passes, and the own row budget_margin holds
        its margin at 0 ps or more.
@@ -311,7 +314,7 @@ signoff/pi6.toml`` in the same run.
        pair) must fail it, and does.
    * - R9
      - read_energy, read_energy_stretch
-     - 14.1 pJ/bit at typical
+     - 14.4 pJ/bit at typical, extracted pi6
      - Met, the stretch row too.
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
@@ -332,9 +335,9 @@ signoff/pi6.toml`` in the same run.
    * - R1
      - lock_time, lock_starts; logic bench rclk_sweep cases; fault
        search_decides_early
-     - 27 word clocks worst over 200 starts (typical; slow 23, fast 19),
-       median 13, no failed start; 64 sweep runs locked with no word off
-       its epoch
+     - 26 word clocks worst over 200 starts (typical; slow 23, fast 22),
+       median 13, no failed start, on the extracted pi6's PI table; 64
+       sweep runs locked with no word off its epoch
      - Met at every corner. The early-decision fault fails lock_time
        (caught in CI).
    * - R2

@@ -190,7 +190,8 @@ LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
 
 def run_lane(corner, code, odt, name="lane", neighbours_active=1):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=3600)
+    # the fast corner with the extracted pi6 ran past 60 minutes in a loaded CI run
+    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=6600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", LANE_COLUMNS)
     return time, signals, cpu

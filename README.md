@@ -38,7 +38,10 @@ parts in bench/ and scripts/duffel/.
 ## 2 Results
 
 Every figure below comes from the run of `make test` (`signoff run
-signoff/duffel.toml`) on a clean clone of this revision. Transistor figures
+signoff/duffel.toml`) on a clean clone of this revision, which failed: the
+transistor deck of the lane at fast ran past the lane script's own 60-minute
+ngspice time-out on the loaded machine, so its figures are not measured
+(the time-out is now 110 minutes, not yet run in CI; section 4). Transistor figures
 are ngspice on the schematic netlists of the blocks, except pi6, whose
 netlist is extracted from its layout (capacitance only) in both copies
 (section 2.1); the source column says "extracted pi6" where it bears on the
@@ -50,23 +53,24 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane |
-| data code found by the logic on the model, and its lock time | | 0, 15 word clocks | 23, 23 | 6, 7 | model, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 565 mV / 0.849 UI | 541 mV / 0.855 UI | 600 mV / 0.857 UI | schematic, lane |
-| sampling margin of the data clock | | 170.4 ps | 168.3 ps | 174.6 ps | schematic, lane |
-| model against transistors: eye height / width / margin | 20 % each | 5.4 / 4.3 / 2.8 % | 5.3 / 3.7 / 5.5 % | 5.2 / 4.2 / 8.9 % | model and schematic, lane |
-| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 27 / 13 | 23 / 13 | 19 / 11 | model, bench model |
+| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| data code found by the logic on the model, and its lock time | | 26, 18 word clocks | 16, 18 | 0, 15 | model on the extracted pi6's table, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.861 UI | 544 mV / 0.855 UI | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| sampling margin of the data clock | | 200.1 ps | 180.5 ps | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| model against transistors: eye height / width / margin | 20 % each | 4.7 / 2.9 / 3.4 % | 4.8 / 3.8 / 5.8 % | not measured: the deck timed out | model and extracted pi6 with schematics, lane |
+| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 26 / 13 | 23 / 13 | 22 / 13 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
-| timing budget margin (scripts/budget.py) | 0 ps (own row) | 294.8 ps | 290.1 ps | 295.5 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 17.5 ps | 25.5 ps | 17.0 ps | schematic, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.1 pJ/bit | 12.0 pJ/bit | 15.6 pJ/bit | schematic, lane |
+| timing budget margin (scripts/budget.py) | 0 ps (own row) | 301.8 ps | 277.3 ps | 297.5 ps | block runs, bench model |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 20.9 ps | 43.5 ps | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | not measured: the deck timed out | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
-| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.31 | 64 / 0 / 0.86 | 64 / 0 / 2.12 | schematic |
-| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 3.9 ps | 3.1 ps | 2.7 ps | schematic |
-| pi6 supply | 1.5 mA (own row) | 1.43 mA | 1.23 mA | 1.69 mA (missed) | schematic |
-| shortest CK pulse during code steps | 375 ps (own row) | 384.9 ps | 399.9 ps | 362.0 ps (missed) | schematic |
+| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.13 | 64 / 0 / 1.37 | 64 / 0 / 1.10 | extracted pi6, bench pi |
+| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.7 ps | 9.9 ps | 4.1 ps | extracted pi6, bench pi |
+| pi6 supply | 1.5 mA (own row) | 1.86 mA (missed) | 1.60 mA (missed) | 2.14 mA (missed) | extracted pi6, bench pi |
+| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 302 mV | 395 to 485 mV | extracted pi6, bench pi |
+| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 389.7 ps / 0 | 249 ps / 1 (both missed) | 343.7 ps (missed) / 0 | extracted pi6, bench codestep |
 | ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic |
 | pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic |
@@ -77,21 +81,23 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
-built yet. Read-lane energy at typical is 8.7 mW from VDD and 15.4 mW from
+built yet. Read-lane energy at typical is 9.3 mW from VDD and 15.4 mW from
 VDDQ (mostly the DQ termination) for the slice, plus one eighth of the strobe
-path's 33.4 mW. The VDD share grew by 2.3 mW since pi6's local clock,
-comparator, flops and latches were widened for the loads of its layout.
+path's 33.4 mW. The VDD share is 0.6 mW above the previous revision's
+schematic pi6 (8.7 mW), from the two extracted copies of pi6.
 
 The lane first makes the model's block runs at its corner (the PI table of
 all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane costs 4.2, 4.1 and 5.0 CPU seconds a simulated bit at typical, slow and
-fast, against a planned 1.5. The whole of `make test`
-took 50 minutes on 8 cores in the clean-clone run (242 CPU minutes),
-against the planned 30 and within the 120 allowed; signoff/pi6.toml takes
-about 11 of them.
+lane, with the extracted pi6 in both copies, costs 5.5 and 13.0 CPU seconds a
+simulated bit at typical and slow, against a planned 1.5 (4.2, 4.1 and 5.0
+with pi6's schematic in the previous revision); at fast the deck had run
+59 CPU minutes, at least 26 CPU seconds a compared bit, when the time-out
+stopped it. The clean-clone run's signoff/duffel.toml took 69 minutes to
+its spec verdict on 8 cores; `make test` stops at that configuration's
+failure, so signoff/pi6.toml did not run in it.
 
 ### 2.1 Interpolator layout
 
@@ -114,9 +120,11 @@ the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
-The following figures come from `signoff run signoff/pi6.toml` in the same
-clean-clone run, on the layout and on its extracted netlist (capacitance
-only). The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
+The following figures come from this revision on this machine, not from the
+clean-clone run, which stopped before signoff/pi6.toml: DRC, LVS and
+extraction from `signoff run signoff/pi6.toml --only drc,lvs,pex`, and the
+bench from `signoff sim signoff/pi6.toml pi6 --corner C` at each corner on
+the extracted netlist (capacitance only). The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
 and reads the phase at the zero crossing of OUTP - OUTN against the CKI
 source in the last 1.5 ns.
 
@@ -194,16 +202,22 @@ needs numpy, scipy, matplotlib and pytest, which .ci/run installs.
 
 ## 4 Status
 
-The verdict of `signoff run signoff/duffel.toml` and of `signoff run
-signoff/pi6.toml` at this revision is SIGNOFF OPEN: every failing item is on
-signoff/pending. The read lane, the
+The clean-clone CI run of this revision ended in SIGNOFF FAIL for
+signoff/duffel.toml: the lane's transistor deck at fast ran past the lane
+script's 60-minute ngspice time-out, so lane_prbs, lane_bits and the three
+model-against-transistor rows have no value at fast. Every other failing
+item of that run is on signoff/pending. The time-out is now 110 minutes,
+inside the bench's 120, and has not been run in CI; signoff/pi6.toml did not
+run in that CI run (section 2.1 gives its checks and bench, run outside CI).
+The read lane, the
 write path, the slicer, the interpolator, the clock path, the strobe path,
 the logic and the real-number model are built. Three planted faults are
 caught in CI by signoff/duffel.toml: ESD diodes sized for the pair
 (pad_cap), a search that decides one word early (lock_time) and pi6's code
 lines C3 and C2 crossed in schematic and layout alike (lock_time through the
 model's PI table). A fourth, the shaped phases ip and in crossed at one
-phase pair of the layout, is caught by LVS in signoff/pi6.toml. The
+phase pair of the layout, is caught by LVS in signoff/pi6.toml (run outside
+CI at this revision with `signoff run signoff/pi6.toml --only faults`). The
 following parts are not built or not finished yet, and their rows stand
 open:
 
@@ -213,8 +227,9 @@ open:
   enables through ser4;
 - the datasheet.
 
-The lane costs 4.1 to 5.0 CPU seconds a simulated bit against the planned
-1.5 (twelve recorded attempts in doc/design_notes.rst). The extracted pi6
+The lane costs 5.5 and 13.0 CPU seconds a simulated bit at typical and slow
+with the extracted pi6, and at least 26 at fast, against the planned 1.5 (twelve recorded attempts on the schematic lane
+in doc/design_notes.rst). The extracted pi6
 draws 1.60 to 2.14 mA against 1.5 mA, swings 216 mV at slow against the
 250 mV floor, and during code steps gives a shortest CK pulse of 249 ps at
 slow and 343.7 ps at fast against 375 ps, with one demux word out of order
