@@ -58,7 +58,7 @@ def main():
                             model_time[-1] - lane.UI)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80, sharey=True)
-    folded(left, time, difference, eye, "transistors (schematic)")
+    folded(left, time, difference, eye, "transistors (extracted pi6, schematics)")
     folded(right, model_time, model_difference, model_eye, "model")
     left.set_ylabel("v(dq_in) - v(vref) (mV)")
     figure.suptitle("read eye at the slicer input, typical", fontsize=10)
