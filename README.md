@@ -95,9 +95,11 @@ lane, with the extracted pi6 in both copies, costs 5.5 and 13.0 CPU seconds a
 simulated bit at typical and slow, against a planned 1.5 (4.2, 4.1 and 5.0
 with pi6's schematic in the previous revision); at fast the deck had run
 59 CPU minutes, at least 26 CPU seconds a compared bit, when the time-out
-stopped it. The clean-clone run's signoff/duffel.toml took 69 minutes to
-its spec verdict on 8 cores; `make test` stops at that configuration's
-failure, so signoff/pi6.toml did not run in it.
+stopped it. The clean-clone run took 88 minutes on 8 cores to its end:
+signoff/duffel.toml's spec check took 69 minutes and its three planted faults
+16 more (all caught), and `make test` stopped at that configuration's
+failure, so signoff/pi6.toml did not run in it (planned 30 minutes, 120 at
+most).
 
 ### 2.1 Interpolator layout
 
