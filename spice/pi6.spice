@@ -14,8 +14,8 @@ XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v
 .subckt pi6_nor2 A B Y VDD VSS
 XMNA          Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
 XMNB          Y            B            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
-XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire in 300 ps at slow
-XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire in 300 ps at slow
+XMPA          inner        A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire within 250 ps at slow
+XMPB          Y            B            inner        VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ two in series, 30 fF of drawn wire within 250 ps at slow
 .ends pi6_nor2
 
 .subckt pi6_nand2 A B Y VDD VSS
@@ -148,7 +148,8 @@ XMI15         axis_i       odd_n        tail15       VSS  sky130_fd_pr__nfet_01v
 * An axis that carries no unit (Q at codes 0 and 32, I at 16 and 48) would
 * float up toward VDD, and on the drawn layout its first unit took 2.5 ns
 * at slow to pull it back. A bleed of an eighth of a unit keeps it biased;
-* it adds the same weight to both axes, which shifts every phase alike.
+* it adds that weight to both axes, which moves the codes at a quadrant's
+* ends by 0.44 degrees (1.2 ps) and those at its middle not at all.
 XMBLI         axis_i       bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.145 as=0.145 pd=1.58  ps=1.58          $ about 4 uA, an eighth of a unit
 XMBLQ         axis_q       bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.145 as=0.145 pd=1.58  ps=1.58          $ about 4 uA, an eighth of a unit
 
@@ -188,9 +189,9 @@ XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high
 * Local clock from the output
 * ----------------------------------------------------------------------------
 * The comparator output swings from its tail node to VDD. A small skewed
-* inverter, trip near 0.9 V, is all that loads it: driving the clock
+* inverter, trip at 0.90 to 0.91 V, is all that loads it: driving the clock
 * inverter's 9 um of gates directly, the comparator was a 1 GHz amplifier of
-* gain near 1 at ss and 125 C on the drawn layout, and the clock never rose.
+* gain near 1.3 at ss and 125 C on the drawn layout, and the clock never rose.
 * That inverter inverts once more, so the comparator's inputs are crossed
 * and the clock keeps its phase against the output.
 * At ss and -40 C half the clock inverter widths gave a clock pulse of
@@ -200,7 +201,7 @@ XMON          amplified    OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v
 XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; enough with the light load
 XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
-XMPAI         amplified_n  amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ 3:1, trips near 0.9 V, 4 fF on the comparator
+XMPAI         amplified_n  amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ 3:1, trips at 0.90 to 0.91 V over the corners, 4 fF on the comparator
 XMNAI         amplified_n  amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98          $ against XMPAI
 XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18  ps=7.18          $ 1.5:1: the clock high lasts 460 ps at slow, where 3:1 left 240 ps and no clock
 XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ drives the clock driver's 18 um of gates and 25 fF of drawn wire
