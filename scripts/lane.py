@@ -161,6 +161,7 @@ xslice dq_pad dqs_pad dqsb_pad cki ckq ckib ckqb
 + rclk gate_open vdd_slice vddq_slice vdd_strobe vddq_strobe vss_die read_slice
 {logic_loads()}
 
+{held_latches(corner)}
 .option {LANE_OPTIONS}
 .tran 10p {STOP * 1e9:.3f}n
 .control
@@ -169,6 +170,24 @@ wrdata lane.txt {" ".join(f"v({name})" for name in DATA_ORDER + EDGE_ORDER)} v(r
 .endc
 .end
 """
+
+
+# The operating point is found with a few latch nodes held (.ic, released when
+# the transient starts). Each clock receiver is AC coupled and biased at its
+# trip point, so at DC its cross-coupled pair sits balanced and CK lies
+# mid-rail into div4 and the demux latches; each interpolator's local
+# clock chain has a second high-gain stage since the comparator inputs were
+# crossed. With neither held, source stepping failed at every corner, and the
+# transient operating point that followed had not settled at fast after 60
+# minutes. They are held in one state; the clocks of the 40 ns lead-in set
+# them before the compared window.
+def held_latches(corner):
+    """.ic line for the clock receivers' pairs and the interpolators' clocks."""
+    nodes = []
+    for copy in ("data", "edge"):
+        nodes += [f"v(xslice.xbuf_{copy}.mid_p)=0", f"v(xslice.xbuf_{copy}.mid_n)={corner.vdd}",
+                  f"v(xslice.xpi_{copy}.clock_n)={corner.vdd}"]
+    return ".ic " + " ".join(nodes)
 
 
 def logic_loads():
@@ -190,8 +209,8 @@ LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
 
 def run_lane(corner, code, odt, name="lane", neighbours_active=1):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    # the fast corner with the extracted pi6 ran past 60 minutes in a loaded CI run
-    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=6600)
+    # the deck takes 18 to 24 CPU minutes with the extracted pi6 in both copies
+    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", LANE_COLUMNS)
     return time, signals, cpu

@@ -129,3 +129,14 @@ def test_clock_edges_match_the_seeded_pwl_clocks():
         times, values = stimulus.parse_pwl(wanted)
         assert pairs[:, 0] == pytest.approx(times, abs=1e-16)
         assert pairs[:, 1] == pytest.approx(values, abs=1e-6)
+
+
+def test_held_latches_set_both_copies_at_the_corner_supply():
+    line = lane.held_latches(Corner())
+    assert line.startswith(".ic ")
+    held = dict(item.split("=") for item in line.split()[1:])
+    for copy in ("data", "edge"):
+        assert float(held[f"v(xslice.xbuf_{copy}.mid_p)"]) == 0.0
+        assert float(held[f"v(xslice.xbuf_{copy}.mid_n)"]) == 1.8
+        assert float(held[f"v(xslice.xpi_{copy}.clock_n)"]) == 1.8
+    assert len(held) == 6
