@@ -752,11 +752,27 @@ block and kept in the order they were met.
        corners.
    * - In the clean-clone run with the extracted pi6 in the slice, the lane's
        transistor deck at fast ran past the lane script's own 60-minute
-       ngspice time-out, and the lane gave no figures at fast.
-     - The extracted pi6, 383 devices and 2,833 capacitors in each of two
-       copies, raised the deck's cost from 5.0 CPU seconds a simulated bit
-       to at least 26 at fast (59 CPU minutes when stopped; 13.0 at slow and
-       5.5 at typical), on a machine running eight decks at once.
-     - The lane script's time-out is 110 minutes, inside the bench's 120
-       (the lane and model benches' limits went to 120 and 60 minutes before
-       that run); not yet run in CI (open).
+       ngspice time-out, and the lane gave no figures at fast; at slow the
+       deck cost 13.0 CPU seconds a simulated bit.
+     - Not the extracted netlist's size: the deck spent that time on its
+       operating point. Source stepping failed at every corner. Each clock
+       receiver is AC coupled and biased at its trip point, so at DC its
+       cross-coupled pair sits balanced and CK lies mid-rail into div4 and
+       the demux latches, and the redrawn pi6's local clock chain (comparator
+       inputs crossed, a second high-gain stage) tipped the lane over: the
+       same lane with the previous pi6 schematic, and pi6 alone with the
+       comparator inputs uncrossed, converged by source stepping. ngspice
+       then ran its transient operating point (10 us of pseudo-transient),
+       which took about 4,300 iterations at typical and at fast had not
+       settled when stopped (60 minutes in CI, and over 20 minutes in each
+       of three copies of the deck outside CI). A 4 ns pseudo-transient was
+       no way out: it left VREF at 0.28 V (its divider and decoupling have a
+       time constant of about 120 ns) and the die's VDD at 2.15 V.
+     - The lane finds its operating point with the two clock receivers'
+       cross-coupled pairs and both interpolators' clock_n held (.ic,
+       released when the transient starts). Source stepping completes at
+       every corner, and the deck costs 5.4, 5.1 and 6.4 CPU seconds a
+       simulated bit at typical, slow and fast (18 to 24 CPU minutes); the
+       typical and slow figures moved by at most 0.2 mV, 0.001 UI and 0.3 ps
+       against the run before. The script's ngspice time-out is back to 60
+       minutes and the lane benches' to 75.

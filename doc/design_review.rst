@@ -269,10 +269,8 @@ holds it and its worst figure over the typical, slow and fast corners. All
 figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
 of this revision, on the schematic netlists of the blocks and the
 extracted netlist of pi6 in both copies and, for the lock rows, on the model
-with the logic. The C4 row also gives pi6 alone from ``signoff sim
-signoff/pi6.toml pi6`` at each corner outside CI, since that run stopped
-before signoff/pi6.toml. The lane at fast gave no figures in that run: its
-transistor deck ran past the lane script's 60-minute time-out.
+with the logic. The C4 row also gives pi6 alone from the bench pi6 of
+``signoff run signoff/pi6.toml`` in the same clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +293,8 @@ transistor deck ran past the lane script's 60-minute time-out.
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 43.5 ps at slow with the neighbours switching (typical 20.9, fast
-       not measured: the deck timed out), extracted pi6; 34.0 and 10.3 ps
+     - 43.6 ps at slow with the neighbours switching (typical 20.8, fast
+       14.8), extracted pi6; 34.0 and 10.3 ps
        switching and quiet in an earlier run at slow on the schematic
      - Met. The quiet-neighbour run is the make target lane-quiet, run once
        at slow before the bench sources and pi6 changed and not repeated;
@@ -352,8 +350,9 @@ transistor deck ran past the lane script's 60-minute time-out.
      - Met.
    * - D1
      - lane cpu_seconds_per_bit
-     - 4.2, 4.1 and 5.0 CPU seconds a simulated bit (typical, slow, fast);
-       whole CI run 50 minutes on 8 cores
+     - 5.2, 5.0 and 6.3 CPU seconds a simulated bit (typical, slow, fast)
+       with the extracted pi6 in both copies; whole clean-clone CI run 78
+       minutes on 8 cores
      - Not met against 1.5, after twelve recorded attempts; on
        signoff/pending (lane_cost).
    * - D2

@@ -38,10 +38,8 @@ parts in bench/ and scripts/duffel/.
 ## 2 Results
 
 Every figure below comes from the run of `make test` (`signoff run
-signoff/duffel.toml`) on a clean clone of this revision, which failed: the
-transistor deck of the lane at fast ran past the lane script's own 60-minute
-ngspice time-out on the loaded machine, so its figures are not measured
-(the time-out is now 110 minutes, not yet run in CI; section 4). Transistor figures
+signoff/duffel.toml`) on a clean clone of this revision, which ended in
+SIGNOFF OPEN: every item that failed stands on signoff/pending. Transistor figures
 are ngspice on the schematic netlists of the blocks, except pi6, whose
 netlist is extracted from its layout (capacitance only) in both copies
 (section 2.1); the source column says "extracted pi6" where it bears on the
@@ -53,16 +51,16 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane |
 | data code found by the logic on the model, and its lock time | | 26, 18 word clocks | 16, 18 | 0, 15 | model on the extracted pi6's table, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.861 UI | 544 mV / 0.855 UI | not measured: the deck timed out | extracted pi6 and schematics, lane |
-| sampling margin of the data clock | | 200.1 ps | 180.5 ps | not measured: the deck timed out | extracted pi6 and schematics, lane |
-| model against transistors: eye height / width / margin | 20 % each | 4.7 / 2.9 / 3.4 % | 4.8 / 3.8 / 5.8 % | not measured: the deck timed out | model and extracted pi6 with schematics, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.861 UI | 543 mV / 0.855 UI | 602 mV / 0.857 UI | extracted pi6 and schematics, lane |
+| sampling margin of the data clock | | 199.9 ps | 180.5 ps | 185.4 ps | extracted pi6 and schematics, lane |
+| model against transistors: eye height / width / margin | 20 % each | 4.7 / 2.9 / 3.3 % | 4.8 / 3.8 / 5.8 % | 4.9 / 4.1 / 1.7 % | model and extracted pi6 with schematics, lane |
 | lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 26 / 13 | 23 / 13 | 22 / 13 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
 | timing budget margin (scripts/budget.py) | 0 ps (own row) | 301.8 ps | 277.3 ps | 297.5 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 20.9 ps | 43.5 ps | not measured: the deck timed out | extracted pi6 and schematics, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | not measured: the deck timed out | extracted pi6 and schematics, lane |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 20.8 ps | 43.6 ps | 14.8 ps | extracted pi6 and schematics, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | 16.8 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
@@ -91,15 +89,15 @@ all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, costs 5.5 and 13.0 CPU seconds a
-simulated bit at typical and slow, against a planned 1.5 (4.2, 4.1 and 5.0
-with pi6's schematic in the previous revision); at fast the deck had run
-59 CPU minutes, at least 26 CPU seconds a compared bit, when the time-out
-stopped it. The clean-clone run took 88 minutes on 8 cores to its end:
-signoff/duffel.toml's spec check took 69 minutes and its three planted faults
-16 more (all caught), and `make test` stopped at that configuration's
-failure, so signoff/pi6.toml did not run in it (planned 30 minutes, 120 at
-most).
+lane, with the extracted pi6 in both copies, costs 5.2, 5.0 and 6.3 CPU
+seconds a simulated bit at typical, slow and fast, against a planned 1.5
+(4.2, 4.1 and 5.0 with pi6's schematic in an earlier revision). The deck
+finds its operating point with the clock receivers' cross-coupled pairs and
+the interpolators' local clocks held (doc/design_notes.rst, section 11).
+The clean-clone run took 78 minutes on 8 cores (`bash .ci/run` with an empty
+HOME, 4668 s): signoff/duffel.toml's spec check took 43 minutes and its
+three planted faults 18 more (all caught), and signoff/pi6.toml 16 minutes
+(planned 30 minutes in all, 120 at most).
 
 ### 2.1 Interpolator layout
 
@@ -122,11 +120,10 @@ the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
-The following figures come from this revision on this machine, not from the
-clean-clone run, which stopped before signoff/pi6.toml: DRC, LVS and
-extraction from `signoff run signoff/pi6.toml --only drc,lvs,pex`, and the
-bench from `signoff sim signoff/pi6.toml pi6 --corner C` at each corner on
-the extracted netlist (capacitance only). The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
+The following figures come from `signoff run signoff/pi6.toml` in the same
+clean-clone run, which ended in SIGNOFF PASS: DRC, LVS and extraction, and
+the bench pi6 at each corner on the extracted netlist (capacitance only).
+The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
 and reads the phase at the zero crossing of OUTP - OUTN against the CKI
 source in the last 1.5 ns.
 
@@ -204,22 +201,17 @@ needs numpy, scipy, matplotlib and pytest, which .ci/run installs.
 
 ## 4 Status
 
-The clean-clone CI run of this revision ended in SIGNOFF FAIL for
-signoff/duffel.toml: the lane's transistor deck at fast ran past the lane
-script's 60-minute ngspice time-out, so lane_prbs, lane_bits and the three
-model-against-transistor rows have no value at fast. Every other failing
-item of that run is on signoff/pending. The time-out is now 110 minutes,
-inside the bench's 120, and has not been run in CI; signoff/pi6.toml did not
-run in that CI run (section 2.1 gives its checks and bench, run outside CI).
-The read lane, the
+The clean-clone CI run of this revision passed (`make test` exit 0; only
+documentation, the pending reasons and the eye plot changed after it):
+signoff/duffel.toml ended in SIGNOFF OPEN, with every failing item on
+signoff/pending, and signoff/pi6.toml in SIGNOFF PASS. The read lane, the
 write path, the slicer, the interpolator, the clock path, the strobe path,
 the logic and the real-number model are built. Three planted faults are
 caught in CI by signoff/duffel.toml: ESD diodes sized for the pair
 (pad_cap), a search that decides one word early (lock_time) and pi6's code
 lines C3 and C2 crossed in schematic and layout alike (lock_time through the
 model's PI table). A fourth, the shaped phases ip and in crossed at one
-phase pair of the layout, is caught by LVS in signoff/pi6.toml (run outside
-CI at this revision with `signoff run signoff/pi6.toml --only faults`). The
+phase pair of the layout, is caught by LVS in signoff/pi6.toml. The
 following parts are not built or not finished yet, and their rows stand
 open:
 
