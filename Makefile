@@ -59,10 +59,14 @@ lane-quiet:
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
+MODEL_RUN ?= build/signoff/duffel.sim.model/spec/model/typical
+
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
 	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py
+	$(PYTHON) scripts/plot_training.py --from-run $(MODEL_RUN)
+	$(PYTHON) scripts/plot_bathtub.py --from-run $(MODEL_RUN)
 
 clean:
 	rm -rf build

@@ -163,6 +163,18 @@ def read_waveform(prefix):
     return wave[:, 0], wave[:, 1], instants[:, 0]
 
 
+def run_corner(params_path):
+    """Corner named by the note that the block runs wrote into PARAMS_PATH."""
+    path = Path(params_path)
+    if not path.is_file():
+        raise ModelRunError(f"{path}: no parameter file")
+    corners = [line.split("block runs at corner", 1)[1].split() for line in path.read_text().splitlines()
+               if line.startswith("#") and "block runs at corner" in line]
+    if len(corners) != 1 or len(corners[0]) != 1:
+        raise ModelRunError(f"{path}: no single 'block runs at corner NAME' note")
+    return corners[0][0]
+
+
 def status_of(record):
     if not record["opened"]:
         return "no gate opening"
