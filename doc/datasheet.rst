@@ -1,0 +1,921 @@
+.. ============================================================================
+.. datasheet.rst   duffel-phase DQ slice datasheet
+.. ============================================================================
+
+=================================
+duffel-phase DQ slice datasheet
+=================================
+
+duffel-phase is one DQ slice of a DRAM interface on SKY130A at 1.8 V. It
+receives and sends one DQ bit at 2 Gb/s (UI 500 ps) and owns the strobe path
+of its byte. At each read preamble a successive-approximation search of the
+interpolator code, driven by bang-bang votes on a PRBS-7 training burst,
+finds the sampling phase in a few tens of word clocks. A second-order loop
+filter then keeps tracking.
+
+Every figure below names the run that made it and says whether it comes from
+the real-number model, the schematic or the extracted layout. Unless a table
+says otherwise, the figures come from the clean-clone CI run of revision
+f654d64 (``signoff run`` on signoff/duffel.toml and signoff/pi6.toml). In
+that run pi6 is simulated from its extracted netlist (capacitance only) in
+both copies, and every other block from its schematic. A source given as
+"bench model at typical" is one ``signoff sim`` run of the model bench at
+typical on the same circuits. The channel, package, DRAM pin and
+neighbouring slices are the project's own bench models, and no compliance
+with a standard is claimed.
+
+1 Features
+==========
+
+- One DQ bit at 2 Gb/s with the byte's DQS/DQS# path, SKY130A, VDD and VDDQ
+  1.71 to 1.89 V, −40 to 125 °C.
+- Half-rate read path: four StrongARM slicers at 0°, 90°, 180° and 270°
+  against VREF = 0.7 VDDQ, and a 1:4 demultiplexer to 250 MHz.
+- Two copies of one 6-bit current-mode phase interpolator (pi6), 64 codes
+  per 1 ns turn, with the edge copy at code + 16.
+- Successive-approximation phase search over five code bits, then a
+  proportional-integral loop filter with decimation. The trained code is
+  held between read bursts.
+- Lock within ±2 codes in at most 26 word clocks over 200 start phases at
+  every corner (model).
+- 60 Ω on-die termination of five trimmable legs and a seven-segment 40 Ω
+  push-pull driver.
+- Read-path energy of 14.4 pJ/bit at typical, termination included.
+- Logic in SystemVerilog on a 62.5 MHz word clock with a 32-bit word,
+  PRBS-7 and PRBS-15 generation and checking, and sixteen registers.
+- A real-number SystemVerilog model whose parameters come from block runs
+  at the same corner, and an IBIS model of the DQ driver and receiver.
+
+2 Block diagram
+===============
+
+The read path, the strobe path and the write path share the pad and the
+1 GHz quadrature clocks. The logic closes the phase loop through the two
+interpolator codes.
+
+::
+
+   DRAM pin --channel--+- dq_pad (ESD, ODT) -+- sa_slicer x4 -- demux4 x4 --+ RX_DATA[7:0]
+                       |                     |    ^      ^                  | RX_EDGE[7:0]
+                       |      vref_gen ------+    |      |         div4 ----+ RCLK 250 MHz
+                       |                          |      |                  v
+   1 GHz I/Q ----------+---- pi6 (data, c) - clk_buf   pi6 (edge, c+16) - clk_buf     duffel_logic
+                       |          ^                          ^               (WCLK 62.5 MHz)
+   DQS/DQS# -channel- dq_pad x2 - dqs_rx - dqs_gate -- GATE_OPEN ------------->  search, loop,
+            <-------- dq_drv x2 <-- ser4 (90 deg) <-- TX_DQS[3:0] <-----------  sequencer, PRBS,
+                       +- dq_drv <-- ser4 (0 deg)  <-- TX_DATA[3:0] @ TCLK <--  registers
+
+Each analog block is a hand-written SPICE subcircuit on the PDK's devices,
+with junction areas on every device and estimated wire loads. The following
+table lists the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Function
+   * - dq_pad
+     - 200 fF ESD diodes and a five-leg thermometer ODT to VDDQ, Hi-Z with
+       every leg off
+   * - vref_gen
+     - res_high_po divider at 0.7 VDDQ with MIM decoupling split 7 to 3
+       between VDDQ and VSS
+   * - sa_slicer
+     - StrongARM comparator with NMOS inputs and a NAND SR latch
+   * - pi6
+     - quadrant select and 16-unit current interpolation, taking a new code
+       only when two successive output edges see it
+   * - clk_buf
+     - CML to CMOS converter and inverter chain, equal loads on all four
+       slicer clocks
+   * - demux4
+     - four static master-slave flops and a parallel register loaded on its
+       own clock
+   * - div4
+     - self-correcting divide-by-four that makes RCLK and the load strobe
+   * - dqs_rx, dqs_gate
+     - strobe receiver with a designed 50 mV offset toward high, and the gate
+       that asserts GATE_OPEN at the first DQS rise after the preamble
+   * - ser4
+     - 4:1 serialiser whose final 2:1 stage runs on the 1 GHz clock
+   * - dq_drv
+     - seven 240 Ω push-pull segments enabled by register
+
+3 Pins
+======
+
+3.1 Analog ports
+----------------
+
+The following table gives the pad, clock and supply ports of the slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 72
+
+   * - Pin
+     - Dir
+     - Function
+   * - DQ
+     - io
+     - data pad, ODT to VDDQ when receiving, driver when OE is high
+   * - DQS, DQS#
+     - io
+     - strobe pads, received by dqs_rx, driven in writes
+   * - CKI, CKIB, CKQ, CKQB
+     - in
+     - 1 GHz clocks at 0°, 180°, 90° and 270°
+   * - VDD
+     - supply
+     - 1.8 V core supply of the read and write blocks
+   * - VDDQ
+     - supply
+     - 1.8 V I/O supply of the DQ pad, ODT and driver
+   * - VDD_S, VDDQ_S
+     - supply
+     - core and I/O supplies of the strobe path, shared by the eight slices
+       of a byte
+   * - VSS
+     - supply
+     - ground, returns of every block
+
+3.2 Logic ports
+---------------
+
+The following table gives the ports of duffel_logic. Each signal between the
+logic and the slice is a full-swing CMOS level on VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 8 67
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - WCLK
+     - in
+     - 1
+     - 62.5 MHz word clock of the sequencer, search, loop and registers
+   * - TCLK
+     - in
+     - 1
+     - 500 MHz transmit clock, aligned with WCLK
+   * - RST_N
+     - in
+     - 1
+     - asynchronous reset, low active
+   * - RCLK
+     - in
+     - 1
+     - 250 MHz demultiplexer clock from div4
+   * - RX_DATA, RX_EDGE
+     - in
+     - 8, 8
+     - data and edge samples from the four demux4 (slice RD0 to RD7 and RE0
+       to RE7), bit 0 oldest
+   * - GATE_OPEN
+     - in
+     - 1
+     - strobe gate output, asynchronous
+   * - CODE_DATA, CODE_EDGE
+     - out
+     - 6, 6
+     - data and edge interpolator codes (slice CD5 to CD0 and CE5 to CE0),
+       edge = data + 16 modulo 64
+   * - GATE_EN
+     - out
+     - 1
+     - arms the strobe gate
+   * - TX_DATA, TX_DQS
+     - out
+     - 4, 4
+     - write and strobe nibbles, bit 0 leaves first
+   * - TX_OE, TX_DQS_OE
+     - out
+     - 1, 1
+     - driver enables of DQ and of DQS and DQS#
+   * - DRV_CODE
+     - out
+     - 7
+     - driver segment enables (slice S6 to S0)
+   * - ODT_CODE
+     - out
+     - 5
+     - termination leg enables (slice T4 to T0)
+   * - REG_WE, REG_ADDR, REG_WDATA
+     - in
+     - 1, 4, 16
+     - register write port on WCLK
+   * - REG_RDATA
+     - out
+     - 16
+     - combinational read of the register at REG_ADDR
+
+4 Register map
+==============
+
+The logic holds sixteen 16-bit registers, summarised in the following table.
+Fields, reset values and access types are given in duffel-phase logic
+registers, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Addr
+     - Register
+     - Contents
+   * - 0x0
+     - CTRL
+     - TRAIN, READ_EN, WRITE_START, STOP, ERROR_CLEAR, write source, checker
+       order
+   * - 0x1
+     - WRITE
+     - write burst length (16 words) and guard (4 words)
+   * - 0x2
+     - PATTERN
+     - fixed write pattern
+   * - 0x3
+     - START
+     - code applied while IDLE
+   * - 0x4
+     - LOOP
+     - KP_SHIFT (9), KI_SHIFT (2) and DECIMATION (8 words)
+   * - 0x5
+     - SEARCH
+     - words summed per search step
+   * - 0x6
+     - DRIVE
+     - DRV_CODE (six of seven segments on) and ODT_CODE (four of five legs on)
+   * - 0x7
+     - GATE
+     - gate time-out, 256 armed words
+   * - 0x8
+     - STATUS
+     - state, LOCKED, FAIL and its cause, GATE_EN, GATE_OPEN, WRITE_BUSY
+   * - 0x9
+     - CODE
+     - applied code and the code at the end of the last search
+   * - 0xA
+     - ERRORS
+     - words with a checker error in TRACK
+   * - 0xB
+     - LOCK_TIME
+     - word clocks from the gate opening to the lock declaration
+   * - 0xC, 0xD
+     - ACCUM, INTEGRAL
+     - loop accumulator and integral register
+
+5 Operating conditions
+======================
+
+The slice is specified over the conditions in the following table. The
+clocks and data reach it through the bench's source impedances and edges,
+which are part of the conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 16 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD, VDDQ
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 125
+     - °C
+   * - Data rate
+     -
+     - 2
+     -
+     - Gb/s
+   * - CKI, CKQ and complements, through 50 Ω, 80 ps 20 to 80 % edges,
+       1 ps rms random jitter
+     -
+     - 1
+     -
+     - GHz
+   * - TCLK, WCLK (from the same reference as the 1 GHz clocks)
+     -
+     - 500, 62.5
+     -
+     - MHz
+   * - VREF
+     -
+     - 0.7 VDDQ
+     -
+     - V
+   * - DRAM driver, through the channel (5.0 dB at 1 GHz)
+     -
+     - 40
+     -
+     - Ω
+
+Every figure in section 6 is given at the three corners of the following
+table. The short block benches also run at slow transistors at −40 °C and at
+fast transistors at 125 °C and 1.71 V. The crossed cases outside CI and
+their results are given in duffel-phase crossed corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 20 30
+
+   * - Corner
+     - Process
+     - VDD, VDDQ
+     - Temperature
+     - Resistors, capacitors
+   * - typical
+     - tt
+     - 1.80 V
+     - 27 °C
+     - nominal
+   * - slow
+     - ss
+     - 1.71 V
+     - 125 °C
+     - high
+   * - fast
+     - ff
+     - 1.89 V
+     - −40 °C
+     - low
+
+The channel's insertion loss is plotted in doc/plots/channel_loss.png
+(scripts/plot_channel.py).
+
+6 Electrical and timing characteristics
+=======================================
+
+6.1 Read path
+-------------
+
+The following table gives the read lane at the code that the logic found on
+the model. Each lane figure is one transistor run of 136 compared bits after
+a 40 ns preamble, with the seven neighbouring slices switching on the shared
+package supply. The short run proves no low error rate, because ngspice's
+devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Bit errors, PRBS-7 at 2 Gb/s
+     - 0
+     - 0 of 136
+     - 0 of 136
+     - 0 of 136
+     - CI bench lane, extracted pi6 and schematics
+   * - Read eye on v(dq_in) − v(vref), height
+     -
+     - 569 mV
+     - 543 mV
+     - 602 mV
+     - CI bench lane, extracted pi6 and schematics
+   * - Read eye, width
+     -
+     - 0.861 UI
+     - 0.855 UI
+     - 0.857 UI
+     - CI bench lane, extracted pi6 and schematics
+   * - Sampling margin of the data clock
+     -
+     - 199.9 ps
+     - 180.5 ps
+     - 185.4 ps
+     - CI bench lane, extracted pi6 and schematics
+   * - Recovered-clock jitter, peak to peak
+     - 50 ps at slow
+     - 20.8 ps
+     - 43.6 ps
+     - 14.8 ps
+     - CI bench lane, extracted pi6 and schematics
+   * - Model against transistors, eye height / width / margin
+     - 20 % each
+     - 4.7 / 2.9 / 3.3 %
+     - 4.8 / 3.8 / 5.8 %
+     - 4.9 / 4.1 / 1.7 %
+     - CI bench lane, model and transistors
+   * - Timing budget margin
+     - 0 ps min
+     - 301.8 ps
+     - 277.3 ps
+     - 297.5 ps
+     - CI bench model, block runs
+
+The read eye of the typical lane on both the transistors and the model is
+plotted in doc/plots/read_eye.png (scripts/plot_eye.py).
+
+6.2 Slicer, interpolator and clock path
+---------------------------------------
+
+The following table gives the receive blocks. The interpolator figures are
+taken at clk_buf's output in the slice. Where a figure misses its limit the
+cell says so, and the row stands open on the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Slicer resolution time, 20 mV
+     - 300 ps at slow
+     - 178.9 ps
+     - 222.5 ps
+     - 137.3 ps
+     - CI bench slicer, schematic
+   * - Slicer offset, \|mean\| + 3σ over 50 samples
+     - 40 mV
+     - 28.7 mV
+     -
+     -
+     - CI bench slicer, schematic
+   * - PI codes per turn / backward steps / INL
+     - 64 / 0 / 3 LSB
+     - 64 / 0 / 1.13
+     - 64 / 0 / 1.37
+     - 64 / 0 / 1.10
+     - CI bench pi, extracted pi6
+   * - PI data-to-edge spacing error
+     - 15 ps
+     - 5.7 ps
+     - 9.9 ps
+     - 4.1 ps
+     - CI bench pi, extracted pi6
+   * - pi6 supply current
+     - 1.5 mA
+     - 1.86 mA (missed)
+     - 1.60 mA (missed)
+     - 2.14 mA (missed)
+     - CI bench pi, extracted pi6
+   * - pi6 single-ended output swing over the codes
+     - 250 to 500 mV
+     - 299 to 394 mV
+     - 216 (missed) to 302 mV
+     - 395 to 485 mV
+     - CI bench pi, extracted pi6
+   * - Shortest CK pulse during code steps / words out of order
+     - 375 ps / 0
+     - 389.7 ps / 0
+     - 249 ps / 1 (both missed)
+     - 343.7 ps (missed) / 0
+     - CI bench codestep, extracted pi6
+   * - Demultiplexer bit errors, load strobe margin
+     - 0, 150 ps
+     - 0 of 432, 284 ps
+     - 0 of 384, 207 ps
+     - 0 of 384, 192 ps
+     - CI bench demux, schematic
+
+6.3 Pad, termination and strobe path
+------------------------------------
+
+The following table gives the pad and the strobe gate. The ODT and driver
+codes are found at each corner by a short DC search of the pad and driver,
+which stands in for an impedance calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - ODT code and resistance over the swing
+     - 51 to 69 Ω
+     - 4 legs, 59.9 to 60.4 Ω
+     - 5 legs, 60.3 to 61.9 Ω
+     - 3 legs, 61.1 to 61.5 Ω
+     - CI bench pad, schematic
+   * - Driver code, pull-up / pull-down
+     - 34 to 46 Ω
+     - 6, 40.5 / 38.0 Ω
+     - 7, 42.2 / 42.7 Ω
+     - 5, 41.1 / 36.4 Ω
+     - CI bench pad, schematic
+   * - Pad node capacitance at 1 GHz, at the ODT code
+     - 600 fF
+     - 552 fF
+     - 589 fF
+     - 526 fF
+     - CI bench pad, schematic
+   * - Shortest DQS-alone low that opens the gate
+     - 400 ps min
+     - 546 ps
+     - 654 ps
+     - 456 ps
+     - CI bench strobe, schematic
+   * - First DQS rise to GATE_OPEN
+     - 500 ps
+     - 347 ps
+     - 453 ps
+     - 263 ps
+     - CI bench strobe, schematic
+
+6.4 Read bathtub estimate
+-------------------------
+
+The bit-error rate of the read lane against the sampling phase is estimated
+from the model's pulse response at the slicer input and the block-run
+parameters of one model run at typical (``signoff sim signoff/duffel.toml
+model --corner typical`` on the circuits of revision f654d64). The PRBS-7
+pattern on that pulse gives the ISI. The random jitter is 1 ps rms, the
+bench clocks' own (0.59 ps rms was measured at CK), the threshold sits at
+the slicer's measured offset of 10.0 mV, and the slicer noise is an assumed
+2 mV rms, because it is not simulated. Supply-driven jitter and slicer
+mismatch are left out. The following table gives the opening at 1e-12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Assumed jitter
+     - Opening at 1e-12
+     - Run and source
+   * - random jitter and slicer noise only
+     - 429 ps
+     - bench model at typical, model
+   * - with 47.1 ps dual-Dirac deterministic jitter (clock duty error
+       15.8 ps and loop dither of ±1 code, 31.2 ps)
+     - 383 ps
+     - bench model at typical, model
+
+.. figure:: plots/read_bathtub.png
+
+   Estimated read bathtub, model, typical (scripts/plot_bathtub.py).
+
+7 Training sequence and lock time
+=================================
+
+A write of TRAIN with READ_EN drops GATE_EN for two words and arms the gate.
+The controller issues the training read at least three words after the
+request. The first DQS rise after the preamble asserts GATE_OPEN, and the
+logic takes its synchronised rising edge as the gate opening. The search
+keeps code bit 5, because codes c and c + 32 both centre an eye, and resolves
+bits 4 to 0 in five steps. Each step sets one bit, waits for the first word
+sampled wholly at the trial code (its code epoch) and keeps or clears the
+bit on the sum of the early and late votes. A word with no transitions
+repeats the step, and three repeats end in FAIL. CHECK then waits for four
+error-free PRBS-7 words with the code within ±2 of the result, declares
+lock (STATUS.LOCKED, LOCK_TIME) and enters TRACK, where the loop filter
+runs. No lock within 64 word clocks ends in FAIL. Between bursts HOLD
+freezes the code and the integral path, and the next gate opening resumes
+TRACK with no search. During training the logic also finds the bit offset
+of the burst in its word from the known pattern and applies it to every
+later read word.
+
+Lock time is the first word clock after the gate opening from which the code
+stays within ±2 codes (modulo 32) of the ideal eye-centre code of the model's
+own eye. LOCK_TIME counts WCLK edges from the first edge that samples
+GATE_OPEN high up to and including the edge that declares lock. Both are
+taken over 200 starts, each with its own data phase over one turn, starting
+code, WCLK phase, div4 phase and gap before the preamble. A start that fails
+or times out counts as the whole run of 72 word clocks. The following table
+gives the lock figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Lock time over 200 starts, worst / median
+     - 48 word clocks (stretch 24)
+     - 26 / 13 (stretch missed)
+     - 23 / 13
+     - 22 / 13
+     - CI bench model, model on the extracted pi6's table
+   * - Starts that failed to lock
+     - 0
+     - 0 of 200
+     - 0 of 200
+     - 0 of 200
+     - CI bench model, model
+   * - LOCK_TIME register over 200 starts
+     -
+     - 26 to 31
+     -
+     -
+     - bench model at typical, model
+   * - Code found in the lane's training run from code 0, and its lock time
+     -
+     - 26, 18 word clocks
+     - 16, 18
+     - 0, 15
+     - CI bench lane, model on the extracted pi6's table
+
+The trace below shows the data code of four of the 200 starts of the typical
+model run: the slowest, the median, the fastest and the start whose code at
+the gate opening lay farthest from its ideal code.
+
+.. figure:: plots/training_trace.png
+
+   Data code against word clocks after the gate opening, model with the
+   logic, typical (scripts/plot_training.py).
+
+8 Energy
+========
+
+Read-path energy counts the charge drawn from VDD and VDDQ by the slice's
+read blocks and its ODT over the PRBS-7 run, and one eighth of the strobe
+path, which serves eight slices. The following table gives it at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Read-path energy
+     - 25 pJ/bit at typical (stretch 15)
+     - 14.4 pJ/bit
+     - 12.9 pJ/bit
+     - 16.8 pJ/bit
+     - CI bench lane, extracted pi6 and schematics
+
+The following table splits the typical figure by supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Power
+     - Run and source
+   * - Slice from VDD (interpolators, clock buffers, slicers, demultiplexers
+       and divider)
+     - 9.3 mW
+     - CI bench lane, extracted pi6 and schematics
+   * - Slice from VDDQ, mostly the DQ termination
+     - 15.4 mW
+     - CI bench lane, extracted pi6 and schematics
+   * - One eighth of the strobe path's 33.4 mW
+     - 4.2 mW
+     - CI bench lane, extracted pi6 and schematics
+
+9 Write path and strobe
+=======================
+
+ser4 registers each nibble from the logic a full TCLK after its launch,
+serialises it through two 2:1 stages, each a flop and a half-cycle latch,
+and sends it from a final 2:1 stage on the 1 GHz 0° clock, D0 first.
+dq_drv drives DQ through seven 240 Ω push-pull segments, each a MOS device
+with series poly, and six on give 40 Ω at typical. The segment code is a
+register setting, and OE low leaves the pad Hi-Z.
+
+A second ser4 on the 90° clock turns the fixed strobe pattern on TX_DQS into
+DQS, and dq_drv copies drive DQS and DQS#, the latter from the strobe's
+complement. Each strobe edge therefore leaves a quarter clock (half a UI)
+after the DQ edges, in the centre of the DQ bit at the DRAM. The strobe is
+driven low for one nibble before the data and one nibble after. TX_OE and
+TX_DQS_OE reach the drivers with the data's latency through ser4, so the
+preamble and the first and last bits of every burst leave a driven pad.
+GATE_EN stays low from the start of a write until its postamble and guard
+have passed, so the slice never opens its own gate.
+
+The write eye is measured at the far-end DRAM pin, terminated by 60 Ω to
+VDDQ with 250 fF, behind the same channel. The following table gives the
+write figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Write eye at the far-end pin, height / width
+     - 250 mV / 0.6 UI
+     - 639 mV / 0.89 UI
+     - 565 mV / 0.88 UI
+     - 685 mV / 0.88 UI
+     - CI bench write, schematic
+   * - DQS edge within the DQ eye at the pin
+     -
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+   * - Strobe eye at the pin, height / width
+     -
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+   * - Bit errors in single and back-to-back bursts, enables through ser4
+     -
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+
+10 IBIS model
+=============
+
+The IBIS model describes the DQ driver and receiver for board and package
+teams. Its I-V tables, V-t tables and C_comp are generated by ngspice on the
+transistor driver and pad, with the typical, slow and fast corners as the
+typ, min and max columns. The file is read back with pyibis-ami's parser.
+It is held against the transistors by driving the same channel and far-end
+load from the IBIS model and from the transistor write path, and comparing
+the write eyes. The following table gives the model's agreement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - Write eye height, IBIS against transistors
+     - 20 %
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+   * - Write eye width, IBIS against transistors
+     - 20 %
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+   * - C_comp
+     -
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+     - @@FIGURE@@
+
+11 Logic implementation
+=======================
+
+duffel_logic goes through the PDK's stock OpenROAD flow by one short script,
+from synthesis to a routed block. Only tx_gearbox runs on TCLK (500 MHz).
+The sequencer, search, loop filter, code stepper and registers run on WCLK
+(62.5 MHz) and rx_capture on RCLK (250 MHz). The receive words cross from
+RCLK to WCLK through a four-entry FIFO with Gray pointers. The flow times
+the block at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+The following table gives its results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Parameter
+     - Limit
+     - Result and run
+   * - Routing violations
+     - 0
+     - @@FIGURE@@
+   * - Worst setup slack over the three corners
+     - 0 ns min
+     - @@FIGURE@@
+   * - Worst hold slack over the three corners
+     - 0 ns min
+     - @@FIGURE@@
+   * - Cell area
+     -
+     - @@FIGURE@@
+
+The logic bench closes the loop around the model on an idealised parameter
+set and passes a reset test that fails on any unknown output. It ran 19
+cases with no failure and no unknown output after reset (CI bench logic,
+model on the idealised set, Icarus Verilog).
+
+12 Layout
+=========
+
+pi6 is drawn by a Magic Tcl script from the PDK's device generators. Devices
+stand in rows of one kind, each with its own tap strip and rail, and every
+net has its own met3 track in the channel above its row. The sixteen unit
+tails and their steering switches form a common-centroid array over two rows
+with a dummy at each row end. The four clock inputs and the shaped phases
+run on fixed tracks with VSS shields between them, padded to equal length,
+and the Q half mirrors the I half. The following table gives the checks of
+signoff/pi6.toml and pi6 alone on its extracted netlist, from the same CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run and source
+   * - DRC, the PDK's KLayout deck and Magic's full rules
+     - 0 errors
+     - pass
+     -
+     -
+     - CI signoff/pi6.toml, layout
+   * - LVS against the schematic
+     - match
+     - 383 devices and 14 ports match
+     -
+     -
+     - CI signoff/pi6.toml, layout
+   * - Area
+     -
+     - 16,673 µm²
+     -
+     -
+     - CI signoff/pi6.toml, layout
+   * - Wiring capacitance
+     -
+     - 2,078 fF
+     -
+     -
+     - CI signoff/pi6.toml, extracted
+   * - INL over the 64 codes at OUTP − OUTN
+     - 3 LSB
+     - 1.57 LSB
+     - 1.88 LSB
+     - 1.73 LSB
+     - CI bench pi6, extracted
+   * - DNL
+     -
+     - 0.71 LSB
+     - 0.79 LSB
+     - 1.09 LSB
+     - CI bench pi6, extracted
+   * - Data-to-edge spacing error
+     - 15 ps
+     - 6.6 ps
+     - 8.3 ps
+     - 6.0 ps
+     - CI bench pi6, extracted
+
+.. figure:: plots/pi6_layout.png
+
+   pi6 layout (scripts/plot_layout.py).
+
+13 Design review summary
+========================
+
+The plan was reviewed before design work against the requirements alone,
+and later readings of the plan and of the first transistor lane added
+further cases. Each of the 23 findings was shown by a worked failing case
+and fixed in the plan. The following table gives their status at this
+revision, from duffel-phase design review findings, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Status
+     - Findings
+     - Note
+   * - Met
+     - R1, R2, R4, R5, R7 to R11, C1, C2, C4, C5, D2 to D4, E2, E3
+     - held by their rows at every corner or by logic bench cases. The
+       50-sample strobe mismatch run (R10) and the lane's vote check (C1)
+       are not run.
+   * - Not met
+     - R3, D1
+     - code-step pulses at slow and fast on the extracted pi6 (R3), and a
+       lane cost of 5.0 to 6.3 CPU seconds a simulated bit against 1.5 (D1)
+   * - Not built
+     - R6, C3, E1
+     - the logic's OpenROAD flow, the write strobe and the driver enables
+       through ser4
