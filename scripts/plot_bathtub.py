@@ -58,10 +58,14 @@ def main():
     # both tubs
     ui = pattern.ui
     offsets = np.arange(-ui / 2, ui / 2 + SCAN_STEP_PS / 2, SCAN_STEP_PS)
-    random_only = bathtub.bit_error_rate(pattern, offsets, threshold, jitter, SLICER_NOISE_MV)
-    with_dj = bathtub.bit_error_rate(pattern, offsets, threshold, jitter, SLICER_NOISE_MV,
-                                     dj_pp_ps=deterministic, centre_ps=random_only.centre_ps)
-    openings = [bathtub.opening(offsets, tub.ber, TARGET) for tub in (random_only, with_dj)]
+    try:
+        random_only = bathtub.bit_error_rate(pattern, offsets, threshold, jitter, SLICER_NOISE_MV)
+        with_dj = bathtub.bit_error_rate(pattern, offsets, threshold, jitter, SLICER_NOISE_MV,
+                                         dj_pp_ps=deterministic, centre_ps=random_only.centre_ps)
+        openings = [bathtub.opening(offsets, tub.ber, TARGET) for tub in (random_only, with_dj)]
+    except ValueError as error:
+        print(f"plot_bathtub: {error}", file=sys.stderr)
+        return 1
     window = lock_measure.LOCK_WINDOW * budget.LSB_PS
 
     figure, axes = plt.subplots(figsize=(7.5, 4.6), dpi=80)
