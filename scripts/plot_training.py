@@ -83,7 +83,7 @@ def trace(axes, label, result):
     axes.set_yticks([0, 16, 32, 48, 63])
     axes.grid(True, linewidth=0.3)
     axes.set_title(f"{label}: start {result.index}, data delay {result.phase_ps:.0f} ps, "
-                   f"start code {result.start_code}, ideal {result.ideal_code} (mod 32); "
+                   f"start code {result.start_code}, ideal {result.ideal_code} (mod 32), "
                    f"{entry}, {declared}", fontsize=7.5)
 
 
