@@ -16,6 +16,7 @@ module duffel_logic (
     output logic        GATE_EN,
     output logic [3:0]  TX_DATA,
     output logic [3:0]  TX_DQS,
+    output logic [3:0]  TX_DQS_B,
     output logic        TX_OE,
     output logic        TX_DQS_OE,
     output logic [6:0]  DRV_CODE,
@@ -307,6 +308,7 @@ module duffel_logic (
         .rst_t_n   (rst_t_n),
         .tx_data   (TX_DATA),
         .tx_dqs    (TX_DQS),
+        .tx_dqs_b  (TX_DQS_B),
         .tx_oe     (TX_OE),
         .tx_dqs_oe (TX_DQS_OE)
     );

@@ -13,6 +13,7 @@ module tx_gearbox (
     input  logic        rst_t_n,
     output logic [3:0]  tx_data,
     output logic [3:0]  tx_dqs,
+    output logic [3:0]  tx_dqs_b,
     output logic        tx_oe,
     output logic        tx_dqs_oe
 );
@@ -85,19 +86,26 @@ module tx_gearbox (
     // ------------------------------------------------------------------------
     logic [31:0] data_shift;
     logic [7:0]  strobe_shift;
+    logic [7:0]  strobe_b_shift;
     logic [7:0]  data_enable_shift;
     logic [7:0]  strobe_enable_shift;
 
     // The data and strobe registers have no reset, which keeps the slower
     // reset flops off the 500 MHz paths. Load stays low in reset and zeros
-    // shift in from the top, so eight TCLK cycles of reset clear them.
+    // (ones for the complement) shift in from the top, so eight TCLK cycles
+    // of reset clear them.
+    // The complement strobe has its own register rather than an inverter
+    // after strobe_shift, so that DQS# leaves the logic with the same
+    // clock-to-output as DQS.
     always_ff @(posedge tclk) begin
         if (load) begin
-            data_shift   <= word_data;
-            strobe_shift <= word_strobe;
+            data_shift     <= word_data;
+            strobe_shift   <= word_strobe;
+            strobe_b_shift <= ~word_strobe;
         end else begin
-            data_shift   <= {4'd0, data_shift[31:4]};
-            strobe_shift <= {1'b0, strobe_shift[7:1]};
+            data_shift     <= {4'd0, data_shift[31:4]};
+            strobe_shift   <= {1'b0, strobe_shift[7:1]};
+            strobe_b_shift <= {1'b1, strobe_b_shift[7:1]};
         end
     end
 
@@ -115,7 +123,8 @@ module tx_gearbox (
     end
 
     assign tx_data = data_shift[3:0];
-    assign tx_dqs  = {1'b0, strobe_shift[0], 1'b0, strobe_shift[0]};
+    assign tx_dqs   = {1'b0, strobe_shift[0], 1'b0, strobe_shift[0]};
+    assign tx_dqs_b = {1'b1, strobe_b_shift[0], 1'b1, strobe_b_shift[0]};
 
     // ------------------------------------------------------------------------
     // Output enables

@@ -34,7 +34,7 @@ module lock_tb;
   logic        RCLK, GATE_OPEN, GATE_EN, TX_OE, TX_DQS_OE;
   logic [7:0]  RX_DATA, RX_EDGE;
   logic [5:0]  CODE_DATA, CODE_EDGE;
-  logic [3:0]  TX_DATA, TX_DQS;
+  logic [3:0]  TX_DATA, TX_DQS, TX_DQS_B;
   logic [6:0]  DRV_CODE;
   logic [4:0]  ODT_CODE;
 

@@ -40,7 +40,7 @@ module logic_tb;
   logic        RCLK, GATE_OPEN, GATE_EN, TX_OE, TX_DQS_OE;
   logic [7:0]  RX_DATA, RX_EDGE;
   logic [5:0]  CODE_DATA, CODE_EDGE;
-  logic [3:0]  TX_DATA, TX_DQS;
+  logic [3:0]  TX_DATA, TX_DQS, TX_DQS_B;
   logic [6:0]  DRV_CODE;
   logic [4:0]  ODT_CODE;
   real         clock_pause_ps = 0.0;
@@ -635,7 +635,8 @@ module logic_tb;
   // of them as unknown while every part was known.
   function automatic bit outputs_unknown();
     return $isunknown(CODE_DATA) || $isunknown(CODE_EDGE) || $isunknown(GATE_EN)
-        || $isunknown(TX_DATA) || $isunknown(TX_DQS) || $isunknown(TX_OE) || $isunknown(TX_DQS_OE)
+        || $isunknown(TX_DATA) || $isunknown(TX_DQS) || $isunknown(TX_DQS_B)
+        || $isunknown(TX_OE) || $isunknown(TX_DQS_OE)
         || $isunknown(DRV_CODE) || $isunknown(ODT_CODE) || $isunknown(REG_RDATA);
   endfunction
 
@@ -654,8 +655,8 @@ module logic_tb;
     RST_N = 0;
     #1;
     check(!outputs_unknown(),
-          $sformatf("unknown output in reset: code %h/%h gate %b tx %h/%h/%b/%b drive %h/%h read %h",
-                    CODE_DATA, CODE_EDGE, GATE_EN, TX_DATA, TX_DQS, TX_OE, TX_DQS_OE,
+          $sformatf("unknown output in reset: code %h/%h gate %b tx %h/%h/%h/%b/%b drive %h/%h read %h",
+                    CODE_DATA, CODE_EDGE, GATE_EN, TX_DATA, TX_DQS, TX_DQS_B, TX_OE, TX_DQS_OE,
                     DRV_CODE, ODT_CODE, REG_RDATA));
     check(!GATE_EN && !TX_OE && !TX_DQS_OE, "GATE_EN or an enable high in reset");
     words(2);

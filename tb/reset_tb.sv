@@ -17,6 +17,7 @@ module reset_tb;
     logic        GATE_EN;
     logic [3:0]  TX_DATA;
     logic [3:0]  TX_DQS;
+    logic [3:0]  TX_DQS_B;
     logic        TX_OE;
     logic        TX_DQS_OE;
     logic [6:0]  DRV_CODE;
@@ -34,10 +35,10 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Output bits that are X or Z
     // ------------------------------------------------------------------------
-    logic [50:0] outputs;
+    logic [54:0] outputs;
     int          unknown = 0;
 
-    assign outputs = {CODE_DATA, CODE_EDGE, GATE_EN, TX_DATA, TX_DQS, TX_OE, TX_DQS_OE,
+    assign outputs = {CODE_DATA, CODE_EDGE, GATE_EN, TX_DATA, TX_DQS, TX_DQS_B, TX_OE, TX_DQS_OE,
                       DRV_CODE, ODT_CODE, REG_RDATA};
 
     task automatic count_unknown();

@@ -29,6 +29,7 @@ module rtl_smoke_tb;
     logic        GATE_EN;
     logic [3:0]  TX_DATA;
     logic [3:0]  TX_DQS;
+    logic [3:0]  TX_DQS_B;
     logic        TX_OE;
     logic        TX_DQS_OE;
     logic [6:0]  DRV_CODE;
@@ -429,6 +430,7 @@ module rtl_smoke_tb;
                 @(posedge TCLK);
                 if (TX_OE) oe_cycles++;
                 if (TX_DQS_OE) dqs_cycles++;
+                expect_true(TX_DQS_B == ~TX_DQS, "complement strobe nibble");
                 if (TX_DQS == 4'b0101) begin
                     for (int index = 0; index < 4; index++)
                         if (TX_DATA[index] != prbs_bits[4*nibbles + index])
