@@ -1,6 +1,7 @@
 # ============================================================================
-# test_write_bench.py   known-answer tests of the write eye
+# test_write_bench.py   schedule, window, launch delays and deck of the bench
 # ============================================================================
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -11,144 +12,118 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import write_bench  # noqa: E402
-from duffel import ngspice, stimulus  # noqa: E402
+from duffel import ngspice, stimulus, tx_delay, tx_schedule  # noqa: E402
 
 NS = 1e-9
-PS = 1e-12
-UI = write_bench.UI
-LOW = 0.72
-HIGH = 1.80
-EDGE = 100 * PS                # 20 to 80 %, 166.7 ps in all
-DELAY = 5.37 * NS
-STEP = 1 * PS
-T_START = 12 * NS
+CASES = ROOT / "tests" / "cases"
+CORNER = ngspice.Corner("typical", "tt", 1.8, 1.8, 27, 1, Path("header.spice"),
+                        Path("cells.spice"), Path("run"))
+
+
+@pytest.fixture(scope="module")
+def gearbox(tmp_path_factory):
+    burst = write_bench.burst_schedule()
+    return burst, tx_schedule.run(burst.words, tmp_path_factory.mktemp("gearbox"))
 
 
 # ----------------------------------------------------------------------------
-# Generators
+# Schedule and window
 # ----------------------------------------------------------------------------
-def pin_wave(bits, delay=DELAY):
-    """Linear-edge NRZ of BITS on a 1 ps grid, bit k from DELAY + k*UI."""
-    points = stimulus.nrz_points(np.asarray(bits), UI, EDGE, LOW, HIGH, delay=delay)
-    times = np.array([time for time, _ in points])
-    values = np.array([value for _, value in points])
-    time = np.arange(0.0, delay + len(bits) * UI, STEP)
-    return time, np.interp(time, times, values)
+def test_burst_schedule():
+    burst = write_bench.burst_schedule()
+    slots = [slot for slot, _ in burst.words]
+    assert slots == ["preamble", "data", "post", "preamble", "data", "data", "data", "post"]
+    spaced = write_bench.burst_schedule(idle=2)
+    assert [slot for slot, _ in spaced.words][2:5] == ["post", "none", "none"]
+    assert burst.bits.size == 128 >= write_bench.MINIMUM_BITS
+    assert burst.bursts == [(0, 32), (32, 64), (64, 96), (96, 128)]
+    assert np.array_equal(burst.bits, stimulus.prbs7(128))
 
 
-def level(fraction):
-    return LOW + fraction * (HIGH - LOW)
+def test_window_of_the_gearbox_run(gearbox):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    assert frame.data_slots.size == 128
+    # the single word, then three words back to back
+    gaps = np.diff(frame.data_slots)
+    assert np.count_nonzero(gaps != 1) == 1
+    # four strobe edges a data nibble, the first rising from the preamble
+    assert frame.sent_slots.size == 128
+    assert frame.sent_rising[0] and frame.sent_rising.tolist()[:4] == [True, False] * 2
+    assert np.array_equal(frame.sent_slots, frame.data_slots)
+    assert schedule.dqs_oe[frame.first - 1 + write_bench.LEAD_CYCLES] == 0
+    assert schedule.dqs_oe[frame.first + write_bench.LEAD_CYCLES] == 1
 
 
-SENT = stimulus.prbs7(176)
-
-
-# ----------------------------------------------------------------------------
-# Known answers
-# ----------------------------------------------------------------------------
-def test_clean_eye_at_mid_swing():
-    time, pin = pin_wave(SENT)
-    found = write_bench.write_eye(time, pin, SENT, level(0.5), T_START)
-    assert found.errors == 0
-    assert found.compared >= write_bench.MINIMUM_BITS
-    assert found.height == pytest.approx(HIGH - LOW, abs=2e-3)
-    assert found.width > 0.98
-
-
-def test_width_at_eighty_percent():
-    # Rising edges reach 80 % 50 ps after the boundary and falling edges
-    # leave it 50 ps before, so 400 ps of the 500 ps stay open.
-    time, pin = pin_wave(SENT)
-    found = write_bench.write_eye(time, pin, SENT, level(0.8), T_START)
-    assert found.errors == 0
-    assert found.width == pytest.approx(0.8, abs=0.01)
-    assert found.height == pytest.approx(HIGH - LOW, abs=2e-3)
-
-
-def test_window_lies_on_bit_boundaries():
-    time, pin = pin_wave(SENT)
-    found = write_bench.write_eye(time, pin, SENT, level(0.8), T_START)
-    offset = (found.start - DELAY) / UI
-    assert offset == pytest.approx(round(offset), abs=0.01)
-    assert found.stop - found.start == pytest.approx(found.bits * UI)
-    assert found.start >= T_START
-
-
-def test_later_arrival_aligns_the_same():
-    late = DELAY + 2.3 * UI
-    time, pin = pin_wave(SENT, delay=late)
-    found = write_bench.write_eye(time, pin, SENT, level(0.8), T_START)
-    assert found.errors == 0
-    assert found.width == pytest.approx(0.8, abs=0.01)
+def test_window_refuses_other_data(gearbox):
+    burst, schedule = gearbox
+    other = burst.bits.copy()
+    other[17] ^= 1
+    with pytest.raises(ngspice.SimulationError):
+        write_bench.window(schedule, other)
+    broken = schedule._replace(dqs_b=schedule.dqs.copy())
+    with pytest.raises(ngspice.SimulationError):
+        write_bench.window(broken, burst.bits)
 
 
 # ----------------------------------------------------------------------------
-# Wrong bits
+# Launch delays
 # ----------------------------------------------------------------------------
-def test_flipped_bits_are_counted_and_close_the_eye():
-    received = SENT.copy()
-    flipped = [40, 77, 120]
-    received[flipped] ^= 1
-    time, pin = pin_wave(received)
-    found = write_bench.write_eye(time, pin, SENT, level(0.5), T_START)
-    assert found.errors == len(flipped)
-    assert found.height < 0
-    assert found.width == 0
+def test_delays_from_the_table(monkeypatch):
+    monkeypatch.setattr(tx_delay, "TABLE", CASES / "tx_output_delay_sample.txt")
+    found = write_bench.delays(CORNER)
+    assert found["data"] == pytest.approx(0.311 * NS)
+    assert found["dqs"] == pytest.approx(0.305 * NS)
+    assert found["dqs_b"] == pytest.approx(0.305 * NS)     # no strobe_b row at typical
+    assert found["oe"] == pytest.approx(0.298 * NS)
+    assert found["dqs_oe"] == pytest.approx(0.300 * NS)
+    slow = dataclasses.replace(CORNER, name="slow")
+    assert write_bench.delays(slow)["dqs_b"] == pytest.approx(0.690 * NS)
 
 
-def test_swapped_bit_order_fails():
-    # D1 leaving before D0 in every word
-    words = SENT.reshape(-1, 4)
-    swapped = words[:, [1, 0, 2, 3]].reshape(-1)
-    time, pin = pin_wave(swapped)
-    try:
-        found = write_bench.write_eye(time, pin, SENT, level(0.5), T_START)
-    except ValueError:
-        return
-    assert found.errors > 10
-
-
-# ----------------------------------------------------------------------------
-# Bad input
-# ----------------------------------------------------------------------------
-def test_nan_in_the_record_raises():
-    time, pin = pin_wave(SENT)
-    pin[len(pin) // 2] = np.nan
+def test_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tx_delay, "TABLE", tmp_path / "tx_output_delay.txt")
     with pytest.raises(ValueError):
-        write_bench.write_eye(time, pin, SENT, level(0.5), T_START)
+        write_bench.delays(CORNER)
 
 
-def test_time_going_backwards_raises():
-    time, pin = pin_wave(SENT)
-    time[1000], time[1001] = time[1001], time[1000]
+def test_missing_corner_fails(monkeypatch):
+    monkeypatch.setattr(tx_delay, "TABLE", CASES / "tx_output_delay_sample.txt")
+    fast = dataclasses.replace(CORNER, name="fast")
     with pytest.raises(ValueError):
-        write_bench.write_eye(time, pin, SENT, level(0.5), T_START)
+        write_bench.delays(fast)
 
 
-def test_too_few_bits_raises():
-    short = SENT[:120]
-    time, pin = pin_wave(short, delay=1 * NS)
-    with pytest.raises(ValueError):
-        write_bench.write_eye(time, pin, short, level(0.5), 2 * NS)
-
-
-def test_threshold_outside_the_swing_raises():
-    time, pin = pin_wave(SENT)
-    with pytest.raises(ValueError):
-        write_bench.write_eye(time, pin, SENT, HIGH + 0.1, T_START)
-
-
-def test_empty_record_raises():
-    with pytest.raises(ValueError):
-        write_bench.write_eye([], [], SENT, level(0.5), T_START)
+def test_no_typed_clock_to_q():
+    assert not hasattr(write_bench, "CLOCK_TO_Q")
 
 
 # ----------------------------------------------------------------------------
-# Codes in the deck
+# Deck
 # ----------------------------------------------------------------------------
-def test_deck_sets_the_driver_code_and_leaves_the_odt_off():
-    corner = ngspice.Corner("typical", "tt", 1.8, 1.8, 27, 1, Path("header.spice"),
-                            Path("cells.spice"), Path("run"))
-    text = write_bench.deck(corner, SENT, 8 * NS, 5)
-    assert ("Xslice d0 d1 d2 d3 tclk ck ckb vdd vss vss vdd vdd vdd vdd vdd "
-            "vss vss vss vss vss pad dq_in vddq vdd vss") in text
+def test_sources_launch_each_cycle_after_its_edge(gearbox):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    launch = {"data": 0.62 * NS, "dqs": 0.5 * NS, "dqs_b": 0.5 * NS, "oe": 0.3 * NS,
+              "dqs_oe": 0.4 * NS}
+    text = write_bench.logic_sources(CORNER, schedule, frame, launch)
+    lines = {line.split()[0]: line for line in text.replace("\n+", " ").splitlines()}
+    time, value = stimulus.parse_pwl(lines["Voe"])
+    # OE first rises in the cycle after the first data nibble
+    first_data = frame.data_slots[0] // 4
+    rise = time[np.nonzero(np.diff(value) > 0)[0][0]:][:2].mean()
+    assert rise == pytest.approx((first_data + 2) * 2 * NS + 0.3 * NS, abs=1e-12)
+    time, value = stimulus.parse_pwl(lines["Vdqs_oe"])
+    rise = time[np.nonzero(np.diff(value) > 0)[0][0]:][:2].mean()
+    assert rise == pytest.approx((first_data + 1) * 2 * NS + 0.4 * NS, abs=1e-12)
+
+
+def test_deck_sets_the_driver_code_and_leaves_the_odt_off(gearbox):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    launch = dict.fromkeys(write_bench.GROUPS, 0.3 * NS)
+    text = write_bench.deck(CORNER, schedule, frame, launch, 100 * NS, 5)
+    assert ("Xslice d0 d1 d2 d3 q0 q1 q2 q3 qb0 qb1 qb2 qb3 tclk cki ckib ckq ckqb oe dqs_oe\n"
+            "+ vss vss vdd vdd vdd vdd vdd vss vss vss vss vss\n") in text
+    assert text.count(" channel\n") == 3
+    assert text.count("dram_term\n") == 3
