@@ -62,6 +62,7 @@ lane-quiet:
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_write_eye.py
 	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py
 
 clean:

@@ -387,6 +387,33 @@ block and kept in the order they were met.
      - No circuit change. The segment code is the trim, found by a DC search
        at each corner: seven on at slow (42.2 and 42.7 ohm), six at typical
        (40.5 and 38.0 ohm), five at fast (41.1 and 36.4 ohm).
+   * - The write bench with the strobe (three serialisers, drivers, pads and
+       channels) cost 19.8 CPU minutes at typical for 132 ns.
+     - Three times the transistors of the DQ-only deck (951 against 317)
+       over a record 1.5 times longer, on the default solver at reltol 1e-3
+       and a 5 ps step cap.
+     - KLU, reltol 2e-3 and a 10 ps step cap, as in the lane: 9.7 minutes,
+       with the eye within 5 mV and 0.002 UI and the strobe margin within
+       1.3 ps of the run without them. No idle word between the two burst
+       groups: 126 ns, 7.9 to 8.6 CPU minutes a corner.
+
+DQS# has its own ser4 on the 90 degree clock, fed the complement nibble
+TX_DQS_B from its own register in tx_gearbox, rather than a complementary
+output of the strobe serialiser. A complementary output would take DQS# from
+a node one inverter away from DQS inside ser4, and the two taps would carry
+different loads, so the lines would differ by a gate delay that moves with
+process, supply and temperature, and every strobe crossing would move by
+half of it. With two copies of one serialiser and one driver, both lines pass
+the same stages on the same clocks with the same loads. A DQS edge and its
+DQS# edge then differ only by the rise-to-fall difference of one path, and
+since the crossing of the difference lies midway between the two edges at
+a rising and a falling crossing alike, that difference moves no crossing
+against another. The pair skew measured at the DRAM pins (DQS against DQS#
+at VREF) is the driver's intended lead of the falling edge: 9.0 ps at
+typical, 18.3 ps at slow and 7.3 ps at fast, write bench runs on the
+schematics with the strobe crossings 183 to 194 ps inside either edge of
+the DQ eye. The third serialiser adds 186 transistors and two serialiser
+loads on the 90 degree clocks.
 
 8 Logic
 =======

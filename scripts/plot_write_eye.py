@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -77,6 +78,11 @@ def main():
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output)
+
+    # a 128-colour palette keeps the file small
+    with Image.open(arguments.output) as image:
+        palette = image.convert("RGB").quantize(colors=128, method=Image.Quantize.FASTOCTREE)
+    palette.save(arguments.output, optimize=True)
     print(f"wrote {arguments.output}")
     return 0
 

@@ -250,6 +250,8 @@ def figures(time, waves, burst, frame, corner):
     edge_bits = wm.first_last_errors(received, burst.bits, burst.bursts)
     if eye.width <= 0:
         raise SimulationError(f"the DQ eye is closed at {threshold:.3f} V")
+    leads, trails = wm.driven_margins(time, waves["pin"], threshold, origin, UI,
+                                      frame.data_slots)
 
     # strobe crossings in the DQ eye
     strobe = wm.strobe_crossings(time, waves["pin_dqs"], waves["pin_dqsb"], hysteresis)
@@ -280,6 +282,9 @@ def figures(time, waves, burst, frame, corner):
         "first_last_errors": edge_bits,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width,
+        "latency_ns": (origin - first_edge) * 1e9,
+        "driven_lead_ps": float(np.min(leads)) * 1e12,
+        "driven_trail_ps": float(np.min(trails)) * 1e12,
         "strobe_edges_sent": edges.sent,
         "strobe_edges": edges.received,
         "strobe_edge_errors": edges.errors,

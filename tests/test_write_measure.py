@@ -233,6 +233,42 @@ def test_first_and_last_bits_refuse_bad_bursts():
         wm.first_last_errors(bits[:10], bits, [(0, 10)])
 
 
+def test_driven_lead_and_trail_of_each_group():
+    slots, bits, levels = bursts_levels()
+    # first group driven 4 UI before and after, second group 2 UI before
+    # and 1 UI after, each group's first and last bits set to 1
+    levels[76:78] = HIGH
+    levels[145:148] = HIGH
+    for index in (0, 31, 32, 95):
+        levels[slots[index]] = HIGH
+    bits = bits.copy()
+    bits[[0, 31, 32, 95]] = 1
+    time, pin = wave(levels)
+    leads, trails = wm.driven_margins(time, pin, 1.26, ORIGIN, UI, slots)
+    # a ramp through 1.26 V sits 0 ps from the boundary at mid-swing
+    assert np.allclose(leads, [4 * UI, 2 * UI], atol=2 * PS)
+    assert np.allclose(trails, [4 * UI, 1 * UI], atol=2 * PS)
+
+
+def test_driven_margins_need_an_undriven_pin():
+    slots, bits, levels = bursts_levels()
+    levels[:20] = LOW
+    time, pin = wave(levels)
+    with pytest.raises(ValueError):
+        wm.driven_margins(time, pin, 1.26, ORIGIN, UI, slots)
+
+
+def test_late_enable_on_a_first_one_is_not_taken_from_the_group_before():
+    # The second group's pad is never driven low before its first bit, a 1,
+    # so the fall inside the first group must not count as its lead.
+    slots, bits, levels = bursts_levels()
+    levels[76:80] = HIGH
+    levels[slots[32]] = HIGH
+    time, pin = wave(levels)
+    with pytest.raises(ValueError):
+        wm.driven_margins(time, pin, 1.26, ORIGIN, UI, slots)
+
+
 # ----------------------------------------------------------------------------
 # Eye over the bursts
 # ----------------------------------------------------------------------------

@@ -237,6 +237,41 @@ def first_last_errors(received, bits, bursts):
     return int(np.count_nonzero(received[indices] != bits[indices]))
 
 
+def driven_margins(time, pin, threshold, origin, ui, slots):
+    """How long the pad is driven before and after each group of slots.
+
+    Between groups the undriven pin sits above THRESHOLD, and the driver
+    pulls it low when its enable arrives, because the serialiser sends
+    zeros outside the bursts. The lead runs from the pin's last fall
+    through THRESHOLD before a group to the group's first slot, the trail
+    from the end of its last slot to the pin's first rise after it. A
+    group is a run of consecutive SLOTS. Returns (leads, trails) in seconds.
+    """
+    time, pin = measure._record(time, pin, "pin")
+    ui = _positive(ui, "ui")
+    origin = measure._scalar(origin, "origin")
+    slots = _slots(slots)
+    falls = measure.crossings(time, pin, threshold, "falling")
+    rises = measure.crossings(time, pin, threshold, "rising")
+
+    breaks = np.nonzero(np.diff(slots) != 1)[0]
+    starts = np.concatenate([[slots[0]], slots[breaks + 1]])
+    stops = np.concatenate([slots[breaks], [slots[-1]]]) + 1
+    begins, ends = origin + starts * ui, origin + stops * ui
+    limits_before = np.concatenate([[time[0]], ends[:-1]])
+    limits_after = np.concatenate([begins[1:], [time[-1]]])
+    leads, trails = [], []
+    for begin, end, earliest, latest in zip(begins, ends, limits_before, limits_after):
+        before = falls[(falls <= begin) & (falls > earliest)]
+        after = rises[(rises > end) & (rises < latest)]
+        if before.size == 0 or after.size == 0:
+            raise ValueError(f"group from {begin:g} to {end:g} s: the pin is not seen "
+                             "undriven on both sides")
+        leads.append(begin - before[-1])
+        trails.append(after[0] - end)
+    return np.array(leads), np.array(trails)
+
+
 # ----------------------------------------------------------------------------
 # Eye over the bursts
 # ----------------------------------------------------------------------------
