@@ -395,7 +395,7 @@ block and kept in the order they were met.
      - KLU, reltol 2e-3 and a 10 ps step cap, as in the lane: 9.7 minutes,
        with the eye within 5 mV and 0.002 UI and the strobe margin within
        1.3 ps of the run without them. No idle word between the two burst
-       groups: 126 ns, 7.9 to 8.6 CPU minutes a corner.
+       groups: 126 ns, 8 to 9 CPU minutes a corner.
 
 DQS# has its own ser4 on the 90 degree clock, fed the complement nibble
 TX_DQS_B from its own register in tx_gearbox, rather than a complementary

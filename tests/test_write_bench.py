@@ -127,3 +127,86 @@ def test_deck_sets_the_driver_code_and_leaves_the_odt_off(gearbox):
             "+ vss vss vdd vdd vdd vdd vdd vss vss vss vss vss\n") in text
     assert text.count(" channel\n") == 3
     assert text.count("dram_term\n") == 3
+
+
+# ----------------------------------------------------------------------------
+# Figures on pin waves drawn from the schedule
+# ----------------------------------------------------------------------------
+UI = write_bench.UI
+PS = 1e-12
+LOW, HIGH = 0.72, 1.80
+LATENCY = 5.1 * NS
+
+
+def linear_wave(levels, origin, time):
+    """Linear 100 ps (20 to 80 %) edges between LEVELS[s], slot s from ORIGIN."""
+    levels = np.asarray(levels, dtype=float)
+    edges = [(origin + index * UI, levels[index])
+             for index in np.nonzero(np.diff(levels))[0] + 1]
+    points = stimulus.edge_points(levels[0], edges, 100 * PS)
+    times = np.array([point[0] for point in points] + [time[-1] + UI])
+    values = np.array([point[1] for point in points] + [points[-1][1]])
+    return np.interp(time, times, values)
+
+
+def pin_waves(burst, frame, schedule, strobe_shift=0.0):
+    count = 4 * (frame.stop - frame.first)
+    time = np.arange(0.0, (frame.stop - frame.first + 1) * 2 * NS, 1 * PS)
+    origin = write_bench.TCLK_PERIOD + LATENCY
+
+    dq = np.full(count, HIGH)
+    dqs = np.full(count, HIGH)
+    dqsb = np.full(count, HIGH)
+    stream = tx_schedule.serial(schedule.dqs[frame.first:frame.stop])
+    slots = frame.data_slots
+    breaks = np.nonzero(np.diff(slots) != 1)[0]
+    for start, stop in zip(np.concatenate([[slots[0]], slots[breaks + 1]]),
+                           np.concatenate([slots[breaks], [slots[-1]]]) + 1):
+        dq[start - 4:stop + 4] = LOW
+        driven = slice(start - 6, stop + 2)
+        dqs[driven] = np.where(stream[driven] == 1, HIGH, LOW)
+        dqsb[driven] = np.where(stream[driven] == 1, LOW, HIGH)
+    dq[slots] = np.where(burst.bits == 1, HIGH, LOW)
+
+    strobe_origin = origin + UI / 2 + strobe_shift
+    return time, {"pin": linear_wave(dq, origin, time),
+                  "pin_dqs": linear_wave(dqs, strobe_origin, time),
+                  "pin_dqsb": linear_wave(dqsb, strobe_origin, time)}
+
+
+def test_figures_of_a_centred_strobe(gearbox):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    time, waves = pin_waves(burst, frame, schedule)
+    found, summary = write_bench.figures(time, waves, burst, frame, CORNER)
+    assert found["bit_errors"] == 0 and found["bits_compared"] == 128
+    assert found["first_last_errors"] == 0
+    assert found["latency_ns"] == pytest.approx(LATENCY / NS, abs=0.002)
+    assert found["driven_lead_ps"] == pytest.approx(4 * UI / PS, abs=2)
+    assert found["driven_trail_ps"] == pytest.approx(4 * UI / PS, abs=2)
+    assert found["strobe_edges_sent"] == found["strobe_edges"] == 128
+    assert found["strobe_edge_errors"] == 0
+    assert found["strobe_margin_ps"] == pytest.approx(250, abs=3)
+    assert found["strobe_skew_ps"] == pytest.approx(0, abs=2)
+    assert found["strobe_pair_skew_ps"] == pytest.approx(0, abs=1)
+    assert len(summary["crossings"]) == 128
+
+
+@pytest.mark.parametrize("shift", [-90 * PS, 120 * PS])
+def test_figures_of_an_offset_strobe(gearbox, shift):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    time, waves = pin_waves(burst, frame, schedule, strobe_shift=shift)
+    found, _ = write_bench.figures(time, waves, burst, frame, CORNER)
+    assert found["strobe_edge_errors"] == 0
+    assert found["strobe_margin_ps"] == pytest.approx(250 - abs(shift) / PS, abs=3)
+    assert found["strobe_skew_ps"] == pytest.approx(shift / PS, abs=2)
+
+
+def test_figures_of_a_strobe_one_bit_late(gearbox):
+    burst, schedule = gearbox
+    frame = write_bench.window(schedule, burst.bits)
+    time, waves = pin_waves(burst, frame, schedule, strobe_shift=UI)
+    found, _ = write_bench.figures(time, waves, burst, frame, CORNER)
+    assert found["strobe_edge_errors"] == 2 * 128
+    assert found["strobe_margin_ps"] == pytest.approx(250, abs=3)
