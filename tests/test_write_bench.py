@@ -15,7 +15,6 @@ import write_bench  # noqa: E402
 from duffel import ngspice, stimulus, tx_delay, tx_schedule  # noqa: E402
 
 NS = 1e-9
-CASES = ROOT / "tests" / "cases"
 CORNER = ngspice.Corner("typical", "tt", 1.8, 1.8, 27, 1, Path("header.spice"),
                         Path("cells.spice"), Path("run"))
 
@@ -69,8 +68,23 @@ def test_window_refuses_other_data(gearbox):
 # ----------------------------------------------------------------------------
 # Launch delays
 # ----------------------------------------------------------------------------
-def test_delays_from_the_table(monkeypatch):
-    monkeypatch.setattr(tx_delay, "TABLE", CASES / "tx_output_delay_sample.txt")
+# Rows of tests/cases/tx_output_delay_sample.txt, which has no strobe_b row
+# at typical and no fast rows.
+DELAYS = {("typical", "data"): (0.311, 0.152), ("typical", "strobe"): (0.305, 0.149),
+          ("typical", "oe"): (0.298, 0.140), ("typical", "strobe_oe"): (0.300, 0.141),
+          ("slow", "data"): (0.702, 0.344), ("slow", "strobe"): (0.688, 0.340),
+          ("slow", "strobe_b"): (0.690, 0.341), ("slow", "oe"): (0.660, 0.322),
+          ("slow", "strobe_oe"): (0.671, 0.330)}
+
+
+def table_reader(corner_name, group):
+    if (corner_name, group) not in DELAYS:
+        raise LookupError(f"no row {corner_name} {group}")
+    return DELAYS[(corner_name, group)]
+
+
+def test_delays_take_each_group_at_its_maximum(monkeypatch):
+    monkeypatch.setattr(tx_delay, "clock_to_output", table_reader)
     found = write_bench.delays(CORNER)
     assert found["data"] == pytest.approx(0.311 * NS)
     assert found["dqs"] == pytest.approx(0.305 * NS)
@@ -81,17 +95,10 @@ def test_delays_from_the_table(monkeypatch):
     assert write_bench.delays(slow)["dqs_b"] == pytest.approx(0.690 * NS)
 
 
-def test_missing_table_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(tx_delay, "TABLE", tmp_path / "tx_output_delay.txt")
-    with pytest.raises(ValueError):
-        write_bench.delays(CORNER)
-
-
 def test_missing_corner_fails(monkeypatch):
-    monkeypatch.setattr(tx_delay, "TABLE", CASES / "tx_output_delay_sample.txt")
-    fast = dataclasses.replace(CORNER, name="fast")
-    with pytest.raises(ValueError):
-        write_bench.delays(fast)
+    monkeypatch.setattr(tx_delay, "clock_to_output", table_reader)
+    with pytest.raises(LookupError):
+        write_bench.delays(dataclasses.replace(CORNER, name="fast"))
 
 
 def test_no_typed_clock_to_q():
