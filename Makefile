@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test unit signoff pending plots lane-slow lane-fast lane-quiet strobe-mismatch clean layout
+.PHONY: lane test unit signoff pending plots lane-slow lane-fast lane-quiet strobe-mismatch clean layout ibis
 
 # ----------------------------------------------------------------------------
 # Read lane at typical
@@ -32,7 +32,7 @@ pending:
 	@cat signoff/pending
 	@echo "====================================="
 
-signoff: layout
+signoff: layout ibis
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # ----------------------------------------------------------------------------
@@ -46,6 +46,19 @@ layout:
 	mkdir -p build/gds && rm -f build/gds/pi6.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pi6.tcl </dev/null
 	test -s build/gds/pi6.gds
+
+# ----------------------------------------------------------------------------
+# IBIS model
+# ----------------------------------------------------------------------------
+# `make -j 2 ibis` runs two corners at once.
+IBIS_CORNERS := typical slow fast
+
+ibis: $(addprefix ibis-tables-,$(IBIS_CORNERS))
+	$(PYTHON) scripts/ibis_write.py $(addprefix build/ibis/,$(IBIS_CORNERS)) -o build/ibis/duffel_dq.ibs
+
+ibis-tables-%:
+	rm -rf build/ibis/$*
+	$(SIGNOFF) sim signoff/duffel.toml ibis_tables --corner $* --out build/ibis/$*
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
