@@ -776,3 +776,44 @@ block and kept in the order they were met.
        typical and slow figures moved by at most 0.2 mV, 0.001 UI and 0.3 ps
        against the run before. The script's ngspice time-out is back to 60
        minutes and the lane benches' to 75.
+
+13 IBIS model
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The I-V sweep of the fast corner took about 5 CPU minutes, against
+       under half a minute at typical.
+     - At fast every sweep point ends in dynamic gmin stepping, on all
+       three die copies and over the whole pin range: Newton does not
+       converge at that corner within any iteration limit tried (50 to 500),
+       and reltol, vntol, abstol, gmin and rshunt change nothing. The cause
+       was not traced further.
+     - The sweep runs from -1.15 to 2.15 VDDQ in 0.01 VDDQ steps (331
+       points instead of 701), and the writer puts all three columns on the
+       typical corner's grid (-1.8 to 3.6 V), which every corner's sweep
+       covers. The fast corner's characterisation costs 2.9 CPU minutes.
+   * - ngspice warned of non-increasing PWL time points in the switching
+       coefficients, 22 times in the typical run.
+     - Float rounding left the last sample of an edge less than a
+       femtosecond before the next edge, and both printed as the same
+       time.
+     - An edge's table is cut 1 fs before the next edge.
+   * - The eye measure refused the behavioural deck's record (time not
+       strictly increasing).
+     - ngspice took 337 steps of under 0.1 ps near one edge at typical, and
+       wrdata prints six digits.
+     - Both decks are linearized onto the 1 ps step before they are written.
+   * - C_comp reads 729 fF at typical and 782 fF at slow (ibis_tables runs,
+       schematic), above the 600 fF budget of the pad node.
+     - Not a failure of the budget, which holds the read configuration (ODT
+       at its code, 577 fF at slow). With every ODT leg off the switch
+       drains are no longer held at VDDQ, so the pad sees their capacitance
+       through the poly legs.
+     - None. The model is a write-mode model with the ODT off, and its
+       C_comp is the pad node in that state.
