@@ -25,19 +25,20 @@ THRESHOLD  = 0.060
 TEST_OHMS  = 60.0          # the DRAM's write termination to VDDQ
 
 NOTES = """\
-The model holds the DQ output driver (dq_drv, seven push-pull segments at the
-segment code nearest 40 ohm that a DC search finds at each corner), the pad
-(ESD diodes, ODT legs all off, series resistor) and the four slicer inputs
-with their wire. I-V tables come from DC sweeps of the pin, V-t tables from
-transient runs with DIN driven through 50 ohm with 50 ps (20 to 80 %) edges,
-time zero at the 50 % crossing of the DIN source, and C_comp from an .ac run
-of the pad node at 0.7 VDDQ and 1 GHz with the driver's OE low (mean of the
-two static slicer clock levels). The typ, min and max columns are the
-typical, slow and fast corners of the SKY130 device models. The clamp tables
-hold the Hi-Z current, split at VDDQ/2, and it is taken out of the pull-up and
-pull-down tables. The package and bond wire belong to the channel model, so
-the package values are zero. Receiver thresholds are VREF (0.7 VDDQ) -+ 60 mV, the
-slicer's offset budget and the overdrive that it resolves in time."""
+The model holds the DQ output driver (dq_drv, seven push-pull segments at
+the segment code nearest 40 ohm that a DC search finds at each corner), the
+pad (ESD diodes, every ODT leg off, series resistor) and the four slicer
+inputs with their wire. I-V tables come from DC sweeps of the pin, V-t
+tables from transient runs with DIN driven through 50 ohm with 50 ps (20 to
+80 %) edges, time zero at the 50 % crossing of the DIN source, and C_comp
+from an .ac run of the pad node at 0.7 VDDQ and 1 GHz with the driver's OE
+low (mean of the two static slicer clock levels). The typ, min and max
+columns are the typical, slow and fast corners of the SKY130 device models.
+The clamp tables hold the Hi-Z current, split at VDDQ/2, and it is taken out
+of the pull-up and pull-down tables. The package and bond wire belong to the
+channel model, so the package values are zero. The receiver thresholds lie
+60 mV either side of VREF (0.7 VDDQ): the slicer's offset budget and the
+overdrive that it resolves in time."""
 
 
 # ----------------------------------------------------------------------------

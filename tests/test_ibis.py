@@ -37,6 +37,10 @@ def test_committed_file_parses_with_three_columns():
     assert model.mtype == "I/O"
     assert len(model.ccomp) == 3 and len(set(model.ccomp)) == 3
     assert len(model.vrange) == 3
+    # the trimmed driver at Vmeas and both ramps, as the parser reads them
+    assert 34 < model.zout < 46
+    assert model.slew > 5
+    assert model.vmeas == pytest.approx(0.7 * model.vrange[0])
     curves = model.iv_data.curves
     assert sorted(curves) == sorted(ibis.IV_NAMES)
     for curve in curves.values():
