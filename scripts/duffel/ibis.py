@@ -16,8 +16,8 @@ FIXTURES        = {"vss": 0.0, "vddq": 1.0}   # fixture rail, in VDDQ
 FIXTURE_OHMS    = 50.0
 DATA_EDGE       = 50e-12   # DIN 20 to 80 %
 DATA_OHMS       = 50.0
-WAVEFORM_WINDOW = 2e-9     # after the DIN 50 % crossing
-WAVEFORM_POINTS = 401      # 5 ps steps
+WAVEFORM_WINDOW = 1e-9     # after the DIN 50 % crossing; slow settles in 0.6 ns
+WAVEFORM_POINTS = 201      # 5 ps steps
 RAMP_FIXTURE    = {"rising": "vss", "falling": "vddq"}
 SIGNIFICANT     = 4
 
