@@ -203,11 +203,12 @@ def main():
     bits = stimulus.prbs7(BITS)
     stop = FIRST_EDGE + BITS * write_bench.UI
     threshold = VREF_RATIO * corner.vddq
-    eyes = {}
+    eyes, records = {}, {}
     for name, deck in (("ibis", ibis_deck(corner, buffer, bits, stop)),
                        ("transistor", transistor_deck(corner, driver.code, bits, stop))):
         ngspice.run(deck, name, corner.folder)
         time, wave = ngspice.read_wrdata(corner.folder / f"{name}.dat", ["pin"])
+        records[name] = (time, wave["pin"])
         eyes[name] = write_bench.write_eye(time, wave["pin"], bits, threshold, SETTLE)
 
     pad_cap = ibis_tables.pad_capacitance(corner)
@@ -223,6 +224,8 @@ def main():
         "transistor_eye_width_ui": reference.width,
         "eye_height_error_pct": error_pct(model.height, reference.height, "eye height"),
         "eye_width_error_pct": error_pct(model.width, reference.width, "eye width"),
+        "pin_error_mv": ibis.largest_difference(*records["ibis"], *records["transistor"],
+                                                SETTLE, stop - write_bench.UI) * 1e3,
         "c_comp_ff": buffer.c_comp * 1e15,
         "pad_cap_ff": pad_cap * 1e15,
         "c_comp_error_pct": error_pct(buffer.c_comp, pad_cap, "pad capacitance"),

@@ -340,3 +340,37 @@ def test_coefficient_sequence_follows_the_bits():
         ibis.coefficient_sequence(bits, edges[:-1], coefficients)
     with pytest.raises(IbisError):
         ibis.coefficient_sequence(bits, edges, {"rising": coefficients["rising"]})
+
+
+# ----------------------------------------------------------------------------
+# Waveform agreement
+# ----------------------------------------------------------------------------
+def test_largest_difference_of_two_records():
+    time = np.arange(0, 2001) * PS
+    reference = np.sin(2 * np.pi * time / (400 * PS))
+    model = reference + np.where((time > 800 * PS) & (time < 900 * PS), 0.03, 0.0)
+    model[1500] += 0.5                       # outside the window
+    coarse = time[::4]
+    found = ibis.largest_difference(time, model, coarse, np.interp(coarse, time, reference),
+                                    100 * PS, 1400 * PS)
+    assert found == pytest.approx(0.03, abs=2e-3)
+    # both orders
+    assert ibis.largest_difference(time, reference, time, model, 100 * PS,
+                                   1400 * PS) == pytest.approx(0.03, abs=1e-9)
+    assert ibis.largest_difference(time, model, time, reference, 0, 2000 * PS) == \
+        pytest.approx(0.5, abs=1e-9)
+
+
+def test_largest_difference_refuses_bad_records():
+    time = np.arange(0, 101) * PS
+    wave = np.zeros(time.size)
+    with pytest.raises(IbisError):
+        ibis.largest_difference(time, wave, time[:50], wave[:50], 10 * PS, 90 * PS)
+    with pytest.raises(IbisError):
+        ibis.largest_difference(time, wave[:-1], time, wave, 10 * PS, 90 * PS)
+    with pytest.raises(IbisError):
+        ibis.largest_difference(time, wave * np.nan, time, wave, 10 * PS, 90 * PS)
+    with pytest.raises(IbisError):
+        ibis.largest_difference(time[::-1], wave, time, wave, 10 * PS, 90 * PS)
+    with pytest.raises(IbisError):
+        ibis.largest_difference(time, wave, time, wave, 90 * PS, 10 * PS)

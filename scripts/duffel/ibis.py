@@ -345,3 +345,31 @@ def coefficient_sequence(bits, edge_times, coefficients, idle_end=None):
             raise IbisError(f"edge at {edge_times[k]:.4g} s starts before the one before ends")
         points += list(zip(instants[keep], ku[keep], kd[keep]))
     return np.array(points)
+
+
+# ----------------------------------------------------------------------------
+# Waveform agreement
+# ----------------------------------------------------------------------------
+def largest_difference(time, model, reference_time, reference, t_start, t_stop):
+    """Largest |MODEL - REFERENCE| from T_START to T_STOP, on MODEL's time
+    points, with REFERENCE interpolated there."""
+    arrays = []
+    for name, values in (("model time", time), ("model", model),
+                         ("reference time", reference_time), ("reference", reference)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise IbisError(f"{name}: needs two finite samples or more")
+        arrays.append(values)
+    time, model, reference_time, reference = arrays
+    if time.shape != model.shape or reference_time.shape != reference.shape:
+        raise IbisError("a waveform does not match its time column")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(reference_time) <= 0):
+        raise IbisError("time must rise")
+    if not t_start < t_stop:
+        raise IbisError("the window is empty")
+    for name, values in (("model", time), ("reference", reference_time)):
+        if values[0] > t_start or values[-1] < t_stop:
+            raise IbisError(f"the {name} record does not cover {t_start:.4g} to {t_stop:.4g} s")
+    inside = (time >= t_start) & (time <= t_stop)
+    return float(np.max(np.abs(model[inside] - np.interp(time[inside], reference_time,
+                                                         reference))))
