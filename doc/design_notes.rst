@@ -798,6 +798,12 @@ block and kept in the order they were met.
        points instead of 701), and the writer puts all three columns on the
        typical corner's grid (-1.8 to 3.6 V), which every corner's sweep
        covers. The fast corner's characterisation costs 2.9 CPU minutes.
+   * - The model as parsed by pyibis-ami held no V-t tables.
+     - The parser of pyibis-ami 10.1.0 skips [Rising Waveform] and [Falling
+       Waveform].
+     - The I-V tables, C_comp, [Ramp] and the ranges come from the parser,
+       and the V-t tables are read from the same text by the project's own
+       reader, which refuses a short or garbled row.
    * - ngspice warned of non-increasing PWL time points in the switching
        coefficients, 22 times in the typical run.
      - Float rounding left the last sample of an edge less than a
