@@ -817,9 +817,9 @@ block and kept in the order they were met.
      - Both decks are linearized onto the 1 ps step before they are written.
    * - C_comp reads 729 fF at typical and 782 fF at slow (ibis_tables runs,
        schematic), above the 600 fF budget of the pad node.
-     - Not a failure of the budget, which holds the read configuration (ODT
-       at its code, 577 fF at slow). With every ODT leg off the switch
-       drains are no longer held at VDDQ, so the pad sees their capacitance
-       through the poly legs.
+     - Not a failure of the budget, which holds the read configuration
+       with the ODT at its code (row pad_cap). With every ODT leg off the
+       switch drains are no longer held at VDDQ, so the pad sees their
+       capacitance through the poly legs.
      - None. The model is a write-mode model with the ODT off, and its
        C_comp is the pad node in that state.
