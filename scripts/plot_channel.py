@@ -16,20 +16,21 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import channel_bench  # noqa: E402
+from channel_post import read_s21  # noqa: E402
 from duffel import channel_measure as measure  # noqa: E402
 from duffel import ngspice  # noqa: E402
 
+DECK   = ROOT / "bench" / "channel_bench.spice"
 OUTPUT = ROOT / "doc" / "plots" / "channel_loss.png"
 
 
 def sweep(folder):
     """S21 from the bench's ac.txt in FOLDER, or from a run of its own."""
     if folder is not None:
-        return channel_bench.read_s21(folder)
+        return read_s21(folder)
     with tempfile.TemporaryDirectory(prefix="channel_plot_") as scratch:
-        ngspice.run(channel_bench.ac_deck(), "channel_ac", scratch)
-        return channel_bench.read_s21(scratch)
+        ngspice.run(DECK.read_text().replace("$ROOT", str(ROOT)), "channel", scratch)
+        return read_s21(scratch)
 
 
 def main():

@@ -48,17 +48,6 @@ def test_rc_loss_at_corner():
     assert measure.loss_db(frequency, s21, 0.1 * corner) == pytest.approx(0.0432, abs=0.005)
 
 
-def test_group_delay_of_rc_and_of_pure_delay():
-    frequency, s21 = rc_sweep()
-    at = 1e9
-    omega = 2 * np.pi * at
-    expected = TAU / (1 + (omega * TAU) ** 2)
-    assert measure.group_delay(frequency, s21, at) == pytest.approx(expected, rel=1e-3)
-
-    delayed = np.exp(-2j * np.pi * frequency * 565e-12)
-    assert measure.group_delay(frequency, delayed, at) == pytest.approx(565e-12, rel=1e-6)
-
-
 # ----------------------------------------------------------------------------
 # Pulse from S21
 # ----------------------------------------------------------------------------
@@ -80,6 +69,18 @@ def test_through_halves_the_source():
     time, pulse = measure.pulse_response(frequency, np.ones_like(frequency), spectrum)
     assert np.interp(1.55e-9, time, pulse) == pytest.approx(1.0, abs=5e-3)
     assert np.interp(0.5e-9, time, pulse) == pytest.approx(0.0, abs=5e-3)
+
+
+def test_trapezoid_in_time_matches_its_spectrum():
+    frequency = np.arange(0.0, 200e9 + 1, 10e6)
+    spectrum = measure.trapezoid_spectrum(frequency, 1.0, 100e-12, 20e-12, 500e-12)
+    time, pulse = measure.pulse_response(frequency, 2 * np.ones_like(frequency), spectrum,
+                                         points=200000)
+    inside = time < 2e-9
+    wave = measure.trapezoid(time[inside], 1.0, 100e-12, 20e-12, 500e-12)
+    assert np.max(np.abs(pulse[inside] - wave)) < 2e-2
+    assert measure.trapezoid([110e-12, 300e-12, 610e-12], 2.0, 100e-12, 20e-12, 500e-12) \
+        == pytest.approx([1.0, 2.0, 1.0])
 
 
 # ----------------------------------------------------------------------------
@@ -136,14 +137,14 @@ def test_frequency_outside_sweep_raises():
     frequency, s21 = rc_sweep(stop=1e9)
     with pytest.raises(measure.MeasurementError):
         measure.loss_db(frequency, s21, 2e9)
-    with pytest.raises(measure.MeasurementError):
-        measure.group_delay(frequency, s21, 1e9)
 
 
 def test_bad_pulse_or_window_raises():
     frequency = np.linspace(0.0, 1e9, 11)
     with pytest.raises(measure.MeasurementError):
         measure.trapezoid_spectrum(frequency, 1.0, 0.0, 600e-12, 500e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.trapezoid([0.0, 1e-9], 1.0, 0.0, 0.0, 500e-12)
     time = np.linspace(0.0, 1e-9, 101)
     with pytest.raises(measure.MeasurementError):
         measure.pulse_error_pct(time, np.sin(time * 1e10), time, np.sin(time * 1e10),

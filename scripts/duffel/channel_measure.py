@@ -72,16 +72,6 @@ def loss_db(frequency, s21, at):
     return -float(np.interp(at, frequency, 20.0 * np.log10(magnitude)))
 
 
-def group_delay(frequency, s21, at):
-    """Group delay -d(phase)/d(omega) at frequency AT, in seconds."""
-    frequency, s21 = _frequency_response(frequency, s21)
-    if not frequency[0] < at < frequency[-1]:
-        raise MeasurementError(f"{at:g} Hz is not inside the sweep")
-    phase = np.unwrap(np.angle(s21))
-    delay = -np.gradient(phase, 2.0 * np.pi * frequency)
-    return float(np.interp(at, frequency, delay))
-
-
 # ----------------------------------------------------------------------------
 # Pulse from S21
 # ----------------------------------------------------------------------------
@@ -97,6 +87,14 @@ def trapezoid_spectrum(frequency, amplitude, delay, edge, width):
     centre = delay + edge / 2.0 + width / 2.0
     return (amplitude * width * np.sinc(frequency * width) * np.sinc(frequency * edge)
             * np.exp(-2j * np.pi * frequency * centre))
+
+
+def trapezoid(time, amplitude, delay, edge, width):
+    """The pulse of trapezoid_spectrum in time."""
+    if edge <= 0 or width <= edge:
+        raise MeasurementError("a pulse needs 0 < edge < width")
+    corners = [delay, delay + edge, delay + width, delay + width + edge]
+    return amplitude * np.interp(np.asarray(time, dtype=float), corners, [0.0, 1.0, 1.0, 0.0])
 
 
 def pulse_response(frequency, s21, spectrum, points=None):
