@@ -143,6 +143,15 @@ block and kept in the order they were met.
        fully, an on switch only through its poly.
      - Switches of a tenth of the leg on legs 0 to 2 and of two fifths on leg
        4: 589 fF at slow at the trim code, 592 fF with leg 4 off.
+   * - The first pad deck did not finish within its 5 minutes at typical.
+     - It held a fixture for each measure, five ODT and seven driver copies
+       for the searches among them, and every analysis solves every fixture:
+       each transient step evaluated 694 devices, against 128 and 146 in the
+       kickback and edge runs of the former decks.
+     - One pin as in the slice (ODT, driver and four slicers on the pad),
+       with a 0 V source in each block's lead to read its own current, and
+       the searches looping over the code lines of that pin: 27 CPU seconds
+       at typical and 36 at fast.
 
 3 Slicer
 ========

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import slicer_bench as bench  # noqa: E402
+import slicer_post as bench  # noqa: E402
 
 VDD = 1.8
 PS = 1e-12
@@ -192,18 +192,6 @@ def test_charge_rejects_a_window_outside_the_run():
         bench.charge(time, np.zeros(10), 0.1e-9, 0.5e-9)
 
 
-def test_data_levels_straddle_the_trip_point():
-    center, amplitude = 0.004, 0.02
-    positive = bench.pwl(*bench.data_changes(1.26, center, [-1, +1, +1], amplitude, +1))
-    negative = bench.pwl(*bench.data_changes(1.26, center, [-1, +1, +1], amplitude, -1))
-    p_values = [float(v) for v in positive.split()[1::2]]
-    n_values = [float(v) for v in negative.split()[1::2]]
-    differential = [p - n for p, n in zip(p_values, n_values)]
-    assert differential[0] == pytest.approx(center - amplitude)
-    assert differential[-1] == pytest.approx(center + amplitude)
-    assert (p_values[-1] + n_values[-1]) / 2 == pytest.approx(1.26)
-
-
 # ----------------------------------------------------------------------------
 # Offset search
 # ----------------------------------------------------------------------------
@@ -276,3 +264,31 @@ def test_trials_reject_garbled_logs(log):
 def test_trial_decision_follows_q():
     trials = bench.parse_trials("trial 0.15 0.01 1.8 0.0\ntrial 0.15 -0.01 0.0 1.8\n", VDD)
     assert trials == {0.15: [(0.01, 1), (-0.01, -1)]}
+
+
+# ----------------------------------------------------------------------------
+# Deck's log and post script
+# ----------------------------------------------------------------------------
+def test_deck_centre_is_read_once():
+    assert bench.deck_centre("trial 0.15 0.1 1.8 0\ntiming centre -0.00341797\n") \
+        == pytest.approx(-3.41797e-3)
+    with pytest.raises(ValueError):
+        bench.deck_centre("trial 0.15 0.1 1.8 0\n")
+    with pytest.raises(ValueError):
+        bench.deck_centre("timing centre 0.001\ntiming centre 0.002\n")
+
+
+def test_post_fails_without_its_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.main() == 1
+
+
+def test_post_fails_on_a_centre_that_the_trials_disagree_with(tmp_path, monkeypatch):
+    log = (ROOT / "tests" / "cases" / "slicer_offset_trials.log").read_text()
+    (tmp_path / "run.log").write_text(log + "timing centre 0.002\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    assert bench.main() == 1

@@ -1,6 +1,8 @@
 # ============================================================================
-# slicer_bench.py   resolution, offset and loads of sa_slicer
+# slicer_post.py   slicer figures from the slicer deck's run
 # ============================================================================
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,28 +15,17 @@ from duffel import ngspice  # noqa: E402
 from duffel.ngspice import SimulationError  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Bench settings
+# Settings of bench/slicer_bench.spice
 # ----------------------------------------------------------------------------
-PERIOD         = 1e-9      # 1 GHz sampling clock
-CLOCK_EDGE     = 80e-12    # 20 to 80 %
-CLOCK_OHMS     = 50
-INPUT_OHMS     = 50
-DATA_EDGE      = 50e-12
-LOAD_FF        = 3         # demux flop input on Q and QB
-VREF_RATIO     = 0.7
-SWING          = 0.020     # differential input of the resolve test
-TIME_STEP      = 2e-12
+PERIOD         = 1e-9      # 1 GHz sampling clock, rising at PERIOD/2
 
 # Signs of the differential input, one per rising clock edge
 PATTERN        = [-1, +1, -1, +1, +1, -1, -1, +1]
 SUPPLY_WINDOW  = (1.0e-9, 4.0e-9)      # three cycles, each a flip
 
 # Capacitance: INP steps in the middle of CLK high (latched) and low (reset)
-CAP_BASE       = 0.030     # differential beyond the trip point, either sign
 CAP_STEP       = 0.020
-CAP_EDGE       = 10e-12
 CAP_WINDOW     = (-20e-12, 130e-12)
-CAP_SIGNS      = [+1, +1, +1, +1, -1, -1, -1]
 CAP_STEPPED    = [1, 5]    # the cycle after each is its baseline
 
 SEARCH_RANGE   = 0.100     # the offset search starts at +-100 mV
@@ -200,88 +191,6 @@ def trip_point(trials, resolution):
     return (below + above) / 2
 
 
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-def clock_source(vdd):
-    rise = CLOCK_EDGE / 0.6
-    delay = PERIOD / 2 - rise / 2
-    width = PERIOD / 2 - rise
-    return (f"VCK ckx 0 PULSE(0 {vdd} {delay:.6g} {rise:.6g} {rise:.6g} {width:.6g} {PERIOD:.6g})\n"
-            f"RCK ckx ck {CLOCK_OHMS}\n")
-
-
-def edge_times(count):
-    return [PERIOD / 2 + k * PERIOD for k in range(count)]
-
-
-def pwl(level, changes):
-    """PWL text from a start LEVEL and (time, new level, edge) CHANGES."""
-    points = [(0.0, level)]
-    for moment, new, edge in sorted(changes):
-        points += [(moment, level), (moment + edge, new)]
-        level = new
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-
-
-def data_changes(vcm, center, signs, amplitude, sign_of_side):
-    """Start level and changes of one input, moving in the middle of CLK low."""
-    def level(k):
-        return vcm + sign_of_side * (center + signs[k] * amplitude) / 2
-    changes = [(k * PERIOD + PERIOD / 4 - DATA_EDGE / 2, level(k), DATA_EDGE)
-               for k in range(1, len(signs)) if signs[k] != signs[k - 1]]
-    return level(0), changes
-
-
-def header(corner):
-    return (f"* sa_slicer bench, {corner.name}\n"
-            f".include {corner.header}\n"
-            f".include {corner.netlist}\n")
-
-
-def timing_deck(corner, vcm, center):
-    stop = len(PATTERN) * PERIOD + PERIOD / 2
-    return (header(corner)
-            + f"VDD vdd 0 {corner.vdd}\n"
-            + clock_source(corner.vdd)
-            + f"VP inpx 0 PWL({pwl(*data_changes(vcm, center, PATTERN, SWING, +1))})\n"
-            + f"VN innx 0 PWL({pwl(*data_changes(vcm, center, PATTERN, SWING, -1))})\n"
-            + f"RP inpx inp {INPUT_OHMS}\nRN innx inn {INPUT_OHMS}\n"
-            + "XDUT inp inn ck q qb vdd 0 sa_slicer\n"
-            + f"CQ q 0 {LOAD_FF}f\nCQB qb 0 {LOAD_FF}f\n"
-            + f".tran 1p {stop:.6g} 0 {TIME_STEP:.6g}\n"
-            + ".control\nrun\n"
-            + "wrdata timing.dat v(ck) v(q) v(qb) i(vdd) i(vck) i(vn)\n"
-            + ".endc\n.end\n")
-
-
-def capacitance_changes(vcm, center, sign_of_side):
-    """Start level and changes of one input, with steps on INP alone."""
-    start, changes = data_changes(vcm, center, CAP_SIGNS, CAP_BASE, sign_of_side)
-    if sign_of_side > 0:
-        for k in CAP_STEPPED:
-            base = vcm + (center + CAP_SIGNS[k] * CAP_BASE) / 2
-            changes.append((k * PERIOD + 3 * PERIOD / 4, base + CAP_STEP, CAP_EDGE))
-            changes.append(((k + 1) * PERIOD + PERIOD / 4, base, CAP_EDGE))
-    return start, changes
-
-
-def capacitance_deck(corner, vcm, center):
-    stop = len(CAP_SIGNS) * PERIOD + PERIOD / 2
-    positive = pwl(*capacitance_changes(vcm, center, +1))
-    negative = pwl(*capacitance_changes(vcm, center, -1))
-    return (header(corner)
-            + f"VDD vdd 0 {corner.vdd}\n"
-            + clock_source(corner.vdd)
-            + f"VP inpx 0 PWL({positive})\n"
-            + f"VN innx 0 PWL({negative})\n"
-            + f"RP inpx inp {INPUT_OHMS}\nRN innx inn {INPUT_OHMS}\n"
-            + "XDUT inp inn ck q qb vdd 0 sa_slicer\n"
-            + f"CQ q 0 {LOAD_FF}f\nCQB qb 0 {LOAD_FF}f\n"
-            + f".tran 1p {stop:.6g} 0 1e-12\n"
-            + ".control\nrun\nwrdata capacitance.dat i(vp)\n.endc\n.end\n")
-
-
 def step_capacitance(time, current, step_time, step, window, period):
     """Charge that a step of STEP volts draws in WINDOW around STEP_TIME, over STEP.
 
@@ -294,73 +203,36 @@ def step_capacitance(time, current, step_time, step, window, period):
     return (stepped - baseline) / step
 
 
-def offset_deck(corner, vcm):
-    """Bisection inside one ngspice run, so that the sample's mismatch stays put."""
-    stop = 2 * PERIOD + PERIOD / 2 - 50e-12
-    preset_end = PERIOD + PERIOD / 4
-    return (header(corner)
-            + f"VDD vdd 0 {corner.vdd}\n"
-            + clock_source(corner.vdd)
-            + f"VTP inpa 0 DC {vcm}\n"
-            + f"VPRE inpx inpa PULSE({PRESET} 0 {preset_end:.6g} {DATA_EDGE:.6g} {DATA_EDGE:.6g} 10n 20n)\n"
-            + f"VTN innx 0 DC {vcm}\n"
-            + f"RP inpx inp {INPUT_OHMS}\nRN innx inn {INPUT_OHMS}\n"
-            + "XDUT inp inn ck q qb vdd 0 sa_slicer\n"
-            + f"CQ q 0 {LOAD_FF}f\nCQB qb 0 {LOAD_FF}f\n"
-            + f".tran 1p {stop:.6g} 0 {TIME_STEP:.6g}\n"
-            + ".control\n"
-            # Vectors made after a tran live in its plot, so each result is carried
-            # back to the const plot through a string variable before it is tested.
-            + f"foreach preset {PRESET} {-PRESET}\n"
-            + f"  alter @VPRE[pulse] = [ $preset 0 {preset_end:.6g} {DATA_EDGE:.6g} {DATA_EDGE:.6g} 10n 20n ]\n"
-            + f"  let low = {-SEARCH_RANGE}\n"
-            + f"  let high = {SEARCH_RANGE}\n"
-            + "  let step = 0\n"
-            + f"  while step < {SEARCH_STEPS + 2}\n"
-            + "    if step = 0\n      let x = low\n    else\n"
-            + "      if step = 1\n        let x = high\n      else\n"
-            + "        let x = (low + high) / 2\n      end\n    end\n"
-            + f"    let vpos = {vcm} + x / 2\n"
-            + f"    let vneg = {vcm} - x / 2\n"
-            + "    alter VTP dc = $&vpos\n"
-            + "    alter VTN dc = $&vneg\n"
-            + f"    tran 1p {stop:.6g} 0 {TIME_STEP:.6g}\n"
-            + "    let qend = v(q)[length(v(q)) - 1]\n"
-            + "    let qbend = v(qb)[length(v(qb)) - 1]\n"
-            + "    set qtext = $&qend\n    set qbtext = $&qbend\n"
-            + "    setplot const\n"
-            + "    let qlast = $qtext\n    let qblast = $qbtext\n"
-            + "    echo trial $preset $&x $&qlast $&qblast\n"
-            + "    if step > 1\n"
-            + "      if qlast > qblast\n        let high = x\n      else\n        let low = x\n      end\n"
-            + "    end\n"
-            + "    destroy all\n"
-            + "    let step = step + 1\n"
-            + "  end\n"
-            + "end\n"
-            + ".endc\n.end\n")
+def edge_times(count):
+    return [PERIOD / 2 + k * PERIOD for k in range(count)]
+
+
+def deck_centre(log):
+    """Differential centre that the deck's timing runs used, from its log."""
+    found = re.findall(r"^timing centre\s+(\S+)\s*$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} 'timing centre' lines in the log, expected 1")
+    return float(found[0])
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def measure_timing(corner, vcm, center):
-    folder = corner.folder
-    ngspice.run(timing_deck(corner, vcm, center), "slicer_timing", folder)
+def measure_timing(folder, vdd):
     time, wave = ngspice.read_wrdata(folder / "timing.dat", ["ck", "q", "qb", "idd", "ick", "in"])
     edges = edge_times(len(PATTERN))
     flips = [(edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] != PATTERN[k - 1]]
-    flip_edges = [first_crossing(time, wave["ck"], corner.vdd / 2, "rise", t - PERIOD / 4, t + PERIOD / 4)
+    flip_edges = [first_crossing(time, wave["ck"], vdd / 2, "rise", t - PERIOD / 4, t + PERIOD / 4)
                   for t, _ in flips]
     flip_signs = [sign for _, sign in flips]
-    check_decisions(time, wave["q"], wave["qb"], corner.vdd,
+    check_decisions(time, wave["q"], wave["qb"], vdd,
                     [t + PERIOD - PERIOD / 20 for t in edges], PATTERN)
     repeats = [(edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] == PATTERN[k - 1]]
-    disturbance = glitch(time, wave["q"], wave["qb"], corner.vdd, [t for t, _ in repeats],
+    disturbance = glitch(time, wave["q"], wave["qb"], vdd, [t for t, _ in repeats],
                          [sign for _, sign in repeats], PERIOD - PERIOD / 20)
-    resolve = edge_delays(time, wave["q"], wave["qb"], corner.vdd, flip_edges, flip_signs)
-    hold = fall_delays(time, wave["q"], wave["qb"], corner.vdd, flip_edges, flip_signs, 0.9)
-    settle = fall_delays(time, wave["q"], wave["qb"], corner.vdd, flip_edges, flip_signs, 0.1)
+    resolve = edge_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs)
+    hold = fall_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs, 0.9)
+    settle = fall_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs, 0.1)
     valid = [max(rise, fall) for rise, fall in zip(resolve, settle)]
     supply = -charge(time, wave["idd"], *SUPPLY_WINDOW) / (SUPPLY_WINDOW[1] - SUPPLY_WINDOW[0])
     clock_charges = [-charge(time, wave["ick"], t - PERIOD / 4, t + PERIOD / 4) for t in flip_edges]
@@ -371,14 +243,12 @@ def measure_timing(corner, vcm, center):
         "hold_ps": 1e12 * min(hold),
         "glitch_mv": 1e3 * disturbance,
         "supply_ua": 1e6 * supply,
-        "clock_ff": 1e15 * float(np.mean(clock_charges)) / corner.vdd,
+        "clock_ff": 1e15 * float(np.mean(clock_charges)) / vdd,
         "kickback_fc": 1e15 * max(kickback),
     }
 
 
-def measure_capacitance(corner, vcm, center):
-    folder = corner.folder
-    ngspice.run(capacitance_deck(corner, vcm, center), "slicer_capacitance", folder)
+def measure_capacitance(folder):
     time, wave = ngspice.read_wrdata(folder / "capacitance.dat", ["ip"])
     drawn = -wave["ip"]
     values = []
@@ -390,9 +260,8 @@ def measure_capacitance(corner, vcm, center):
     return {"input_ff": 1e15 * max(values)}
 
 
-def measure_offset(corner, vcm):
-    log = ngspice.run(offset_deck(corner, vcm), "slicer_offset", corner.folder)
-    trials = parse_trials(log, corner.vdd)
+def measure_offset(log, vdd):
+    trials = parse_trials(log, vdd)
     resolution = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS * 1.001
     if sorted(trials) != sorted([PRESET, -PRESET]):
         raise SimulationError(f"offset trials for presets {sorted(trials)}")
@@ -411,15 +280,25 @@ def measure_offset(corner, vcm):
 
 def main():
     try:
-        corner = ngspice.corner_from_environment()
-        vcm = round(VREF_RATIO * corner.vddq, 6)
-        figures = measure_offset(corner, vcm)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+        vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
+        if not os.environ.get("SIGNOFF_DIR") or not vdd > 0:
+            raise SimulationError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        log_path = folder / "run.log"
+        if not log_path.exists():
+            raise SimulationError(f"{log_path} was not written")
+        log = log_path.read_text()
+        figures = measure_offset(log, vdd)
 
-        # A mismatch sample is judged on 20 mV beyond its own trip point
-        figures.update(measure_timing(corner, vcm, 1e-3 * figures["offset_mv"]))
-        figures.update(measure_capacitance(corner, vcm, 1e-3 * figures["offset_mv"]))
+        # the deck centres its timing runs on the offset that it found itself
+        centre = deck_centre(log)
+        if abs(centre - 1e-3 * figures["offset_mv"]) > 1e-6:
+            raise ValueError(f"deck centred on {1e3 * centre:.4g} mV, trials give "
+                             f"{figures['offset_mv']:.4g} mV")
+        figures.update(measure_timing(folder, vdd))
+        figures.update(measure_capacitance(folder))
     except (SimulationError, ValueError) as error:
-        print(f"slicer bench failed: {error}", file=sys.stderr)
+        print(f"slicer post failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
