@@ -348,6 +348,21 @@ block and kept in the order they were met.
    * - The opening delay reached 521 ps at slow.
      - The wider second stage loaded the rising path.
      - A 400 uA second-stage tail and the return mirror at 2/0.3 um: 453 ps.
+   * - In the single strobe deck a separate trip-point run cost 35 CPU
+       seconds at typical, against 1.8 s in its own deck before.
+     - The idle strobe path (pads, lines, package) was solved at every step
+       of the 430 ns ramp.
+     - The ramps run on the search fixture's receiver during the strobe
+       path's 1021 ns run, which costs little more.
+   * - Read on that receiver through its 40 ohm sources, the designed offset
+       came out 2 to 3 mV above the former deck's, and at fast the falling
+       trip could not be read ("time is not monotonic").
+     - The receiver's inputs draw current, so 40 ohm shifts the trip, and
+       its kickback at the trip bent the differential read at its pins.
+     - During the ramps the sources drive it through 1 ohm (1 mohm made the
+       run 40 s longer), and the differential is read at the sources: 0.7 mV
+       below the former figures at every corner, the output now loaded by
+       the gate.
    * - The DC offset sweep could not read the receiver.
      - With hysteresis the sweep jumps between the two branches.
      - Two slow transient ramps, one for each trip point.
