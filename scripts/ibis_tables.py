@@ -11,8 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import pad_bench  # noqa: E402
-from duffel import ibis, ngspice, stimulus, trim  # noqa: E402
+from duffel import ibis, ngspice, pad_capacitance as pad_cap, stimulus, trim  # noqa: E402
 from duffel.ngspice import SimulationError  # noqa: E402
 
 TABLES = "ibis_tables.json"
@@ -48,10 +47,10 @@ def die(name, din, oe, segments, pad, receivers=True):
     lines = [f"XDRV{name} {din} {oe} {enables} {pad} vddq vdd 0 dq_drv",
              f"XPAD{name} {pad} out{name} {legs} vddq 0 dq_pad"]
     if receivers:
-        lines.append(f"Cw_out{name} out{name} 0 {pad_bench.WIRE_FF}f")
+        lines.append(f"Cw_out{name} out{name} 0 {pad_cap.WIRE_FF}f")
         lines.append(f"XREF{name} vref{name} vddq 0 vref_gen")
         lines += [f"XS{name}{k} out{name} vref{name} 0 q{name}{k} qb{name}{k} vdd 0 sa_slicer"
-                  for k in range(pad_bench.SLICERS)]
+                  for k in range(pad_cap.SLICERS)]
     return "\n".join(lines) + "\n"
 
 
@@ -120,13 +119,13 @@ def record_waveforms(corner, segments):
 def pad_capacitance(corner):
     """Pad node with the driver (OE low), ODT off and the four slicers, the
     mean of the two static clock levels, since the slicers clock at 1 GHz."""
-    log = ngspice.run(pad_bench.capacitance_deck(corner, 0), "ibis_cap", corner.folder)
+    log = ngspice.run(pad_cap.capacitance_deck(corner, 0), "ibis_cap", corner.folder)
     values = []
     for level in ("low", "high"):
         names = [f"pad_{part}_{level}" for part in ("ire", "iim", "vre", "vim")]
         found = ngspice.measures(log, names)
-        values.append(pad_bench.capacitance_from_admittance(
-            pad_bench.FREQUENCY, complex(found[names[0]], found[names[1]]),
+        values.append(pad_cap.capacitance_from_admittance(
+            pad_cap.FREQUENCY, complex(found[names[0]], found[names[1]]),
             complex(found[names[2]], found[names[3]])))
     return float(np.mean(values))
 
