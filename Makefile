@@ -140,3 +140,16 @@ search-offset:
 	from duffel import model_run, lock_measure; \
 	worst, median, failed, starts = lock_measure.lock_figures(model_run.run_starts('model/ideal_params.txt', 'run', 200)); \
 	print(f'search offset of 8 codes: lock_wclk = {worst}, median = {median}, failed_starts = {failed} of {starts}')"
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+.PHONY: flow ser4-timing
+
+# Runs the stock OpenROAD flow in build/flow and rewrites flow/tx_output_delay.txt.
+flow:
+	$(PYTHON) flow/flow.py --update
+
+ser4-timing:
+	@set -e; for corner in typical slow fast; do \
+	    $(SIGNOFF) sim signoff/duffel.toml ser4_timing --corner $$corner --out build/ser4_timing/$$corner; done

@@ -776,3 +776,74 @@ block and kept in the order they were met.
        typical and slow figures moved by at most 0.2 mV, 0.001 UI and 0.3 ps
        against the run before. The script's ngspice time-out is back to 60
        minutes and the lane benches' to 75.
+
+12 Logic flow
+==============
+
+The logic runs through the stock OpenROAD flow on sky130hd (flow/flow.py),
+repaired at ss_n40C_1v60 and ff_n40C_1v95 and timed after routing at
+ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. The slowest
+library sets the pace: at ss_n40C_1v60 a dfxtp_1 needs 0.36 ns of setup for
+a falling input, a mux2 takes 0.74 ns from its select and an or3_1 1.0 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - 22 met3 spacing violations at the die's right edge that detailed
+       routing could not clear, each between a pin and VSS.
+     - With the default core margin of 1 um the last met4 strap's via stack
+       sat within met3 spacing of the pins on the die edge.
+     - A core margin of 4 um (CORE_MARGIN).
+   * - CODE_DATA and CODE_EDGE missed their 1.6 ns bound by 1.5 ns at
+       ss_n40C_1v60.
+     - The bound counted from the WCLK port, and the WCLK tree alone takes
+       1.4 ns there. The settle time in rx_capture counts from the edge that
+       moves the code and its epoch, which share one tree.
+     - The bound counts from the registers' clock pins
+       (-ignore_clock_latency).
+   * - The word register into tx_gearbox's shift registers missed by 0.74 ns
+       at ss_n40C_1v60.
+     - It was timed as a one-cycle path of 2 ns, and the WCLK tree (1.4 ns,
+       three levels over 511 registers) arrives 0.8 ns after the TCLK tree
+       (0.6 ns). The shift registers take the word only three TCLK cycles
+       after the WCLK edge.
+     - A three-cycle path in the constraints, with the hold check on the
+       launching edge.
+   * - REG_RDATA missed by 1.5 ns with 40 % of the word clock for the
+       controller on each side.
+     - The read multiplexer decodes REG_ADDR without a register and takes
+       about 4 ns at ss_n40C_1v60.
+     - A controller budget of 30 % each way, which leaves 6.4 ns.
+   * - tx_gearbox's shift registers missed by 0.56 ns at ss_n40C_1v60 after
+       routing (the first estimate without placement had missed by 0.29 ns).
+     - One load flop drove the selects of 56 multiplexers through two
+       buffers (0.53 ns), and the select-to-output arc of mux2 is 0.74 ns.
+     - Four copies of the load flop, one for each pair of nibble columns, and
+       the word ORed into the shift register: by the time of a load seven
+       shifts have filled every nibble above the output with zeros.
+       Synthesis merges equal registers, so each copy takes its samples from
+       a different pair of samplers.
+   * - The toggle that marks the word boundary missed by 0.05 ns into TCLK
+       at ss_n40C_1v60, and by 0.3 ns once a complement copy came from a
+       set flop (clock-to-output 1.31 ns).
+     - The same 0.8 ns between the two trees on a true one-cycle path, with
+       the 0.36 ns setup of a falling input.
+     - A second toggle, word_toggle_n, follows the first one word late, so
+       one of the two rises at every WCLK edge, and the boundary is taken
+       from rising samples only. A falling sample may then arrive a cycle
+       late (a two-cycle path for falling inputs to the samplers), and the
+       rising one meets the shorter setup of a rising input.
+   * - tx_oe and tx_dqs_oe missed by 0.29 ns at ss_n40C_1v60.
+     - Each was an OR of three flops, 1.0 ns in or3_1.
+     - The enables of the last two cycles are held in one register, so each
+       output enable is an OR of two flops.
+
+The reworked tx_gearbox keeps its outputs cycle for cycle. The unit test
+tests/test_tx_gearbox.py runs it in Icarus beside the previous version
+(tests/cases/tx_gearbox_reference.sv) over 5,945 TCLK cycles of random words
+and two resets and finds no difference, and the logic bench passed with 0
+failures of 19 cases after each change.

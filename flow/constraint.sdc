@@ -76,6 +76,12 @@ set shift_registers [get_cells {u_tx_gearbox.*_shift*}]
 set_multicycle_path 3 -setup -from $word_registers -to $shift_registers
 set_multicycle_path 2 -hold  -from $word_registers -to $shift_registers
 
+# The word boundary is taken from rising samples of word_toggle and
+# word_toggle_n only, so a falling sample may arrive one TCLK cycle late.
+set toggle_samplers [get_pins {u_tx_gearbox.toggle_seen*/D}]
+set_multicycle_path 2 -setup -fall_to $toggle_samplers
+set_multicycle_path 1 -hold  -fall_to $toggle_samplers
+
 # ----------------------------------------------------------------------------
 # Controller registers
 # ----------------------------------------------------------------------------

@@ -32,6 +32,7 @@ module tx_gearbox (
     logic [7:0]  word_data_enable;
     logic [7:0]  word_strobe_enable;
     logic        word_toggle;
+    logic        word_toggle_n;
 
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) begin
@@ -40,8 +41,10 @@ module tx_gearbox (
             word_data_enable   <= 8'd0;
             word_strobe_enable <= 8'd0;
             word_toggle        <= 1'b0;
+            word_toggle_n      <= 1'b0;
         end else begin
             word_toggle        <= !word_toggle;
+            word_toggle_n      <= word_toggle;
             word_data          <= (slot == SlotData) ? slot_data : 32'd0;
             word_strobe        <= (slot == SlotData) ? 8'hFF : 8'h00;
             word_data_enable   <= (slot == SlotData) ? 8'hFF : 8'h00;
@@ -57,60 +60,93 @@ module tx_gearbox (
     // ------------------------------------------------------------------------
     // Word boundary on TCLK
     // ------------------------------------------------------------------------
-    // TCLK and WCLK come from one reference and rise together, so the toggle
-    // and the word register are sampled as synchronous one-cycle paths. The
-    // load strobe is itself a flop, so the shift register selects carry no
-    // logic in front of their fanout, and it loads three TCLK cycles after
-    // the WCLK edge. It needs no reset because its inputs are held low in
-    // reset.
-    logic toggle_seen;
-    logic toggle_last;
-    logic load;
+    // TCLK and WCLK come from one reference and rise together, so the word
+    // boundary is sampled as a synchronous one-cycle path. The load strobe is
+    // a flop that rises two TCLK cycles after the WCLK edge, and the shift
+    // registers take the word on the third. The word register is taken only
+    // then, a three-cycle path in the constraints.
+    //
+    // word_toggle_n follows word_toggle one word late, so from the first word
+    // after reset exactly one of the two rises at every WCLK edge. Only rising
+    // samples are used: a falling sample may land a cycle late without a
+    // false load, which gives the crossing the flop's shorter setup for a
+    // rising input.
+    //
+    // At 500 MHz one load flop cannot reach all 56 shift register flops, so
+    // there are four copies, one for each pair of nibble columns. Synthesis
+    // merges registers with equal inputs, so each copy takes its two rising
+    // samples from a different pair of the four samplers, two of them with a
+    // reset and two without.
+    //
+    // The samplers without reset and the loads settle within two TCLK cycles
+    // of reset, as the toggles are held low; a load in those cycles takes the
+    // word register's reset zeros.
+    logic [1:0] toggle_seen;
+    logic [1:0] toggle_last;
+    logic [1:0] toggle_seen_reset;
+    logic [1:0] toggle_last_reset;
+    logic [3:0] toggle_rise;
+    logic [3:0] load;
+
+    always_ff @(posedge tclk) begin
+        toggle_seen <= {word_toggle_n, word_toggle};
+        toggle_last <= toggle_seen;
+    end
 
     always_ff @(posedge tclk or negedge rst_t_n) begin
         if (!rst_t_n) begin
-            toggle_seen <= 1'b0;
-            toggle_last <= 1'b0;
+            toggle_seen_reset <= 2'd0;
+            toggle_last_reset <= 2'd0;
         end else begin
-            toggle_seen <= word_toggle;
-            toggle_last <= toggle_seen;
+            toggle_seen_reset <= {word_toggle_n, word_toggle};
+            toggle_last_reset <= toggle_seen_reset;
         end
     end
 
-    always_ff @(posedge tclk)
-        load <= toggle_seen ^ toggle_last;
+    assign toggle_rise = {toggle_seen_reset & ~toggle_last_reset, toggle_seen & ~toggle_last};
+
+    always_ff @(posedge tclk) begin
+        load[0] <= toggle_rise[0] | toggle_rise[1];
+        load[1] <= toggle_rise[2] | toggle_rise[3];
+        load[2] <= toggle_rise[0] | toggle_rise[3];
+        load[3] <= toggle_rise[2] | toggle_rise[1];
+    end
 
     // ------------------------------------------------------------------------
     // Shift registers
     // ------------------------------------------------------------------------
+    // A load comes eight TCLK cycles after the one before, so by then seven
+    // shifts have filled every nibble above the output with zeros, and the
+    // word can be ORed in. This keeps a multiplexer's select, and its long
+    // select-to-output arc, off the 500 MHz paths.
     logic [31:0] data_shift;
     logic [7:0]  strobe_shift;
     logic [7:0]  data_enable_shift;
     logic [7:0]  strobe_enable_shift;
+    logic [31:0] data_load;
+    logic [7:0]  column_load;
+
+    assign column_load = {{2{load[3]}}, {2{load[2]}}, {2{load[1]}}, {2{load[0]}}};
+
+    always_comb
+        for (int bit_index = 0; bit_index < 32; bit_index++)
+            data_load[bit_index] = column_load[bit_index / 4];
 
     // The data and strobe registers have no reset, which keeps the slower
-    // reset flops off the 500 MHz paths. Load stays low in reset and zeros
-    // shift in from the top, so eight TCLK cycles of reset clear them.
+    // reset flops off the 500 MHz paths. In reset they load or shift in
+    // zeros, so eight TCLK cycles of reset clear them.
     always_ff @(posedge tclk) begin
-        if (load) begin
-            data_shift   <= word_data;
-            strobe_shift <= word_strobe;
-        end else begin
-            data_shift   <= {4'd0, data_shift[31:4]};
-            strobe_shift <= {1'b0, strobe_shift[7:1]};
-        end
+        data_shift   <= {4'd0, data_shift[31:4]} | (word_data & data_load);
+        strobe_shift <= {1'b0, strobe_shift[7:1]} | (word_strobe & column_load);
     end
 
     always_ff @(posedge tclk or negedge rst_t_n) begin
         if (!rst_t_n) begin
             data_enable_shift   <= 8'd0;
             strobe_enable_shift <= 8'd0;
-        end else if (load) begin
-            data_enable_shift   <= word_data_enable;
-            strobe_enable_shift <= word_strobe_enable;
         end else begin
-            data_enable_shift   <= {1'b0, data_enable_shift[7:1]};
-            strobe_enable_shift <= {1'b0, strobe_enable_shift[7:1]};
+            data_enable_shift   <= {1'b0, data_enable_shift[7:1]} | (word_data_enable & column_load);
+            strobe_enable_shift <= {1'b0, strobe_enable_shift[7:1]} | (word_strobe_enable & column_load);
         end
     end
 
@@ -123,20 +159,28 @@ module tx_gearbox (
     // ser4 puts a nibble on the pad 4 to 6.5 ns after its launch, while an
     // enable reaches the driver legs within 1.2 ns. Each enable therefore
     // covers the second to fourth TCLK cycles after its nibble's launch.
-    logic [1:0] data_enable_delay;
-    logic [1:0] strobe_enable_delay;
+    // The enable of the last two cycles is kept in one register, so each
+    // output enable is an OR of two flops.
+    logic data_enable_last;
+    logic data_enable_recent;
+    logic strobe_enable_last;
+    logic strobe_enable_recent;
 
     always_ff @(posedge tclk or negedge rst_t_n) begin
         if (!rst_t_n) begin
-            data_enable_delay   <= 2'd0;
-            strobe_enable_delay <= 2'd0;
-            tx_oe               <= 1'b0;
-            tx_dqs_oe           <= 1'b0;
+            data_enable_last     <= 1'b0;
+            data_enable_recent   <= 1'b0;
+            strobe_enable_last   <= 1'b0;
+            strobe_enable_recent <= 1'b0;
+            tx_oe                <= 1'b0;
+            tx_dqs_oe            <= 1'b0;
         end else begin
-            data_enable_delay   <= {data_enable_delay[0], data_enable_shift[0]};
-            strobe_enable_delay <= {strobe_enable_delay[0], strobe_enable_shift[0]};
-            tx_oe               <= data_enable_shift[0] | (|data_enable_delay);
-            tx_dqs_oe           <= strobe_enable_shift[0] | (|strobe_enable_delay);
+            data_enable_last     <= data_enable_shift[0];
+            data_enable_recent   <= data_enable_shift[0] | data_enable_last;
+            strobe_enable_last   <= strobe_enable_shift[0];
+            strobe_enable_recent <= strobe_enable_shift[0] | strobe_enable_last;
+            tx_oe                <= data_enable_shift[0] | data_enable_recent;
+            tx_dqs_oe            <= strobe_enable_shift[0] | strobe_enable_recent;
         end
     end
 

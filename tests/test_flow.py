@@ -114,34 +114,36 @@ def test_drift_needs_equal_rows():
 # ----------------------------------------------------------------------------
 # Flow reports
 # ----------------------------------------------------------------------------
-def reports(tmp_path, drc, antennas):
+def reports(tmp_path, drc, route_log):
     (tmp_path / "5_route_drc.rpt").write_text(drc)
-    (tmp_path / "drt_antennas.log").write_text(antennas)
+    (tmp_path / "5_2_route.log").write_text(route_log)
     return tmp_path
 
 
 def test_route_violations_counted(tmp_path):
     drc = ("violation type: Short\n  srcs: net1 net2\n"
            "violation type: Metal Spacing\n  srcs: net3\n")
-    folder = reports(tmp_path, drc, "[INFO ANT-0002] Found 3 net violations.\n")
-    assert flow.route_violations(folder) == (2, 3)
+    log = ("[INFO ANT-0002] Found 5 net violations.\n[INFO ANT-0001] Found 7 pin violations.\n"
+           "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 4 pin violations.\n")
+    folder = reports(tmp_path, drc, log)
+    assert flow.route_violations(folder, folder) == (2, 3)
 
 
 def test_clean_route(tmp_path):
     folder = reports(tmp_path, "", "[INFO ANT-0002] Found 0 net violations.\n")
-    assert flow.route_violations(folder) == (0, 0)
+    assert flow.route_violations(folder, folder) == (0, 0)
 
 
 def test_missing_report(tmp_path):
-    (tmp_path / "drt_antennas.log").write_text("Found 0 net violations.\n")
+    (tmp_path / "5_2_route.log").write_text("[INFO ANT-0002] Found 0 net violations.\n")
     with pytest.raises(flow.FlowError, match="no report"):
-        flow.route_violations(tmp_path)
+        flow.route_violations(tmp_path, tmp_path)
 
 
-def test_unparsed_antenna_report(tmp_path):
-    folder = reports(tmp_path, "", "antenna check done\n")
-    with pytest.raises(flow.FlowError, match="antenna summaries"):
-        flow.route_violations(folder)
+def test_no_antenna_check(tmp_path):
+    folder = reports(tmp_path, "", "detailed routing done\n")
+    with pytest.raises(flow.FlowError, match="no antenna check"):
+        flow.route_violations(folder, folder)
 
 
 def test_derate_is_the_smaller_side(tmp_path):
