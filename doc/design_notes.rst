@@ -786,6 +786,15 @@ ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. The slowest
 library sets the pace: at ss_n40C_1v60 a dfxtp_1 needs 0.36 ns of setup for
 a falling input, a mux2 takes 0.74 ns from its select and an or3_1 1.0 ns.
 
+The port budgets come from the neighbouring blocks. The demux outputs change
+at least 2.038 ns before an RCLK rise and 1.603 ns after it (bench demux,
+schematic, typical and slow), and each side is shrunk by 0.70 ns to the
+2.25 ns window that div4 guarantees. ser4's input register takes data that
+change up to 26.1 ps after the TCLK edge and needs them held 115.8 ps after
+it (bench ser4_timing, schematic, worst of the three corners, `make
+ser4-timing`), and each side gets 150 ps more for clock-to-output push-out
+and the TCLK wire.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
