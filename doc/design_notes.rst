@@ -791,8 +791,8 @@ at least 2.038 ns before an RCLK rise and 1.603 ns after it (bench demux,
 schematic, typical and slow), and each side is shrunk by 0.70 ns to the
 2.25 ns window that div4 guarantees. ser4's input register takes data that
 change up to 26.1 ps after the TCLK edge and needs them held 115.8 ps after
-it (bench ser4_timing, schematic, worst of the three corners, `make
-ser4-timing`), and each side gets 150 ps more for clock-to-output push-out
+it (bench ser4_timing, schematic, worst of the three corners,
+``make ser4-timing``), and each side gets 150 ps more for clock-to-output push-out
 and the TCLK wire.
 
 .. list-table::
