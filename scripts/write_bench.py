@@ -135,18 +135,10 @@ def clock_sources(corner, stop):
 
 
 def delays(corner):
-    """Worst clock-to-output of each gearbox output at CORNER, in seconds.
-
-    A table without a strobe_b group gives DQS# the strobe group's delay.
-    """
+    """Worst clock-to-output of each gearbox output at CORNER, in seconds."""
     found = {}
     for output, group in GROUPS.items():
-        try:
-            latest, _ = tx_delay.clock_to_output(corner.name, group)
-        except (LookupError, ValueError):
-            if group != "strobe_b":
-                raise
-            latest, _ = tx_delay.clock_to_output(corner.name, "strobe")
+        latest, _ = tx_delay.output_delay(corner.name, group)
         found[output] = latest * 1e-9
     return found
 

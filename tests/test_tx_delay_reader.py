@@ -18,15 +18,15 @@ TABLE = ROOT / "tests" / "cases" / "tx_output_delay_sample.txt"
 # Delay table
 # ----------------------------------------------------------------------------
 def test_delay_table_known_answer():
-    assert tx_delay.clock_to_output("typical", "data", TABLE) == (0.311, 0.152)
-    assert tx_delay.clock_to_output("slow", "strobe_b", TABLE) == (0.690, 0.341)
+    assert tx_delay.output_delay("typical", "data", TABLE) == (0.311, 0.152)
+    assert tx_delay.output_delay("slow", "strobe_b", TABLE) == (0.690, 0.341)
 
 
 def test_delay_table_missing_row_or_file(tmp_path):
-    with pytest.raises(tx_delay.TxDelayError):
-        tx_delay.clock_to_output("fast", "data", TABLE)
-    with pytest.raises(tx_delay.TxDelayError):
-        tx_delay.clock_to_output("typical", "data", tmp_path / "missing.txt")
+    with pytest.raises(tx_delay.TableError):
+        tx_delay.output_delay("fast", "data", TABLE)
+    with pytest.raises(tx_delay.TableError):
+        tx_delay.output_delay("typical", "data", tmp_path / "missing.txt")
 
 
 @pytest.mark.parametrize("change", [
@@ -43,5 +43,5 @@ def test_delay_table_refuses_garbled_text(tmp_path, change):
     assert old in text
     path = tmp_path / "table.txt"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(tx_delay.TxDelayError):
+    with pytest.raises(tx_delay.TableError):
         tx_delay.read_table(path)

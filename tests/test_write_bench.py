@@ -84,19 +84,27 @@ def table_reader(corner_name, group):
 
 
 def test_delays_take_each_group_at_its_maximum(monkeypatch):
-    monkeypatch.setattr(tx_delay, "clock_to_output", table_reader)
+    monkeypatch.setattr(tx_delay, "output_delay", table_reader)
+    monkeypatch.setitem(DELAYS, ("typical", "strobe_b"), (0.307, 0.150))
     found = write_bench.delays(CORNER)
+    assert found["dqs_b"] == pytest.approx(0.307 * NS)
     assert found["data"] == pytest.approx(0.311 * NS)
     assert found["dqs"] == pytest.approx(0.305 * NS)
-    assert found["dqs_b"] == pytest.approx(0.305 * NS)     # no strobe_b row at typical
     assert found["oe"] == pytest.approx(0.298 * NS)
     assert found["dqs_oe"] == pytest.approx(0.300 * NS)
     slow = dataclasses.replace(CORNER, name="slow")
     assert write_bench.delays(slow)["dqs_b"] == pytest.approx(0.690 * NS)
+    assert write_bench.delays(slow)["dqs"] == pytest.approx(0.688 * NS)
+
+
+def test_missing_complement_group_fails(monkeypatch):
+    monkeypatch.setattr(tx_delay, "output_delay", table_reader)
+    with pytest.raises(LookupError):
+        write_bench.delays(CORNER)     # no strobe_b row at typical
 
 
 def test_missing_corner_fails(monkeypatch):
-    monkeypatch.setattr(tx_delay, "clock_to_output", table_reader)
+    monkeypatch.setattr(tx_delay, "output_delay", table_reader)
     with pytest.raises(LookupError):
         write_bench.delays(dataclasses.replace(CORNER, name="fast"))
 

@@ -1,57 +1,102 @@
 # ============================================================================
-# tx_delay.py   TX clock-to-output delays from the flow's table
+# tx_delay.py   TCLK-to-output delay table of the write outputs
 # ============================================================================
+import math
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "flow" / "tx_output_delay.txt"
 
-HEADER = ["corner", "group", "max_ns", "min_ns"]
+HEADER  = ("corner", "group", "max_ns", "min_ns")
+CORNERS = ("typical", "slow", "fast")
+GROUPS  = ("data", "strobe", "strobe_b", "oe", "strobe_oe")
 
 
-class TxDelayError(ValueError):
+class TableError(ValueError):
     pass
 
 
-def read_table(path=None):
-    """{(corner, group): (max_ns, min_ns)} from the flow's delay table."""
-    path = Path(TABLE if path is None else path)
-    if not path.is_file():
-        raise TxDelayError(f"{path}: no TX output delay table; the OpenROAD flow writes it")
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+def parse(text, source="table"):
+    """{(corner, group): (max_ns, min_ns)} from the table's text."""
     rows = {}
-    header = None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
+    header_seen = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            if header_seen and stripped.startswith("#"):
+                raise TableError(f"{source}:{number}: comment after the header")
             continue
-        if header is None:
-            if words != HEADER:
-                raise TxDelayError(f"{path}:{number}: header {' '.join(words)!r}, "
-                                   f"expected {' '.join(HEADER)!r}")
-            header = words
+        fields = stripped.split()
+        if not header_seen:
+            if tuple(fields) != HEADER:
+                raise TableError(f"{source}:{number}: expected header '{' '.join(HEADER)}'")
+            header_seen = True
             continue
-        if len(words) != len(HEADER):
-            raise TxDelayError(f"{path}:{number}: {len(words)} fields, expected {len(HEADER)}")
-        corner, group = words[0], words[1]
+        if len(fields) != 4:
+            raise TableError(f"{source}:{number}: {len(fields)} fields, expected 4")
+        corner, group, late, early = fields
+        if corner not in CORNERS:
+            raise TableError(f"{source}:{number}: unknown corner '{corner}'")
+        if group not in GROUPS:
+            raise TableError(f"{source}:{number}: unknown group '{group}'")
         try:
-            late, early = float(words[2]), float(words[3])
-        except ValueError as error:
-            raise TxDelayError(f"{path}:{number}: delay is not a number") from error
-        if not (0 <= early <= late < 10):
-            raise TxDelayError(f"{path}:{number}: max {late} and min {early} ns are not "
-                               "an ordered pair of delays")
+            late, early = float(late), float(early)
+        except ValueError:
+            raise TableError(f"{source}:{number}: delays are not numbers") from None
+        if not (math.isfinite(late) and math.isfinite(early)):
+            raise TableError(f"{source}:{number}: delays are not finite")
+        if late < early:
+            raise TableError(f"{source}:{number}: max_ns {late} below min_ns {early}")
         if (corner, group) in rows:
-            raise TxDelayError(f"{path}:{number}: {corner} {group} given twice")
+            raise TableError(f"{source}:{number}: {corner} {group} given twice")
         rows[(corner, group)] = (late, early)
-    if header is None:
-        raise TxDelayError(f"{path}: no header line")
+    if not header_seen:
+        raise TableError(f"{source}: no header line")
+    if not rows:
+        raise TableError(f"{source}: no rows")
     return rows
 
 
-def clock_to_output(corner_name, group, path=None):
-    """(max_ns, min_ns) from the TCLK port's rising edge to the outputs of GROUP."""
-    path = TABLE if path is None else path
+def read_table(path=TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table")
+    return parse(path.read_text(), str(path))
+
+
+def output_delay(corner, group, path=TABLE):
+    """(max_ns, min_ns) from the TCLK port's rising edge to the GROUP outputs at CORNER."""
     rows = read_table(path)
-    if (corner_name, group) not in rows:
-        raise TxDelayError(f"{path}: no row for corner {corner_name!r}, group {group!r}")
-    return rows[(corner_name, group)]
+    if not any(key[0] == corner for key in rows):
+        raise TableError(f"{path}: no corner '{corner}'")
+    if (corner, group) not in rows:
+        raise TableError(f"{path}: no group '{group}' at corner '{corner}'")
+    return rows[(corner, group)]
+
+
+# ----------------------------------------------------------------------------
+# Writing and comparing
+# ----------------------------------------------------------------------------
+def format_table(rows, comments):
+    lines = [f"# {comment}" for comment in comments]
+    lines.append(f"{'corner':<9} {'group':<10} {'max_ns':>7} {'min_ns':>7}")
+    for corner in CORNERS:
+        for group in GROUPS:
+            if (corner, group) in rows:
+                late, early = rows[(corner, group)]
+                lines.append(f"{corner:<9} {group:<10} {late:7.3f} {early:7.3f}")
+    text = "\n".join(lines) + "\n"
+    parse(text)
+    return text
+
+
+def drift_ns(fresh, committed):
+    """Largest difference between two tables, which must hold the same rows."""
+    if set(fresh) != set(committed):
+        missing = sorted(set(fresh) ^ set(committed))
+        raise TableError("tables hold different rows: "
+                         + ", ".join(f"{corner} {group}" for corner, group in missing))
+    return max(max(abs(a - b) for a, b in zip(fresh[key], committed[key])) for key in fresh)
