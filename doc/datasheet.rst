@@ -79,16 +79,15 @@ table lists the blocks.
      - 200 fF ESD diodes and a five-leg thermometer ODT to VDDQ, Hi-Z with
        every leg off
    * - vref_gen
-     - res_high_po divider at 0.7 VDDQ with MIM decoupling split 7 to 3
-       between VDDQ and VSS
+     - res_high_po divider at 0.7 VDDQ with ten MIM decoupling units, three
+       to VDDQ and seven to VSS
    * - sa_slicer
      - StrongARM comparator with NMOS inputs and a NAND SR latch
    * - pi6
      - quadrant select and 16-unit current interpolation, taking a new code
        only when two successive output edges see it
    * - clk_buf
-     - CML to CMOS converter and inverter chain, equal loads on all four
-       slicer clocks
+     - CML to CMOS converter and inverter chain
    * - demux4
      - four static master-slave flops and a parallel register loaded on its
        own clock
@@ -322,9 +321,9 @@ which are part of the conditions.
      - Ω
 
 Every figure in section 6 is given at the three corners of the following
-table. The short block benches also run at slow transistors at −40 °C and at
-fast transistors at 125 °C and 1.71 V. The crossed cases outside CI and
-their results are given in duffel-phase crossed corners.
+table. The crossed cases (slow transistors at −40 °C, fast transistors at
+125 °C and 1.71 V, passives opposite, VDD and VDDQ at opposite ends) run
+outside CI, and their results are given in duffel-phase crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -572,8 +571,7 @@ mismatch are left out. The following table gives the opening at 1e-12.
 =================================
 
 A write of TRAIN with READ_EN drops GATE_EN for two words and arms the gate.
-The controller issues the training read at least three words after the
-request. The first DQS rise after the preamble asserts GATE_OPEN, and the
+The first DQS rise after the preamble asserts GATE_OPEN, and the
 logic takes its synchronised rising edge as the gate opening. The search
 keeps code bit 5, because codes c and c + 32 both centre an eye, and resolves
 bits 4 to 0 in five steps. Each step sets one bit, waits for the first word
@@ -584,16 +582,16 @@ error-free PRBS-7 words with the code within ±2 of the result, declares
 lock (STATUS.LOCKED, LOCK_TIME) and enters TRACK, where the loop filter
 runs. No lock within 64 word clocks ends in FAIL. Between bursts HOLD
 freezes the code and the integral path, and the next gate opening resumes
-TRACK with no search. During training the logic also finds the bit offset
-of the burst in its word from the known pattern and applies it to every
-later read word.
+TRACK with no search.
 
 Lock time is the first word clock after the gate opening from which the code
 stays within ±2 codes (modulo 32) of the ideal eye-centre code of the model's
 own eye. LOCK_TIME counts WCLK edges from the first edge that samples
 GATE_OPEN high up to and including the edge that declares lock. Both are
-taken over 200 starts, each with its own data phase over one turn, starting
-code, WCLK phase, div4 phase and gap before the preamble. A start that fails
+taken over 200 starts, each with its own data phase over one turn and its
+own starting code. Every start releases reset on the same word-clock phase.
+The lock time does not yet take the later of the code trace and LOCK_TIME,
+so the table gives both. A start that fails
 or times out counts as the whole run of 72 word clocks. The following table
 gives the lock figures.
 

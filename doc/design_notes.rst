@@ -420,6 +420,18 @@ block and kept in the order they were met.
        with the eye within 5 mV and 0.002 UI and the strobe margin within
        1.3 ps of the run without them. No idle word between the two burst
        groups: 126 ns, 8 to 9 CPU minutes a corner.
+   * - With the routed logic's clock-to-output delays, the DQ pad was driven
+       only 379 ps before the first bit of a burst at slow, under the own
+       row's one UI (500 ps), while typical and fast kept 1270 and 1538 ps.
+     - At ss_n40C_1v60 TX_OE leaves the logic 0.16 ns after TX_DATA. The
+       data wait for ser4's input register on the next TCLK edge whatever
+       their delay, while the enable reaches the driver legs as soon as it
+       leaves, so its lead shrank by the whole growth of its delay (1.14 ns
+       against the earlier estimate of 0.62 ns).
+     - tx_gearbox enables DQ from the preamble's last nibble, as it does the
+       strobe, so DQ is driven low for one nibble before the burst: 2377 ps
+       of lead at slow and 3265 ps at typical, with every row of the write
+       bench still met.
 
 DQS# has its own ser4 on the 90 degree clock, fed the complement nibble
 TX_DQS_B from its own register in tx_gearbox, rather than a complementary

@@ -48,7 +48,16 @@ module tx_gearbox (
             word_toggle_n      <= word_toggle;
             word_data          <= (slot == SlotData) ? slot_data : 32'd0;
             word_strobe        <= (slot == SlotData) ? 8'hFF : 8'h00;
-            word_data_enable   <= (slot == SlotData) ? 8'hFF : 8'h00;
+            // DQ is driven low through the preamble's last nibble with the
+            // strobe, because at ss_n40C_1v60 the enable leaves the logic
+            // 0.16 ns after the data and its lead before the first bit fell
+            // under one UI.
+            case (slot)
+                SlotNone:     word_data_enable <= 8'h00;
+                SlotPreamble: word_data_enable <= 8'h80;
+                SlotData:     word_data_enable <= 8'hFF;
+                SlotPost:     word_data_enable <= 8'h00;
+            endcase
             case (slot)
                 SlotNone:     word_strobe_enable <= 8'h00;
                 SlotPreamble: word_strobe_enable <= 8'h80;

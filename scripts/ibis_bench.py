@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ibis_tables  # noqa: E402
-import write_bench  # noqa: E402
-from duffel import ibis, ngspice, stimulus, trim  # noqa: E402
+from duffel import ibis, ngspice, prbs_eye, stimulus, trim  # noqa: E402
 from duffel.ibis import IbisError  # noqa: E402
 from duffel.ngspice import SimulationError  # noqa: E402
 
@@ -120,7 +119,7 @@ def edge_coefficients(buffer):
 # Decks
 # ----------------------------------------------------------------------------
 def edge_times(count):
-    return FIRST_EDGE + write_bench.UI * np.arange(count)
+    return FIRST_EDGE + prbs_eye.UI * np.arange(count)
 
 
 def spice_pwl(voltages, currents):
@@ -165,7 +164,7 @@ def ibis_deck(corner, buffer, bits, stop):
 
 
 def transistor_deck(corner, segments, bits, stop):
-    din = stimulus.nrz_source("VDIN", "din_source", 0, bits, write_bench.UI, ibis.DATA_EDGE,
+    din = stimulus.nrz_source("VDIN", "din_source", 0, bits, prbs_eye.UI, ibis.DATA_EDGE,
                               0.0, corner.vdd, delay=FIRST_EDGE)
     return (f"* IBIS bench, transistor driver into the channel, {corner.name}\n"
             f".include {corner.header}\n.include {corner.netlist}\n"
@@ -201,7 +200,7 @@ def main():
     print(f"ibis: {trim.describe(driver=driver)}; model column {column}")
 
     bits = stimulus.prbs7(BITS)
-    stop = FIRST_EDGE + BITS * write_bench.UI
+    stop = FIRST_EDGE + BITS * prbs_eye.UI
     threshold = VREF_RATIO * corner.vddq
     eyes, records = {}, {}
     for name, deck in (("ibis", ibis_deck(corner, buffer, bits, stop)),
@@ -209,7 +208,7 @@ def main():
         ngspice.run(deck, name, corner.folder)
         time, wave = ngspice.read_wrdata(corner.folder / f"{name}.dat", ["pin"])
         records[name] = (time, wave["pin"])
-        eyes[name] = write_bench.write_eye(time, wave["pin"], bits, threshold, SETTLE)
+        eyes[name] = prbs_eye.prbs_eye(time, wave["pin"], bits, threshold, SETTLE)
 
     pad_cap = ibis_tables.pad_capacitance(corner)
     model, reference = eyes["ibis"], eyes["transistor"]
@@ -225,7 +224,7 @@ def main():
         "eye_height_error_pct": error_pct(model.height, reference.height, "eye height"),
         "eye_width_error_pct": error_pct(model.width, reference.width, "eye width"),
         "pin_error_mv": ibis.largest_difference(*records["ibis"], *records["transistor"],
-                                                SETTLE, stop - write_bench.UI) * 1e3,
+                                                SETTLE, stop - prbs_eye.UI) * 1e3,
         "c_comp_ff": buffer.c_comp * 1e15,
         "pad_cap_ff": pad_cap * 1e15,
         "c_comp_error_pct": error_pct(buffer.c_comp, pad_cap, "pad capacitance"),

@@ -92,10 +92,10 @@ def test_gearbox_run_in_icarus(tmp_path):
     assert np.array_equal(tx_schedule.serial(found.data[cycles]), bits)
     assert np.array_equal(found.dqs_b, 1 - found.dqs)
 
-    # Each enable covers the second to fourth cycles after its nibble, the
-    # strobe's from the preamble nibble to the postamble nibble.
+    # Each enable covers the second to fourth cycles after its nibble, both
+    # from the preamble nibble, the strobe's to the postamble nibble.
     first, last = cycles[0], cycles[-1]
-    assert np.nonzero(found.oe)[0].tolist() == list(range(first + 1, last + 4))
+    assert np.nonzero(found.oe)[0].tolist() == list(range(first, last + 4))
     assert np.nonzero(found.dqs_oe)[0].tolist() == list(range(first, last + 5))
 
 

@@ -124,10 +124,10 @@ def test_sources_launch_each_cycle_after_its_edge(gearbox):
     text = write_bench.logic_sources(CORNER, schedule, frame, launch)
     lines = {line.split()[0]: line for line in text.replace("\n+", " ").splitlines()}
     time, value = stimulus.parse_pwl(lines["Voe"])
-    # OE first rises in the cycle after the first data nibble
+    # OE first rises with the first data nibble, a cycle after the preamble's
     first_data = frame.data_slots[0] // 4
     rise = time[np.nonzero(np.diff(value) > 0)[0][0]:][:2].mean()
-    assert rise == pytest.approx((first_data + 2) * 2 * NS + 0.3 * NS, abs=1e-12)
+    assert rise == pytest.approx((first_data + 1) * 2 * NS + 0.3 * NS, abs=1e-12)
     time, value = stimulus.parse_pwl(lines["Vdqs_oe"])
     rise = time[np.nonzero(np.diff(value) > 0)[0][0]:][:2].mean()
     assert rise == pytest.approx((first_data + 1) * 2 * NS + 0.4 * NS, abs=1e-12)

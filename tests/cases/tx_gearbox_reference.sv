@@ -45,7 +45,12 @@ module tx_gearbox_reference (
             word_toggle        <= !word_toggle;
             word_data          <= (slot == SlotData) ? slot_data : 32'd0;
             word_strobe        <= (slot == SlotData) ? 8'hFF : 8'h00;
-            word_data_enable   <= (slot == SlotData) ? 8'hFF : 8'h00;
+            case (slot)
+                SlotNone:     word_data_enable <= 8'h00;
+                SlotPreamble: word_data_enable <= 8'h80;
+                SlotData:     word_data_enable <= 8'hFF;
+                SlotPost:     word_data_enable <= 8'h00;
+            endcase
             case (slot)
                 SlotNone:     word_strobe_enable <= 8'h00;
                 SlotPreamble: word_strobe_enable <= 8'h80;
