@@ -90,7 +90,7 @@ the test or run that covers it and its status at this revision.
      - The stepper runs on WCLK; only tx_gearbox stays on TCLK. The flow
        times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
      - flow_setup_slack and flow_hold_slack.
-     - Not built: the logic and the flow do not exist yet.
+     - See section 3.
    * - R7
      - An I/Q skew that the INL limit allows moves the data-to-edge spacing by
        94 ps, against 31 ps booked, and duty error was not booked.
@@ -159,7 +159,7 @@ the test or run that covers it and its status at this revision.
      - dq_drv copies on DQS and DQS#, fed by a strobe serialiser on the 90
        degree clock with preamble and output-enable control.
      - Write bench measuring the strobe position in the DQ eye.
-     - Not built; listed in the pending list.
+     - See section 3.
    * - C4
      - A data-to-edge spacing of 297 ps, inside the 47 ps budget, leaves the
        data clock 3 codes off the eye centre, outside the +-2 code lock
@@ -235,9 +235,7 @@ the test or run that covers it and its status at this revision.
      - TX_OE and TX_DQS_OE reach the drivers with the data's latency.
      - Write bench with single and back-to-back bursts launched at the
        gearbox's timing.
-     - Not built: the write strobe and the enable path through ser4 are on
-       the pending list (write_strobe). tx_gearbox already delays its own
-       enables.
+     - See section 3.
    * - E2
      - A training request followed by the host's write of the pattern lets
        the slice's own write strobe open the gate, and CHECK passes on the
@@ -289,7 +287,26 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        previous revision); both rows on signoff/pending. Met at typical.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
-     - 0 errors in 149 bits; 564.8 mV and 0.882 UI (slow)
+     - 0 errors in 128 burst bits; 545.7 mV (slow) and 0.869 UI (fast),
+       data launched at the routed logic's clock-to-output
+       (flow/tx_output_delay.txt)
+     - Met at every corner.
+   * - R6
+     - flow_violations, flow_setup_slack, flow_hold_slack, flow_derate,
+       flow_tx_table
+     - 0 violations; setup 0.043 ns (ss_n40C_1v60), hold 0.071 ns
+       (ff_n40C_1v95), 5 % derate; TX delay table within 0 ps of the
+       routed timing
+     - Met. tx_gearbox's load strobe was copied four times and its word
+       is ORed into the shift registers to meet setup at ss_n40C_1v60.
+   * - C3, E1
+     - write_strobe_margin, write_strobe_edges, write_strobe_preamble,
+       write_first_last, write_driven_lead, write_driven_trail
+     - strobe crossings at least 185.6 ps inside either DQ eye edge (slow),
+       128 of 128 strobe edges, preamble 2773 ps, no first or last bit
+       wrong, DQ driven 2418 ps before and 2765 ps after a burst (slow,
+       fast), single-word and back-to-back bursts from tx_gearbox's own
+       schedule in Icarus
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
@@ -306,10 +323,12 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        6 LSB gives 93.75 ps) passes, and the own row budget_margin holds
        its margin at 0 ps or more.
    * - R8
-     - pad_cap
-     - 589.1 fF (slow, five ODT legs on)
+     - pad_cap; ibis_c_comp
+     - 589.1 fF (slow, five ODT legs on); IBIS C_comp within 0.005 % of a
+       fresh .ac of the pad node with the ODT off (781.9 fF at slow)
      - Met at every corner; a planted fault (ESD diodes sized for the
-       pair) must fail it, and does.
+       pair) must fail pad_cap, and does. The IBIS file's C_comp is the
+       write configuration (ODT off) and lies above the 600 fF read budget.
    * - R9
      - read_energy, read_energy_stretch
      - 14.4 pJ/bit at typical, extracted pi6

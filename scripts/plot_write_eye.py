@@ -72,7 +72,7 @@ def main():
     axes.legend(loc="lower right", fontsize=7)
     axes.grid(True, linewidth=0.3)
     axes.set_title(f"write eye at the DRAM pin, {summary['corner']}, schematics\n"
-                   f"run {run_name(arguments.from_run)}: {eye['height'] * 1e3:.0f} mV, "
+                   f"run {run_name(arguments.from_run)}\n{eye['height'] * 1e3:.0f} mV, "
                    f"{eye['width']:.3f} UI at VREF, strobe margin {margin * 1e12:.0f} ps",
                    fontsize=8)
     figure.tight_layout()
