@@ -15,10 +15,13 @@ filter then keeps tracking.
 
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. Unless a table
-says otherwise, the figures come from the clean-clone CI run of revision
-f654d64 (``signoff run`` on signoff/duffel.toml and signoff/pi6.toml). In
-that run pi6 is simulated from its extracted netlist (capacitance only) in
-both copies, and every other block from its schematic. A source given as
+says otherwise, the figures come from the clean-clone CI run of commit
+41a6a73 (``signoff run`` on signoff/duffel.toml), whose circuits, benches,
+logic and model are those of this revision, and the figures of pi6 alone
+from ``signoff run --release`` on signoff/pi6.toml at revision 81c77eb
+(pi6 unchanged since). In those runs pi6 is simulated from its extracted
+netlist (capacitance only) in both copies, and every other block from its
+schematic. A source given as
 "bench model at typical" is one ``signoff sim`` run of the model bench at
 typical on the same circuits. The channel, package, DRAM pin and
 neighbouring slices are the project's own bench models, and no compliance
@@ -40,9 +43,14 @@ with a standard is claimed.
   every corner (model).
 - 60 Ω on-die termination of five trimmable legs and a seven-segment 40 Ω
   push-pull driver.
+- Write path with DQS and DQS# from two matched serialisers on the 90°
+  clock, each strobe crossing at least 185 ps inside the DQ eye at the
+  DRAM pin (schematic).
 - Read-path energy of 14.4 pJ/bit at typical, termination included.
 - Logic in SystemVerilog on a 62.5 MHz word clock with a 32-bit word,
-  PRBS-7 and PRBS-15 generation and checking, and sixteen registers.
+  PRBS-7 and PRBS-15 generation and checking, and sixteen registers,
+  routed by the PDK's stock OpenROAD flow with positive setup and hold
+  slack at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
 - A real-number SystemVerilog model whose parameters come from block runs
   at the same corner, and an IBIS model of the DQ driver and receiver.
 
@@ -187,10 +195,10 @@ logic and the slice is a full-swing CMOS level on VDD.
      - out
      - 1
      - arms the strobe gate
-   * - TX_DATA, TX_DQS
+   * - TX_DATA, TX_DQS, TX_DQS_B
      - out
-     - 4, 4
-     - write and strobe nibbles, bit 0 leaves first
+     - 4, 4, 4
+     - write, strobe and complement strobe nibbles, bit 0 leaves first
    * - TX_OE, TX_DQS_OE
      - out
      - 1, 1
@@ -884,8 +892,8 @@ tails and their steering switches form a common-centroid array over two rows
 with a dummy at each row end. The four clock inputs and the shaped phases
 run on fixed tracks with VSS shields between them, padded to equal length,
 and the Q half mirrors the I half. The following table gives the checks of
-signoff/pi6.toml and pi6 alone on its extracted netlist, from the same CI
-run.
+signoff/pi6.toml and pi6 alone on its extracted netlist, from its release
+run at revision 81c77eb.
 
 .. list-table::
    :header-rows: 1
@@ -902,43 +910,43 @@ run.
      - pass
      -
      -
-     - CI signoff/pi6.toml, layout
+     - release run of signoff/pi6.toml, layout
    * - LVS against the schematic
      - match
      - 383 devices and 14 ports match
      -
      -
-     - CI signoff/pi6.toml, layout
+     - release run of signoff/pi6.toml, layout
    * - Area
      -
      - 16,673 µm²
      -
      -
-     - CI signoff/pi6.toml, layout
+     - release run of signoff/pi6.toml, layout
    * - Wiring capacitance
      -
      - 2,078 fF
      -
      -
-     - CI signoff/pi6.toml, extracted
+     - release run of signoff/pi6.toml, extracted
    * - INL over the 64 codes at OUTP − OUTN
      - 3 LSB
      - 1.57 LSB
      - 1.88 LSB
      - 1.73 LSB
-     - CI bench pi6, extracted
+     - bench pi6 of that run, extracted
    * - DNL
      -
      - 0.71 LSB
      - 0.79 LSB
      - 1.09 LSB
-     - CI bench pi6, extracted
+     - bench pi6 of that run, extracted
    * - Data-to-edge spacing error
      - 15 ps
      - 6.6 ps
      - 8.3 ps
      - 6.0 ps
-     - CI bench pi6, extracted
+     - bench pi6 of that run, extracted
 
 .. figure:: plots/pi6_layout.png
 
@@ -961,15 +969,11 @@ revision, from duffel-phase design review findings, section 3.
      - Findings
      - Note
    * - Met
-     - R1, R2, R4, R5, R7 to R11, C1, C2, C4, C5, D2 to D4, E2, E3
+     - R1, R2, R4 to R11, C1 to C5, D2 to D4, E1 to E3
      - held by their rows at every corner or by logic bench cases. The
        50-sample strobe mismatch run (R10) and the lane's vote check (C1)
        are not run.
    * - Not met
      - R3, D1
      - code-step pulses at slow and fast on the extracted pi6 (R3), and a
-       lane cost of 5.0 to 6.3 CPU seconds a simulated bit against 1.5 (D1)
-   * - Not built
-     - R6, C3, E1
-     - the logic's OpenROAD flow, the write strobe and the driver enables
-       through ser4
+       lane cost of 3.7 to 4.7 CPU seconds a simulated bit against 1.5 (D1)

@@ -110,6 +110,13 @@ block and kept in the order they were met.
      - The eye and the sampling margin are taken on v(dq_in) - v(vref) at zero
        (567.4 mV and 0.860 UI at typical, against 565.0 mV and 0.879 UI on the
        pad).
+   * - The first clean-clone run after the channel bench became a plain deck
+       ended in SIGNOFF FAIL: channel_loss and channel_pulse_check were not
+       measured.
+     - The deck is passive and never uses {vdd}, which every corner sets,
+       and signoff refuses a row whose deck ignores a corner's supply unless
+       the row says why. The by-hand runs of the deck do not make that check.
+     - Both rows give the reason that the bench channel has no supply.
 
 2 Pad, reference and driver
 ===========================

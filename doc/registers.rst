@@ -70,6 +70,10 @@ table lists the ports of duffel_logic.
      - out
      - 4
      - strobe nibble
+   * - TX_DQS_B
+     - out
+     - 4
+     - complement strobe nibble for DQS#, from its own register
    * - TX_OE, TX_DQS_OE
      - out
      - 1, 1
@@ -478,9 +482,12 @@ transition) moves the code up.
 A write burst of L words carries 8L data nibbles, and the first is launched
 on TCLK 38 ns after the WCLK edge that samples WRITE_START. The strobe is
 driven for one low preamble nibble before them and one low postamble nibble
-after, and TX_DQS carries 0101 (bit 0 first is 1) with every data nibble.
-Each output enable rises one TCLK cycle after the launch of its first nibble
-and falls four cycles after the launch of its last, which covers the 4 to
+after, and TX_DQS carries 0101 (bit 0 first is 1) with every data nibble
+while TX_DQS_B carries its complement. Both enables start from the low
+preamble nibble, so DQ is driven low for that nibble too. Each output
+enable rises one TCLK cycle after the launch of the preamble nibble and
+falls four cycles after the launch of its last nibble (the last data nibble
+for TX_OE, the postamble nibble for TX_DQS_OE), which covers the 4 to
 6.5 ns that ser4 takes to put a nibble on the pad. GATE_EN stays low from
 the WRITE_START edge until the burst, its postamble and WRITE_GUARD further
 words have passed.

@@ -6,15 +6,19 @@ of its byte. The read path is half-rate: two copies of one 6-bit current-mode
 phase interpolator (pi6) turn the bench's 1 GHz quadrature clocks into a data
 clock at code c and an edge clock at c+16, four StrongARM slicers sample the
 pad against VREF at 0, 90, 180 and 270 degrees, and four 1:4 demultiplexers
-hand 16 bits to the logic at 250 MHz. The write path is a 4:1 serialiser that
-drives a seven-segment push-pull driver. At the read preamble the logic
-(duffel_logic, SystemVerilog on a 62.5 MHz word clock) runs a
-successive-approximation search of the interpolator code on bang-bang votes
-and hands it to a second-order loop filter. A real-number model of the
-slice closes the loop around that logic in Icarus. The interpolator is
-drawn in Magic from a script (layout/pi6.tcl), checked on its own in
-signoff/pi6.toml, and simulated from its extracted netlist in both copies
-of the slice. The IBIS model is not built yet (section 4).
+hand 16 bits to the logic at 250 MHz. In a write, one 4:1 serialiser (ser4)
+on the 0 degree clock drives DQ through a seven-segment push-pull driver, and
+two more on the 90 degree clock drive DQS and DQS# through their own copies
+of the driver, so that each strobe edge sits in the middle of a DQ bit. At
+the read preamble the logic (duffel_logic, SystemVerilog on a 62.5 MHz word
+clock) runs a successive-approximation search of the interpolator code on
+bang-bang votes and hands it to a second-order loop filter. A real-number
+model of the slice closes the loop around that logic in Icarus. The
+interpolator is drawn in Magic from a script (layout/pi6.tcl), checked on its
+own in signoff/pi6.toml, and simulated from its extracted netlist in both
+copies of the slice. The logic goes through the kit's stock OpenROAD flow
+(flow/), and the DQ pin ships as an IBIS model (ibis/duffel_dq.ibs).
+doc/datasheet.rst is the slice's datasheet.
 
 ## 1 Block diagram
 
@@ -25,8 +29,9 @@ of the slice. The IBIS model is not built yet (section 4).
  1 GHz I/Q ----------+---- pi6 (data, c) - clk_buf   pi6 (edge, c+16) - clk_buf
  (bench)             |
  DQS/DQS# -channel- dq_pad x2 - dqs_rx - dqs_gate -- GATE_OPEN
+          <-------- dq_pad x2 - dq_drv x2 <-- ser4 x2 (90 deg) <-- TX_DQS, TX_DQS_B
                      |
-                     +- dq_drv <-- ser4 <-- D0..D3 @ TCLK 500 MHz
+ DQ      <-----------+- dq_drv <-- ser4 (0 deg) <-- TX_DATA @ TCLK 500 MHz
 ```
 
 The leaf blocks are hand-written SPICE subcircuits in spice/, one a file, on
@@ -37,17 +42,21 @@ parts in bench/ and scripts/duffel/.
 
 ## 2 Results
 
-Every figure below comes from the run of `make test` (`signoff run
-signoff/duffel.toml`) on a clean clone of this revision, which ended in
-SIGNOFF OPEN: every item that failed stands on signoff/pending. Transistor figures
-are ngspice on the schematic netlists of the blocks, except pi6, whose
-netlist is extracted from its layout (capacitance only) in both copies
-(section 2.1); the source column says "extracted pi6" where it bears on the
-figure.
-Model figures are the real-number model in Icarus, with the logic in
-the loop, on parameters that the same bench measured from block runs at that
-corner. Each read-lane figure is a single run of 136 compared bits after a
-40 ns preamble. The following table lists them.
+Every figure below comes from the clean-clone run of `bash .ci/run` (an
+empty HOME, `make test`, `signoff run signoff/duffel.toml`) on commit
+41a6a73, whose circuits, benches, logic and model are those of this
+revision. That run stopped at the end of signoff/duffel.toml with SIGNOFF
+FAIL, because the deck of the bench channel has no supply and its two rows
+did not say so; the rows now give that reason, and section 4 gives the
+second clean-clone run on this revision. Every other item that failed in
+it stands on signoff/pending. Transistor figures are ngspice on the
+schematic netlists of the blocks, except pi6, whose netlist is extracted
+from its layout (capacitance only) in both copies (section 2.1); the source
+column says "extracted pi6" where it bears on the figure. Model figures are
+the real-number model in Icarus, with the logic in the loop, on parameters
+that the same bench measured from block runs at that corner. Each read-lane
+figure is a single run of 136 compared bits after a 40 ns preamble. The
+following table lists them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -62,6 +71,7 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 | recovered-clock jitter, peak to peak | 50 ps at slow | 20.8 ps | 43.6 ps | 14.8 ps | extracted pi6 and schematics, lane |
 | read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | 16.8 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
+| logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.043 ns / 0.071 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
 | PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.13 | 64 / 0 / 1.37 | 64 / 0 / 1.10 | extracted pi6, bench pi |
@@ -69,37 +79,75 @@ corner. Each read-lane figure is a single run of 136 compared bits after a
 | pi6 supply | 1.5 mA (own row) | 1.86 mA (missed) | 1.60 mA (missed) | 2.14 mA (missed) | extracted pi6, bench pi |
 | pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 302 mV | 395 to 485 mV | extracted pi6, bench pi |
 | shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 389.7 ps / 0 | 249 ps / 1 (both missed) | 343.7 ps (missed) / 0 | extracted pi6, bench codestep |
-| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic |
-| driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic |
-| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic |
-| write eye at the far-end pin, height / width | 250 mV / 0.6 UI | 639 mV / 0.89 UI | 565 mV / 0.88 UI | 685 mV / 0.88 UI | schematic |
-| shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic |
-| first DQS rise to GATE_OPEN | 500 ps (own row) | 347 ps | 453 ps | 263 ps | schematic |
-| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 284 ps | 0 of 384, 207 ps | 0 of 384, 192 ps | schematic |
+| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic, bench pad |
+| driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
+| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic, bench pad |
+| write eye at the far-end DQ pin, height / width | 250 mV / 0.6 UI | 618 mV / 0.886 UI | 546 mV / 0.878 UI | 660 mV / 0.869 UI | schematic, bench write |
+| write bursts: bit errors of 128 / first and last bit errors | 0 / 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, bench write |
+| DQ driven before the first / after the last bit of a burst | 500 ps each (own rows) | 3286 / 3079 ps | 2418 / 4049 ps | 3549 / 2765 ps | schematic, bench write |
+| strobe edges missing or extra / smallest crossing distance to a DQ eye edge | 0 / 100 ps (own rows) | 0 / 192.1 ps | 0 / 185.6 ps | 0 / 188.7 ps | schematic, bench write |
+| strobe preamble, driven low before the first edge | 1000 ps (own row) | 3633 ps | 2773 ps | 3888 ps | schematic, bench write |
+| IBIS against transistors: write eye height / width / largest pin difference | 20 % / 20 % / 25 mV (own row) | 0.02 / 0.01 % / 2.4 mV | 0.10 / 0.27 % / 9.4 mV | 0.04 / 0.04 % / 2.4 mV | IBIS model and schematic, bench ibis |
+| IBIS C_comp, and its error against the pad node's .ac | 10 % (own row) | 728.9 fF, 0.005 % | 781.9 fF, 0.005 % | 672.9 fF, 0.002 % | schematic, bench ibis |
+| shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic, bench strobe |
+| first DQS rise to GATE_OPEN | 500 ps (own row) | 347 ps | 453 ps | 263 ps | schematic, bench strobe |
+| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 284 ps | 0 of 384, 207 ps | 0 of 384, 192 ps | schematic, bench demux |
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
 built yet. Read-lane energy at typical is 9.3 mW from VDD and 15.4 mW from
 VDDQ (mostly the DQ termination) for the slice, plus one eighth of the strobe
-path's 33.4 mW. The VDD share is 0.6 mW above the previous revision's
-schematic pi6 (8.7 mW), from the two extracted copies of pi6.
+path's 33.4 mW.
 
 The lane first makes the model's block runs at its corner (the PI table of
 all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, costs 5.2, 5.0 and 6.3 CPU
-seconds a simulated bit at typical, slow and fast, against a planned 1.5
-(4.2, 4.1 and 5.0 with pi6's schematic in an earlier revision). The deck
-finds its operating point with the clock receivers' cross-coupled pairs and
-the interpolators' local clocks held (doc/design_notes.rst, section 11).
-The clean-clone run took 78 minutes on 8 cores (`bash .ci/run` with an empty
-HOME, 4668 s): signoff/duffel.toml's spec check took 43 minutes and its
-three planted faults 18 more (all caught), and signoff/pi6.toml 16 minutes
-(planned 30 minutes in all, 120 at most).
+lane, with the extracted pi6 in both copies, cost 3.9, 3.7 and 4.7 CPU
+seconds a simulated bit at typical, slow and fast in this run, against a
+planned 1.5. The deck finds its operating point with the clock receivers'
+cross-coupled pairs and the interpolators' local clocks held
+(doc/design_notes.rst, section 11).
 
-### 2.1 Interpolator layout
+The short runs prove no low error rate: 136 bits were compared in the read
+lane and 128 in the write bench at each corner, and ngspice's devices are
+silent in transient, so the only random jitter is the bench clocks' 1 ps
+rms. doc/plots/read_bathtub.png is an estimate from the model (bench model
+at typical): it assumes Gaussian random jitter of 1 ps rms, 2 mV rms of
+slicer noise (not simulated), the measured slicer offset as the threshold,
+and 47.1 ps of dual-Dirac deterministic jitter (the clock duty error and
++-1 code of loop dither), and gives 383 ps of opening at 1e-12 (429 ps
+without the deterministic jitter). The recovered-clock jitter is made by the
+neighbouring slices (34.0 ps at slow with them switching and 10.3 ps with
+them quiet in an earlier `make lane-quiet` run, before the bench sources and
+the interpolator changed; not repeated at this revision).
+
+### 2.1 CI cost
+
+The first clean-clone run took 45.0 minutes and 266 CPU minutes on 8 cores
+up to the end of signoff/duffel.toml, where it stopped. signoff/pi6.toml was
+not reached in it; its own run at revision 81c77eb (unchanged since), made
+with `--release` beside other work, took 20 minutes for its spec check. The
+following table gives the CPU budget of the plan beside what was measured.
+
+| part | budget, CPU minutes | measured |
+|---|---|---|
+| lane, 3 corners (block runs and deck) | 65 | deck 3.9, 3.7 and 4.7 CPU s a bit over about 100 ns; block runs not timed apart |
+| model, 3 corners | 20 | 15.9 (block runs 14.2, Icarus 1.7, from the bench's own figures) |
+| pi, codestep, demux, clk_buf, 5 points | 50 | not timed apart; 3 points run |
+| pad, slicer, strobe, channel, write, 5 points | 30 | write 25.1 at 3 points; the others not timed apart |
+| logic, flow, ibis | 20 | flow 27.8, ibis about 5, logic under 1 |
+| faults | 20 | 10.4 minutes wall (three faults, all caught) |
+| signoff/pi6.toml | 20 | about 20 minutes wall (spec 19.9) |
+| installs, unit tests, layout, IBIS tables | 15 | IBIS tables 3.6 |
+| total | 240 | 266 to the end of signoff/duffel.toml |
+
+The whole run is over the plan's 30 minutes and stays under CI's limit of
+120. Only the whole run's CPU time and the bench's own figures were
+measured; a per-bench table from report.json is not written yet.
+
+### 2.2 Interpolator layout
 
 pi6 is drawn by layout/pi6.tcl in Magic from the kit's device generators;
 `make layout` writes build/gds/pi6.gds in about 15 seconds, and CI draws it
@@ -120,8 +168,10 @@ the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
-The following figures come from `signoff run signoff/pi6.toml` in the same
-clean-clone run, which ended in SIGNOFF PASS: DRC, LVS and extraction, and
+The following figures come from `signoff run --release signoff/pi6.toml`
+on revision 81c77eb (pi6, its bench and its configuration are unchanged
+since), which ended in SIGNOFF PASS with the release bars: DRC, LVS and
+extraction, and
 the bench pi6 at each corner on the extracted netlist (capacitance only).
 The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
 and reads the phase at the zero crossing of OUTP - OUTN against the CKI
@@ -161,23 +211,57 @@ as the whole run (72 word clocks). The logic declares lock after its search
 and four clean PRBS-7 words, 26 to 31 word clocks after the opening. The
 logic bench runs on the committed idealised parameter set
 model/ideal_params.txt, written by model/ideal_params.py.
+doc/plots/training_trace.png (scripts/plot_training.py) shows the code
+against word clocks for four of the 200 starts of a model bench run at
+typical, with the code trace's entry into the lock window and the logic's
+declared lock; the lock figure does not yet take the later of the two
+(signoff/pending, lock_declared).
 
-doc/plots/read_eye.png shows the typical read eye of this run on both
-waveforms, the transistor lane and the model (made by scripts/plot_eye.py
-from the lane's run folder).
+doc/plots/read_eye.png shows the typical read eye on both waveforms, the
+transistor lane and the model (scripts/plot_eye.py, from a lane run folder
+of the clean-clone run of f654d64, whose read figures this run repeats
+exactly).
 
-The short lane runs prove no low error rate: 136 bits were compared at each
-corner, and ngspice's devices are silent in transient, so the only random
-jitter is the bench clocks' 1 ps rms. The recovered-clock jitter is made by
-the neighbouring slices (34.0 ps at slow with them switching and 10.3 ps
-with them quiet in an earlier `make lane-quiet` run, before the bench
-sources and the interpolator changed; not repeated at this revision).
+### 2.3 Write strobe, IBIS model and logic flow
+
+The write bench runs tx_gearbox in Icarus for a single-word burst and a
+burst of three words back to back, and launches every gearbox output from
+its TCLK edge at the routed logic's worst clock-to-output delay at the
+corner, read from flow/tx_output_delay.txt. DQ, DQS and DQS# each pass
+through their own copy of the channel into the DRAM pin's termination.
+DQS# comes from a third ser4 fed the complement nibble, so both strobe
+lines pass the same stages and loads (doc/design_notes.rst, section 7).
+doc/plots/write_eye.png (scripts/plot_write_eye.py) shows the typical write
+eye of the clean-clone run with every strobe crossing.
+
+ibis/duffel_dq.ibs is generated by scripts/ibis_write.py from the bench
+ibis_tables at typical, slow and fast (typ, min and max), and `make test`
+builds it again before the sign-off, whose rebuilt check requires the
+committed file to match. It models pin DQ for writes: the driver at each
+corner's segment code, the ESD diodes, the ODT off and the four slicer
+inputs. The bench ibis reads it with pyibis-ami's parser and drives the
+write channel from a switching-coefficient buffer beside the transistor
+driver.
+
+flow/flow.py runs the stock OpenROAD flow on sky130hd with CORNERS = slow
+fast (ss_n40C_1v60 and ff_n40C_1v95), a hold margin, and a 5 % derate, and
+times the routed block at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95,
+each library alone. It takes 17 minutes wall and 28 CPU minutes on two
+threads. The routed block holds 4,152 cells (49,858 um2); setup is worst at
+ss_n40C_1v60 (0.043 ns) and hold at ff_n40C_1v95 (0.071 ns). The SDC takes
+RX_DATA and RX_EDGE from the demux outputs' measured stable window and the
+TX outputs' budget from ser4's input register (bench ser4_timing,
+`make ser4-timing`). The flow rewrites flow/tx_output_delay.txt with
+`make flow`, and the bench flow requires the committed table to agree with
+the routed timing within 20 ps.
 
 ## 3 Sign-off and commands
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45,
-Icarus Verilog 13, Verilator, Yosys, Magic 8.3, Netgen, KLayout and the
-SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog 13, Verilator, Yosys, Magic 8.3, Netgen, KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under
+`$PDK_ROOT`. Python needs numpy, scipy, matplotlib, pytest and pyibis-ami,
+which .ci/run installs.
 `signoff run signoff/duffel.toml` runs every bench at the corners of the
 locked limits and holds each figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Every row, block and fault
@@ -189,64 +273,70 @@ signoff/pending, which CI prints.
 | `make lane` | runs the read lane at typical and prints its figures |
 | `make logic` | runs the logic bench around the model |
 | `make layout` | draws pi6 in Magic from layout/pi6.tcl into build/gds/pi6.gds |
-| `make test` | runs the unit tests, prints signoff/pending, draws pi6, and runs `signoff run` on each configuration in signoff/ (duffel.toml, then pi6.toml) |
+| `make ibis` | runs the bench ibis_tables at the three corners and writes build/ibis/duffel_dq.ibs, which must equal the committed ibis/duffel_dq.ibs |
+| `make flow` | runs the OpenROAD flow of the logic and rewrites flow/tx_output_delay.txt |
+| `make test` | runs the unit tests, prints signoff/pending, draws pi6, builds the IBIS file, and runs `signoff run` on each configuration in signoff/ (duffel.toml, then pi6.toml) |
 
 Longer runs that CI does not make are make targets whose results are
 recorded: `make lane-slow`, `make lane-fast`, `make lane-quiet`,
 `make strobe-mismatch`, `make crossed` (the crossed corners of
 doc/crossed_corners.rst), `make search-offset` (a planted 8-code search
 offset on the idealised model: 200 of 200 starts stay off the eye centre to
-the end of the 72-word run) and `make rtl-lint`, `make rtl-synth`. Python
-needs numpy, scipy, matplotlib and pytest, which .ci/run installs.
+the end of the 72-word run), `make ser4-timing` (the setup and hold of
+ser4's input register that the flow's output budget uses), `make plots`,
+and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-The clean-clone CI run of this revision passed (`make test` exit 0; only
-documentation, the pending reasons and the eye plot changed after it):
-signoff/duffel.toml ended in SIGNOFF OPEN, with every failing item on
-signoff/pending, and signoff/pi6.toml in SIGNOFF PASS. The read lane, the
-write path, the slicer, the interpolator, the clock path, the strobe path,
-the logic and the real-number model are built. Three planted faults are
-caught in CI by signoff/duffel.toml: ESD diodes sized for the pair
-(pad_cap), a search that decides one word early (lock_time) and pi6's code
-lines C3 and C2 crossed in schematic and layout alike (lock_time through the
-model's PI table). A fourth, the shaped phases ip and in crossed at one
-phase pair of the layout, is caught by LVS in signoff/pi6.toml. The
-following parts are not built or not finished yet, and their rows stand
-open:
+A second clean-clone run of this revision (`bash .ci/run`, empty HOME)
+@@CI2@@
 
-- the OpenROAD flow of the logic;
-- the IBIS model;
-- a DQS and DQS# write driver with its strobe serialiser, and the driver
-  enables through ser4;
-- the datasheet.
+The read lane, the write path with its strobe, the slicer, the
+interpolator, the clock path, the strobe path, the logic with its OpenROAD
+flow, the real-number model, the IBIS model and the datasheet
+(doc/datasheet.rst) are built. Three planted faults are caught in CI by
+signoff/duffel.toml: ESD diodes sized for the pair (pad_cap), a search that
+decides one word early (lock_time) and pi6's code lines C3 and C2 crossed in
+schematic and layout alike (lock_time through the model's PI table). A
+fourth, the shaped phases ip and in crossed at one phase pair of the
+layout, is caught by LVS in signoff/pi6.toml.
 
-The lane costs 5.5 and 13.0 CPU seconds a simulated bit at typical and slow
-with the extracted pi6, and at least 26 at fast, against the planned 1.5 (twelve recorded attempts on the schematic lane
-in doc/design_notes.rst). The extracted pi6
-draws 1.60 to 2.14 mA against 1.5 mA, swings 216 mV at slow against the
-250 mV floor, and during code steps gives a shortest CK pulse of 249 ps at
-slow and 343.7 ps at fast against 375 ps, with one demux word out of order
-at slow (section 2.1). The crossed corners
-(doc/crossed_corners.rst), run on pi6's schematic before it was drawn and
-not repeated on the extracted pi6, found pi6 and clk_buf failing at slow
-transistors and -40 C, and both were repaired; the demux bench still misses there, the
-driver leaks 51 uA in Hi-Z at fast and 125 C, and one slicer offset trial
-stays undecided at slow with VDDQ at 1.89 V. Each has its reason in
-signoff/pending.
+`signoff run --release` was tried on both configurations. On
+signoff/pi6.toml (revision 81c77eb, unchanged since) it ended in SIGNOFF
+PASS. On signoff/duffel.toml it was started beside the first clean-clone run
+and stopped unfinished when that run failed on the channel rows; it was not
+run again. Its verdict cannot be a pass while signoff/pending holds items,
+and what stands open is that list: pi6's supply (1.60 to 2.14 mA against
+1.5 mA) and its swing at slow (216 mV against 250 mV), the code-step pulse
+(249 ps at slow and 343.7 ps at fast against 375 ps) and one demux word out
+of order at slow on the extracted pi6, the lane's cost (3.7 to 4.7 CPU
+seconds a bit against 1.5), the lane's vote check, the crossed cases that
+still break blocks, the 50-sample strobe mismatch run, the strobe pads'
+driver load in the read lane, a read-mode IBIS model, the lock figure as
+declared, and the three short benches (demux, codestep, pi) that are still
+command benches rather than plain decks.
+
+The crossed corners (doc/crossed_corners.rst), run on pi6's schematic before
+it was drawn and not repeated on the extracted pi6, found pi6 and clk_buf
+failing at slow transistors and -40 C, and both were repaired; the demux
+bench still misses there, the driver leaks 51 uA in Hi-Z at fast and 125 C,
+and one slicer offset trial stays undecided at slow with VDDQ at 1.89 V.
+Each has its reason in signoff/pending.
 
 ## 5 Repository
 
 | folder | contents |
 |---|---|
 | spice/ | leaf blocks and the two upper levels |
-| bench/ | channel, package, DRAM pin, neighbours and the behavioural stand-ins used to bring the lane up |
-| scripts/ | bench scripts run by signoff, the timing budget, plots, and the duffel package (stimuli, measurements, block runs, model runs, trim) |
+| bench/ | plain ngspice decks of the channel, pad, slicer and strobe benches, and the channel, package, DRAM pin, neighbours and behavioural stand-ins used to bring the lane up |
+| scripts/ | command benches and post scripts run by signoff, the IBIS writer, the timing budget, plots, and the duffel package (stimuli, measurements, block runs, model runs, trim) |
 | layout/ | the Magic script that draws pi6 |
+| flow/ | the OpenROAD flow script, its configuration and SDC, and the generated TX delay table |
+| ibis/ | the generated IBIS model of the DQ pin |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | register map, design review, design notes, crossed corners and plots |
+| doc/ | datasheet, register map, design review, design notes, crossed corners and plots |
 | rtl/ | the logic, duffel_logic, in SystemVerilog |
 | model/ | the real-number model of the slice and its idealised parameter set |
-| tb/ | the logic bench, the 200-start bench and the reset test |
+| tb/ | the logic bench, the 200-start bench, the reset test and the gearbox schedule bench |
 | crossed/ | the configuration of the crossed corners, outside CI |
 | tests/ | unit tests of every measurement, their cases, fixtures and planted faults |
