@@ -16,7 +16,7 @@ filter then keeps tracking.
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. Unless a table
 says otherwise, the figures come from the clean-clone CI run of commit
-41a6a73 (``signoff run`` on signoff/duffel.toml), whose circuits, benches,
+5f2eb50 (``signoff run`` on signoff/duffel.toml), whose circuits, benches,
 logic and model are those of this revision, and the figures of pi6 alone
 from ``signoff run --release`` on signoff/pi6.toml at revision 81c77eb
 (pi6 unchanged since). In those runs pi6 is simulated from its extracted

@@ -43,13 +43,11 @@ parts in bench/ and scripts/duffel/.
 ## 2 Results
 
 Every figure below comes from the clean-clone run of `bash .ci/run` (an
-empty HOME, `make test`, `signoff run signoff/duffel.toml`) on commit
-41a6a73, whose circuits, benches, logic and model are those of this
-revision. That run stopped at the end of signoff/duffel.toml with SIGNOFF
-FAIL, because the deck of the bench channel has no supply and its two rows
-did not say so; the rows now give that reason, and section 4 gives the
-second clean-clone run on this revision. Every other item that failed in
-it stands on signoff/pending. Transistor figures are ngspice on the
+empty HOME, `make test`, `signoff run` on signoff/duffel.toml and
+signoff/pi6.toml) on commit 5f2eb50, whose circuits, benches, logic and
+model are those of this revision (only documents and pending reasons
+changed after it). signoff/duffel.toml ended in SIGNOFF OPEN, and every item
+that failed stands on signoff/pending. Transistor figures are ngspice on the
 schematic netlists of the blocks, except pi6, whose netlist is extracted
 from its layout (capacitance only) in both copies (section 2.1); the source
 column says "extracted pi6" where it bears on the figure. Model figures are
@@ -72,6 +70,7 @@ following table lists them.
 | read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | 16.8 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.043 ns / 0.071 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
+| bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
 | PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.13 | 64 / 0 / 1.37 | 64 / 0 / 1.10 | extracted pi6, bench pi |
@@ -104,7 +103,7 @@ all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, cost 3.9, 3.7 and 4.7 CPU
+lane, with the extracted pi6 in both copies, cost 4.0, 3.7 and 4.7 CPU
 seconds a simulated bit at typical, slow and fast in this run, against a
 planned 1.5. The deck finds its operating point with the clock receivers'
 cross-coupled pairs and the interpolators' local clocks held
@@ -125,27 +124,32 @@ the interpolator changed; not repeated at this revision).
 
 ### 2.1 CI cost
 
-The first clean-clone run took 45.0 minutes and 266 CPU minutes on 8 cores
-up to the end of signoff/duffel.toml, where it stopped. signoff/pi6.toml was
-not reached in it; its own run at revision 81c77eb (unchanged since), made
-with `--release` beside other work, took 20 minutes for its spec check. The
-following table gives the CPU budget of the plan beside what was measured.
+The clean-clone run of 5f2eb50 took 50.0 minutes wall and 271 CPU minutes
+on 8 cores (`time` around `bash .ci/run`). signoff/duffel.toml's spec check
+took 28.5 minutes and its three planted faults 9.6 more (all caught), and
+signoff/pi6.toml's spec check 7.0 minutes. An earlier clean-clone run of
+41a6a73 took 45.0 minutes and 266 CPU minutes up to the end of
+signoff/duffel.toml, where it stopped on the channel rows (section 4). The
+following table gives the CPU budget of the plan beside what was measured
+in the run of 5f2eb50.
 
 | part | budget, CPU minutes | measured |
 |---|---|---|
-| lane, 3 corners (block runs and deck) | 65 | deck 3.9, 3.7 and 4.7 CPU s a bit over about 100 ns; block runs not timed apart |
-| model, 3 corners | 20 | 15.9 (block runs 14.2, Icarus 1.7, from the bench's own figures) |
+| lane, 3 corners (block runs and deck) | 65 | deck 4.0, 3.7 and 4.7 CPU s a bit; not timed apart from its block runs |
+| model, 3 corners | 20 | 16.9 (block runs 15.1, Icarus 1.8, from the bench's own figures) |
 | pi, codestep, demux, clk_buf, 5 points | 50 | not timed apart; 3 points run |
-| pad, slicer, strobe, channel, write, 5 points | 30 | write 25.1 at 3 points; the others not timed apart |
-| logic, flow, ibis | 20 | flow 27.8, ibis about 5, logic under 1 |
-| faults | 20 | 10.4 minutes wall (three faults, all caught) |
-| signoff/pi6.toml | 20 | about 20 minutes wall (spec 19.9) |
-| installs, unit tests, layout, IBIS tables | 15 | IBIS tables 3.6 |
-| total | 240 | 266 to the end of signoff/duffel.toml |
+| pad, slicer, strobe, channel, write, 5 points | 30 | write 23.9 at 3 points; the others not timed apart |
+| logic, flow, ibis | 20 | flow 25.2, ibis about 5, logic under 1 |
+| faults | 20 | 9.6 minutes wall (three faults, all caught) |
+| signoff/pi6.toml | 20 | 7.0 minutes wall for its spec check |
+| installs, unit tests, layout, IBIS tables | 15 | IBIS tables 3.6 in a separate run |
+| total | 240 | 271 |
 
-The whole run is over the plan's 30 minutes and stays under CI's limit of
-120. Only the whole run's CPU time and the bench's own figures were
-measured; a per-bench table from report.json is not written yet.
+The whole run is over the plan's 30 minutes and over the 240 CPU minutes of
+the budget, and it stays under CI's limit of 120 minutes. Only the whole
+run's time, the check times that signoff reports and the benches' own
+figures were measured; a per-bench table from report.json is not written
+yet.
 
 ### 2.2 Interpolator layout
 
@@ -168,10 +172,8 @@ the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
-The following figures come from `signoff run --release signoff/pi6.toml`
-on revision 81c77eb (pi6, its bench and its configuration are unchanged
-since), which ended in SIGNOFF PASS with the release bars: DRC, LVS and
-extraction, and
+The following figures come from `signoff run signoff/pi6.toml` in the same
+clean-clone run, which ended in SIGNOFF PASS: DRC, LVS and extraction, and
 the bench pi6 at each corner on the extracted netlist (capacitance only).
 The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
 and reads the phase at the zero crossing of OUTP - OUTN against the CKI
@@ -246,8 +248,8 @@ driver.
 flow/flow.py runs the stock OpenROAD flow on sky130hd with CORNERS = slow
 fast (ss_n40C_1v60 and ff_n40C_1v95), a hold margin, and a 5 % derate, and
 times the routed block at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95,
-each library alone. It takes 17 minutes wall and 28 CPU minutes on two
-threads. The routed block holds 4,152 cells (49,858 um2); setup is worst at
+each library alone. It took 15.6 minutes wall and 25.2 CPU minutes on two
+threads in the clean-clone run. The routed block holds 4,152 cells (49,858 um2); setup is worst at
 ss_n40C_1v60 (0.043 ns) and hold at ff_n40C_1v95 (0.071 ns). The SDC takes
 RX_DATA and RX_EDGE from the demux outputs' measured stable window and the
 TX outputs' budget from ser4's input register (bench ser4_timing,
@@ -288,8 +290,13 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-A second clean-clone run of this revision (`bash .ci/run`, empty HOME)
-@@CI2@@
+The clean-clone run of 5f2eb50 (`bash .ci/run` with an empty HOME and
+CI=true) passed: 649 unit tests, signoff/duffel.toml in SIGNOFF OPEN with
+every failing item on signoff/pending (pi_supply, pi_swing_low,
+codestep_pulse, codestep_order), and signoff/pi6.toml in SIGNOFF PASS. Only
+documents and pending reasons changed after it. The run before it, on
+41a6a73, ended in SIGNOFF FAIL because the channel deck never uses {vdd}
+and its two rows did not say why; the rows now give the reason.
 
 The read lane, the write path with its strobe, the slicer, the
 interpolator, the clock path, the strobe path, the logic with its OpenROAD
@@ -302,10 +309,10 @@ fourth, the shaped phases ip and in crossed at one phase pair of the
 layout, is caught by LVS in signoff/pi6.toml.
 
 `signoff run --release` was tried on both configurations. On
-signoff/pi6.toml (revision 81c77eb, unchanged since) it ended in SIGNOFF
-PASS. On signoff/duffel.toml it was started beside the first clean-clone run
-and stopped unfinished when that run failed on the channel rows; it was not
-run again. Its verdict cannot be a pass while signoff/pending holds items,
+signoff/pi6.toml (revision 81c77eb, pi6 and its bench unchanged since) it
+ended in SIGNOFF PASS. On signoff/duffel.toml it was started beside the run
+of 41a6a73 and stopped unfinished when that run failed on the channel rows;
+it was not run again, so no verdict of it is recorded. Its verdict cannot be a pass while signoff/pending holds items,
 and what stands open is that list: pi6's supply (1.60 to 2.14 mA against
 1.5 mA) and its swing at slow (216 mV against 250 mV), the code-step pulse
 (249 ps at slow and 343.7 ps at fast against 375 ps) and one demux word out
