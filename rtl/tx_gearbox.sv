@@ -50,8 +50,8 @@ module tx_gearbox (
             word_strobe        <= (slot == SlotData) ? 8'hFF : 8'h00;
             // DQ is driven low through the preamble's last nibble with the
             // strobe, because at ss_n40C_1v60 the enable leaves the logic
-            // 0.16 ns after the data and its lead before the first bit fell
-            // under one UI.
+            // 0.1 to 0.16 ns after the data, and its lead before the first
+            // bit fell under one UI.
             case (slot)
                 SlotNone:     word_data_enable <= 8'h00;
                 SlotPreamble: word_data_enable <= 8'h80;
