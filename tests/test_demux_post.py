@@ -1,0 +1,191 @@
+# ============================================================================
+# test_demux_post.py   demux deck's streams, runs and figures
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import demux_post as post  # noqa: E402
+import demux_streams  # noqa: E402
+from duffel import stimulus  # noqa: E402
+from duffel.ngspice import SimulationError  # noqa: E402
+
+PERIOD = demux_streams.PERIOD
+
+
+def run_log(runs=None):
+    runs = demux_streams.RUNS if runs is None else runs
+    lines = ["Circuit: demux bench"]
+    for name, shift, words in runs:
+        lines.append(f"demux run {name} shift {shift:g} stop {demux_streams.stop_time(words):.4g}")
+        lines.append("No. of Data Rows : 100")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Stream include
+# ----------------------------------------------------------------------------
+def test_committed_streams_match_the_generator():
+    assert (ROOT / "bench" / "demux_streams.spice").read_text() == demux_streams.text()
+
+
+def source_text(name, side):
+    lines = demux_streams.source_lines(name, demux_streams.streams()[name])
+    start = lines.index(f"V{name}_{side} {name}_source_{side} 0 PWL(")
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith("+ )"))
+    body = "\n".join(lines[start:end + 1])
+    return body.replace("{in_high}", "1").replace("{in_low}", "0"), lines[end]
+
+
+@pytest.mark.parametrize("name", ["s000", "s090", "s180", "s270"])
+def test_positive_side_carries_the_stream(name):
+    bits = demux_streams.streams()[name]
+    start = demux_streams.pattern_start(name)
+    text, _ = source_text(name, "p")
+    times, values = stimulus.parse_pwl(text)
+    middles = start + (np.arange(len(bits)) + 0.5) * PERIOD
+    assert np.array_equal(np.interp(middles, times, values), bits)
+    negative, _ = source_text(name, "n")
+    times, values = stimulus.parse_pwl(negative)
+    assert np.array_equal(np.interp(middles, times, values), 1 - bits)
+
+
+def test_only_edge_streams_follow_the_shift():
+    assert source_text("s090", "p")[1].endswith("td={shift}")
+    assert source_text("s270", "n")[1].endswith("td={shift}")
+    assert source_text("s000", "p")[1] == "+ )"
+    assert demux_streams.pattern_start("s090", -47e-12) == pytest.approx(
+        demux_streams.pattern_start("s090") - 47e-12)
+    assert demux_streams.pattern_start("s180", -47e-12) == demux_streams.pattern_start("s180")
+
+
+def test_streams_cover_the_longest_run():
+    longest = max(demux_streams.stop_time(words) for _, _, words in demux_streams.RUNS)
+    last = demux_streams.pattern_start("s270", 47e-12) + demux_streams.CYCLES * PERIOD
+    assert last > longest
+    assert demux_streams.streams()["s000"].size == demux_streams.CYCLES
+
+
+# ----------------------------------------------------------------------------
+# Pattern at the sampling edges
+# ----------------------------------------------------------------------------
+BITS = np.array([0, 1, 1, 0, 1])
+
+
+def test_pattern_value_at_mid_bits():
+    start = 0.3e-9
+    instants = start + np.array([0.5, 1.5, 3.5, 4.2]) * PERIOD
+    assert list(post.pattern_value(BITS, start, instants)) == [0, 1, 0, 1]
+
+
+def test_sample_just_clear_of_a_change_passes():
+    start = 0.3e-9
+    assert post.pattern_value(BITS, start, start + PERIOD + 151e-12)[0] == 1
+    assert post.pattern_value(BITS, start, start + 2 * PERIOD - 151e-12)[0] == 1
+
+
+@pytest.mark.parametrize("offset", [149e-12, -149e-12, 0.0])
+def test_sample_near_a_change_fails(offset):
+    start = 0.3e-9
+    with pytest.raises(SimulationError, match="150 ps"):
+        post.pattern_value(BITS, start, start + 2 * PERIOD + offset)
+
+
+def test_sample_outside_the_pattern_fails():
+    with pytest.raises(SimulationError, match="outside"):
+        post.pattern_value(BITS, 0.3e-9, 0.3e-9 - 0.5 * PERIOD)
+    with pytest.raises(SimulationError, match="outside"):
+        post.pattern_value(BITS, 0.3e-9, 0.3e-9 + 5.5 * PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Runs from the deck's log
+# ----------------------------------------------------------------------------
+def test_runs_in_deck_order():
+    runs = post.deck_runs(run_log())
+    assert [name for name, _, _ in runs] == ["shift0", "shiftm47", "shiftp47"]
+    assert runs[1][1] == pytest.approx(-47e-12)
+    assert runs[0][2] == pytest.approx(78e-9)
+    assert runs[2][2] == pytest.approx(30e-9)
+
+
+def test_missing_run_fails():
+    with pytest.raises(SimulationError, match="expected"):
+        post.deck_runs(run_log(demux_streams.RUNS[:2]))
+
+
+def test_run_with_wrong_shift_fails():
+    runs = [("shift0", 0.0, 16), ("shiftm47", 47e-12, 4), ("shiftp47", 47e-12, 4)]
+    with pytest.raises(SimulationError, match="expected"):
+        post.deck_runs(run_log(runs))
+
+
+def test_garbled_run_line_fails():
+    with pytest.raises(SimulationError, match="garbled"):
+        post.deck_runs(run_log() + "demux run shift0 shift zero stop 7.8e-08\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        post.deck_runs("demux run shift0 shift\n")
+
+
+# ----------------------------------------------------------------------------
+# Worst over the runs
+# ----------------------------------------------------------------------------
+def result(scale, errors=0):
+    return {"errors": errors, "bits": 16, "window": 3e-9 * scale, "rclk_setup": 2e-9 * scale,
+            "rclk_hold": 1.5e-9 * scale, "ld_setup": 300e-12 * scale, "ld_hold": 250e-12 * scale,
+            "capture_setup": 400e-12 * scale, "capture_hold": 80e-12 * scale,
+            "duty": 0.5 / scale}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_takes_the_worst_run(order):
+    figures = post.combine([result(1.0, 2), result(0.5, 3)][::order])
+    assert figures["bit_errors"] == "5"
+    assert figures["bits_checked"] == "32"
+    assert figures["stable_window_ns"] == "1.500"
+    assert figures["rclk_setup_ps"] == "1000.0"
+    assert figures["rclk_hold_ps"] == "750.0"
+    assert figures["ld_setup_ps"] == "150.0"
+    assert figures["ld_hold_ps"] == "125.0"
+    assert figures["capture_setup_ps"] == "200.0"
+    assert figures["capture_hold_ps"] == "40.0"
+    assert figures["clkbuf_duty_error_pct"] == "1.00"
+
+
+def test_combine_without_runs_fails():
+    with pytest.raises(SimulationError):
+        post.combine([])
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled files
+# ----------------------------------------------------------------------------
+def test_main_fails_without_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main() == 1
+
+
+def test_main_fails_without_the_waves(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(run_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main() == 1
+
+
+def test_main_fails_on_a_garbled_wave_file(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(run_log())
+    (tmp_path / "demux_shift0.txt").write_text("0 1 0 1\n1e-9 1 1e-9 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main() == 1
+
+
+def test_main_fails_without_its_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main() == 1
