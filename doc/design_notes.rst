@@ -298,6 +298,14 @@ block and kept in the order they were met.
      - Three runs of about 3 minutes each on a loaded machine.
      - Shorter settling and 4 words for the +-47 ps runs; 30 minutes
        allowed.
+   * - With sa_slicer cells in place of the clock-to-Q stand-ins, the 270
+       degree stream has 0.4 ps of capture hold at fast (14.4 ps at typical,
+       29.2 ps at slow), still with no bit error (open).
+     - The slicer's clock-to-Q is 66 to 71 ps at fast and 89 to 100 ps at
+       typical, while the three gates on D were sized against stand-ins of
+       100 and 150 ps, so the bit reaches the master latch with its local
+       clock.
+     - None yet; listed on signoff/pending.
 
 6 Strobe path
 =============

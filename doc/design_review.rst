@@ -128,8 +128,8 @@ the test or run that covers it and its status at this revision.
      - serious
      - Each demux4 loads on its own clock with LD retimed as an enable, and
        RCLK rises in the common stable window of the 16 outputs.
-     - Bench ``demux``: clk_buf, div4 and four demux4 with data and edge bits
-       checked against a known pattern.
+     - Bench ``demux``: clk_buf, four sa_slicer, div4 and four demux4 with
+       data and edge bits checked against a known pattern.
      - See section 3.
    * - C1
      - LD retimed on four clocks 250 ps apart: a corner-dependent launch delay
