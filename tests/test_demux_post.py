@@ -163,6 +163,98 @@ def test_combine_without_runs_fails():
 
 
 # ----------------------------------------------------------------------------
+# One run on a synthetic record
+# ----------------------------------------------------------------------------
+VDD = 1.8
+INPUT = 0.3
+STEP = 2e-12
+RAMP = 20e-12
+CLOCK_RISE = {"ckd": 0.30e-9, "ckdb": 0.82e-9, "cke": 0.55e-9, "ckeb": 1.05e-9}
+DEMUX_CLOCK = {"s000": "ckeb", "s090": "ckd", "s180": "ckd", "s270": "ckeb"}
+LOAD_LAG = {"s000": 300e-12, "s090": 250e-12, "s180": 350e-12, "s270": 400e-12}
+DATA_LAG = {"s000": 200e-12, "s090": 200e-12, "s180": 200e-12, "s270": 100e-12}
+
+
+def steps(time, changes, initial):
+    """Levels with RAMP-long linear edges centred on each (time, level)."""
+    wave = np.full(time.size, float(initial))
+    level = float(initial)
+    for centre, target in changes:
+        wave += (target - level) * np.clip((time - centre + RAMP / 2) / RAMP, 0, 1)
+        level = target
+    return wave
+
+
+def clock(time, first_rise, period=PERIOD):
+    changes = []
+    for cycle in range(int(time[-1] / period) + 1):
+        changes += [(first_rise + cycle * period, VDD), (first_rise + (cycle + 0.5) * period, 0.0)]
+    return steps(time, changes, 0.0)
+
+
+def synthetic_run(flip=None):
+    """Clocks, RCLK every fourth data CK edge, outputs changing midway
+    between RCLK edges, and probes at known lags behind their local clocks."""
+    time = np.arange(0.0, 30e-9, STEP)
+    patterns = demux_streams.streams()
+    waves = {name: clock(time, rise) for name, rise in CLOCK_RISE.items()}
+    waves["rclk"] = clock(time, CLOCK_RISE["ckd"] + 100e-12, 4 * PERIOD)
+    waves["ld"] = np.zeros(time.size)
+    strobes = CLOCK_RISE["ckd"] + 100e-12 + 4 * PERIOD * np.arange(8)
+    launches = np.arange(8) * 4
+    for stream, output, offset in post.WORD:
+        levels = [VDD * patterns[stream][launch + offset] for launch in launches]
+        if flip == output:
+            levels[4] = VDD - levels[4]
+        waves[output] = steps(time, [(strobe - 2 * PERIOD, level)
+                                     for strobe, level in zip(strobes[1:], levels[1:])], levels[0])
+    for stream in post.SLICERS:
+        local = CLOCK_RISE[DEMUX_CLOCK[stream]] + 50e-12
+        waves[f"{stream}_clock"] = clock(time, local)
+        waves[f"{stream}_load"] = clock(time, local + LOAD_LAG[stream], 2 * PERIOD)
+        waves[f"{stream}_data"] = clock(time, local + DATA_LAG[stream], 2 * PERIOD)
+        waves[stream] = np.zeros(time.size)
+        start = demux_streams.pattern_start(stream)
+        index = np.clip(np.floor((time - start) / PERIOD).astype(int), 0, len(patterns[stream]) - 1)
+        waves[f"{stream}_in"] = INPUT * (2.0 * patterns[stream][index] - 1)
+    return time, waves, patterns
+
+
+
+def test_synthetic_run_gives_its_known_figures():
+    time, waves, patterns = synthetic_run()
+    figures = post.evaluate(time, waves, VDD, 0.0, patterns)
+    assert figures["errors"] == 0
+    assert figures["bits"] == 5 * 16
+    assert figures["duty"] == pytest.approx(2.0, abs=0.05)
+    assert figures["window"] == pytest.approx(4e-9, abs=5e-12)
+    assert figures["rclk_setup"] == pytest.approx(2e-9, abs=5e-12)
+    assert figures["rclk_hold"] == pytest.approx(2e-9, abs=5e-12)
+    assert figures["ld_setup"] == pytest.approx(600e-12, abs=5e-12)
+    assert figures["ld_hold"] == pytest.approx(250e-12, abs=5e-12)
+    assert figures["capture_setup"] == pytest.approx(800e-12, abs=5e-12)
+    assert figures["capture_hold"] == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_one_wrong_bit_is_counted():
+    time, waves, patterns = synthetic_run(flip="s090_q2")
+    assert post.evaluate(time, waves, VDD, 0.0, patterns)["errors"] == 1
+
+
+def test_input_without_its_pattern_fails():
+    time, waves, patterns = synthetic_run()
+    waves["s180_in"] = -waves["s180_in"]
+    with pytest.raises(SimulationError, match="s180 input"):
+        post.evaluate(time, waves, VDD, 0.0, patterns)
+
+
+def test_edge_streams_read_at_the_wrong_shift_fail():
+    time, waves, patterns = synthetic_run()
+    with pytest.raises(SimulationError, match="150 ps"):
+        post.evaluate(time, waves, VDD, 100e-12, patterns)
+
+
+# ----------------------------------------------------------------------------
 # Missing or garbled files
 # ----------------------------------------------------------------------------
 def test_main_fails_without_its_environment(monkeypatch):
