@@ -13,7 +13,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import pi_bench  # noqa: E402
 import pi_post  # noqa: E402
 from duffel import ngspice  # noqa: E402
 from duffel import pi_measure as pm  # noqa: E402
@@ -283,19 +282,3 @@ def test_deck_code_lines_count_up():
         assert eval(delay, {}, scope) == pytest.approx(start + 2 ** bit * hold)
         assert eval(period, {}, scope) == pytest.approx(2 ** (bit + 1) * hold)
         assert eval(width, {}, scope) + values["code_edge"] == pytest.approx(2 ** bit * hold)
-
-
-def test_code_step_clocks_equal_the_deck_clocks():
-    text, values = deck_params()
-    scope = dict(values, vdd=1.8)
-    made = {}
-    for line in pi_bench.clock_sources(1.8).splitlines():
-        if line.startswith("V"):
-            name, _, _, source = line.split(None, 3)
-            numbers = re.findall(r"([\d.]+)p", source)
-            made[name.lower()] = [float(number) for number in numbers]
-    for name in ("vcki", "vckq", "vckib", "vckqb"):
-        line = re.search(rf"^{name}\s.*pulse\((.*)\)\s*$", text, re.MULTILINE | re.IGNORECASE).group(1)
-        fields = line.split()[2:]
-        deck = [eval(field.strip("{}"), {}, scope) * 1e12 for field in fields]
-        assert made[name] == pytest.approx(deck)

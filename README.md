@@ -77,7 +77,7 @@ following table lists them.
 | PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.7 ps | 9.9 ps | 4.1 ps | extracted pi6, bench pi |
 | pi6 supply | 1.5 mA (own row) | 1.86 mA (missed) | 1.60 mA (missed) | 2.14 mA (missed) | extracted pi6, bench pi |
 | pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 302 mV | 395 to 485 mV | extracted pi6, bench pi |
-| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 389.7 ps / 0 | 249 ps / 1 (both missed) | 343.7 ps (missed) / 0 | extracted pi6, bench codestep |
+| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 389.2 ps / 0 | 249.6 ps / 1 (both missed) | 341.1 ps (missed) / 0 | extracted pi6, bench codestep |
 | ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic, bench pad |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
 | pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic, bench pad |
@@ -309,19 +309,21 @@ fourth, the shaped phases ip and in crossed at one phase pair of the
 layout, is caught by LVS in signoff/pi6.toml.
 
 `signoff run --release` was tried on both configurations. On
-signoff/pi6.toml (revision 81c77eb, pi6 and its bench unchanged since) it
-ended in SIGNOFF PASS. On signoff/duffel.toml it was started beside the run
-of 41a6a73 and stopped unfinished when that run failed on the channel rows;
-it was not run again, so no verdict of it is recorded. Its verdict cannot be a pass while signoff/pending holds items,
-and what stands open is that list: pi6's supply (1.60 to 2.14 mA against
-1.5 mA) and its swing at slow (216 mV against 250 mV), the code-step pulse
-(249 ps at slow and 343.7 ps at fast against 375 ps) and one demux word out
-of order at slow on the extracted pi6, the lane's cost (3.7 to 4.7 CPU
-seconds a bit against 1.5), the lane's vote check, the crossed cases that
-still break blocks, the 50-sample strobe mismatch run, the strobe pads'
-driver load in the read lane, a read-mode IBIS model, the lock figure as
-declared, and the three short benches (demux, codestep, pi) that are still
-command benches rather than plain decks.
+signoff/pi6.toml (revision 81c77eb) it ended in SIGNOFF PASS; pi6 is
+unchanged since, and its bench has since become the plain deck
+bench/pi_bench.spice with the same figures. On signoff/duffel.toml
+(revision b2828f5, 51.0 minutes wall and 227 CPU minutes beside other work
+on the machine) it ended in SIGNOFF FAIL: spec 69 of 73 items, the four
+failures being pi_supply, pi_swing_low, codestep_pulse and codestep_order,
+and the three planted faults caught. What stands open is signoff/pending:
+pi6's supply (1.60 to 2.14 mA against 1.5 mA) and its swing at slow (216 mV
+against 250 mV), the code-step pulse (249.6 ps at slow and 341.1 ps at fast
+against 375 ps) and one demux word out of order at slow on the extracted
+pi6, the lane's cost (3.7 to 4.7 CPU seconds a bit against 1.5), the lane's
+vote check, the crossed cases that still break blocks, the demux's capture
+hold at fast, the 50-sample strobe mismatch run, the strobe pads' driver
+load in the read lane, a read-mode IBIS model, and the lock figure as
+declared.
 
 The crossed corners (doc/crossed_corners.rst), run on pi6's schematic before
 it was drawn and not repeated on the extracted pi6, found pi6 and clk_buf
@@ -335,8 +337,8 @@ Each has its reason in signoff/pending.
 | folder | contents |
 |---|---|
 | spice/ | leaf blocks and the two upper levels |
-| bench/ | plain ngspice decks of the channel, pad, slicer and strobe benches, and the channel, package, DRAM pin, neighbours and behavioural stand-ins used to bring the lane up |
-| scripts/ | command benches and post scripts run by signoff, the IBIS writer, the timing budget, plots, and the duffel package (stimuli, measurements, block runs, model runs, trim) |
+| bench/ | plain ngspice decks of the channel, pad, slicer, strobe, pi, codestep and demux benches with their generated stimulus, and the channel, package, DRAM pin, neighbours and behavioural stand-ins used to bring the lane up |
+| scripts/ | post scripts of the decks, the command benches (lane, model, logic, write, ibis, flow) and stimulus generators, the IBIS writer, the timing budget, plots, and the duffel package (stimuli, measurements, block runs, model runs, trim) |
 | layout/ | the Magic script that draws pi6 |
 | flow/ | the OpenROAD flow script, its configuration and SDC, and the generated TX delay table |
 | ibis/ | the generated IBIS model of the DQ pin |
