@@ -117,6 +117,13 @@ block and kept in the order they were met.
        and signoff refuses a row whose deck ignores a corner's supply unless
        the row says why. The by-hand runs of the deck do not make that check.
      - Both rows give the reason that the bench channel has no supply.
+   * - A clean-clone run of 952a8cf beside three other simulation jobs on
+       the 8 cores ended in SIGNOFF ERROR: the flow bench ran past its
+       30 minutes and the strobe deck past its 10 minutes at slow.
+     - Both time-outs were set near a quiet machine's run time (the flow
+       takes 17 minutes wall on two threads).
+     - Time-outs of 60 minutes for the flow and 30 for the strobe deck. The
+       benches themselves were not changed.
 
 2 Pad, reference and driver
 ===========================
