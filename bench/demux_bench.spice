@@ -128,10 +128,10 @@ foreach run shift0 shiftm47 shiftp47
   + v(s000) v(s090) v(s180) v(s270)
   + v(s000_q0) v(s000_q1) v(s000_q2) v(s000_q3) v(s090_q0) v(s090_q1) v(s090_q2) v(s090_q3)
   + v(s180_q0) v(s180_q1) v(s180_q2) v(s180_q3) v(s270_q0) v(s270_q1) v(s270_q2) v(s270_q3)
-  + v(xm000.clock_p) v(xm000.load_request_n) v(xm000.data_n)
-  + v(xm090.clock_p) v(xm090.load_request_n) v(xm090.data_n)
-  + v(xm180.clock_p) v(xm180.load_request_n) v(xm180.data_n)
-  + v(xm270.clock_p) v(xm270.load_request_n) v(xm270.data_n)
+  + v(xm000.clock_p) v(xm000.load_request_n) v(xm000.data_n) v(xm000.clock_n)
+  + v(xm090.clock_p) v(xm090.load_request_n) v(xm090.data_n) v(xm090.clock_n)
+  + v(xm180.clock_p) v(xm180.load_request_n) v(xm180.data_n) v(xm180.clock_n)
+  + v(xm270.clock_p) v(xm270.load_request_n) v(xm270.data_n) v(xm270.clock_n)
   + v(s000_inp,s000_inn) v(s090_inp,s090_inn) v(s180_inp,s180_inn) v(s270_inp,s270_inn)
   setplot const
   let index = index + 1

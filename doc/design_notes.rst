@@ -300,12 +300,34 @@ block and kept in the order they were met.
        allowed.
    * - With sa_slicer cells in place of the clock-to-Q stand-ins, the 270
        degree stream has 0.4 ps of capture hold at fast (14.4 ps at typical,
-       29.2 ps at slow), still with no bit error (open).
+       29.2 ps at slow), still with no bit error.
      - The slicer's clock-to-Q is 66 to 71 ps at fast and 89 to 100 ps at
        typical, while the three gates on D were sized against stand-ins of
        100 and 150 ps, so the bit reaches the master latch with its local
        clock.
-     - None yet; listed on signoff/pending.
+     - Two inverters with 0.37 um channels added on D, five gates in all.
+       Capture hold is 119.8 ps at fast and capture setup (the 180 degree
+       stream) 240.1 ps at slow and -40 C, against own rows of 100 ps. The
+       word map is unchanged.
+   * - At slow transistors and -40 C the demux bench gave 14 bit errors of
+       432, all with the edge phase 47 ps early, while demux_ld_setup read
+       150.0 ps and passed.
+     - Neither edge-CKB demux4 loaded in that run, so both kept their
+       power-up words (13 wrong bits at 0 degrees, 1 at 270 degrees, where
+       the stream is mostly low). The master latch of their LD flop passes
+       a falling load_request_n only through its NMOS, whose gate is the
+       inverted local clock, 108 ps ahead of the clock that the row uses.
+       load_request_n fell 41 ps before it, the latch node got down to
+       1.13 V, and the keeper, opened by the same edge, pulled it back. An
+       RC of 2.5 kohm and 8 fF behind a minimum inverter in div4 made slow
+       edges that put LD 744 ps after data CK there (240 ps of it from the
+       RC, against 84 ps at fast).
+     - The RC in div4 is replaced by two inverters, each with one 0.18 um
+       device that matches LD's fall to its rise. LD now reaches the latch
+       585 ps after data CK at slow and -40 C and 313 ps at fast. An own row
+       holds LD 150 ps before the inverted clock falls (demux_ld_close_setup):
+       185.6 ps at slow and -40 C, 41 ps before; LD hold stays at 185.3 ps at
+       fast.
 
 6 Strobe path
 =============
@@ -614,12 +636,11 @@ loads on the 90 degree clocks.
        264 ps at slow and -40 C. The pi rows are met there and at the three
        locked corners.
    * - After the pi6 and clk_buf repair the demux bench at slow transistors
-       and -40 C gives 14 bit errors, all with the edge phase 47 ps early
-       (open).
-     - LD reaches the edge-CKB demux of the 0 degree stream only 150.1 ps
-       before its sampling edge there (206.9 ps at slow); not confirmed
-       further.
-     - None yet; listed on signoff/pending.
+       and -40 C gives 14 bit errors, all with the edge phase 47 ps early.
+     - The LD flop in both edge-CKB demux4 missed every LD pulse, as its
+       master latch shuts one inverter ahead of the clock at which LD setup
+       was read (section 5).
+     - div4's LD path mended (section 5): no bit error at the five points.
    * - slicer_offset was not measured at slow with VDDQ at 1.89 V (open).
      - One mismatch sample left an offset trial within 0.2 mV of its trip
        point undecided in the time a trial allows.

@@ -37,8 +37,10 @@ OUTPUTS = [f"{name}_q{i}" for name in SLICERS for i in range(4)]
 DEMUX = {"s000": "xm000", "s090": "xm090", "s180": "xm180", "s270": "xm270"}
 
 # Inside each demux4: the local clock that closes its flops' master latches,
-# and the LD and data nets at those latches' inputs
-PROBES = {name: {"clock": f"{name}_clock", "load": f"{name}_load", "data": f"{name}_data"}
+# the LD and data nets at those latches' inputs, and the inverted local clock
+# whose fall shuts the latches' NMOS pass gates one inverter earlier
+PROBES = {name: {"clock": f"{name}_clock", "load": f"{name}_load", "data": f"{name}_data",
+                 "shut": f"{name}_shut"}
           for name in SLICERS}
 
 # Columns of each run's wrdata file, in the deck's order
@@ -101,7 +103,8 @@ def deck_runs(log):
 # ----------------------------------------------------------------------------
 def evaluate(time, waves, vdd, shift, patterns):
     """Figures of one run: duty, bit errors and count, output window and
-    the LD and capture margins at the demux master latches (seconds)."""
+    the LD and capture margins at the demux master latches (seconds), setup
+    both to the local clock's rise and to the fall of its inverse."""
     level = vdd / 2
     t_stop = time[-1] - PERIOD
 
@@ -165,15 +168,23 @@ def evaluate(time, waves, vdd, shift, patterns):
     figures["rclk_hold"] = window.hold
 
     # LD and slicer bits at the master latches, against the local clock
-    ld, capture = [], []
+    ld, capture, ld_close, capture_close = [], [], [], []
     for probe in PROBES.values():
         local = rising(probe["clock"])
         ld.append(measure.margins(local, changes([probe["load"]])))
         capture.append(measure.margins(local, changes([probe["data"]])))
+
+        # A falling input passes the master only through its NMOS, which is
+        # off once the inverted clock has fallen, so setup is taken there too.
+        shut = measure.edges(time, waves[probe["shut"]], level, "falling")
+        ld_close.append(measure.margins(shut, changes([probe["load"]])))
+        capture_close.append(measure.margins(shut, changes([probe["data"]])))
     figures["ld_setup"] = min(margin.setup for margin in ld)
     figures["ld_hold"] = min(margin.hold for margin in ld)
     figures["capture_setup"] = min(margin.setup for margin in capture)
     figures["capture_hold"] = min(margin.hold for margin in capture)
+    figures["ld_close_setup"] = min(margin.setup for margin in ld_close)
+    figures["capture_close_setup"] = min(margin.setup for margin in capture_close)
     return figures
 
 
@@ -194,6 +205,8 @@ def combine(results):
         "ld_hold_ps": f"{min(r['ld_hold'] for r in results) * 1e12:.1f}",
         "capture_setup_ps": f"{min(r['capture_setup'] for r in results) * 1e12:.1f}",
         "capture_hold_ps": f"{min(r['capture_hold'] for r in results) * 1e12:.1f}",
+        "ld_close_setup_ps": f"{min(r['ld_close_setup'] for r in results) * 1e12:.1f}",
+        "capture_close_setup_ps": f"{min(r['capture_close_setup'] for r in results) * 1e12:.1f}",
         "clkbuf_duty_error_pct": f"{max(r['duty'] for r in results):.2f}",
     }
 

@@ -79,13 +79,17 @@ XMNLG      load_slave_keep    load_early         VSS                VSS sky130_f
 XMPLH      load_slave_keep    clock_p            load_slave         VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 XMNLH      load_slave_keep    clock_n            load_slave         VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as in the first flop
 
-* LD must change after the data CK edge that launches it and well before
-* the edge CKB edge 750 ps later, which samples it in two of the demux4.
-* Part of its delay is an RC, which moves less over the corners than gates.
-XRLD   load_early load_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=2      $ about 2.5 kOhm with its head
-XCLD   load_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                  $ about 8 fF, some 50 ps with XRLD and the flop
-XMPLD1     load_out_n         load_delayed       VDD                VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 1.5x, squares the RC edge
-XMNLD1     load_out_n         load_delayed       VSS                VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, squares the RC edge
+* LD must change well after the data CK demux4 close on the edge that
+* launches it and well before the edge CKB demux4 start to close 703 to
+* 797 ps later, which at slow and -40 C is an inverter ahead of their CK.
+* Gates alone set the delay: an RC here gave edges so slow that LD came
+* 240 ps later at slow and -40 C, but only 84 ps later at fast.
+XMPLS1     load_mid           load_early         VDD                VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, long, so LD falls as late as it rises
+XMNLS1     load_mid           load_early         VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, delay
+XMPLS2     load_late          load_mid           VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, delay
+XMNLS2     load_late          load_mid           VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, so LD falls as late as it rises
+XMPLD1     load_out_n         load_late          VDD                VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 1.5x taper
+XMNLD1     load_out_n         load_late          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x taper
 XMPLD2     LD                 load_out_n         VDD                VDD sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 3x, four demux4 and 200 um of wire
 XMNLD2     LD                 load_out_n         VSS                VSS sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 3x, four demux4 and 200 um of wire
 

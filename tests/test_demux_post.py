@@ -139,6 +139,7 @@ def result(scale, errors=0):
     return {"errors": errors, "bits": 16, "window": 3e-9 * scale, "rclk_setup": 2e-9 * scale,
             "rclk_hold": 1.5e-9 * scale, "ld_setup": 300e-12 * scale, "ld_hold": 250e-12 * scale,
             "capture_setup": 400e-12 * scale, "capture_hold": 80e-12 * scale,
+            "ld_close_setup": 220e-12 * scale, "capture_close_setup": 360e-12 * scale,
             "duty": 0.5 / scale}
 
 
@@ -154,6 +155,8 @@ def test_combine_takes_the_worst_run(order):
     assert figures["ld_hold_ps"] == "125.0"
     assert figures["capture_setup_ps"] == "200.0"
     assert figures["capture_hold_ps"] == "40.0"
+    assert figures["ld_close_setup_ps"] == "110.0"
+    assert figures["capture_close_setup_ps"] == "180.0"
     assert figures["clkbuf_duty_error_pct"] == "1.00"
 
 
@@ -173,6 +176,7 @@ CLOCK_RISE = {"ckd": 0.30e-9, "ckdb": 0.82e-9, "cke": 0.55e-9, "ckeb": 1.05e-9}
 DEMUX_CLOCK = {"s000": "ckeb", "s090": "ckd", "s180": "ckd", "s270": "ckeb"}
 LOAD_LAG = {"s000": 300e-12, "s090": 250e-12, "s180": 350e-12, "s270": 400e-12}
 DATA_LAG = {"s000": 200e-12, "s090": 200e-12, "s180": 200e-12, "s270": 100e-12}
+SHUT_LEAD = 70e-12
 
 
 def steps(time, changes, initial):
@@ -211,6 +215,7 @@ def synthetic_run(flip=None):
     for stream in post.SLICERS:
         local = CLOCK_RISE[DEMUX_CLOCK[stream]] + 50e-12
         waves[f"{stream}_clock"] = clock(time, local)
+        waves[f"{stream}_shut"] = VDD - clock(time, local - SHUT_LEAD)
         waves[f"{stream}_load"] = clock(time, local + LOAD_LAG[stream], 2 * PERIOD)
         waves[f"{stream}_data"] = clock(time, local + DATA_LAG[stream], 2 * PERIOD)
         waves[stream] = np.zeros(time.size)
@@ -234,6 +239,31 @@ def test_synthetic_run_gives_its_known_figures():
     assert figures["ld_hold"] == pytest.approx(250e-12, abs=5e-12)
     assert figures["capture_setup"] == pytest.approx(800e-12, abs=5e-12)
     assert figures["capture_hold"] == pytest.approx(100e-12, abs=5e-12)
+    assert figures["ld_close_setup"] == pytest.approx(600e-12 - SHUT_LEAD, abs=5e-12)
+    assert figures["capture_close_setup"] == pytest.approx(800e-12 - SHUT_LEAD, abs=5e-12)
+
+
+@pytest.mark.parametrize("stream, lead, expected", [
+    ("s180", 100e-12, 650e-12 - SHUT_LEAD - 100e-12),
+    ("s000", 100e-12, 600e-12 - SHUT_LEAD),
+    ("s000", 200e-12, 700e-12 - SHUT_LEAD - 200e-12),
+])
+def test_close_setup_is_the_worst_demux(stream, lead, expected):
+    # one demux's inverted clock falls earlier still; LD setup to the rise stays
+    time, waves, patterns = synthetic_run()
+    local = CLOCK_RISE[DEMUX_CLOCK[stream]] + 50e-12
+    waves[f"{stream}_shut"] = VDD - clock(time, local - SHUT_LEAD - lead)
+    figures = post.evaluate(time, waves, VDD, 0.0, patterns)
+    assert figures["ld_setup"] == pytest.approx(600e-12, abs=5e-12)
+    assert figures["ld_close_setup"] == pytest.approx(expected, abs=5e-12)
+
+
+def test_close_setup_takes_the_falling_edge():
+    time, waves, patterns = synthetic_run()
+    for stream in post.SLICERS:
+        waves[f"{stream}_shut"] = VDD - waves[f"{stream}_shut"]
+    figures = post.evaluate(time, waves, VDD, 0.0, patterns)
+    assert figures["ld_close_setup"] != pytest.approx(600e-12 - SHUT_LEAD, abs=50e-12)
 
 
 def test_one_wrong_bit_is_counted():
