@@ -328,6 +328,14 @@ block and kept in the order they were met.
        holds LD 150 ps before the inverted clock falls (demux_ld_close_setup):
        185.6 ps at slow and -40 C, 41 ps before; LD hold stays at 185.3 ps at
        fast.
+   * - After the div4 and demux4 change the typical lane stopped with
+       "time: not strictly increasing".
+     - ngspice cut its step to about 1e-18 s at a source breakpoint near
+       44.083 ns, below the 11 digits that wrdata prints, so two accepted
+       points read the same time.
+     - scripts/lane.py drops a point that repeats the time before it and
+       fails on a time that goes back. The run's own file then gives 0 errors
+       in 136 bits, 569 mV by 0.861 UI and 199.9 ps of margin, as before.
 
 6 Strobe path
 =============

@@ -207,12 +207,27 @@ LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
                    "i_vdd", "i_vddq", "i_vdd_strobe", "i_vddq_strobe", "vdd_die", "vddq_die"])
 
 
+def without_repeated_times(time, signals):
+    """Drop each point that repeats the time printed before it.
+
+    At a source breakpoint ngspice can cut its step below the 11 digits that
+    wrdata prints, so two accepted points read the same time; the first is
+    kept. A time that goes back is a broken file and fails.
+    """
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError("time: goes back")
+    keep = np.concatenate(([True], step > 0))
+    return time[keep], {name: values[keep] for name, values in signals.items()}
+
+
 def run_lane(corner, code, odt, name="lane", neighbours_active=1):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     # the deck takes 18 to 24 CPU minutes with the extracted pi6 in both copies
     ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", LANE_COLUMNS)
+    time, signals = without_repeated_times(time, signals)
     return time, signals, cpu
 
 

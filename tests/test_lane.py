@@ -140,3 +140,27 @@ def test_held_latches_set_both_copies_at_the_corner_supply():
         assert float(held[f"v(xslice.xbuf_{copy}.mid_n)"]) == 1.8
         assert float(held[f"v(xslice.xpi_{copy}.clock_n)"]) == 1.8
     assert len(held) == 6
+
+
+# ----------------------------------------------------------------------------
+# Repeated print times
+# ----------------------------------------------------------------------------
+def test_repeated_time_keeps_the_first_point():
+    time = np.array([0.0, 1e-12, 1e-12, 2e-12, 2e-12, 3e-12])
+    values = np.array([0.0, 1.0, 5.0, 2.0, 7.0, 3.0])
+    kept, signals = lane.without_repeated_times(time, {"rd0": values, "rd1": -values})
+    assert list(kept) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(signals["rd0"]) == [0.0, 1.0, 2.0, 3.0]
+    assert list(signals["rd1"]) == [0.0, -1.0, -2.0, -3.0]
+
+
+def test_increasing_time_is_kept_whole():
+    time = np.linspace(0.0, 1e-9, 11)
+    kept, signals = lane.without_repeated_times(time, {"ckd": time * 2})
+    assert np.array_equal(kept, time)
+    assert np.array_equal(signals["ckd"], time * 2)
+
+
+def test_time_going_back_fails():
+    with pytest.raises(ValueError, match="goes back"):
+        lane.without_repeated_times(np.array([0.0, 2e-12, 1e-12]), {"rd0": np.zeros(3)})
