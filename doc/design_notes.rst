@@ -307,8 +307,8 @@ block and kept in the order they were met.
        clock.
      - Two inverters with 0.37 um channels added on D, five gates in all.
        Capture hold is 119.8 ps at fast and capture setup (the 180 degree
-       stream) 240.1 ps at slow and -40 C, against own rows of 100 ps. The
-       word map is unchanged.
+       stream) 223.5 ps at slow and 240.1 ps at slow and -40 C, against own
+       rows of 100 ps. The word map is unchanged.
    * - At slow transistors and -40 C the demux bench gave 14 bit errors of
        432, all with the edge phase 47 ps early, while demux_ld_setup read
        150.0 ps and passed.
