@@ -21,7 +21,7 @@ Cw_clock_p  clock_p  VSS 3f                          $ wire, about 20 um
 * closes on, while the 180 degree bit leaves its slicer half a period ahead
 * of this CK. Five gates on D, two of them long, put the 270 degree bit
 * about 120 ps behind the local clock at fast and keep the 180 degree bit
-* 220 to 240 ps ahead of it at slow and at slow and -40 C.
+* 220 ps ahead of it at slow (240 ps at slow and -40 C).
 XMPIN      data_in_n          D                  VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNIN      data_in_n          D                  VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, light load on the slicer
 XMPDLY     data_in            data_in_n          VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
