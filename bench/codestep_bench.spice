@@ -6,8 +6,8 @@ codestep bench: pi6 code steps into clk_buf, div4 and demux4
 * demux4. A first run of 13 ns holds the code at 0 and reads the CK phase
 * against CKI. The step run then walks the code along its path, with the
 * PRBS-7 data delayed by that phase so that its edges sit half a period from
-* the expected CK edges. scripts/codestep_post.py reads the shortest CK pulse
-* and the demux words from codestep_wave.txt.
+* the expected CK edges. scripts/codestep_post.py reads the shortest CK pulse,
+* the demux words and the code-to-phase latency from codestep_wave.txt.
 .param code0_phase = 0
 
 Vdd  vdd  0  {vdd}
@@ -59,6 +59,6 @@ print code0_phase_ps
 alterparam code0_phase = $&phase
 reset
 tran 20p 244n
-wrdata codestep_wave.txt v(ck) v(rclk) v(q0) v(q1) v(q2) v(q3) v(src_d)
+wrdata codestep_wave.txt v(ck) v(rclk) v(q0) v(q1) v(q2) v(q3) v(src_d) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

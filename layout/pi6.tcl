@@ -526,7 +526,11 @@ proc inv {name a y} {
 }
 
 proc drive {name a y} {
-    return [list [list [nfet ${name}_XMN 1 VSS $a $y]] [list [pfet ${name}_XMP 2 VDD $a $y]]]
+    return [list [list [nfet ${name}_XMN 3 VSS $a $y]] [list [pfet ${name}_XMP 6 VDD $a $y]]]
+}
+
+proc buffer {name a y} {
+    return [list [list [nfet ${name}_XMN 2 VSS $a $y]] [list [pfet ${name}_XMP 4 VDD $a $y]]]
 }
 
 proc nor2 {name a b y} {
@@ -542,13 +546,13 @@ proc nand2 {name a b y} {
 }
 
 proc xor2 {name a an s sn y} {
-    set n [list [nfet ${name}_XMNA 1 $a $sn $y] [nfet ${name}_XMNB 1 $y $s $an]]
-    set p [list [pfet ${name}_XMPA 1 $a $s $y] [pfet ${name}_XMPB 1 $y $sn $an]]
+    set n [list [nfet ${name}_XMNA 2 $a $sn $y] [nfet ${name}_XMNB 2 $y $s $an]]
+    set p [list [pfet ${name}_XMPA 2 $a $s $y] [pfet ${name}_XMPB 2 $y $sn $an]]
     return [list $n $p]
 }
 
 proc latch {name d gn q} {
-    set n [list [nfet ${name}_XMN1 0.42 VSS $d ${name}_first] [nfet ${name}_XMN2 1.05 $q ${name}_first VSS]]
+    set n [list [nfet ${name}_XMN1 0.84 VSS $d ${name}_first] [nfet ${name}_XMN2 1.05 $q ${name}_first VSS]]
     set p [list \
         [pfet ${name}_XMP1 1 VDD $d ${name}_upper] \
         [pfet ${name}_XMP2 1 ${name}_upper $gn ${name}_first] \
@@ -817,7 +821,7 @@ if {[catch {
 
     set gates {}
     foreach i {5 4 3 2 1 0} {
-        lappend gates [flop XB$i newer$i clock older_n$i] [inv XBI$i older_n$i older$i]
+        lappend gates [flop XB$i newer$i clock older_n$i] [buffer XBI$i older_n$i older$i]
     }
     lassign [gate_rows $gates] older_n older_p
     row older_n n $older_n

@@ -11,6 +11,11 @@ XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v
 XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 2x for mobility
 .ends pi6_inv
 
+.subckt pi6_buffer A Y VDD VSS
+XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ match row and fold gates: at 1 um older rose in 400 ps at slow
+XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58          $ 2x for mobility
+.ends pi6_buffer
+
 .subckt pi6_nor2 A B Y VDD VSS
 XMNA          Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
 XMNB          Y            B            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ four unit gates and a driver
@@ -26,16 +31,16 @@ XMPB          Y            B            VDD          VDD  sky130_fd_pr__pfet_01v
 .ends pi6_nand2
 
 .subckt pi6_drive A Y VDD VSS
-XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 20 fF of switch gates
-XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 2x for mobility
+XMN           Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ 60 to 80 fF of drawn wire and switch gates within 150 ps at slow; at 1 um each edge took 350 ps
+XMP           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 2x for mobility
 .ends pi6_drive
 
 * Y = A xor S
 .subckt pi6_xor A AN S SN Y VDD VSS
-XMNA          Y            SN           A            VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
-XMPA          Y            S            A            VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
-XMNB          Y            S            AN           VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
-XMPB          Y            SN           AN           VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 30 fF of drawn wire within the clock low half
+XMNA          Y            SN           A            VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 30 fF of drawn wire before the latch opens; at 1 um 700 ps at slow
+XMPA          Y            S            A            VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 30 fF of drawn wire before the latch opens; at 1 um 700 ps at slow
+XMNB          Y            S            AN           VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 30 fF of drawn wire before the latch opens; at 1 um 700 ps at slow
+XMPB          Y            SN           AN           VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ 30 fF of drawn wire before the latch opens; at 1 um 700 ps at slow
 .ends pi6_xor
 
 * True single-phase flop, rising edge, inverted output
@@ -55,7 +60,7 @@ XMN5          bottom       second       VSS          VSS  sky130_fd_pr__nfet_01v
 .subckt pi6_latch D GN Q VDD VSS
 XMP1          upper        D            VDD          VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
 XMP2          first        GN           upper        VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ two in series
-XMN1          first        D            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42          $ minimum
+XMN1          first        D            VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26          $ trips below the pull-up pair early in a rising input
 XMP3          middle       first        VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58          $ two in series, 50 fF of drawn wire
 XMP4          Q            GN           middle       VDD  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58          $ two in series, 50 fF of drawn wire
 XMN2          Q            first        VSS          VSS  sky130_fd_pr__nfet_01v8     w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68        $ 50 fF of drawn wire
@@ -229,12 +234,12 @@ XB3           newer3       clock        older_n3     VDD VSS pi6_flop
 XB2           newer2       clock        older_n2     VDD VSS pi6_flop
 XB1           newer1       clock        older_n1     VDD VSS pi6_flop
 XB0           newer0       clock        older_n0     VDD VSS pi6_flop
-XBI5          older_n5     older5       VDD VSS pi6_inv
-XBI4          older_n4     older4       VDD VSS pi6_inv
-XBI3          older_n3     older3       VDD VSS pi6_inv
-XBI2          older_n2     older2       VDD VSS pi6_inv
-XBI1          older_n1     older1       VDD VSS pi6_inv
-XBI0          older_n0     older0       VDD VSS pi6_inv
+XBI5          older_n5     older5       VDD VSS pi6_buffer
+XBI4          older_n4     older4       VDD VSS pi6_buffer
+XBI3          older_n3     older3       VDD VSS pi6_buffer
+XBI2          older_n2     older2       VDD VSS pi6_buffer
+XBI1          older_n1     older1       VDD VSS pi6_buffer
+XBI0          older_n0     older0       VDD VSS pi6_buffer
 
 * Pseudo-NMOS match line: a bit that differs between the two samples
 * pulls it low. It draws current only in the cycles after a code change.

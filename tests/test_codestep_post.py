@@ -129,25 +129,58 @@ def test_words_at_each_rclk_rise_oldest_first():
         post.read_words(time, wave, VDD, 17000.0)
 
 
-def write_run(folder, phase, short_pulses=(), slip=False, stop=stimulus.STOP_PS):
-    """Waves of a healthy run: CK at 1 GHz with pulses shortened at given
-    times, demux words of the PRBS-7, one of them slipped if asked."""
+PHASE0       = 420.0      # ps, CK phase at code 0
+LATENCY      = 2500.0     # ps, code change to the new phase
+RCLK_DELAY   = 300.0      # ps, CK rise to RCLK rise
+
+
+def ck_wave(time, latency=LATENCY, scale=1.0):
+    """CK high or low along the code path: each rise one period after the
+    last, moved by the code step in force LATENCY after its change, each
+    fall half a period after its rise."""
+    changes = list(zip(stimulus.change_times_ps(), stimulus.PATH[1:]))
+    rises = [PHASE0]
+    code = stimulus.PATH[0]
+    while rises[-1] < time[-1]:
+        nominal = rises[-1] + PERIOD
+        step = 0
+        while changes and nominal >= changes[0][0] + latency:
+            step += changes[0][1] - code
+            code = changes.pop(0)[1]
+        rises.append(nominal + scale * step * PERIOD / 64)
+    rises = np.array(rises)
+    since = time - rises[np.maximum(np.searchsorted(rises, time, side="right") - 1, 0)]
+    return (since >= 0) & (since < PERIOD / 2)
+
+
+def write_run(folder, phase, short_pulses=(), slip=False, stop=stimulus.STOP_PS,
+              latency=LATENCY, scale=1.0, codes=True):
+    """Waves of a healthy run: CK at 1 GHz following the code path, pulses
+    shortened at given times, RCLK on every fourth CK rise, demux words of
+    the PRBS-7 (one of them slipped if asked) and the code lines."""
     time = np.arange(0.0, stop + STEP / 2, STEP)
-    ck_high = (time % PERIOD) < PERIOD / 2
+    ck_high = ck_wave(time, latency, scale)
+    ck_rises = pm.rising_crossings(time, ck_high * VDD, VDD / 2)
     for at, width in short_pulses:
-        inside = (time >= at) & (time < at + PERIOD)
-        ck_high[inside] = (time[inside] - at) < width
-    rclk = (time % (4 * PERIOD)) >= 2 * PERIOD
+        start, end = ck_rises[ck_rises >= at][:2]
+        inside = (time >= start) & (time < end)
+        ck_high[inside] = (time[inside] - start) < width
+    rises = pm.rising_crossings(time, ck_high * VDD, VDD / 2)[3::4] + RCLK_DELAY
+    since_rise = time[:, None] - rises[None, :]
+    rclk = np.any((since_rise >= 0) & (since_rise < 2 * PERIOD), axis=1)
+    word_index = np.searchsorted(rises + 2 * PERIOD, time, side="right")
     pattern = pm.prbs7(stimulus.PATTERN_BITS)
-    word_index = np.floor(time / (4 * PERIOD)).astype(int)
     columns = []
     for bit in range(4):
         values = pattern[(4 * word_index + bit) % pattern.size].astype(float)
         if slip:
-            chosen = word_index == 30
-            values[chosen] = 1 - values[chosen]
+            values[word_index == 30] = 1 - values[word_index == 30]
         columns.append(values)
     signals = [ck_high * VDD, rclk * VDD] + [column * VDD for column in columns] + [data_wave(time, phase)]
+    if codes:
+        for bit in range(5, -1, -1):
+            points = stimulus.code_points(bit)
+            signals.append(VDD * np.interp(time, [at for at, _ in points], [level for _, level in points]))
     data = np.column_stack([column for signal in signals for column in (time * 1e-12, signal)])
     np.savetxt(folder / "codestep_wave.txt", data)
     return f"code0_phase_ps = {phase:.10e}\n"
@@ -155,26 +188,93 @@ def write_run(folder, phase, short_pulses=(), slip=False, stop=stimulus.STOP_PS)
 
 def test_figures_of_a_clean_run(tmp_path):
     log = write_run(tmp_path, 420.0)
-    min_pulse, errors, words = post.figures(tmp_path, log, VDD)
-    assert min_pulse == pytest.approx(500.0, abs=2 * STEP)
-    assert errors == 0
-    assert words == pytest.approx((stimulus.STOP_PS - 18000.0) / 4000, abs=1)
+    result = post.figures(tmp_path, log, VDD)
+    # a step of 8 codes back shortens a pulse by 125 ps
+    assert result["min_pulse_ps"] == pytest.approx(375.0, abs=2 * STEP)
+    assert result["order_errors"] == 0
+    assert result["words"] == pytest.approx((stimulus.STOP_PS - 18000.0) / 4000, abs=1)
 
 
 @pytest.mark.parametrize("pulses, shortest", [
-    ([(30000.0, 250.0), (90000.0, 380.0)], 250.0),
-    ([(30000.0, 380.0), (90000.0, 250.0)], 250.0),
-    ([(5000.0, 100.0), (90000.0, 380.0)], 380.0),
+    ([(30000.0, 250.0), (90000.0, 360.0)], 250.0),
+    ([(30000.0, 360.0), (90000.0, 250.0)], 250.0),
+    ([(5000.0, 100.0), (90000.0, 360.0)], 360.0),
 ])
 def test_figures_pick_the_shortest_settled_pulse(tmp_path, pulses, shortest):
     log = write_run(tmp_path, 420.0, short_pulses=pulses)
-    min_pulse, _, _ = post.figures(tmp_path, log, VDD)
-    assert min_pulse == pytest.approx(shortest, abs=2 * STEP)
+    assert post.figures(tmp_path, log, VDD)["min_pulse_ps"] == pytest.approx(shortest, abs=2 * STEP)
 
 
 def test_figures_count_a_broken_word(tmp_path):
     log = write_run(tmp_path, 420.0, slip=True)
-    assert post.figures(tmp_path, log, VDD)[1] == 1
+    assert post.figures(tmp_path, log, VDD)["order_errors"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Code-to-phase latency, RCLK delay and settle spare
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("latency", [1200.0, 2500.0])
+def test_latency_to_the_new_phase(tmp_path, latency):
+    log = write_run(tmp_path, 420.0, latency=latency)
+    result = post.figures(tmp_path, log, VDD)
+    # from the first code line at the pins, which moves 30 ps after the change
+    assert latency - 30.0 - STEP < 1e3 * result["settle_ns"] < latency + PERIOD
+    assert result["settle_edges"] in (np.ceil(latency / PERIOD), np.ceil(latency / PERIOD) + 1)
+    assert result["rclk_delay_ns"] == pytest.approx(RCLK_DELAY / 1e3, abs=STEP / 1e3)
+    left = post.SETTLE_BUDGET_NS - post.CAPTURE_AFTER_NS - RCLK_DELAY / 1e3
+    assert left - (latency + PERIOD + 125.0) / 1e3 < result["settle_spare_ns"] < left - latency / 1e3
+
+
+def test_settle_steps_time_each_step_from_the_pins(tmp_path):
+    write_run(tmp_path, 420.0)
+    time, wave = ngspice.read_wrdata(tmp_path / "codestep_wave.txt", post.WAVE_NAMES)
+    steps = post.settle_steps(time * 1e12, wave, VDD)
+    moves = [(new - old) * PERIOD / 64 for old, new in zip(stimulus.PATH, stimulus.PATH[1:])
+             if abs(new - old) == 8]
+    assert len(steps) == len(moves) == 20
+    assert [step for _, _, step in steps] == pytest.approx(moves, abs=1.0)
+    assert all(2 <= edges <= 4 and 1.5 < latency < 3.5 for edges, latency, _ in steps)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_figures_pick_the_worst_step(order):
+    steps = [(2, 1.5, 15.625), (4, 3.2, -125.0), (3, 2.9, 125.0)][::order]
+    edges, latency, spare = post.settle_figures(steps, 0.4)
+    assert (edges, latency) == (4, 3.2)
+    assert spare == pytest.approx(14.0 - 3.325 - 8.25 - 0.4)
+    with pytest.raises(pm.MeasureError):
+        post.settle_figures([], 0.4)
+
+
+@pytest.mark.parametrize("delays", [(200.0, 450.0), (450.0, 200.0)])
+def test_rclk_delay_is_the_longest(delays):
+    time = np.arange(0.0, 30000.0, STEP)
+    ck = VDD * ((time % PERIOD) < PERIOD / 2)
+    rclk = np.zeros_like(time)
+    for number, rise in enumerate(range(12000, 28000, 4000)):
+        at = rise + delays[number % 2]
+        rclk[(time >= at) & (time < at + 2 * PERIOD)] = VDD
+    wave = {"ck": ck, "rclk": rclk}
+    assert post.rclk_delay_ns(time, wave, VDD) == pytest.approx(0.45, abs=STEP / 1e3)
+    with pytest.raises(pm.MeasureError):
+        post.rclk_delay_ns(time, {"ck": ck, "rclk": np.zeros_like(time)}, VDD)
+
+
+@pytest.mark.parametrize("latency, scale", [
+    (9.0e3, 1.0),        # pi6 never takes the codes in the hold
+    (2500.0, 0.0),       # the phase does not move
+    (2500.0, -1.0),      # the phase moves against the code
+])
+def test_settle_of_a_stuck_or_reversed_phase_fails(tmp_path, latency, scale):
+    log = write_run(tmp_path, 420.0, latency=latency, scale=scale)
+    with pytest.raises(pm.MeasureError):
+        post.figures(tmp_path, log, VDD)
+
+
+def test_figures_without_code_lines_fail(tmp_path):
+    log = write_run(tmp_path, 420.0, codes=False)
+    with pytest.raises(ngspice.SimulationError):
+        post.figures(tmp_path, log, VDD)
 
 
 def test_figures_of_a_short_or_missing_run_fail(tmp_path):
