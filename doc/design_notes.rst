@@ -854,6 +854,78 @@ loads on the 90 degree clocks.
        typical and slow figures moved by at most 0.2 mV, 0.001 UI and 0.3 ps
        against the run before. The script's ngspice time-out is back to 60
        minutes and the lane benches' to 75.
+   * - At slow transistors and -40 C the extracted pi6 took no code: bench
+       pi read CK 555.2 ps after CKI at every code, and pi6 drew 0.67 mA
+       against 1.60 mA at slow (open).
+     - The local clock stopped high. Probed on the extracted netlist, the
+       comparator swung 0.37 to 1.21 V there, and the skewed inverter (0.7
+       um NMOS) pulled amplified_n down only to 0.56 V for about 300 ps a
+       period, so clock_n rose to 0.18 V at most, the clock never fell and
+       the sample flops never clocked. Match line, load gate and latches
+       were never exercised.
+     - None kept (crossed rows of pi and codestep at the cold point on
+       signoff/pending). XMNAI at 1.4 um ran the clock at ss and -40 C, and
+       with XMPSK at 4.4 um and XMNCK at 9 um it swung fully and the phase
+       moved at each of 16 codes of a sweep, but on the redrawn layout at
+       ss and 125 C the clock then stayed low (0 to 0.64 V), since the
+       comparator swings 0.58 to 1.31 V there and the lower trip sat under
+       most of it. XMNAI at 1.0 um gave a 1.39 to 1.51 V clock at ss and
+       125 C and none at -40 C. Comparator inputs at 4 um, or a 135 uA
+       tail, gave no clock at -40 C. The comparator's output range falls by
+       about 0.2 V from 125 to -40 C while the inverter's trip rises, so no
+       fixed ratio serves both ends.
+   * - Code steps of eight gave runt CK pulses on the extracted pi6: 249.6
+       ps at slow and 341.1 ps at fast against 375 ps, and one word out of
+       order at slow.
+     - The units moved on an output crossing. A forward step that lands
+       within its own size after a crossing pulls the output back across
+       zero for a moment. Traced at slow on a 32 to 40 step, where fold3
+       moves eight units from I to Q through XMR12Q and XMR12I: the newer
+       bank took C3 on the first clock edge, but the older bank's output
+       rose in 400 ps and the fold XOR's in 700 ps, so fold3_next reached
+       the update latch only as its first window closed. The latch took it
+       in the next window, 180 ps after an output crossing, and its two
+       drivers then took 330 and 370 ps on the drawn wire and the row
+       gates, so fold3 ramped across the next crossing, 4.0 ns after the
+       change, and CK gave a 255 ps low pulse. From the crossing that opens
+       the latch to the unit move took about 1 ns there, two half periods.
+       Fast was not traced.
+     - Drivers at 3/6 um, the older bank's inverters at 2/4 um (pi6_buffer),
+       XOR pass gates at 2 um and the latch's XMN1 at 0.84 um. The data now
+       reach the latch before it opens, and the same step at slow moves
+       fold3 2.81 ns after the change, 312 ps after a crossing (no pulse
+       under 487 ps). Bench codestep: 345.2 ps at slow, 391.9 at fast and no
+       word out of order at any corner; typical fell to 353.0 ps (below).
+       The update path costs 8.3 um of height (17,303 against 16,673 um2)
+       and no transistor.
+   * - With the faster update path the shortest CK pulse is 353.0 ps at
+       typical (389.2 before) and 317.2 ps at fast transistors, 125 C and
+       1.71 V (open).
+     - The short pulses follow the steps of -8 that enter an odd quadrant
+       (64 to 56, 32 to 24, 0 to -8). Traced at typical on 0 to 56: the latch
+       opens 68 ps after an output crossing, the Gray and fold drivers
+       switch 437 to 467 ps after it, and the odd bit and the row and
+       column selects follow until 676 ps, so the move spans the next
+       crossing at 521 ps. The delay from a crossing to the unit move is
+       about 0.5 ns at typical and 0.8 ns at slow: its spread over the
+       corners is wider than the part of a half period that a step may use,
+       so the sizing of this update path moves the collision from one corner
+       to another. A stronger latch output stage (4 um, tried at typical)
+       moved the move 50 ps earlier and gave 340 ps. Every pulse under 375
+       ps in the runs at the three corners follows a step of eight codes.
+     - None yet; codestep_pulse on signoff/pending.
+   * - The code-to-phase latency leaves the logic too little of its 14 ns
+       settle budget: 5.19 ns and 6 output edges at slow, 4.77 ns and 5
+       edges at typical, against the 3 ns that the budget assumes (spare
+       -0.02, 0.53 and 1.58 ns at slow, typical and fast; open).
+     - Two clock edges for the sample agreement, the latch window after the
+       second, and then the analog settling of the axes, which at slow still
+       drift by up to 25 ps at the end of a 6 ns hold. The latency was 5.85
+       ns at slow before the faster update path (measured against the code
+       sources in the same deck).
+     - None yet; codestep_settle_spare on signoff/pending. The measure times
+       the steps of eight codes only, since the drift hides a one-code step
+       (48 to 47 read 1.2 ps at slow).
 
 12 Logic flow
 ==============
