@@ -50,8 +50,9 @@ XDRV    din  oe  s6 s5 s4 s3 s2 s1 s0  drv_pad  vddq  vdd  0  dq_drv
 * ----------------------------------------------------------------------------
 * Reference and slicers, clocks 90 degrees apart at 1 GHz when running
 * ----------------------------------------------------------------------------
-* The divider has a VDDQ source of its own, so that its current reads alone.
-VQREF    vddq_ref  0  {vddq}
+* The divider has a VDDQ source of its own, so that its current reads alone
+* and a tone can ride on it.
+VQREF    vddq_ref  0  DC {vddq} SIN({vddq} 0 159meg)
 XREF     vref  vddq_ref  0  vref_gen
 Cw_vref  vref  0  12f
 
@@ -251,6 +252,27 @@ meas tran fall_time trig v(pin) val=level80 fall=1 targ v(pin) val=level20 fall=
 let drv_rise_ps = rise_time * 1e12
 let drv_fall_ps = fall_time * 1e12
 print drv_rise_ps drv_fall_ps
+
+* ----------------------------------------------------------------------------
+* Reference under a 100 mV p-p, 159 MHz tone on its VDDQ, slicers in reset
+* ----------------------------------------------------------------------------
+* Run last: the DC sweeps, run after this transient, read 20 mA through the
+* reverse-biased ESD diodes.
+alter VOE dc = 0
+alter @VDIN[pulse] = [ 0 0 0.5n 50p 50p 1.45n 4n ]
+alter @VQREF[sin] = [ $&vq 0.05 159meg ]
+tran 20p 40n 0 20p
+meas tran tone_supply_top max v(vddq_ref) from=20n to=40n
+meas tran tone_supply_bottom min v(vddq_ref) from=20n to=40n
+let tone_error = v(vref) - 0.7 * v(vddq_ref)
+meas tran tone_top max tone_error from=20n to=40n
+meas tran tone_bottom min tone_error from=20n to=40n
+if tone_supply_top - tone_supply_bottom < 0.09
+  echo error: the tone on the reference supply is missing
+  quit 1
+end
+let vref_tone_mv = (tone_top - tone_bottom) * 1e3
+print vref_tone_mv
 
 setplot const
 print odt_code drv_code odt_found_ohm drv_pullup_ohm drv_pulldown_ohm cap_ff

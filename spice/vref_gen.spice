@@ -21,15 +21,15 @@ Xbot7  TAP8  VSS   VSS  sky130_fd_pr__res_high_po  w=1 l=12.66   $ 4.5 kohm unit
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
-* Split 3 to 7 between VDDQ and VSS like the divider, so VREF follows 0.7 VDDQ
-* at high frequency as well.
+* Split 7 to 3 between VDDQ and VSS, the divider's own ratio, so VREF follows
+* 0.7 VDDQ above the divider's corner (about 3 MHz) as well.
 Xdec1  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit, kickback under 5 mV at fast
 Xdec2  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
 Xdec3  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
-Xdec4  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
-Xdec5  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
-Xdec6  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
-Xdec7  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
+Xdec4  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
+Xdec5  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
+Xdec6  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
+Xdec7  VREF  VDDQ  sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
 Xdec8  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
 Xdec9  VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
 Xdec10 VREF  VSS   sky130_fd_pr__cap_mim_m3_1  w=25 l=25         $ 1.27 pF unit
