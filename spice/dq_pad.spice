@@ -32,26 +32,30 @@ XNinv3         ODT_G3    T3        VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5 l=
 XPinv4         ODT_G4    T4        VDDQ  VDDQ  sky130_fd_pr__pfet_01v8  w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 0.5 ns into the switch gate
 XNinv4         ODT_G4    T4        VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 0.5 ns into the switch gate
 
+* The switches are high-Vt against leakage with the legs off at fast and 125 C.
+* Their fingers are 8 um or wider because the kit's high-Vt PMOS with 5 um
+* fingers reads over twice the resistance at ff that it has with 7 um.
+
 * legs 0 to 2, 219 ohm each
 * Legs that are on at every corner get a switch of a tenth of the leg. The
 * pad then sees its drain and channel through the poly only weakly, and the
 * leg stays linear over the swing.
-XPodt0         ODT_M0    ODT_G0    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=20  ad=23.2 as=25.52 pd=165.8 ps=182.4  $ about 24 ohm, a tenth of the leg; high Vt for leakage when off, 8 um fingers
+XPodt0         ODT_M0    ODT_G0    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt  w=160 l=0.15 nf=20   ad=23.2 as=25.52 pd=165.8 ps=182.4 $ about 24 ohm, a tenth of the leg
 Xrodt0         ODT_M0    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.1 r=26.7                                         $ 167 ohm body, r: two heads of 12 licons
-XPodt1         ODT_M1    ODT_G1    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=20  ad=23.2 as=25.52 pd=165.8 ps=182.4  $ about 24 ohm, a tenth of the leg; high Vt for leakage when off, 8 um fingers
+XPodt1         ODT_M1    ODT_G1    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt  w=160 l=0.15 nf=20   ad=23.2 as=25.52 pd=165.8 ps=182.4 $ about 24 ohm, a tenth of the leg
 Xrodt1         ODT_M1    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.1 r=26.7                                         $ 167 ohm body, r: two heads of 12 licons
-XPodt2         ODT_M2    ODT_G2    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=20  ad=23.2 as=25.52 pd=165.8 ps=182.4  $ about 24 ohm, a tenth of the leg; high Vt for leakage when off, 8 um fingers
+XPodt2         ODT_M2    ODT_G2    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt  w=160 l=0.15 nf=20   ad=23.2 as=25.52 pd=165.8 ps=182.4 $ about 24 ohm, a tenth of the leg
 Xrodt2         ODT_M2    PAD       sky130_fd_pr__res_generic_po  w=4.4 l=15.1 r=26.7                                         $ 167 ohm body, r: two heads of 12 licons
 
 * leg 3, 337 ohm
-XPodt3         ODT_M3    ODT_G3    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt w=55  l=0.15 nf=6   ad=7.975 as=10.63 pd=56.74 ps=75.65 $ about 70 ohm, a fifth of the leg, off only at fast
+XPodt3         ODT_M3    ODT_G3    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt  w=55 l=0.15 nf=6     ad=7.975 as=10.63 pd=56.74 ps=75.65 $ about 70 ohm, a fifth of the leg, off only at fast
 Xrodt3         ODT_M3    PAD       sky130_fd_pr__res_generic_po  w=2.9 l=13.2 r=40                                           $ 224 ohm body, r: two heads of 8 licons
 
 * leg 4, 276 ohm
 * Leg 4 is off at typical, where its drain loads the pad fully, and on at
 * slow, where the pad sees the switch through the poly. A switch of two
 * fifths of the leg balances the two.
-XPodt4         ODT_M4    ODT_G4    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt w=32  l=0.15 nf=4   ad=4.64 as=6.96 pd=33.16 ps=49.74   $ about 120 ohm, two fifths of the leg
+XPodt4         ODT_M4    ODT_G4    VDDQ  VDDQ  sky130_fd_pr__pfet_01v8_hvt  w=32 l=0.15 nf=4     ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 120 ohm, two fifths of the leg
 Xrodt4         ODT_M4    PAD       sky130_fd_pr__res_generic_po  w=3.5 l=7.57 r=35.6                                         $ 106 ohm body, r: two heads of 9 licons
 
 * poly over field, heads included
