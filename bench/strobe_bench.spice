@@ -153,6 +153,7 @@ foreach round 0 1 2
   let enable_wave = vector(2 + 8 * slots)
   let true_wave[1] = vq
   let comp_wave[1] = low
+  let enable_wave[1] = 0
   let at_true = 2
   let at_comp = 2
   let resting = low

@@ -159,6 +159,53 @@ block and kept in the order they were met.
        with a 0 V source in each block's lead to read its own current, and
        the searches looping over the code lines of that pin: 27 CPU seconds
        at typical and 36 at fast.
+   * - VREF followed 0.3 of VDDQ above the divider's corner (about 1.3 MHz),
+       so a 100 mV p-p tone at 159 MHz on VDDQ left \|v(vref) - 0.7
+       v(vddq)\| at OLDTONE mV p-p at typical (bench pad, old vref_gen).
+     - Three of the ten MIM units went to VDDQ and seven to VSS, the
+       inverse of the divider's ratio.
+     - Seven units to VDDQ and three to VSS, the same area: 0.34 mV p-p at
+       typical, 0.31 at slow and 0.38 at fast, with the kickback unchanged
+       (own row vref_tone).
+   * - The pad bench's DC sweeps, run after the tone transient, read 20 mA
+       through the reverse-biased ESD diodes.
+     - Not traced; the same sweeps read correctly before any transient.
+     - The tone transient runs last in the deck.
+   * - At fast transistors and 125 C (VDD 1.71 V, VDDQ 1.89 V) dq_drv leaked
+       51.35 uA with OE low at a 0 V pad, and the pad with every ODT leg off
+       64.14 uA.
+     - Subthreshold leakage of the 0.15 um PMOS (pull-ups and ODT switches):
+       112 to 148 nA/um at ff and 125 C with the gate at the source, against
+       0.07 nA/um at 0.2 um and 0.07 to 0.09 nA/um for the high-Vt PMOS
+       (single-device runs).
+     - High-Vt ODT switches with 8 um fingers and the leg poly shortened to
+       keep the legs, and 55/0.2 um pull-ups with the segment poly and the
+       pull-down rebalanced (attempts below): 0.027 uA and 0.058 uA there,
+       met at every corner and crossed point.
+   * - First attempt: high-Vt pull-ups with only the segment poly shortened
+       read 41.3 ohm up and 35.3 ohm down at typical.
+     - The segment poly is shared by the pull-up and the pull-down.
+     - The pull-down takes what the poly gives up.
+   * - Second attempt: high-Vt ODT switches with the former 5 um fingers
+       read 63.8 ohm at fast and 125 C (57.8 before) and raised the pad node
+       by 21 fF there. High-Vt pull-ups with a narrower pull-down read 44.2
+       ohm up at fast.
+     - The kit's high-Vt PMOS with 5 um fingers has over twice the
+       resistance at ff that it has with 7 um fingers, and with 12.5 um
+       fingers it is 1.34 times the low-Vt device at ff and -40 C against
+       1.18 at typical.
+     - 8 um fingers for the ODT switches; a long rather than high-Vt
+       pull-up, which scales by 1.29 to 1.33 at every corner.
+   * - Third attempt: 50/0.2 um pull-ups with the segment poly cut from 14.5
+       to 11.1 um and 11.4 um pull-downs missed at slow transistors and -40 C
+       (33.0 ohm down at code 7, 47.5 up at code 6). A 58 um pull-up put the
+       pad node at 606 fF at slow.
+     - The larger pull-down NMOS share spreads the pull-down by 1.33 between
+       slow and slow at -40 C, where the former design held code 6 at 45.4
+       ohm up. Each micron of pull-up width adds about 0.5 fF at the pad.
+     - 55 um pull-ups and 11.2 um pull-downs, the pull-up's gate drivers 1.4
+       times wider: code 6 at slow and -40 C reads 44.7/39.0 ohm, and the
+       pad node 585.9 fF at slow (589 before).
 
 3 Slicer
 ========
@@ -624,11 +671,11 @@ loads on the 90 degree clocks.
      - One mismatch sample left an offset trial within 0.2 mV of its trip
        point undecided in the time a trial allows.
      - None yet; listed on signoff/pending.
-   * - dq_drv leaks 51 uA with OE low at fast transistors and 125 C (open).
+   * - dq_drv leaked 51 uA with OE low at fast transistors and 125 C.
      - Subthreshold leakage of the 350 um of pull-up PMOS; the ODT legs all
-       off leak 64 uA there.
-     - None; longer or higher-threshold pull-ups would add drain capacitance
-       to a pad node at 589 of 600 fF.
+       off leaked 64 uA there.
+     - Long pull-ups and high-Vt ODT switches (section 2): 0.027 and
+       0.058 uA there.
 
 11 Layout of pi6
 ================
