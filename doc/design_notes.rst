@@ -431,6 +431,16 @@ block and kept in the order they were met.
    * - The low-time and glitch sweep of 74 slots cost 51 s.
      - Every slot was a full deck at a 25 ps step.
      - Three narrowing search rounds at down to 6 ps, 14 s.
+   * - At slow transistors and -40 C the low-time search stopped ("the search
+       range does not hold the threshold"): its first slot, a 150 ps driven
+       low, read as open.
+     - ngspice's vector() counts up from 0, so the search fixture's GATE_EN
+       started at 1 V instead of 0 V. The gate came up open, and GATE_EN's
+       ramp to 0 V at 0.5 ns, 50 ps before the first arming, did not clear it
+       when cold.
+     - GATE_EN starts at 0 V: at slow and -40 C the gate opens after a 592 ps
+       low at the gate and a 564 ps glitch at the pad, 393.4 ps after the
+       first DQS rise.
 
 7 Write path
 ============
