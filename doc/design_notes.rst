@@ -161,7 +161,7 @@ block and kept in the order they were met.
        at typical and 36 at fast.
    * - VREF followed 0.3 of VDDQ above the divider's corner (about 1.3 MHz),
        so a 100 mV p-p tone at 159 MHz on VDDQ left \|v(vref) - 0.7
-       v(vddq)\| at OLDTONE mV p-p at typical (bench pad, old vref_gen).
+       v(vddq)\| at 40.2 mV p-p at typical (bench pad, former vref_gen).
      - Three of the ten MIM units went to VDDQ and seven to VSS, the
        inverse of the divider's ratio.
      - Seven units to VDDQ and three to VSS, the same area: 0.34 mV p-p at
@@ -179,9 +179,9 @@ block and kept in the order they were met.
        0.07 nA/um at 0.2 um and 0.07 to 0.09 nA/um for the high-Vt PMOS
        (single-device runs).
      - High-Vt ODT switches with 8 um fingers and the leg poly shortened to
-       keep the legs, and 55/0.2 um pull-ups with the segment poly and the
-       pull-down rebalanced (attempts below): 0.027 uA and 0.058 uA there,
-       met at every corner and crossed point.
+       keep the legs: 0.058 uA there, met at every corner and crossed point.
+       They raise the pad node by 5 to 10.5 fF, to 599.58 fF at slow (589.07
+       before). The driver is not mended (open, four attempts below).
    * - First attempt: high-Vt pull-ups with only the segment poly shortened
        read 41.3 ohm up and 35.3 ohm down at typical.
      - The segment poly is shared by the pull-up and the pull-down.
@@ -204,8 +204,19 @@ block and kept in the order they were met.
        slow and slow at -40 C, where the former design held code 6 at 45.4
        ohm up. Each micron of pull-up width adds about 0.5 fF at the pad.
      - 55 um pull-ups and 11.2 um pull-downs, the pull-up's gate drivers 1.4
-       times wider: code 6 at slow and -40 C reads 44.7/39.0 ohm, and the
-       pad node 585.9 fF at slow (589 before).
+       times wider: code 6 at slow and -40 C read 44.7/39.0 ohm, the pad
+       node 585.9 fF at slow (589 before) and the Hi-Z leakage 0.027 uA at
+       fast and 125 C, every pad row met at all five points.
+   * - Fourth attempt: that driver's IBIS file read an output impedance of
+       85 ohm at Vmeas (0.7 VDDQ) against 44.2 before, and the unit test of
+       the committed file failed.
+     - The 11.2 um pull-down saturates at 0.7 VDDQ: 44.7 ohm static and 140
+       ohm slope there at typical, against 39.4 and 49 with 15 um.
+     - Withdrawn; dq_drv is as before (51.35 uA at fast and 125 C, on
+       signoff/pending). Any pull-up longer or higher in threshold needs
+       about 20 ohm a segment back from the poly, which the pull-down's
+       linearity cannot give, or about 15 um more width, about 50 fF at the
+       pad.
 
 3 Slicer
 ========
@@ -681,11 +692,12 @@ loads on the 90 degree clocks.
      - One mismatch sample left an offset trial within 0.2 mV of its trip
        point undecided in the time a trial allows.
      - None yet; listed on signoff/pending.
-   * - dq_drv leaked 51 uA with OE low at fast transistors and 125 C.
-     - Subthreshold leakage of the 350 um of pull-up PMOS; the ODT legs all
-       off leaked 64 uA there.
-     - Long pull-ups and high-Vt ODT switches (section 2): 0.027 and
-       0.058 uA there.
+   * - dq_drv leaks 51 uA with OE low at fast transistors and 125 C (open),
+       and the ODT legs all off leaked 64 uA there.
+     - Subthreshold leakage of the 350 um of pull-up PMOS and of the ODT
+       switches.
+     - High-Vt ODT switches: 0.058 uA. The driver is open after four
+       attempts (section 2).
 
 11 Layout of pi6
 ================

@@ -28,10 +28,10 @@ XPen0c      EN0     ENB0    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen0c      EN0     ENB0    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg0a      PG0     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg0a      PG0     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg0b      PG0     EN0     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg0a      PG0     DATA    PGS0    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg0b      PGS0    EN0     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg0a      PG0     DATA    PGS0    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg0b      PGS0    EN0     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng0a      NG0     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -40,10 +40,10 @@ XPng0a      NG0     DATA    NGS0    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng0b      NGS0    ENB0    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout0      LEG0    PG0     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout0      LEG0    NG0     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres0       LEG0    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG0  LEG0    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout0      LEG0    PG0     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout0      LEG0    NG0     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres0       LEG0    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG0  LEG0    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG0      PG0     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG0      NG0     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -59,10 +59,10 @@ XPen1c      EN1     ENB1    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen1c      EN1     ENB1    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg1a      PG1     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg1a      PG1     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg1b      PG1     EN1     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg1a      PG1     DATA    PGS1    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg1b      PGS1    EN1     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg1a      PG1     DATA    PGS1    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg1b      PGS1    EN1     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng1a      NG1     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -71,10 +71,10 @@ XPng1a      NG1     DATA    NGS1    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng1b      NGS1    ENB1    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout1      LEG1    PG1     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout1      LEG1    NG1     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres1       LEG1    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG1  LEG1    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout1      LEG1    PG1     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout1      LEG1    NG1     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres1       LEG1    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG1  LEG1    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG1      PG1     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG1      NG1     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -90,10 +90,10 @@ XPen2c      EN2     ENB2    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen2c      EN2     ENB2    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg2a      PG2     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg2a      PG2     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg2b      PG2     EN2     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg2a      PG2     DATA    PGS2    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg2b      PGS2    EN2     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg2a      PG2     DATA    PGS2    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg2b      PGS2    EN2     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng2a      NG2     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -102,10 +102,10 @@ XPng2a      NG2     DATA    NGS2    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng2b      NGS2    ENB2    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout2      LEG2    PG2     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout2      LEG2    NG2     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres2       LEG2    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG2  LEG2    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout2      LEG2    PG2     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout2      LEG2    NG2     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres2       LEG2    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG2  LEG2    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG2      PG2     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG2      NG2     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -121,10 +121,10 @@ XPen3c      EN3     ENB3    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen3c      EN3     ENB3    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg3a      PG3     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg3a      PG3     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg3b      PG3     EN3     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg3a      PG3     DATA    PGS3    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg3b      PGS3    EN3     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg3a      PG3     DATA    PGS3    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg3b      PGS3    EN3     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng3a      NG3     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -133,10 +133,10 @@ XPng3a      NG3     DATA    NGS3    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng3b      NGS3    ENB3    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout3      LEG3    PG3     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout3      LEG3    NG3     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres3       LEG3    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG3  LEG3    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout3      LEG3    PG3     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout3      LEG3    NG3     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres3       LEG3    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG3  LEG3    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG3      PG3     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG3      NG3     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -152,10 +152,10 @@ XPen4c      EN4     ENB4    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen4c      EN4     ENB4    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg4a      PG4     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg4a      PG4     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg4b      PG4     EN4     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg4a      PG4     DATA    PGS4    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg4b      PGS4    EN4     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg4a      PG4     DATA    PGS4    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg4b      PGS4    EN4     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng4a      NG4     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -164,10 +164,10 @@ XPng4a      NG4     DATA    NGS4    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng4b      NGS4    ENB4    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout4      LEG4    PG4     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout4      LEG4    NG4     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres4       LEG4    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG4  LEG4    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout4      LEG4    PG4     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout4      LEG4    NG4     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres4       LEG4    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG4  LEG4    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG4      PG4     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG4      NG4     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -183,10 +183,10 @@ XPen5c      EN5     ENB5    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen5c      EN5     ENB5    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg5a      PG5     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg5a      PG5     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg5b      PG5     EN5     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg5a      PG5     DATA    PGS5    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg5b      PGS5    EN5     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg5a      PG5     DATA    PGS5    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg5b      PGS5    EN5     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng5a      NG5     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -195,10 +195,10 @@ XPng5a      NG5     DATA    NGS5    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng5b      NGS5    ENB5    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout5      LEG5    PG5     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout5      LEG5    NG5     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres5       LEG5    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG5  LEG5    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout5      LEG5    PG5     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout5      LEG5    NG5     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres5       LEG5    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG5  LEG5    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG5      PG5     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG5      NG5     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -214,10 +214,10 @@ XPen6c      EN6     ENB6    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15
 XNen6c      EN6     ENB6    VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1     ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum, static
 
 * pull-up gate, NAND
-XPpg6a      PG6     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-off of the pull-up, gate of the long pull-up
+XPpg6a      PG6     DATA    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1       ad=2.9 as=2.9 pd=20.58 ps=20.58          $ fast turn-off of the pull-up
 XPpg6b      PG6     EN6     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1     ad=0.244 as=0.244 pd=2.26 ps=2.26        $ holds the pull-up off in Hi-Z
-XNpg6a      PG6     DATA    PGS6    VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
-XNpg6b      PGS6    EN6     VSS     VSS   sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=1        ad=2.03 as=2.03 pd=14.58 ps=14.58        $ turn-on of the pull-up, gate of the long pull-up
+XNpg6a      PG6     DATA    PGS6    VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
+XNpg6b      PGS6    EN6     VSS     VSS   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=1        ad=1.45 as=1.45 pd=10.58 ps=10.58        $ turn-on of the pull-up
 
 * pull-down gate, NOR
 XNng6a      NG6     DATA    VSS     VSS   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 nf=1      ad=0.725 as=0.725 pd=5.58 ps=5.58        $ turn-off of the pull-down
@@ -226,10 +226,10 @@ XPng6a      NG6     DATA    NGS6    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 n
 XPng6b      NGS6    ENB6    VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=14 l=0.15 nf=1       ad=4.06 as=4.06 pd=28.58 ps=28.58        $ fast turn-on, falling edge leads
 
 * output leg
-XPout6      LEG6    PG6     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=55 l=0.2 nf=4        ad=7.975 as=11.9625 pd=56.16 ps=84.24    $ about 100 ohm at VDDQ/2; 0.2 um long against Hi-Z leakage at fast and 125 C
-XNout6      LEG6    NG6     VSS     VSS   sky130_fd_pr__nfet_01v8  w=11.2 l=0.15 nf=4     ad=1.624 as=2.436 pd=12.36 ps=18.54      $ about 96 ohm at VDDQ/2, takes the 33 ohm that the poly gave up
-Xres6       LEG6    PAD     sky130_fd_pr__res_generic_po  w=5 l=11.1 r=24.8                                                     $ 107 ohm body, r: two heads of 13 licons
-Cpoly_LEG6  LEG6    VSS     2.9f                                                                                           $ poly over field, half of 56 um2
+XPout6      LEG6    PG6     VDDQ    VDDQ  sky130_fd_pr__pfet_01v8  w=50 l=0.15 nf=4       ad=7.25 as=10.875 pd=51.16 ps=76.74      $ about 80 ohm at VDDQ/2, a third of 240
+XNout6      LEG6    NG6     VSS     VSS   sky130_fd_pr__nfet_01v8  w=15 l=0.15 nf=4       ad=2.175 as=3.262 pd=16.16 ps=24.24      $ about 65 ohm at VDDQ/2, a quarter of 240
+Xres6       LEG6    PAD     sky130_fd_pr__res_generic_po  w=5 l=14.5 r=24.8                                                     $ 140 ohm body, r: two heads of 13 licons
+Cpoly_LEG6  LEG6    VSS     3.8f                                                                                           $ poly over field, half of 72 um2
 Cw_PG6      PG6     VSS     1.5f                                                                                           $ wire, about 10 um
 Cw_NG6      NG6     VSS     1.5f                                                                                           $ wire, about 10 um
 
@@ -237,6 +237,6 @@ Cw_NG6      NG6     VSS     1.5f                                                
 * Pad bus
 * ----------------------------------------------------------------------------
 Cw_PAD      PAD     VSS     12f                                                                                            $ wire, about 60 um
-Cpoly_PAD   PAD     VSS     20f                                                                                            $ poly over field, pad halves of the legs
+Cpoly_PAD   PAD     VSS     27f                                                                                            $ poly over field, pad halves of the legs
 
 .ends dq_drv
