@@ -13,7 +13,16 @@ The three locked corners put the transistors, the supplies, the temperature
 and the passives at matching extremes. The specification's ranges (VDD and
 VDDQ each at 1.8 V ±5 %, −40 to 125 °C) also allow crossed cases. These
 cases are run outside CI, once, on the shortest bench of each block, and a
-case that breaks a block is written down here with what was seen.
+case that breaks a block is written down here with what was seen. The
+results below are those runs, on the revisions named in each section.
+
+Cases A (slow transistors at -40 C) and B at 1.71 V VDD (fast transistors
+at 125 C) now also run in CI as named copies of the function rows of the
+benches pad, slicer, strobe, pi, codestep and demux (rows ending in
+``_cold`` and ``_hot`` in signoff/duffel.toml), and their figures at the
+current revision are those of the clean-clone run in the README. Since the
+runs below, the demux's LD path and the ODT switches were mended for these
+two cases (doc/design_notes.rst, sections 2 and 5).
 
 Sections 4 and 5 cover the benches ``slicer``, ``demux``, ``codestep`` and
 ``pi``, and the bench part ``channel``. The benches ``pad``, ``write`` and
@@ -708,7 +717,9 @@ run for these benches.
 
 The driver's Hi-Z leakage at fast and 125 C is subthreshold leakage of its
 350 um of pull-up PMOS (51 uA at a 0 V pad, 0.9 uA at 1.79 V), and the ODT
-legs all off leak 64 uA there. It stays on signoff/pending.
+legs all off leaked 64 uA there in this run. The ODT switches have since
+been made high-Vt (odt_hiz, 0.058 uA there); the driver's leakage stays on
+signoff/pending as driver_hiz_hot.
 
 The strobe bench met every row in each case it ran, as the following table
 gives.

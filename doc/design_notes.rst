@@ -124,6 +124,17 @@ block and kept in the order they were met.
        takes 17 minutes wall on two threads).
      - Time-outs of 60 minutes for the flow and 30 for the strobe deck. The
        benches themselves were not changed.
+   * - The clean-clone run of 4561256 stopped the lane at typical and fast:
+       at typical the operating point failed (source stepping, with trouble
+       at an ESD diode of the pad), and at fast the transient stopped 27.6 ns
+       in with a time step too small on the die supply.
+     - The lane skipped gmin stepping and used the trapezoidal rule. The
+       faster pi6 update path, the mended div4 and demux4 and the high-Vt
+       ODT switches had each been run in the lane alone at typical, not
+       together.
+     - Gmin stepping allowed again, which found the typical operating point,
+       and Gear integration, which passed the fast run's first 32 ns in a
+       by-hand run of the same deck.
 
 2 Pad, reference and driver
 ===========================

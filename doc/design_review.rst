@@ -13,7 +13,9 @@ The plan was checked before design work against the requirements alone,
 by working concrete cases through it. Each finding below was shown by a
 worked case, and the plan was fixed. A second set of cases (C1 to C5) came
 from a later reading of the plan and the specification, and a reading of the
-first transistor lane and of the revised plan added D1 to D4 and E1 to E3.
+first transistor lane and of the revised plan added D1 to D4 and E1 to E3,
+and a review of the drawn lane and the logic added G1 to G10 and H1 to H5,
+of which G1, G6, G9, H4 and H5 are listed here with their tests.
 No limit was eased.
 
 2 Findings
@@ -257,6 +259,51 @@ the test or run that covers it and its status at this revision.
        so a request during a read waits for the next read.
      - Logic bench cases read_write_read, train_during_read and
        train_during_read_gap.
+     - See section 3.
+   * - G1
+     - Code steps on the drawn pi6 make a 249 ps CK pulse at slow and a
+       demux word out of order, so a step during a read could move every
+       later word by two bits with nothing to flag it.
+     - serious
+     - pi6's update path is driven harder so the new code reaches the
+       update latch before it opens; the step size of the logic is the
+       remaining lever (section 3).
+     - codestep_pulse and codestep_order at the three corners and at both
+       crossed points.
+     - See section 3.
+   * - G6
+     - vref_gen put 3 of its 10 decoupling units to VDDQ and 7 to VSS, so
+       above about 10 MHz VREF followed 0.3 of VDDQ instead of 0.7.
+     - serious
+     - 7 units to VDDQ and 3 to VSS, the same area.
+     - vref_tone: a 100 mV peak-to-peak, 159 MHz tone on VDDQ,
+       \|v(vref) - 0.7 v(vddq)\| peak to peak at most 5 mV.
+     - See section 3.
+   * - G9
+     - The demux made 14 bit errors at slow transistors and -40 C, and the
+       pad leaked 51 uA through the driver and 64 uA through the ODT legs in
+       Hi-Z at fast transistors and 125 C, both outside CI.
+     - serious
+     - div4's LD edges sharpened and a hold delay on demux4's D; high-Vt
+       ODT switches. The driver's leakage is not mended (section 3).
+     - Named copies of the short benches' function rows at slow
+       transistors -40 C and fast transistors 125 C 1.71 V.
+     - See section 3.
+   * - H4
+     - The settle time was sized at the wrong slow point: the extracted
+       pi6 had never run at slow transistors and -40 C.
+     - serious
+     - The codestep bench prints pi6's update latency and the settle
+       spare at all five points.
+     - codestep_settle_spare and its crossed copies.
+     - See section 3.
+   * - H5
+     - Both temperature ends on every own row would cost 240 to 380 CPU
+       minutes.
+     - fatal to the CI limit
+     - Only the two points that the locked corners lack, as named copies
+       of the function rows of pad, slicer, pi, codestep, demux and strobe.
+     - The CI run's wall and CPU minutes in the README.
      - See section 3.
 
 3 Status of the tests

@@ -39,11 +39,14 @@ EDGE_ORDER = ["re0", "re1", "re2", "re3", "re4", "re5", "re6", "re7"]
 # and the 2 ps step cap that a 2 ps print step sets made the lane five times
 # slower for the same waveforms. The 10 ps cap is kept on purpose, since caps
 # of 15 and 20 ps moved the data clock's edges by 1.4 and 2.7 ps against a
-# 5 ps run. The lane skips gmin stepping, which never converged on it and
-# spent 4400 Newton iterations before the source stepping that finds the same
-# operating point, and runs at reltol 2e-3, which moved no data clock edge by
-# more than 0.3 ps.
-LANE_OPTIONS = "klu gminsteps=0 reltol=2e-3"
+# 5 ps run. The lane runs at reltol 2e-3, which moved no data clock edge by
+# more than 0.3 ps. Gmin stepping stays on although it once spent 4400
+# Newton iterations before source stepping found the operating point: with
+# the faster pi6 update path, the mended div4 and the high-Vt ODT switches,
+# source stepping alone failed at typical, where gmin stepping converged.
+# Gear integration, because the trapezoidal rule stopped at fast with a
+# time step too small on the die supply 27.6 ns into the run.
+LANE_OPTIONS = "klu reltol=2e-3 method=gear"
 
 
 def includes(corner, extra=()):
