@@ -16,10 +16,13 @@ filter then keeps tracking.
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. Unless a table
 says otherwise, the figures come from the clean-clone CI run of commit
-5f2eb50 (``signoff run`` on signoff/duffel.toml), whose circuits, benches,
-logic and model are those of this revision, and the figures of pi6 alone
-from ``signoff run --release`` on signoff/pi6.toml at revision 81c77eb
-(pi6 unchanged since). In those runs pi6 is simulated from its extracted
+5f2eb50 (``signoff run`` on signoff/duffel.toml), and the figures of pi6
+alone from ``signoff run --release`` on signoff/pi6.toml at revision
+81c77eb. Since those runs pi6's update path, div4, demux4, the ODT switches
+and vref_gen's decoupling were changed; the figures of the benches pi,
+codestep, demux and pad, and C_comp, come from ``signoff sim`` runs of each
+bench on the changed circuits (revision 4561256), and the lane and model
+figures are still those of 5f2eb50. In those runs pi6 is simulated from its extracted
 netlist (capacitance only) in both copies, and every other block from its
 schematic. A source given as
 "bench model at typical" is one ``signoff sim`` run of the model bench at
@@ -87,8 +90,9 @@ table lists the blocks.
      - 200 fF ESD diodes and a five-leg thermometer ODT to VDDQ, Hi-Z with
        every leg off
    * - vref_gen
-     - res_high_po divider at 0.7 VDDQ with ten MIM decoupling units, three
-       to VDDQ and seven to VSS
+     - res_high_po divider at 0.7 VDDQ with ten MIM decoupling units, seven
+       to VDDQ and three to VSS, so VREF follows 0.7 VDDQ at high frequency
+       as well
    * - sa_slicer
      - StrongARM comparator with NMOS inputs and a NAND SR latch
    * - pi6
@@ -460,40 +464,40 @@ cell says so, and the row stands open on the project's pending list.
      - CI bench slicer, schematic
    * - PI codes per turn / backward steps / INL
      - 64 / 0 / 3 LSB
-     - 64 / 0 / 1.13
-     - 64 / 0 / 1.37
+     - 64 / 0 / 1.12
+     - 64 / 0 / 1.34
      - 64 / 0 / 1.10
-     - CI bench pi, extracted pi6
+     - bench pi (4561256), extracted pi6
    * - PI data-to-edge spacing error
      - 15 ps
-     - 5.7 ps
-     - 9.9 ps
-     - 4.1 ps
-     - CI bench pi, extracted pi6
+     - 5.1 ps
+     - 7.0 ps
+     - 3.8 ps
+     - bench pi (4561256), extracted pi6
    * - pi6 supply current
      - 1.5 mA
-     - 1.86 mA (missed)
-     - 1.60 mA (missed)
-     - 2.14 mA (missed)
-     - CI bench pi, extracted pi6
+     - 1.89 mA (missed)
+     - 1.63 mA (missed)
+     - 2.17 mA (missed)
+     - bench pi (4561256), extracted pi6
    * - pi6 single-ended output swing over the codes
      - 250 to 500 mV
      - 299 to 394 mV
-     - 216 (missed) to 302 mV
-     - 395 to 485 mV
-     - CI bench pi, extracted pi6
+     - 216 (missed) to 300 mV
+     - 394 to 486 mV
+     - bench pi (4561256), extracted pi6
    * - Shortest CK pulse during code steps / words out of order
      - 375 ps / 0
-     - 389.7 ps / 0
-     - 249 ps / 1 (both missed)
-     - 343.7 ps (missed) / 0
-     - CI bench codestep, extracted pi6
+     - 353.0 ps (missed) / 0
+     - 345.2 ps (missed) / 0
+     - 391.9 ps / 0
+     - bench codestep (4561256), extracted pi6
    * - Demultiplexer bit errors, load strobe margin
      - 0, 150 ps
-     - 0 of 432, 284 ps
-     - 0 of 384, 207 ps
-     - 0 of 384, 192 ps
-     - CI bench demux, schematic
+     - 0 of 432, 254 ps
+     - 0 of 384, 204 ps
+     - 0 of 384, 185 ps
+     - bench demux (4561256), schematic
 
 6.3 Pad, termination and strobe path
 ------------------------------------
@@ -514,10 +518,10 @@ which stands in for an impedance calibration.
      - Run and source
    * - ODT code and resistance over the swing
      - 51 to 69 Ω
-     - 4 legs, 59.9 to 60.4 Ω
-     - 5 legs, 60.3 to 61.9 Ω
-     - 3 legs, 61.1 to 61.5 Ω
-     - CI bench pad, schematic
+     - 4 legs, 59.7 to 60.6 Ω
+     - 5 legs, 59.7 to 62.5 Ω
+     - 3 legs, 61.8 to 62.6 Ω
+     - bench pad (4561256), schematic
    * - Driver code, pull-up / pull-down
      - 34 to 46 Ω
      - 6, 40.5 / 38.0 Ω
@@ -526,10 +530,10 @@ which stands in for an impedance calibration.
      - CI bench pad, schematic
    * - Pad node capacitance at 1 GHz, at the ODT code
      - 600 fF
-     - 552 fF
-     - 589 fF
-     - 526 fF
-     - CI bench pad, schematic
+     - 556.5 fF
+     - 599.6 fF
+     - 533.4 fF
+     - bench pad (4561256), schematic
    * - Shortest DQS-alone low that opens the gate
      - 400 ps min
      - 546 ps
@@ -820,11 +824,12 @@ agreement.
      - 9.4 mV
      - 2.4 mV
      - CI bench ibis, schematic
-   * - C_comp, and its error against a fresh .ac of the pad node
+   * - C_comp (its error against a fresh .ac of the pad node is held to
+       10 %; 0.004 % at typical in a bench ibis run of revision 4561256)
      - 10 %
-     - 728.9 fF, 0.005 %
-     - 781.9 fF, 0.005 %
-     - 672.9 fF, 0.002 %
+     - 740.3 fF
+     - 794.4 fF
+     - 683.8 fF
      - CI bench ibis, schematic
 
 C_comp lies above the 600 fF pad budget, which holds for the read

@@ -325,13 +325,17 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Row
      - Worst figure
      - Status
-   * - R3
-     - codestep_pulse, codestep_order
-     - 249 ps shortest CK pulse (slow; 389.7 typical, 343.7 fast) and one
-       word out of order at slow, on the extracted pi6
-     - Not met at slow and fast since the slice simulates the extracted pi6
-       (on the schematic: 362.0 ps at fast and no order error in the
-       previous revision); both rows on signoff/pending. Met at typical.
+   * - R3, G1
+     - codestep_pulse, codestep_order and their _cold and _hot copies
+     - 345.2 ps shortest CK pulse (slow; 353.0 typical, 391.9 fast, 317.2
+       at fast transistors 125 C 1.71 V) and no word out of order at the
+       three corners, on the extracted pi6 with its widened update path
+       (bench codestep, revision 4561256)
+     - codestep_order met at the three corners and at the hot point;
+       codestep_pulse missed at typical, slow and the hot point, and both
+       rows at slow transistors -40 C, where pi6 takes no code; all on
+       signoff/pending. Every pulse under 375 ps follows a step of eight
+       codes.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
      - 0 errors in 128 burst bits; 545.7 mV (slow) and 0.869 UI (fast),
@@ -440,3 +444,28 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - each locks within +-2 codes of the read eye or resumes TRACK as
        required
      - Met.
+
+   * - G6
+     - vref_tone and its _cold and _hot copies
+     - 0.39 mV peak to peak worst (fast transistors 125 C; 40.2 mV before
+       the split), bench pad, revision 4561256
+     - Met at the five points, with vref_kickback met (2.69 mV worst).
+   * - G9
+     - the _cold and _hot copies of the function rows of pad, slicer,
+       strobe, pi, codestep and demux; odt_hiz; demux_ld_close_setup,
+       demux_capture_setup, demux_capture_hold
+     - demux 0 of 432 bit errors at both points (14 before), LD 185.6 ps
+       before its latch shuts at slow -40 C; ODT legs off 0.058 uA at the
+       hot point (64.14 before); driver Hi-Z 51.35 uA there
+     - Demux, ODT, slicer and strobe rows met at both points; driver_hiz
+       at the hot point and every pi and codestep row at the cold point
+       missed and on signoff/pending.
+   * - H4
+     - codestep_settle_spare and its _cold and _hot copies
+     - -0.02 ns at slow (latency 5.19 ns, 6 output edges), 0.53 ns at
+       typical, 1.58 ns at fast, 1.23 ns at the hot point
+     - Missed at typical, slow and both crossed points; on signoff/pending.
+   * - H5
+     - the crossed copies run at two points only
+     - the CI run's wall and CPU minutes (README, section 2.1)
+     - Only the two points that the locked corners lack are run.

@@ -42,19 +42,21 @@ parts in bench/ and scripts/duffel/.
 
 ## 2 Results
 
-Every figure below comes from the clean-clone run of `bash .ci/run` (an
-empty HOME, `make test`, `signoff run` on signoff/duffel.toml and
-signoff/pi6.toml) on commit 5f2eb50, whose circuits, benches, logic and
-model are those of this revision (only documents and pending reasons
-changed after it). signoff/duffel.toml ended in SIGNOFF OPEN, and every item
-that failed stands on signoff/pending. Transistor figures are ngspice on the
-schematic netlists of the blocks, except pi6, whose netlist is extracted
-from its layout (capacitance only) in both copies (section 2.1); the source
-column says "extracted pi6" where it bears on the figure. Model figures are
-the real-number model in Icarus, with the logic in the loop, on parameters
-that the same bench measured from block runs at that corner. Each read-lane
-figure is a single run of 136 compared bits after a 40 ns preamble. The
-following table lists them.
+Unless a row says otherwise, the figures below come from the clean-clone
+run of `bash .ci/run` (an empty HOME, `make test`, `signoff run` on
+signoff/duffel.toml and signoff/pi6.toml) on commit 5f2eb50. Since that run,
+pi6's update path, div4, demux4, dq_pad's ODT switches and vref_gen's
+decoupling were changed for the crossed points (section 2.4); the rows of
+the benches pi, codestep, demux and pad give the figures of `signoff sim`
+runs of each bench on the changed circuits (revision 4561256), and the
+lane and model rows are still those of 5f2eb50 (section 4). Transistor
+figures are ngspice on the schematic netlists of the blocks, except pi6,
+whose netlist is extracted from its layout (capacitance only) in both
+copies (section 2.2); the source column says "extracted pi6" where it bears
+on the figure. Model figures are the real-number model in Icarus, with the
+logic in the loop, on parameters that the same bench measured from block
+runs at that corner. Each read-lane figure is a single run of 136 compared
+bits after a 40 ns preamble. The following table lists them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -73,24 +75,28 @@ following table lists them.
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
-| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.13 | 64 / 0 / 1.37 | 64 / 0 / 1.10 | extracted pi6, bench pi |
-| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.7 ps | 9.9 ps | 4.1 ps | extracted pi6, bench pi |
-| pi6 supply | 1.5 mA (own row) | 1.86 mA (missed) | 1.60 mA (missed) | 2.14 mA (missed) | extracted pi6, bench pi |
-| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 302 mV | 395 to 485 mV | extracted pi6, bench pi |
-| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 389.2 ps / 0 | 249.6 ps / 1 (both missed) | 341.1 ps (missed) / 0 | extracted pi6, bench codestep |
-| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.9 to 60.4 | 5 legs, 60.3 to 61.9 | 3 legs, 61.1 to 61.5 | schematic, bench pad |
+| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.12 | 64 / 0 / 1.34 | 64 / 0 / 1.10 | extracted pi6, bench pi (4561256) |
+| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.1 ps | 7.0 ps | 3.8 ps | extracted pi6, bench pi (4561256) |
+| pi6 supply | 1.5 mA (own row) | 1.89 mA (missed) | 1.63 mA (missed) | 2.17 mA (missed) | extracted pi6, bench pi (4561256) |
+| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 300 mV | 394 to 486 mV | extracted pi6, bench pi (4561256) |
+| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 353.0 ps (missed) / 0 | 345.2 ps (missed) / 0 | 391.9 ps / 0 | extracted pi6, bench codestep (4561256) |
+| settle spare of the logic's 14 ns after pi6's update latency | 1.5 ns (own row) | 0.53 ns (missed) | -0.02 ns (missed) | 1.58 ns | extracted pi6, bench codestep (4561256) |
+| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.7 to 60.6 | 5 legs, 59.7 to 62.5 | 3 legs, 61.8 to 62.6 | schematic, bench pad (4561256) |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
-| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 552 fF | 589 fF | 526 fF | schematic, bench pad |
+| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 556.5 fF | 599.6 fF | 533.4 fF | schematic, bench pad (4561256) |
+| VREF against 0.7 VDDQ with a 100 mV, 159 MHz tone on VDDQ, peak to peak | 5 mV (own row) | 0.34 mV | 0.31 mV | 0.38 mV | schematic, bench pad (4561256) |
+| Hi-Z leakage, driver with OE low / ODT legs off | 1 uA each (own rows) | 0.037 / 0.00005 uA | 0.58 / 0.0086 uA | 0.0095 / 0.0001 uA | schematic, bench pad (4561256) |
 | write eye at the far-end DQ pin, height / width | 250 mV / 0.6 UI | 618 mV / 0.886 UI | 546 mV / 0.878 UI | 660 mV / 0.869 UI | schematic, bench write |
 | write bursts: bit errors of 128 / first and last bit errors | 0 / 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, bench write |
 | DQ driven before the first / after the last bit of a burst | 500 ps each (own rows) | 3286 / 3079 ps | 2418 / 4049 ps | 3549 / 2765 ps | schematic, bench write |
 | strobe edges missing or extra / smallest crossing distance to a DQ eye edge | 0 / 100 ps (own rows) | 0 / 192.1 ps | 0 / 185.6 ps | 0 / 188.7 ps | schematic, bench write |
 | strobe preamble, driven low before the first edge | 1000 ps (own row) | 3633 ps | 2773 ps | 3888 ps | schematic, bench write |
 | IBIS against transistors: write eye height / width / largest pin difference | 20 % / 20 % / 25 mV (own row) | 0.02 / 0.01 % / 2.4 mV | 0.10 / 0.27 % / 9.4 mV | 0.04 / 0.04 % / 2.4 mV | IBIS model and schematic, bench ibis |
-| IBIS C_comp, and its error against the pad node's .ac | 10 % (own row) | 728.9 fF, 0.005 % | 781.9 fF, 0.005 % | 672.9 fF, 0.002 % | schematic, bench ibis |
+| IBIS C_comp | 10 % against the pad node's .ac (own row) | 740.3 fF | 794.4 fF | 683.8 fF | schematic, ibis/duffel_dq.ibs rebuilt for the high-Vt ODT switches |
 | shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic, bench strobe |
 | first DQS rise to GATE_OPEN | 500 ps (own row) | 347 ps | 453 ps | 263 ps | schematic, bench strobe |
-| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 284 ps | 0 of 384, 207 ps | 0 of 384, 192 ps | schematic, bench demux |
+| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 254 ps | 0 of 384, 204 ps | 0 of 384, 185 ps | schematic, bench demux (4561256) |
+| demux capture setup / hold of the slicer bits | 100 ps each (own rows) | 309 / 180 ps | 224 / 253 ps | 371 / 120 ps | schematic with sa_slicer, bench demux (4561256) |
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
@@ -191,13 +197,20 @@ source in the last 1.5 ns.
 | supply | 1.5 mA (own row in the slice) | 1.86 mA | 1.60 mA | 2.14 mA | extracted, bench pi6 |
 | single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 299 to 394 mV | 216 to 302 mV | 395 to 485 mV | extracted, bench pi6 |
 
+pi6's update path was widened after that run (revision 4561256, design
+notes section 11): the drawn cell is 75.9 by 228.0 um (17,303 um2) with the
+same 375 transistors, and `signoff run signoff/pi6.toml` on it ended in
+SIGNOFF PASS with pi6_inl at 1.885 LSB worst; the other figures of this
+table were not repeated on it.
+
 In the slice, signoff/duffel.toml gives pi6 its layout key, so the pi,
 codestep, model and lane benches simulate the extracted pi6 in both copies,
 and the interpolator rows of section 2 come from it. Its misses stand on
 signoff/pending: the supply at every corner (the clocked code path switches
-at 1 GHz on the drawn wire), the output swing at slow, and the shortest CK
-pulse during code steps at slow and fast, with one demux word out of order
-at slow (codestep_pulse and codestep_order). The drawn pi6 takes a new code
+at 1 GHz on the drawn wire), the output swing at slow, the shortest CK
+pulse during code steps at typical and slow (codestep_pulse), the settle
+spare (codestep_settle_spare) and every pi and codestep row at slow
+transistors and -40 C (section 2.4). The drawn pi6 takes a new code
 up to 5.4 ns after its code lines change at slow, against 3.2 to 3.4 ns on
 its schematic, so the pi6 bench holds each code 8 ns and the model's PI
 table 6 ns; the model takes the measured number of output edges
@@ -257,6 +270,38 @@ TX outputs' budget from ser4's input register (bench ser4_timing,
 `make flow`, and the bench flow requires the committed table to agree with
 the routed timing within 20 ps.
 
+### 2.4 Crossed points
+
+The locked corners put transistors and temperature at matching extremes, so
+two points between them are run in CI as named copies of the function rows
+of the benches pad, slicer, strobe, pi, codestep and demux (rows ending in
+`_cold`, slow transistors at -40 C, and `_hot`, fast transistors at 125 C
+and 1.71 V). The following table gives their figures from `signoff sim`
+runs of each bench at revision 4561256, the same circuits as the
+clean-clone run of section 4.
+
+| figure | limit | slow, -40 C | fast, 125 C, 1.71 V | source |
+|---|---|---|---|---|
+| demux bit errors / LD setup / capture hold | 0 / 150 ps / 100 ps | 0 of 432 / 296 ps / 244 ps | 0 of 432 / 455 ps / 168 ps | schematic, bench demux |
+| pad node capacitance / VREF tone | 600 fF / 5 mV | 584 fF / 0.31 mV | 523 fF / 0.39 mV | schematic, bench pad |
+| Hi-Z leakage, driver / ODT legs | 1 uA each | 0.00004 / 0.00002 uA | 51.35 (missed) / 0.058 uA | schematic, bench pad |
+| slicer valid / hold | 300 ps / 50 ps (own rows) | 212.5 / 147.9 ps | 178.9 / 121 ps | schematic, bench slicer |
+| strobe open delay / offset / false opens | 500 ps / 30 mV / 0 (own rows) | 393 ps / 49.4 mV / 0 | 361 ps / 68.9 mV / 0 | schematic, bench strobe |
+| PI codes / backward steps / INL | 64 / 0 / 3 LSB | no turn (missed) | 64 / 0 / 1.41 LSB | extracted pi6, bench pi |
+| shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | pi6 takes no code (missed) | 317.2 ps (missed) / 0 / 1.23 ns (missed) | extracted pi6, bench codestep |
+
+At slow transistors and -40 C pi6's local clock stops high, so pi6 takes no
+code (doc/design_notes.rst, section 11). The comparator's output range falls
+by about 0.2 V from 125 C to -40 C while the skewed inverter's trip rises,
+and no fixed ratio serves both ends; four resizings were recorded and none
+held at both slow points. The runt CK pulses follow steps of eight codes:
+the faster update path moved the slow corner's worst from 249.6 to 345.2 ps
+and cleared the word out of order there, and at typical the steps of -8
+into an odd quadrant now span the next output crossing. The driver's Hi-Z
+leakage at the hot point is subthreshold leakage of its pull-up PMOS; the
+four attempts recorded in design notes section 2 each lost the pull-down's
+linearity or the pad node's capacitance.
+
 ## 3 Sign-off and commands
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45,
@@ -290,13 +335,17 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-The clean-clone run of 5f2eb50 (`bash .ci/run` with an empty HOME and
-CI=true) passed: 649 unit tests, signoff/duffel.toml in SIGNOFF OPEN with
-every failing item on signoff/pending (pi_supply, pi_swing_low,
-codestep_pulse, codestep_order), and signoff/pi6.toml in SIGNOFF PASS. Only
-documents and pending reasons changed after it. The run before it, on
-41a6a73, ended in SIGNOFF FAIL because the channel deck never uses {vdd}
-and its two rows did not say why; the rows now give the reason.
+CIRESULT
+
+The clean-clone run of 5f2eb50 passed: 649 unit tests, signoff/duffel.toml
+in SIGNOFF OPEN with every failing item on signoff/pending, and
+signoff/pi6.toml in SIGNOFF PASS. A clean-clone run of 952a8cf (the short
+benches as plain decks) ended in SIGNOFF ERROR while three other simulation
+jobs shared the machine, on the time-outs of the flow and strobe benches,
+which were then raised (doc/design_notes.rst, section 1). A run of 4561256
+(the changed circuits of section 2.4) stopped the lane at typical and fast
+on convergence; every other row that failed there is on signoff/pending,
+and the lane's options were changed in 07e233f.
 
 The read lane, the write path with its strobe, the slicer, the
 interpolator, the clock path, the strobe path, the logic with its OpenROAD
@@ -309,28 +358,27 @@ fourth, the shaped phases ip and in crossed at one phase pair of the
 layout, is caught by LVS in signoff/pi6.toml.
 
 `signoff run --release` was tried on both configurations. On
-signoff/pi6.toml (revision 81c77eb) it ended in SIGNOFF PASS; pi6 is
-unchanged since, and its bench has since become the plain deck
-bench/pi_bench.spice with the same figures. On signoff/duffel.toml
-(revision b2828f5, 51.0 minutes wall and 227 CPU minutes beside other work
-on the machine) it ended in SIGNOFF FAIL: spec 69 of 73 items, the four
-failures being pi_supply, pi_swing_low, codestep_pulse and codestep_order,
-and the three planted faults caught. What stands open is signoff/pending:
-pi6's supply (1.60 to 2.14 mA against 1.5 mA) and its swing at slow (216 mV
-against 250 mV), the code-step pulse (249.6 ps at slow and 341.1 ps at fast
-against 375 ps) and one demux word out of order at slow on the extracted
-pi6, the lane's cost (3.7 to 4.7 CPU seconds a bit against 1.5), the lane's
-vote check, the crossed cases that still break blocks, the demux's capture
-hold at fast, the 50-sample strobe mismatch run, the strobe pads' driver
-load in the read lane, a read-mode IBIS model, and the lock figure as
-declared.
-
-The crossed corners (doc/crossed_corners.rst), run on pi6's schematic before
-it was drawn and not repeated on the extracted pi6, found pi6 and clk_buf
-failing at slow transistors and -40 C, and both were repaired; the demux
-bench still misses there, the driver leaks 51 uA in Hi-Z at fast and 125 C,
-and one slicer offset trial stays undecided at slow with VDDQ at 1.89 V.
-Each has its reason in signoff/pending.
+signoff/pi6.toml (revision 81c77eb) it ended in SIGNOFF PASS; pi6's update
+path has since been widened, and `signoff run signoff/pi6.toml` on the
+widened pi6 (not the release run) ended in SIGNOFF PASS with DRC, LVS,
+pi6_inl (1.885 LSB worst) and its layout fault caught. On
+signoff/duffel.toml (revision b2828f5, 51.0 minutes wall and 227 CPU minutes
+beside other work on the machine) it ended in SIGNOFF FAIL: spec 69 of 73
+items, the four failures being pi_supply, pi_swing_low, codestep_pulse and
+codestep_order, and the three planted faults caught. It was not run again
+after the changes of section 2.4, and it cannot pass while
+signoff/pending holds items. What stands open is that list: pi6's supply
+(1.63 to 2.17 mA against 1.5 mA) and its swing at slow (216 mV against
+250 mV); the code-step pulse (345.2 ps at slow and 353.0 ps at typical
+against 375 ps) and the settle spare (-0.02 ns at slow, 0.53 ns at typical
+against 1.5 ns); pi6 taking no code at slow transistors and -40 C, with
+every pi and codestep row there; the code-step pulse and settle spare at
+fast transistors and 125 C; the driver's Hi-Z leakage there (51.35 uA
+against 1 uA); the lane's cost (3.7 to 4.7 CPU seconds a bit against 1.5,
+run of 5f2eb50) and its vote check; the 50-sample strobe mismatch run; the
+strobe pads' driver load in the read lane; a read-mode IBIS model; the lock
+figure as declared; and one slicer offset trial undecided at slow with VDDQ
+at 1.89 V (a crossed case outside CI).
 
 ## 5 Repository
 
