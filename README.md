@@ -49,7 +49,8 @@ pi6's update path, div4, demux4, dq_pad's ODT switches and vref_gen's
 decoupling were changed for the crossed points (section 2.4); the rows of
 the benches pi, codestep, demux and pad give the figures of `signoff sim`
 runs of each bench on the changed circuits (revision 4561256), and the
-lane and model rows are still those of 5f2eb50 (section 4). Transistor
+lane rows marked 07e233f come from the clean-clone run of that revision
+(section 4), whose lane runs with Gear integration. Transistor
 figures are ngspice on the schematic netlists of the blocks, except pi6,
 whose netlist is extracted from its layout (capacitance only) in both
 copies (section 2.2); the source column says "extracted pi6" where it bears
@@ -60,16 +61,16 @@ bits after a 40 ns preamble. The following table lists them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane |
-| data code found by the logic on the model, and its lock time | | 26, 18 word clocks | 16, 18 | 0, 15 | model on the extracted pi6's table, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.861 UI | 543 mV / 0.855 UI | 602 mV / 0.857 UI | extracted pi6 and schematics, lane |
-| sampling margin of the data clock | | 199.9 ps | 180.5 ps | 185.4 ps | extracted pi6 and schematics, lane |
-| model against transistors: eye height / width / margin | 20 % each | 4.7 / 2.9 / 3.3 % | 4.8 / 3.8 / 5.8 % | 4.9 / 4.1 / 1.7 % | model and extracted pi6 with schematics, lane |
+| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane (07e233f) |
+| data code found by the logic on the model, and its lock time | | 26, 18 word clocks | 16, 18 | 0, 15 | model on the extracted pi6's table, lane (07e233f) |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.858 UI | 546 mV / 0.858 UI | 607 mV / 0.856 UI | extracted pi6 and schematics, lane (07e233f) |
+| sampling margin of the data clock | | 201.1 ps | 179.7 ps | 185.1 ps | extracted pi6 and schematics, lane (07e233f) |
+| model against transistors: eye height / width / margin | 20 % each | 4.7 / 3.1 / 4.0 % | 4.5 / 2.8 / 4.8 % | 4.7 / 4.4 / 2.1 % | model and extracted pi6 with schematics, lane (07e233f) |
 | lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 26 / 13 | 23 / 13 | 22 / 13 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
 | timing budget margin (scripts/budget.py) | 0 ps (own row) | 301.8 ps | 277.3 ps | 297.5 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 20.8 ps | 43.6 ps | 14.8 ps | extracted pi6 and schematics, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 12.9 pJ/bit | 16.8 pJ/bit | extracted pi6 and schematics, lane |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 21.1 ps | 42.7 ps | 14.9 ps | extracted pi6 and schematics, lane (07e233f) |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 13.0 pJ/bit | 16.7 pJ/bit | extracted pi6 and schematics, lane (07e233f) |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.043 ns / 0.071 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
@@ -109,9 +110,10 @@ all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, cost 4.0, 3.7 and 4.7 CPU
-seconds a simulated bit at typical, slow and fast in this run, against a
-planned 1.5. The deck finds its operating point with the clock receivers'
+lane, with the extracted pi6 in both copies, cost 4.2, 3.9 and 4.9 CPU
+seconds a simulated bit at typical, slow and fast in the clean-clone run of
+07e233f (4.0, 3.7 and 4.7 in that of 5f2eb50 before Gear integration),
+against a planned 1.5. The deck finds its operating point with the clock receivers'
 cross-coupled pairs and the interpolators' local clocks held
 (doc/design_notes.rst, section 11).
 
@@ -135,7 +137,13 @@ on 8 cores (`time` around `bash .ci/run`). signoff/duffel.toml's spec check
 took 28.5 minutes and its three planted faults 9.6 more (all caught), and
 signoff/pi6.toml's spec check 7.0 minutes. An earlier clean-clone run of
 41a6a73 took 45.0 minutes and 266 CPU minutes up to the end of
-signoff/duffel.toml, where it stopped on the channel rows (section 4). The
+signoff/duffel.toml, where it stopped on the channel rows (section 4). In
+the clean-clone run of 4561256, on a machine with no other jobs, the spec
+check of signoff/duffel.toml with the crossed copies (153 items) took 34.4
+minutes. The copies add one run of pad, slicer, strobe, pi, codestep and
+demux at each of the two crossed points, about 58 CPU minutes by the
+benches' by-hand runs (pi 9 to 13, codestep 6 to 10, demux 6 to 7, strobe
+3, pad 1 and slicer 0.2 CPU minutes a run). The
 following table gives the CPU budget of the plan beside what was measured
 in the run of 5f2eb50.
 
@@ -335,7 +343,14 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-CIRESULT
+The clean-clone run of 07e233f (`bash .ci/run` with an empty HOME and
+CI=true, on the circuits of section 2.4 and the lane with Gear integration)
+had not ended when this section was written: its three lane runs had ended
+with 0 of 136 bit errors each (figures in section 2), and its verdict,
+its fault runs and its wall and CPU minutes are not recorded here. The last
+clean-clone run with a recorded verdict that passed is that of 5f2eb50,
+before the short benches became plain decks and before the changes of
+section 2.4.
 
 The clean-clone run of 5f2eb50 passed: 649 unit tests, signoff/duffel.toml
 in SIGNOFF OPEN with every failing item on signoff/pending, and
