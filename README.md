@@ -345,9 +345,12 @@ and `make rtl-lint`, `make rtl-synth`.
 
 The clean-clone run of 07e233f (`bash .ci/run` with an empty HOME and
 CI=true, on the circuits of section 2.4 and the lane with Gear integration)
-had not ended when this section was written: its three lane runs had ended
-with 0 of 136 bit errors each (figures in section 2), and its verdict,
-its fault runs and its wall and CPU minutes are not recorded here. The last
+had not ended when this section was written. Its spec check of
+signoff/duffel.toml ended OPEN, 139 of 153 items in 40.2 minutes, with every
+failing item on signoff/pending, and its three lane runs with 0 of 136 bit
+errors each (figures in section 2). Its fault runs, signoff/pi6.toml, the
+final verdict and the wall and CPU minutes of the whole run are not
+recorded here. The last
 clean-clone run with a recorded verdict that passed is that of 5f2eb50,
 before the short benches became plain decks and before the changes of
 section 2.4.
