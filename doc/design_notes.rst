@@ -695,6 +695,19 @@ loads on the 90 degree clocks.
        fast; with the extracted pi6 the trip level moved by 1.1 mV.
      - A 100 mV aperture step (was 60 mV), whose 10 % point lies 10 mV
        above the trip level.
+   * - In the clean-clone runs of 07e233f and b4afa85 the planted fault
+       with pi6's code lines C3 and C2 crossed gave no figures at fast: the
+       PI table deck ran past the block run's 30-minute ngspice time-out.
+     - The deck had no held nodes. At fast every stepping method failed and
+       ngspice fell to its transient operating point, which finished in the
+       run without the fault and did not with it. A copy of the faulted deck
+       run by hand was still in that operating point after 5 minutes.
+     - The PI table deck holds clk_buf's cross-coupled pair and pi6's
+       clock_n as the lane does (.ic): gmin stepping completes at fast
+       (245 CPU s, lock 22 word clocks as before), and the faulted deck there
+       found its operating point by source stepping and ran in 5.1 minutes.
+       The planted faults on the model are aimed at a copy of lock_time at
+       typical.
 
 10 Crossed corners
 ==================

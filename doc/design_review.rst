@@ -406,8 +406,8 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - 26 word clocks worst over 200 starts (typical; slow 23, fast 22),
        median 13, no failed start, on the extracted pi6's PI table; 64
        sweep runs locked with no word off its epoch
-     - Met at every corner. The early-decision fault fails lock_time
-       (caught in CI).
+     - Met at every corner. The early-decision fault fails
+       lock_time_typical, the copy of lock_time at typical (caught in CI).
    * - R2
      - logic bench cases dq_held_high, closed_eye, pattern_1100,
        prbs15_data; make search-offset

@@ -175,22 +175,17 @@ wrdata lane.txt {" ".join(f"v({name})" for name in DATA_ORDER + EDGE_ORDER)} v(r
 """
 
 
-# The operating point is found with a few latch nodes held (.ic, released when
-# the transient starts). Each clock receiver is AC coupled and biased at its
-# trip point, so at DC its cross-coupled pair sits balanced and CK lies
-# mid-rail into div4 and the demux latches; each interpolator's local
-# clock chain has a second high-gain stage since the comparator inputs were
-# crossed. With neither held, source stepping failed at every corner, and the
-# transient operating point that followed had not settled at fast after 60
-# minutes. They are held in one state; the clocks of the 40 ns lead-in set
-# them before the compared window.
+# The operating point is found with the clock receivers' pairs and the
+# interpolators' clocks held. With neither held, source stepping failed at
+# every corner, and the transient operating point that followed had not
+# settled at fast after 60 minutes. The clocks of the 40 ns lead-in set them
+# before the compared window.
 def held_latches(corner):
     """.ic line for the clock receivers' pairs and the interpolators' clocks."""
-    nodes = []
-    for copy in ("data", "edge"):
-        nodes += [f"v(xslice.xbuf_{copy}.mid_p)=0", f"v(xslice.xbuf_{copy}.mid_n)={corner.vdd}",
-                  f"v(xslice.xpi_{copy}.clock_n)={corner.vdd}"]
-    return ".ic " + " ".join(nodes)
+    copies = ("data", "edge")
+    return ngspice.held_clocks(corner.vdd,
+                               buffers=[f"xslice.xbuf_{copy}" for copy in copies],
+                               interpolators=[f"xslice.xpi_{copy}" for copy in copies])
 
 
 def logic_loads():

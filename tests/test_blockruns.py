@@ -152,6 +152,27 @@ def test_schedule_gives_each_code_its_code_time():
     assert stop > tail[1]
 
 
+def test_held_clocks_name_each_block_at_the_supply():
+    line = br.ngspice.held_clocks(1.71, buffers=["xbuf"], interpolators=["xpi"])
+    held = dict(item.split("=") for item in line.split()[1:])
+    assert line.startswith(".ic ")
+    assert held == {"v(xbuf.mid_p)": "0", "v(xbuf.mid_n)": "1.71", "v(xpi.clock_n)": "1.71"}
+
+
+def test_held_clocks_refuse_an_empty_hold():
+    with pytest.raises(ValueError):
+        br.ngspice.held_clocks(1.8)
+
+
+def test_pi_deck_holds_its_clocks(tmp_path):
+    corner = br.ngspice.Corner("fast", "ff", 1.89, 1.89, -40, 1, tmp_path / "header.spice",
+                               tmp_path / "cells.spice", tmp_path)
+    deck = br.pi_deck(corner, 0, list(range(32)))
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert ic == [br.ngspice.held_clocks(1.89, buffers=["xbuf"], interpolators=["xpi"])]
+    assert deck.index(".ic ") < deck.index(".tran ")
+
+
 def test_grid_offset_of_a_shifted_reference():
     crossings = np.arange(10) * NS + 7 * PS + np.array([1, -1] * 5) * 0.2 * PS
     assert br.grid_offset(crossings, NS) == pytest.approx(7 * PS, abs=1e-15)

@@ -258,6 +258,7 @@ Cload_ld   ld   0 {WIRE_LD_FF + LD_LOADS_FF:g}f
 Cload_rclk rclk 0 {RCLK_LOAD_FF:g}f
 
 .option klu
+{ngspice.held_clocks(corner.vdd, buffers=['xbuf'], interpolators=['xpi'])}
 .tran {PI_STEP * 1e12:.0f}p {stop * 1e9:.3f}n
 .control
 run
