@@ -8,7 +8,9 @@ module code_stepper (
     input  logic       rst_n,
     input  logic [5:0] target,
     input  logic       direct,
-    input  logic [5:0] direct_code,
+    input  logic       direct_keep,
+    input  logic [5:0] keep_code,
+    input  logic [5:0] clear_code,
     input  logic [5:0] target_next,
     input  logic       bump,
     output logic [5:0] code_data,
@@ -17,31 +19,44 @@ module code_stepper (
     output logic [3:0] epoch_gray
 );
 
+    // At most 4 codes (62.5 ps) a word. A step of 8 codes left an ideal CK
+    // pulse of exactly 375 ps, and pi6's update timing needs the rest.
+    localparam int StepLimit = 4;
+
     // ------------------------------------------------------------------------
-    // Step toward the target the shorter way round
+    // Step toward a code the shorter way round
     // ------------------------------------------------------------------------
-    // At most 8 codes a word, so pi6 never sees a change that could make a
-    // clock pulse shorter than 375 ps. A search decision moves the code by at
-    // most 8 from a settled trial, so it is applied directly and its vote
-    // compare does not pass through the slew limiter.
-    logic [5:0] distance;
+    function automatic logic [5:0] toward(input logic [5:0] from, input logic [5:0] to);
+        logic [5:0] distance;
+        distance = to - from;
+        if (distance <= 6'(StepLimit) || distance >= 6'(64 - StepLimit))
+            return to;
+        else if (distance < 6'd32)
+            return from + 6'(StepLimit);
+        else
+            return from - 6'(StepLimit);
+    endfunction
+
+    // A search decision is applied in the word that makes it, so both of its
+    // outcomes are limited from registered codes and the votes only pick one.
+    // A decision of 8 codes takes a second word through the limiter, and the
+    // new trial counts as settled only when the code has reached it.
     logic [5:0] stepped;
+    logic [5:0] keep_stepped;
+    logic [5:0] clear_stepped;
     logic [5:0] code_next;
     logic       moves;
 
-    assign distance = target - code_data;
+    assign stepped       = toward(code_data, target);
+    assign keep_stepped  = toward(code_data, keep_code);
+    assign clear_stepped = toward(code_data, clear_code);
 
-    always_comb begin
-        if (distance <= 6'd8 || distance >= 6'd56)
-            stepped = target;
-        else if (distance < 6'd32)
-            stepped = code_data + 6'd8;
-        else
-            stepped = code_data - 6'd8;
-    end
-
-    assign code_next = direct ? direct_code : stepped;
-    assign moves     = direct ? (direct_code != code_data) : (distance != 6'd0);
+    assign code_next = !direct     ? stepped
+                     : direct_keep ? keep_stepped
+                     :               clear_stepped;
+    assign moves     = !direct     ? (target != code_data)
+                     : direct_keep ? (keep_code != code_data)
+                     :               (clear_code != code_data);
 
     // ------------------------------------------------------------------------
     // Code epoch

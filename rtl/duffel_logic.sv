@@ -161,6 +161,9 @@ module duffel_logic (
     logic        search_start;
     logic        search_enable;
     logic        search_decide;
+    logic        search_keep;
+    logic [4:0]  keep_bits;
+    logic [4:0]  clear_bits;
     logic [4:0]  search_bits;
     logic        search_done;
     logic        search_fail;
@@ -187,6 +190,9 @@ module duffel_logic (
         .vote_words    (vote_words),
         .register_bits (accumulator[14:10]),
         .decide        (search_decide),
+        .decided_keep  (search_keep),
+        .keep_bits     (keep_bits),
+        .clear_bits    (clear_bits),
         .decided_bits  (search_bits),
         .done          (search_done),
         .fail          (search_fail)
@@ -217,7 +223,9 @@ module duffel_logic (
         .rst_n       (rst_w_n),
         .target      (accumulator[15:10]),
         .direct      (search_decide),
-        .direct_code ({accumulator[15], search_bits}),
+        .direct_keep (search_keep),
+        .keep_code   ({accumulator[15], keep_bits}),
+        .clear_code  ({accumulator[15], clear_bits}),
         .target_next (target_next),
         .bump        (search_start),
         .code_data   (CODE_DATA),

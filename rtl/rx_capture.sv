@@ -18,18 +18,19 @@ module rx_capture (
     // ------------------------------------------------------------------------
     // Epoch synchroniser and settle delay
     // ------------------------------------------------------------------------
-    // The first stage samples on the falling edge and three more follow on
-    // the rising edge, so a beat takes a new epoch only if its RCLK edge
-    // comes more than 14 ns after the WCLK edge that changed the code. pi6
-    // takes a code on its second or third 1 ns output edge, at most 3 ns
-    // after that edge, and the CKB half of that output edge holds the last
-    // sample at the old code. The beat holding it is captured 8.25 ns later
-    // plus the RCLK delay and the phase step, at most 12.4 ns after the edge
-    // at slow. The 1.6 ns left covers code lines that settle late.
-    logic [3:0] epoch_meta;
-    logic [3:0] epoch_sync;
-    logic [3:0] epoch_settling;
-    logic [3:0] epoch_settled;
+    // The first stage samples on the falling edge and SettleStages more follow
+    // on the rising edge, so a beat takes a new epoch only if its RCLK edge
+    // comes more than 18 ns (2 + 4 x 4) after the WCLK edge that changed the
+    // code. The extracted pi6 takes a code up to 5.2 ns after that edge (6
+    // output edges at slow), and the beat holding the last sample at the old
+    // code is captured 8.25 ns later plus the RCLK delay and the phase step,
+    // at most 14.1 ns after the edge at slow. The 3.9 ns left covers code
+    // lines that settle late and the cold end.
+    localparam int SettleStages = 4;
+
+    logic [3:0]                  epoch_meta;
+    logic [4*SettleStages-1:0]   epoch_pipe;
+    logic [3:0]                  epoch_settled;
 
     always_ff @(negedge rclk or negedge rst_n) begin
         if (!rst_n)
@@ -39,16 +40,13 @@ module rx_capture (
     end
 
     always_ff @(posedge rclk or negedge rst_n) begin
-        if (!rst_n) begin
-            epoch_sync     <= 4'd0;
-            epoch_settling <= 4'd0;
-            epoch_settled  <= 4'd0;
-        end else begin
-            epoch_sync     <= epoch_meta;
-            epoch_settling <= epoch_sync;
-            epoch_settled  <= epoch_settling;
-        end
+        if (!rst_n)
+            epoch_pipe <= '0;
+        else
+            epoch_pipe <= {epoch_pipe[4*SettleStages-5:0], epoch_meta};
     end
+
+    assign epoch_settled = epoch_pipe[4*SettleStages-1 -: 4];
 
     // ------------------------------------------------------------------------
     // Beat capture

@@ -15,6 +15,9 @@ module sar_search (
     input  logic [1:0] vote_words,
     input  logic [4:0] register_bits,
     output logic       decide,
+    output logic       decided_keep,
+    output logic [4:0] keep_bits,
+    output logic [4:0] clear_bits,
     output logic [4:0] decided_bits,
     output logic       done,
     output logic       fail
@@ -50,11 +53,18 @@ module sar_search (
     // More early votes keep the trial bit, more late votes clear it, and a
     // nonzero tie keeps it. The next lower bit is set as the next trial.
     always_comb begin
-        decided_bits = register_bits;
-        decided_bits[step_bit] = (early_total >= late_total);
-        if (step_bit != 3'd0)
-            decided_bits[step_bit - 3'd1] = 1'b1;
+        keep_bits  = register_bits;
+        clear_bits = register_bits;
+        keep_bits[step_bit]  = 1'b1;
+        clear_bits[step_bit] = 1'b0;
+        if (step_bit != 3'd0) begin
+            keep_bits[step_bit - 3'd1]  = 1'b1;
+            clear_bits[step_bit - 3'd1] = 1'b1;
+        end
     end
+
+    assign decided_keep = (early_total >= late_total);
+    assign decided_bits = decided_keep ? keep_bits : clear_bits;
 
     assign decide = counted && last_word && !empty;
     assign done   = decide && (step_bit == 3'd0);

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import codestep_stimulus as stimulus           # noqa: E402
 from duffel import ngspice                      # noqa: E402
 from duffel import pi_measure as pm             # noqa: E402
+from duffel import rtl_params                   # noqa: E402
 
 CODE_NAMES    = ["c5", "c4", "c3", "c2", "c1", "c0"]
 WAVE_NAMES    = ["ck", "rclk", "q0", "q1", "q2", "q3", "data"] + CODE_NAMES
@@ -21,13 +22,15 @@ SETTLED_PS    = stimulus.START_NS * 1e3
 PLACE_SLACK   = 2.0           # ps, data edges against the code-0 phase
 PHASE_WINDOW  = 1500.0        # ps, end of a hold that sets its settled phase
 LEAST_STEP    = 2.0           # ps, smallest phase step that tells old from new
-TIMED_CODES   = 8             # steps timed to the new phase
+TIMED_CODES   = stimulus.STEP_CODES     # steps timed to the new phase
+RCLK_NS       = 4 * stimulus.PERIOD_PS / 1e3
 
-# Settle budget of rx_capture's epoch synchroniser: a beat takes the new
-# epoch only if its RCLK edge comes this long after the WCLK edge that
-# changed the code, and the beat holding the last old sample is captured
-# this long after pi6 takes the code, plus the RCLK delay and the phase step.
-SETTLE_BUDGET_NS  = 14.0
+# Settle budget of rx_capture's epoch synchroniser, from its source: a beat
+# takes the new epoch only if its RCLK edge comes this long after the WCLK
+# edge that changed the code, and the beat holding the last old sample is
+# captured CAPTURE_AFTER_NS after pi6 takes the code, plus the RCLK delay
+# and the phase step.
+SETTLE_BUDGET_NS  = rtl_params.settle_budget_ns(RCLK_NS)
 CAPTURE_AFTER_NS  = 8.25
 
 
@@ -91,8 +94,9 @@ def settle_steps(time, wave, vdd):
     to the first CK rise from which every rise of the hold sits nearer the new
     settled phase than the old one.
 
-    Only the steps of eight codes are timed: at slow the phase still drifts
-    by up to 25 ps at the end of a 6 ns hold, which hides a one-code step.
+    Only the steps of the logic's largest size are timed: at slow the phase
+    still drifts by up to 25 ps at the end of a 6 ns hold, which hides a
+    one-code step.
     """
     period = stimulus.PERIOD_PS
     rises = pm.rising_crossings(time, wave["ck"], vdd / 2)

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from duffel import pi_measure as pm  # noqa: E402
+from duffel import rtl_params        # noqa: E402
 
 OUTPUT = ROOT / "bench" / "codestep_stimulus.spice"
 
@@ -25,12 +26,27 @@ DATA_EDGE_PS  = 100.0
 DATA_OHMS     = 200.0
 PHASE_LAG_NS  = 2.5        # code lines to output phase, two-edge agreement
 PATTERN_BITS  = 127
+QUADRANT      = 16
 
-# Unwrapped code path: +-1 across 15/16, 31/32, 47/48 and 63/0, and jumps
-# of 8 in both directions, through the wrap too.
-PATH = [0, 8, 16, 15, 16, 15, 16, 24, 32, 31, 32, 31, 32, 40, 48, 47, 48, 47,
-        48, 56, 64, 63, 64, 63, 64, 72, 64, 56, 48, 40, 32, 24, 16, 8, 0, -1,
-        0, -8, 0]
+
+def code_path(step):
+    """Unwrapped code path: +-1 across 15/16, 31/32, 47/48 and 63/0, and
+    steps of STEP in both directions, through the wrap too."""
+    if step < 1 or QUADRANT % step:
+        raise ValueError(f"a step of {step} codes does not divide a quadrant")
+    path = [0]
+    for boundary in range(QUADRANT, 64 + QUADRANT, QUADRANT):
+        path += list(range(path[-1] + step, boundary + 1, step))
+        path += [boundary - 1, boundary, boundary - 1, boundary]
+    path += [64 + step]
+    path += list(range(64, -1, -step))
+    path += [-1, 0, -step, 0]
+    return path
+
+
+# The path steps by the logic's largest code step, read from its source.
+STEP_CODES = rtl_params.step_limit_codes()
+PATH       = code_path(STEP_CODES)
 
 STOP_PS = (START_NS + len(PATH) * HOLD_NS) * 1e3
 
@@ -102,6 +118,7 @@ def text():
              rule,
              "* Code lines c5 to c0 step along the code path from 16 ns, one step",
              f"* every {HOLD_NS:g} ns, each line through {CODE_OHMS:g} ohm with {CODE_EDGE_PS:g} ps edges.",
+             f"* The path steps by 1 and by {STEP_CODES}, the logic's largest code step.",
              "* The data is PRBS-7 through 200 ohm, its edges half a period from the",
              "* CK edges that the code path gives, and the whole source is delayed by",
              "* code0_phase, the CK phase at code 0 read by the bench's first run."]

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_codestep_post.py   codestep stimulus, deck log and waves
 # ============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import codestep_post as post  # noqa: E402
 import codestep_stimulus as stimulus  # noqa: E402
 from duffel import ngspice  # noqa: E402
 from duffel import pi_measure as pm  # noqa: E402
+from duffel import rtl_params  # noqa: E402
 
 VDD    = 1.8
 PERIOD = stimulus.PERIOD_PS
@@ -46,17 +48,23 @@ def test_code_lines_follow_the_path():
 
 
 def test_code_skew_puts_the_msb_last_on_even_steps():
-    # step 2 (8 to 16) moves bits 3 and 4; step 1 (0 to 8) moves bit 3 alone
     changes = stimulus.change_times_ps()
-    step_two = changes[1]
-    starts = {bit: min(at for at, _ in stimulus.code_points(bit)[1:] if at >= step_two)
-              for bit in (3, 4)}
-    assert starts[4] - starts[3] == pytest.approx(stimulus.CODE_SKEW_PS / 5)
-    # step 3 (16 to 15) moves bits 0 to 4, MSB first
-    step_three = changes[2]
-    first = {bit: min(at for at, _ in stimulus.code_points(bit)[1:] if at >= step_three)
-             for bit in (0, 4)}
-    assert first[0] - first[4] == pytest.approx(stimulus.CODE_SKEW_PS * 4 / 5)
+    codes = [value % 64 for value in stimulus.PATH]
+    checked = 0
+    for index in range(1, len(codes)):
+        moved = [bit for bit in range(6) if (codes[index] ^ codes[index - 1]) >> bit & 1]
+        if len(moved) < 2:
+            continue
+        low, high = moved[0], moved[-1]
+        starts = {bit: min(at for at, _ in stimulus.code_points(bit)[1:] if at >= changes[index - 1])
+                  for bit in (low, high)}
+        skew = stimulus.CODE_SKEW_PS * (high - low) / 5
+        if index % 2 == 0:
+            assert starts[high] - starts[low] == pytest.approx(skew)
+        else:
+            assert starts[low] - starts[high] == pytest.approx(skew)
+        checked += 1
+    assert checked > 20
 
 
 def test_data_edges_sit_half_a_period_from_the_ck_edges():
@@ -74,7 +82,46 @@ def test_expected_offset_follows_the_code_after_its_lag():
     lag = stimulus.PHASE_LAG_NS * 1e3
     first = stimulus.change_times_ps()[0]
     assert stimulus.expected_offset_ps(first + lag - 1.0) == PERIOD / 2
-    assert stimulus.expected_offset_ps(first + lag) == PERIOD / 2 + 8 * PERIOD / 64
+    step = stimulus.PATH[1] - stimulus.PATH[0]
+    assert step == stimulus.STEP_CODES
+    assert stimulus.expected_offset_ps(first + lag) == PERIOD / 2 + step * PERIOD / 64
+
+
+# ----------------------------------------------------------------------------
+# Code path and settle budget from the logic's source
+# ----------------------------------------------------------------------------
+def test_code_path_of_eight_codes():
+    assert stimulus.code_path(8) == [
+        0, 8, 16, 15, 16, 15, 16, 24, 32, 31, 32, 31, 32, 40, 48, 47, 48, 47, 48, 56,
+        64, 63, 64, 63, 64, 72, 64, 56, 48, 40, 32, 24, 16, 8, 0, -1, 0, -8, 0]
+
+
+@pytest.mark.parametrize("step", [0, 3, 5, 32])
+def test_code_path_of_a_step_that_misses_the_quadrants_fails(step):
+    with pytest.raises(ValueError):
+        stimulus.code_path(step)
+
+
+def test_path_follows_the_logic():
+    limit = rtl_params.step_limit_codes()
+    assert stimulus.STEP_CODES == limit
+    assert stimulus.PATH == stimulus.code_path(limit)
+    sizes = [abs(new - old) for old, new in zip(stimulus.PATH, stimulus.PATH[1:])]
+    assert set(sizes) == {1, limit}
+    assert sizes.count(limit) == 128 // limit + 4
+
+
+def test_settle_budget_follows_the_logic():
+    assert post.RCLK_NS == pytest.approx(4.0)
+    assert post.SETTLE_BUDGET_NS == pytest.approx(rtl_params.settle_budget_ns(4.0))
+    assert post.TIMED_CODES == rtl_params.step_limit_codes()
+
+
+def test_deck_runs_to_the_end_of_the_path():
+    text = (ROOT / "bench" / "codestep_bench.spice").read_text()
+    stops = re.findall(r"^tran\s+\S+\s+(\d+)n\s*$", text, re.MULTILINE)
+    assert len(stops) == 2
+    assert float(stops[-1]) * 1e3 == pytest.approx(stimulus.STOP_PS)
 
 
 # ----------------------------------------------------------------------------
@@ -189,8 +236,9 @@ def write_run(folder, phase, short_pulses=(), slip=False, stop=stimulus.STOP_PS,
 def test_figures_of_a_clean_run(tmp_path):
     log = write_run(tmp_path, 420.0)
     result = post.figures(tmp_path, log, VDD)
-    # a step of 8 codes back shortens a pulse by 125 ps
-    assert result["min_pulse_ps"] == pytest.approx(375.0, abs=2 * STEP)
+    # a step back of the largest size shortens a pulse by its phase step
+    shortest = PERIOD / 2 - stimulus.STEP_CODES * PERIOD / 64
+    assert result["min_pulse_ps"] == pytest.approx(shortest, abs=2 * STEP)
     assert result["order_errors"] == 0
     assert result["words"] == pytest.approx((stimulus.STOP_PS - 18000.0) / 4000, abs=1)
 
@@ -222,7 +270,8 @@ def test_latency_to_the_new_phase(tmp_path, latency):
     assert result["settle_edges"] in (np.ceil(latency / PERIOD), np.ceil(latency / PERIOD) + 1)
     assert result["rclk_delay_ns"] == pytest.approx(RCLK_DELAY / 1e3, abs=STEP / 1e3)
     left = post.SETTLE_BUDGET_NS - post.CAPTURE_AFTER_NS - RCLK_DELAY / 1e3
-    assert left - (latency + PERIOD + 125.0) / 1e3 < result["settle_spare_ns"] < left - latency / 1e3
+    phase_step = stimulus.STEP_CODES * PERIOD / 64
+    assert left - (latency + PERIOD + phase_step) / 1e3 < result["settle_spare_ns"] < left - latency / 1e3
 
 
 def test_settle_steps_time_each_step_from_the_pins(tmp_path):
@@ -230,9 +279,10 @@ def test_settle_steps_time_each_step_from_the_pins(tmp_path):
     time, wave = ngspice.read_wrdata(tmp_path / "codestep_wave.txt", post.WAVE_NAMES)
     steps = post.settle_steps(time * 1e12, wave, VDD)
     moves = [(new - old) * PERIOD / 64 for old, new in zip(stimulus.PATH, stimulus.PATH[1:])
-             if abs(new - old) == 8]
-    assert len(steps) == len(moves) == 20
-    assert [step for _, _, step in steps] == pytest.approx(moves, abs=1.0)
+             if abs(new - old) == stimulus.STEP_CODES]
+    assert len(steps) == len(moves) == 128 // stimulus.STEP_CODES + 4
+    # the wave grid rounds each edge to the nearest STEP
+    assert [step for _, _, step in steps] == pytest.approx(moves, abs=STEP / 2 + 0.1)
     assert all(2 <= edges <= 4 and 1.5 < latency < 3.5 for edges, latency, _ in steps)
 
 
@@ -241,7 +291,7 @@ def test_settle_figures_pick_the_worst_step(order):
     steps = [(2, 1.5, 15.625), (4, 3.2, -125.0), (3, 2.9, 125.0)][::order]
     edges, latency, spare = post.settle_figures(steps, 0.4)
     assert (edges, latency) == (4, 3.2)
-    assert spare == pytest.approx(14.0 - 3.325 - 8.25 - 0.4)
+    assert spare == pytest.approx(post.SETTLE_BUDGET_NS - 3.325 - 8.25 - 0.4)
     with pytest.raises(pm.MeasureError):
         post.settle_figures([], 0.4)
 
