@@ -26,21 +26,36 @@ module code_stepper (
     // ------------------------------------------------------------------------
     // Step toward a code the shorter way round
     // ------------------------------------------------------------------------
+    // A move across a quadrant boundary is cut to one code, taken from the
+    // quadrant's end code. On the drawn pi6 at typical a step of 4 codes down
+    // across a boundary (64 to 60) gave a 290 ps CK pulse, and one code down
+    // across the same boundary 389 ps.
     function automatic logic [5:0] toward(input logic [5:0] from, input logic [5:0] to);
         logic [5:0] distance;
+        logic       up;
+        logic [5:0] next;
         distance = to - from;
+        up       = (distance < 6'd32);
         if (distance <= 6'(StepLimit) || distance >= 6'(64 - StepLimit))
-            return to;
-        else if (distance < 6'd32)
-            return from + 6'(StepLimit);
+            next = to;
+        else if (up)
+            next = from + 6'(StepLimit);
         else
-            return from - 6'(StepLimit);
+            next = from - 6'(StepLimit);
+
+        if (next[5:4] != from[5:4] && next != from + 6'd1 && next != from - 6'd1) begin
+            if (up)
+                next = (from[3:0] == 4'hF) ? from + 6'd1 : {from[5:4], 4'hF};
+            else
+                next = (from[3:0] == 4'h0) ? from - 6'd1 : {from[5:4], 4'h0};
+        end
+        return next;
     endfunction
 
     // A search decision is applied in the word that makes it, so both of its
     // outcomes are limited from registered codes and the votes only pick one.
-    // A decision of 8 codes takes a second word through the limiter, and the
-    // new trial counts as settled only when the code has reached it.
+    // A decision of 8 codes takes two or three words through the limiter, and
+    // the new trial counts as settled only when the code has reached it.
     logic [5:0] stepped;
     logic [5:0] keep_stepped;
     logic [5:0] clear_stepped;

@@ -21,11 +21,11 @@ module rx_capture (
     // The first stage samples on the falling edge and SettleStages more follow
     // on the rising edge, so a beat takes a new epoch only if its RCLK edge
     // comes more than 18 ns (2 + 4 x 4) after the WCLK edge that changed the
-    // code. The extracted pi6 takes a code up to 5.2 ns after that edge (6
-    // output edges at slow), and the beat holding the last sample at the old
-    // code is captured 8.25 ns later plus the RCLK delay and the phase step,
-    // at most 14.1 ns after the edge at slow. The 3.9 ns left covers code
-    // lines that settle late and the cold end.
+    // code. The drawn pi6 takes a code up to 5.3 ns after that edge (6 output
+    // edges at slow), and the beat holding the last sample at the old code is
+    // captured 8.25 ns later plus the RCLK delay and the phase step, at most
+    // 14.1 ns after the edge at slow. The 3.9 ns left covers code lines that
+    // settle late.
     localparam int SettleStages = 4;
 
     logic [3:0]                  epoch_meta;

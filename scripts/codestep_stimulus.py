@@ -29,18 +29,42 @@ PATTERN_BITS  = 127
 QUADRANT      = 16
 
 
+def step_toward(code, target, step):
+    """The code stepper's next code from CODE toward TARGET, both unwrapped
+    and less than half a turn apart: at most STEP codes, and a move across a
+    quadrant boundary cut to one code from the quadrant's end code."""
+    move = max(-step, min(step, target - code))
+    after = code + move
+    if after // QUADRANT != code // QUADRANT and abs(move) > 1:
+        if move > 0:
+            after = code + 1 if code % QUADRANT == QUADRANT - 1 else code - code % QUADRANT + QUADRANT - 1
+        else:
+            after = code - 1 if code % QUADRANT == 0 else code - code % QUADRANT
+    return after
+
+
+def path_targets(step):
+    """Codes that the path heads for, each less than half a turn from the
+    last: up a turn with +-1 across 15/16, 31/32, 47/48 and 63/0, a step of
+    STEP on through the wrap and back, down a turn a quadrant at a time, and
+    a step of STEP down through the wrap and back."""
+    targets = []
+    for boundary in range(QUADRANT, 64 + QUADRANT, QUADRANT):
+        targets += [boundary, boundary - 1, boundary, boundary - 1, boundary]
+    targets += [64 + step, 64]
+    targets += list(range(64 - QUADRANT, -1, -QUADRANT))
+    return targets + [-1, 0, -step, 0]
+
+
 def code_path(step):
-    """Unwrapped code path: +-1 across 15/16, 31/32, 47/48 and 63/0, and
-    steps of STEP in both directions, through the wrap too."""
+    """Unwrapped code path from 0 through the targets, one word of the code
+    stepper a step."""
     if step < 1 or QUADRANT % step:
         raise ValueError(f"a step of {step} codes does not divide a quadrant")
     path = [0]
-    for boundary in range(QUADRANT, 64 + QUADRANT, QUADRANT):
-        path += list(range(path[-1] + step, boundary + 1, step))
-        path += [boundary - 1, boundary, boundary - 1, boundary]
-    path += [64 + step]
-    path += list(range(64, -1, -step))
-    path += [-1, 0, -step, 0]
+    for target in path_targets(step):
+        while path[-1] != target:
+            path.append(step_toward(path[-1], target, step))
     return path
 
 
@@ -118,7 +142,8 @@ def text():
              rule,
              "* Code lines c5 to c0 step along the code path from 16 ns, one step",
              f"* every {HOLD_NS:g} ns, each line through {CODE_OHMS:g} ohm with {CODE_EDGE_PS:g} ps edges.",
-             f"* The path steps by 1 and by {STEP_CODES}, the logic's largest code step.",
+             f"* The path steps as the logic's code stepper does, by at most {STEP_CODES} codes",
+             "* and across a quadrant boundary by one.",
              "* The data is PRBS-7 through 200 ohm, its edges half a period from the",
              "* CK edges that the code path gives, and the whole source is delayed by",
              "* code0_phase, the CK phase at code 0 read by the bench's first run."]

@@ -90,10 +90,37 @@ def test_expected_offset_follows_the_code_after_its_lag():
 # ----------------------------------------------------------------------------
 # Code path and settle budget from the logic's source
 # ----------------------------------------------------------------------------
-def test_code_path_of_eight_codes():
-    assert stimulus.code_path(8) == [
-        0, 8, 16, 15, 16, 15, 16, 24, 32, 31, 32, 31, 32, 40, 48, 47, 48, 47, 48, 56,
-        64, 63, 64, 63, 64, 72, 64, 56, 48, 40, 32, 24, 16, 8, 0, -1, 0, -8, 0]
+@pytest.mark.parametrize("code, target, after", [
+    (5, 7, 7),          # within the limit
+    (0, 20, 4),         # by the limit
+    (20, 0, 16),        # down to the quadrant's first code, 4 codes
+    (12, 20, 15),       # up to the quadrant's last code
+    (15, 20, 16),       # across by one code
+    (16, 8, 15),
+    (2, -4, 0),
+    (0, -4, -1),        # down through the wrap by one code
+    (-1, -4, -4),
+    (62, 70, 63),
+    (63, 70, 64),
+])
+def test_step_toward_known_answers(code, target, after):
+    assert stimulus.step_toward(code, target, 4) == after
+
+
+def test_code_path_walks_every_target():
+    for step in (1, 2, 4, 8):
+        path = stimulus.code_path(step)
+        targets = stimulus.path_targets(step)
+        assert path[0] == 0 and path[-1] == targets[-1] == 0
+        want = iter(targets)
+        wanted = next(want)
+        visited = 0
+        for code in path[1:]:
+            assert abs(code - wanted) < 32
+            if code == wanted:
+                visited += 1
+                wanted = next(want, None)
+        assert visited == len(targets)
 
 
 @pytest.mark.parametrize("step", [0, 3, 5, 32])
@@ -106,9 +133,12 @@ def test_path_follows_the_logic():
     limit = rtl_params.step_limit_codes()
     assert stimulus.STEP_CODES == limit
     assert stimulus.PATH == stimulus.code_path(limit)
-    sizes = [abs(new - old) for old, new in zip(stimulus.PATH, stimulus.PATH[1:])]
-    assert set(sizes) == {1, limit}
-    assert sizes.count(limit) == 128 // limit + 4
+    moves = list(zip(stimulus.PATH, stimulus.PATH[1:]))
+    sizes = [abs(new - old) for old, new in moves]
+    assert max(sizes) == limit and min(sizes) == 1
+    assert sizes.count(limit) >= 24
+    crossing = [abs(new - old) for old, new in moves if new // 16 != old // 16]
+    assert len(crossing) >= 24 and set(crossing) == {1}
 
 
 def test_settle_budget_follows_the_logic():
@@ -280,7 +310,7 @@ def test_settle_steps_time_each_step_from_the_pins(tmp_path):
     steps = post.settle_steps(time * 1e12, wave, VDD)
     moves = [(new - old) * PERIOD / 64 for old, new in zip(stimulus.PATH, stimulus.PATH[1:])
              if abs(new - old) == stimulus.STEP_CODES]
-    assert len(steps) == len(moves) == 128 // stimulus.STEP_CODES + 4
+    assert len(steps) == len(moves) >= 24
     # the wave grid rounds each edge to the nearest STEP
     assert [step for _, _, step in steps] == pytest.approx(moves, abs=STEP / 2 + 0.1)
     assert all(2 <= edges <= 4 and 1.5 < latency < 3.5 for edges, latency, _ in steps)

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import codestep_stimulus as stimulus  # noqa: E402
 from duffel import rtl_params  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -110,34 +111,75 @@ def capture_figures(tmp_path, text=None):
     return run_bench(tmp_path, "rx_capture_settle_tb", design)
 
 
+def words_to(code, target):
+    """Words that the stepper takes from CODE to TARGET, by the bench's model of it."""
+    limit = rtl_params.step_limit_codes()
+    words = 0
+    while code != target:
+        code = stimulus.step_toward(code, target, limit)
+        words += 1
+    return words
+
+
 def test_stepper_moves_by_its_step_limit(tmp_path):
     figures = stepper_figures(tmp_path)
-    limit = rtl_params.step_limit_codes()
-    assert figures["largest_step"] == limit
+    assert figures["largest_step"] == rtl_params.step_limit_codes()
     assert figures["wrong_edge_codes"] == 0
     # 0 to 20, 20 to 63 (back by 21) and 63 to 5 (forward by 6 through the wrap)
-    assert figures["walk_0_20_words"] == -(-20 // limit)
-    assert figures["walk_20_63_words"] == -(-21 // limit)
-    assert figures["walk_63_5_words"] == -(-6 // limit)
+    assert figures["walk_0_20_words"] == words_to(0, 20) == 6
+    assert figures["walk_20_63_words"] == words_to(20, -1) == 7
+    assert figures["walk_63_5_words"] == words_to(-1, 5) == 3
 
 
 def test_stepper_takes_a_search_decision_in_steps(tmp_path):
     figures = stepper_figures(tmp_path)
-    limit = rtl_params.step_limit_codes()
-    for outcome in ("keep", "clear"):
-        assert figures[f"decide_{outcome}_8_words"] == -(-8 // limit)
-        assert figures[f"decide_{outcome}_8_bumps"] == -(-8 // limit)
-    assert figures["decide_keep_4_words"] == -(-4 // limit)
+    # from code 5, 13, 5 and 9
+    assert figures["decide_keep_8_words"] == figures["decide_keep_8_bumps"] == words_to(5, 13) == 2
+    assert figures["decide_clear_8_words"] == figures["decide_clear_8_bumps"] == words_to(13, 5) == 2
+    assert figures["decide_keep_4_words"] == words_to(5, 9) == 1
     assert figures["decide_clear_1_words"] == 1
+    # 16 to 8 crosses into quadrant 0 by one code first
+    assert figures["decide_clear_16_8_words"] == figures["decide_clear_16_8_bumps"] == words_to(16, 8) == 3
 
 
 def test_stepper_bench_catches_a_limit_that_drifted(tmp_path):
     text = (ROOT / "rtl" / "code_stepper.sv").read_text()
-    wrong = text.replace("return from + 6'(StepLimit);", "return from + 6'd8;")
+    wrong = text.replace("next = from + 6'(StepLimit);", "next = from + 6'd8;")
     assert wrong != text
     figures = stepper_figures(tmp_path, wrong)
     assert figures["largest_step"] == 8
     assert rtl_params.localparam(wrong, "StepLimit") != 8
+
+
+def walk_codes(tmp_path, design, targets):
+    table = tmp_path / "targets.hex"
+    table.write_text("".join(f"{target % 64:02x}\n" for target in targets))
+    program = tmp_path / "walk"
+    subprocess.run(["iverilog", "-g2012", "-s", "code_stepper_walk_tb", "-o", str(program),
+                    str(CASES / "code_stepper_walk_tb.sv"), str(design)],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run(["vvp", "-n", str(program), f"+targets={table}", f"+count={len(targets)}"],
+                         check=True, capture_output=True, text=True).stdout
+    if f"targets = {len(targets)}" not in log:
+        raise AssertionError("the walk bench did not finish")
+    return [int(code) for code in re.findall(r"^code = (\d+)$", log, re.M)]
+
+
+def test_stepper_walks_the_codestep_path(tmp_path):
+    targets = stimulus.path_targets(stimulus.STEP_CODES)
+    codes = walk_codes(tmp_path, ROOT / "rtl" / "code_stepper.sv", targets)
+    assert codes == [code % 64 for code in stimulus.PATH[1:]]
+
+
+def test_walk_bench_catches_a_stepper_that_crosses_by_more(tmp_path):
+    text = (ROOT / "rtl" / "code_stepper.sv").read_text()
+    rule = "if (next[5:4] != from[5:4] && next != from + 6'd1 && next != from - 6'd1) begin"
+    wrong = text.replace(rule, "if (1'b0) begin")
+    assert wrong != text
+    design = tmp_path / "code_stepper.sv"
+    design.write_text(wrong)
+    targets = stimulus.path_targets(stimulus.STEP_CODES)
+    assert walk_codes(tmp_path, design, targets) != [code % 64 for code in stimulus.PATH[1:]]
 
 
 def test_capture_tags_after_the_settle_budget(tmp_path):

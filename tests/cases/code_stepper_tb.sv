@@ -105,6 +105,10 @@ module code_stepper_tb;
         $display("decide_keep_4_words = %0d", words);
         decide(1'b0, 0, 1, words, bumps);
         $display("decide_clear_1_words = %0d", words);
+        walk(6'd16, words);
+        decide(1'b0, 8, 8, words, bumps);
+        $display("decide_clear_16_8_words = %0d", words);
+        $display("decide_clear_16_8_bumps = %0d", bumps);
 
         $display("largest_step = %0d", largest);
         $display("wrong_edge_codes = %0d", wrong_edge);
