@@ -56,6 +56,9 @@ module code_stepper (
     // outcomes are limited from registered codes and the votes only pick one.
     // A decision of 8 codes takes two or three words through the limiter, and
     // the new trial counts as settled only when the code has reached it.
+    // A decision is made only on a settled trial, where the code equals the
+    // target, so the outcomes step from the target. That keeps their logic
+    // off code_data, whose flops also drive CODE_DATA and CODE_EDGE.
     logic [5:0] stepped;
     logic [5:0] keep_stepped;
     logic [5:0] clear_stepped;
@@ -63,15 +66,15 @@ module code_stepper (
     logic       moves;
 
     assign stepped       = toward(code_data, target);
-    assign keep_stepped  = toward(code_data, keep_code);
-    assign clear_stepped = toward(code_data, clear_code);
+    assign keep_stepped  = toward(target, keep_code);
+    assign clear_stepped = toward(target, clear_code);
 
     assign code_next = !direct     ? stepped
                      : direct_keep ? keep_stepped
                      :               clear_stepped;
     assign moves     = !direct     ? (target != code_data)
-                     : direct_keep ? (keep_code != code_data)
-                     :               (clear_code != code_data);
+                     : direct_keep ? (keep_code != target)
+                     :               (clear_code != target);
 
     // ------------------------------------------------------------------------
     // Code epoch

@@ -12,7 +12,7 @@ module code_stepper_tb;
     logic       direct_keep = 1'b0;
     logic [5:0] keep_code = 6'd0;
     logic [5:0] clear_code = 6'd0;
-    logic [5:0] target_next;
+    logic [5:0] target_next = 6'd0;
     logic       bump = 1'b0;
     logic [5:0] code_data;
     logic [5:0] code_edge;
@@ -23,8 +23,6 @@ module code_stepper_tb;
     int         wrong_edge = 0;
     logic [5:0] previous;
     int         moved;
-
-    assign target_next = target;
 
     always #8000 clk = ~clk;
 
@@ -50,7 +48,8 @@ module code_stepper_tb;
     // ------------------------------------------------------------------------
     task automatic walk(input logic [5:0] to, output int words);
         @(negedge clk);
-        target = to;
+        target      = to;
+        target_next = to;
         words = 0;
         do begin
             @(posedge clk);
@@ -66,7 +65,7 @@ module code_stepper_tb;
         epoch_before = epoch_gray;
         keep_code   = 6'(code_data + 6'(up));
         clear_code  = 6'(code_data - 6'(down));
-        target      = keep ? keep_code : clear_code;
+        target_next = keep ? keep_code : clear_code;
         direct      = 1'b1;
         direct_keep = keep;
         words = 0;
@@ -75,6 +74,7 @@ module code_stepper_tb;
             @(posedge clk);
             #1;
             direct = 1'b0;
+            target = target_next;
             words++;
             if (epoch_gray != epoch_before)
                 bumps++;
