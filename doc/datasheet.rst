@@ -42,7 +42,7 @@ with a standard is claimed.
 - Successive-approximation phase search over five code bits, then a
   proportional-integral loop filter with decimation. The trained code is
   held between read bursts.
-- Lock within ±2 codes in at most 26 word clocks over 200 start phases at
+- Lock within ±2 codes in at most 45 word clocks over 200 start phases at
   every corner (model).
 - 60 Ω on-die termination of five trimmable legs and a seven-segment 40 Ω
   push-pull driver.
@@ -488,10 +488,16 @@ cell says so, and the row stands open on the project's pending list.
      - bench pi (4561256), extracted pi6
    * - Shortest CK pulse during code steps / words out of order
      - 375 ps / 0
-     - 353.0 ps (missed) / 0
-     - 345.2 ps (missed) / 0
-     - 391.9 ps / 0
-     - bench codestep (4561256), extracted pi6
+     - 388.8 ps / 0
+     - 418.7 ps / 0
+     - 415.0 ps / 0
+     - bench codestep (992c9f8), extracted pi6
+   * - Settle spare of the logic's 18 ns after pi6's update latency
+     - 1.5 ns
+     - 4.68 ns
+     - 4.39 ns
+     - 5.65 ns
+     - bench codestep (992c9f8), extracted pi6
    * - Demultiplexer bit errors, load strobe margin
      - 0, 150 ps
      - 0 of 432, 254 ps
@@ -619,22 +625,22 @@ gives the lock figures.
      - Run and source
    * - Lock time over 200 starts, worst / median
      - 48 word clocks (stretch 24)
-     - 26 / 13 (stretch missed)
-     - 23 / 13
-     - 22 / 13
-     - CI bench model, model on the extracted pi6's table
+     - 44 / 19 (stretch missed)
+     - 45 / 15
+     - 33 / 15
+     - bench model (6d29acb), model on the extracted pi6's table
    * - Starts that failed to lock
      - 0
      - 0 of 200
      - 0 of 200
      - 0 of 200
-     - CI bench model, model
+     - bench model (6d29acb), model
    * - LOCK_TIME register over 200 starts
      -
-     - 26 to 31
-     -
-     -
-     - bench model at typical, model
+     - 32 to 37
+     - 32 to 33
+     - 32 to 36
+     - bench model (6d29acb), model
    * - Code found in the lane's training run from code 0, and its lock time
      -
      - 26, 18 word clocks
@@ -863,19 +869,19 @@ The following table gives the results.
      - Result and run
    * - Routing and antenna violations
      - 0
-     - 0 (CI bench flow)
+     - 0 (bench flow, 6d29acb)
    * - Worst setup slack over the three libraries
      - 0 ns min
-     - 0.043 ns at ss_n40C_1v60 (0.145 ns at ss_100C_1v60, 1.130 ns at ff_n40C_1v95), CI bench flow
+     - 0.049 ns at ss_n40C_1v60 (0.184 ns at ss_100C_1v60, 1.145 ns at ff_n40C_1v95), bench flow (6d29acb)
    * - Worst hold slack over the three libraries
      - 0 ns min
-     - 0.071 ns at ff_n40C_1v95 (0.075 ns at ss_n40C_1v60, 0.190 ns at ss_100C_1v60), CI bench flow
+     - 0.075 ns at ff_n40C_1v95 (0.079 ns at ss_n40C_1v60, 0.187 ns at ss_100C_1v60), bench flow (6d29acb)
    * - Derate
      - 5 % min
-     - 5 %, CI bench flow
+     - 5 %, bench flow (6d29acb)
    * - Cells and cell area
      -
-     - 4,152 cells, 49,858 µm², CI bench flow
+     - 4,259 cells, 52,378 µm², bench flow (6d29acb)
 
 The flow also writes the worst and earliest TCLK-to-output delays of the
 TX outputs at each corner into flow/tx_output_delay.txt, which the write

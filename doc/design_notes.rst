@@ -1029,7 +1029,33 @@ loads on the 90 degree clocks.
        to another. A stronger latch output stage (4 um, tried at typical)
        moved the move 50 ps earlier and gave 340 ps. Every pulse under 375
        ps in the runs at the three corners follows a step of eight codes.
-     - None yet; codestep_pulse on signoff/pending.
+     - The logic moves the code by at most 4 codes a word, search decisions
+       included, and across a quadrant boundary by one code from the
+       quadrant's end code (code_stepper), so a decision of 8 codes takes
+       two or three words. The codestep path walks as the stepper does, with
+       its step read from rtl/. Bench codestep on the extracted pi6: 388.8
+       ps at typical, 418.7 at slow, 415.0 at fast and 409.7 at fast
+       transistors, 125 C and 1.71 V, no word out of order. The shortest
+       pulse at typical now follows the one-code step 64 to 63.
+   * - With steps of at most four codes alone, the shortest CK pulse was
+       290.4 ps at typical (400.0 at slow, 403.7 at fast, 391.3 at fast
+       transistors, 125 C and 1.71 V).
+     - The 290.4 ps pulse followed 64 to 60, four codes down across a
+       quadrant boundary, 3.4 ns after the change, and 0 to -4 gave 411.3
+       ps. No step within a quadrant gave a pulse under 400 ps at the four
+       points, and no one-code step across a boundary one under 430 ps.
+     - The stepper crosses a quadrant boundary by one code (row above).
+   * - With that rule the routed logic missed setup by 0.143 ns at
+       ss_n40C_1v60, on CODE_DATA[2] and CODE_EDGE[2] against their 1.6 ns
+       bound.
+     - The two outcomes of a search decision were limited from code_data,
+       whose flops also drive the ports, and code_data[2] took 1.28 ns from
+       its clock on that load.
+     - The outcomes are limited from the target, which equals the code
+       whenever a decision is made. The codes of all 200 starts on the
+       idealised set are unchanged. Bench flow: setup slack 0.049 ns
+       (CODE_EDGE[4] at ss_n40C_1v60), hold slack 0.075 ns, no routing or
+       antenna violation.
    * - The code-to-phase latency leaves the logic too little of its 14 ns
        settle budget: 5.19 ns and 6 output edges at slow, 4.77 ns and 5
        edges at typical, against the 3 ns that the budget assumes (spare
@@ -1039,9 +1065,32 @@ loads on the 90 degree clocks.
        drift by up to 25 ps at the end of a 6 ns hold. The latency was 5.85
        ns at slow before the faster update path (measured against the code
        sources in the same deck).
-     - None yet; codestep_settle_spare on signoff/pending. The measure times
-       the steps of eight codes only, since the drift hides a one-code step
-       (48 to 47 read 1.2 ps at slow).
+     - rx_capture takes the epoch tag after 18 ns, a falling-edge stage and
+       four rising-edge stages (SettleStages), and the codestep bench reads
+       its budget from rtl/. Spare 4.39 ns at slow (latency 4.88 ns, 5
+       output edges), 4.68 at typical, 5.65 at fast and 4.94 at fast
+       transistors, 125 C and 1.71 V; the run with steps of four alone read
+       3.91 ns at slow (5.32 ns, 6 edges). The measure times the steps of
+       the logic's largest size only, now 4 codes, since the drift hides a
+       one-code step (48 to 47 read 1.2 ps at slow). A lock now takes 32 or
+       33 word clocks in the logic bench's RCLK sweeps (26 to 31 before),
+       and bench model reads a worst lock of 44, 45 and 33 word clocks at
+       typical, slow and fast (26, 23 and 22 before), no failed start.
+       Most of the growth comes from the steps of four: lock_tb with the 18
+       ns tag and steps of eight gave 27 and 23 at typical and slow on the
+       same parameters. The worst starts end the search 3 or 4 codes above
+       the eye centre after a wrong keep decision, and the loop filter walks
+       the rest.
+   * - The planted one-word-early decision (search_decides_early) no longer
+       failed lock_time: 30 word clocks worst at each corner with it, 44,
+       45 and 33 without.
+     - With the 18 ns tag the word before an epoch's first word begins at
+       least 2 ns after the code change and holds mostly new-code samples,
+       so the decisions it feeds are nearly always right. The logic bench's
+       epoch monitor does not see it on the idealised set either.
+     - None for that fault (signoff/pending). A second logic fault, the
+       search counting words without comparing their epoch
+       (search_ignores_epoch), fails 9 cases of the logic bench.
 
 12 Logic flow
 ==============

@@ -62,9 +62,11 @@ the test or run that covers it and its status at this revision.
      - serious
      - pi6 takes a code only when two successive edges of its own output
        agree, its decode moves one unit cell for each code step, and the
-       stepper moves at most 8 codes a word.
+       stepper moves at most 4 codes a word and across a quadrant boundary
+       by one code (8 codes a word until the drawn pi6's runt pulses).
      - Bench ``codestep``: pi6, clk_buf, div4 and demux4 with code lines
-       skewed by 90 ps, steps across 15/16, 31/32, 47/48, 63/0 and by 8.
+       skewed by 90 ps, steps across 15/16, 31/32, 47/48, 63/0 and by the
+       stepper's largest step.
      - See section 3.
    * - R4
      - The gearbox flops launch TX data 0.28 to 0.62 ns after TCLK while ser4
@@ -327,15 +329,14 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Status
    * - R3, G1
      - codestep_pulse, codestep_order and their _cold and _hot copies
-     - 345.2 ps shortest CK pulse (slow; 353.0 typical, 391.9 fast, 317.2
-       at fast transistors 125 C 1.71 V) and no word out of order at the
-       three corners, on the extracted pi6 with its widened update path
-       (bench codestep, revision 4561256)
-     - codestep_order met at the three corners and at the hot point;
-       codestep_pulse missed at typical, slow and the hot point, and both
-       rows at slow transistors -40 C, where pi6 takes no code; all on
-       signoff/pending. Every pulse under 375 ps follows a step of eight
-       codes.
+     - 388.8 ps shortest CK pulse (typical; 418.7 slow, 415.0 fast, 409.7
+       at fast transistors 125 C 1.71 V) and no word out of order, on the
+       extracted pi6 with the logic's steps of at most 4 codes, a quadrant
+       boundary crossed by one code (bench codestep, revision 992c9f8)
+     - Met at the three corners and at the hot point. Both rows at slow
+       transistors -40 C, where pi6 takes no code, are on signoff/pending.
+       With steps of eight codes the pulse was 345.2 ps at slow and 353.0
+       at typical, and with steps of four alone 290.4 ps at typical.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
      - 0 errors in 128 burst bits; 545.7 mV (slow) and 0.869 UI (fast),
@@ -403,11 +404,14 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
    * - R1
      - lock_time, lock_starts; logic bench rclk_sweep cases; fault
        search_decides_early
-     - 26 word clocks worst over 200 starts (typical; slow 23, fast 22),
-       median 13, no failed start, on the extracted pi6's PI table; 64
-       sweep runs locked with no word off its epoch
-     - Met at every corner. The early-decision fault fails lock_time
-       (caught in CI).
+     - 45 word clocks worst over 200 starts (slow; typical 44, fast 33),
+       median 15 to 19, no failed start, on the extracted pi6's PI table,
+       with the code stepped by at most 4 codes and the 18 ns settle time
+       (bench model, revision 6d29acb); 64 sweep runs locked with no word
+       off its epoch
+     - Met at every corner. The early-decision fault no longer fails
+       lock_time (on signoff/pending); the fault that drops the epoch
+       compare fails the logic bench.
    * - R2
      - logic bench cases dq_held_high, closed_eye, pattern_1100,
        prbs15_data; make search-offset
@@ -462,9 +466,12 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        missed and on signoff/pending.
    * - H4
      - codestep_settle_spare and its _cold and _hot copies
-     - -0.02 ns at slow (latency 5.19 ns, 6 output edges), 0.53 ns at
-       typical, 1.58 ns at fast, 1.23 ns at the hot point
-     - Missed at typical, slow and both crossed points; on signoff/pending.
+     - 4.39 ns at slow (latency 4.88 ns, 5 output edges), 4.68 ns at
+       typical, 5.65 ns at fast, 4.94 ns at the hot point, against the
+       logic's 18 ns settle time (bench codestep, revision 992c9f8)
+     - Met at the three corners and at the hot point; the cold point is on
+       signoff/pending. With the 14 ns settle time it read -0.02 ns at
+       slow.
    * - H5
      - the crossed copies run at two points only
      - the CI run's wall and CPU minutes (README, section 2.1)

@@ -413,11 +413,12 @@ The following table gives the FAIL causes.
 Every captured word carries the code epoch it was sampled at, and a search
 step decides on the first word sampled wholly at its trial code. An RCLK
 beat takes a new epoch only if the edge that captures it comes more than
-14 ns after the WCLK edge that changed the code (one synchroniser stage on
-the falling edge of RCLK and three on the rising edge), and a word takes
+18 ns after the WCLK edge that changed the code (one synchroniser stage on
+the falling edge of RCLK and four on the rising edge), and a word takes
 the epoch of its first beat. The following table gives the latencies
 behind that figure for the idealised parameters of the logic bench and for
-the slow block run, with the code lines settled at pi6 at the WCLK edge.
+the extracted pi6 at slow (bench codestep), with the code lines settled at
+pi6 at the WCLK edge.
 
 .. list-table::
    :header-rows: 1
@@ -426,35 +427,40 @@ the slow block run, with the code lines settled at pi6 at the WCLK edge.
    * - Event after the WCLK edge
      - Idealised (ns)
      - Slow (ns)
-   * - pi6 takes the code (2 or 3 of its output edges)
+   * - pi6 takes the code, first CK rise at the new phase (2 output
+       edges idealised, 5 at slow)
      - 2.0
-     - 3.0
-   * - CKB of that edge, the last sample at the old code
-     - 2.5
-     - 3.5
-   * - capture of the beat holding that sample (8.25 ns of demux and
-       RX_DATA pipeline, RCLK delay, phase step of 8 codes)
-     - 11.1
-     - 12.4
+     - 4.9
+   * - capture of the beat holding the last sample at the old code
+       (8.25 ns of demux and RX_DATA pipeline, RCLK delay, phase step of
+       4 codes)
+     - 10.6
+     - 13.6
    * - earliest capture that takes the new epoch
-     - 14.0
-     - 14.0
+     - 18.0
+     - 18.0
    * - margin
-     - 2.9
-     - 1.6
+     - 7.4
+     - 4.4
 
 The margin covers code lines that settle at pi6 after the epoch register
-changes. The first word of an epoch is then the first word sampled wholly
-at the new code at about half the RCLK phases and the next word at the
-others. It reaches the search four or five word clocks after the code
-change, so five steps take 20 to 25 word clocks. The word that decides bit
-0 counts as the first CHECK word. A downward step can move RCLK so that two
-words reach the FIFO reader in one word clock. The reader takes one word a
-clock, so the later steps of that search then take one word clock more.
+changes, and slower steps of pi6 than the bench's: over the steps of an
+earlier code path the same bench read 5.3 ns and 6 output edges at slow, a
+margin of 3.9 ns. The first word of an epoch begins at least 18 ns after
+the code change, so it is sampled wholly at the new code at every RCLK
+phase, and it reaches the search five word clocks after the code reaches
+the trial code. The code stepper moves the code by at most 4 codes a word
+and across a quadrant boundary by one code, so the trial after the bit 4
+decision is reached one word later, or two when it lies across a boundary
+(16 to 8 through 15). The five steps therefore take 26 or 27 word clocks.
+The word that decides bit 0 counts as the first CHECK word. A downward step
+can move RCLK so that two words reach the FIFO reader in one word clock.
+The reader takes one word a clock, so the later steps of that search then
+take one word clock more.
 
 LOCK_TIME counts WCLK edges from the first edge that samples GATE_OPEN high
 up to and including the edge that declares lock. The first step starts two
-edges after that first edge, so a lock takes 26 to 31 word clocks when every
+edges after that first edge, so a lock takes 32 or 33 word clocks when every
 step and CHECK word succeeds at once, and a sequencer that has not declared
 lock by the 64th edge goes to FAIL. A training run that should stay in TRACK
 after lock sets READ_EN together with TRAIN, because TRACK falls to HOLD when
