@@ -791,13 +791,17 @@ if {[catch {
 
     # The comparator and clock inverters sit under their PMOS halves, which
     # keeps amplified and clock_n short: coupled along the channel, they
-    # held the clock inverter at its trip point.
+    # held the clock inverter at its trip point. The coupling capacitor lies
+    # over the self-bias resistor, between the comparator and the first
+    # inverter, so the high-impedance coupled net stays a few microns long.
     row compare n {
         {m XMOP  nfet_01v8 2   0.15 mirror     OUTN        sense_tail}
         {m XMON  nfet_01v8 2   0.15 sense_tail OUTP        amplified}
         {m XMOT  nfet_01v8 6   0.5  VSS        bias        sense_tail}
-        {m XMNAI nfet_01v8 0.7 0.15 VSS        amplified   amplified_n}
-        {m XMNSK nfet_01v8 2.2 0.15 VSS        amplified_n clock_n}
+        {h XRSELF sky130_fd_pr__res_xhigh_po_0p35 20 coupled amplified_n}
+        {c XCCOUPLE 6 6 amplified coupled -12.7}
+        {m XMNAI nfet_01v8_lvt 1   0.15 VSS        coupled     amplified_n}
+        {m XMNSK nfet_01v8_lvt 2.2 0.15 VSS        amplified_n clock_n}
         {m XMNCK nfet_01v8 6   0.15 VSS        clock_n   clock}
         {m XMREF nfet_01v8 2   0.5  VSS        bias      bias}
         {h XRREF sky130_fd_pr__res_high_po_0p35 30.15 bias VDD}
@@ -806,8 +810,9 @@ if {[catch {
     row compare_p p {
         {m XMOM  pfet_01v8 3    0.15 VDD mirror    mirror}
         {m XMOA  pfet_01v8 3    0.15 VDD mirror      amplified}
-        {m XMPAI pfet_01v8 2.2  0.15 VDD amplified   amplified_n}
-        {m XMPSK pfet_01v8 3.3  0.15 VDD amplified_n clock_n}
+        {gap 25.4}
+        {m XMPAI pfet_01v8_lvt 2    0.35 VDD coupled     amplified_n}
+        {m XMPSK pfet_01v8_lvt 4.4  0.35 VDD amplified_n clock_n}
         {m XMPCK pfet_01v8 12   0.15 VDD clock_n   clock}
     }
 

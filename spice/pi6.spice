@@ -193,23 +193,26 @@ XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high
 * ----------------------------------------------------------------------------
 * Local clock from the output
 * ----------------------------------------------------------------------------
-* The comparator output swings from its tail node to VDD. A small skewed
-* inverter, trip at 0.90 to 0.91 V, is all that loads it: driving the clock
-* inverter's 9 um of gates directly, the comparator was a 1 GHz amplifier of
-* gain near 1.3 at ss and 125 C on the drawn layout, and the clock never rose.
-* That inverter inverts once more, so the comparator's inputs are crossed
-* and the clock keeps its phase against the output.
-* At ss and -40 C half the clock inverter widths gave a clock pulse of
-* 0.95 V and 150 ps, and the sample flops lost their outputs in it.
+* The comparator output swings from its tail node to VDD, and that range
+* falls by about 0.2 V from 125 to -40 C while a fixed inverter's trip
+* rises. The first inverter is therefore AC coupled and held at its own
+* trip by a poly resistor from its output, and the second is a scaled copy
+* of it, so it trips at the middle of the first one's swing. Both use
+* low-Vt devices because at ss and -40 C standard-Vt devices biased at
+* their trip carry too little current to switch at 1 GHz.
+* The first inverter inverts once more, so the comparator's inputs are
+* crossed and the clock keeps its phase against the output.
 XMOP          mirror       OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
 XMON          amplified    OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
-XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; enough with the light load
+XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; 60 uA left too little swing through XCCOUPLE at ss and 125 C
 XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
-XMPAI         amplified_n  amplified    VDD          VDD  sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ 3:1, trips at 0.90 to 0.91 V over the corners, 4 fF on the comparator
-XMNAI         amplified_n  amplified    VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98          $ against XMPAI
-XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18  ps=7.18          $ 1.5:1: the clock high lasts 460 ps at slow, where 3:1 left 240 ps and no clock
-XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ drives the clock driver's 18 um of gates and 25 fF of drawn wire
+XCCOUPLE      amplified    coupled                        sky130_fd_pr__cap_mim_m3_1  w=6    l=6                                                $ about 72 fF against 13 fF of drawn wire and the gates on coupled
+XRSELF        amplified_n  coupled                   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=20                                              $ about 120 kohm, 12 ns with XCCOUPLE and the gates
+XMPAI         amplified_n  coupled      VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ the low-Vt PMOS's shortest gate
+XMNAI         amplified_n  coupled      VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 2:1 against XMPAI
+XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=4.4  l=0.35 ad=1.276 as=1.276 pd=9.38  ps=9.38          $ 2.2x XMPAI; 3.3 um at ss and 125 C dropped clock edges
+XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ same ratio as the first inverter, so the same trip
 XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58         $ full swing on 80 fF of drawn clock wire
 XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on 80 fF of drawn clock wire
 
