@@ -800,8 +800,8 @@ if {[catch {
         {m XMOT  nfet_01v8 6   0.5  VSS        bias        sense_tail}
         {h XRSELF sky130_fd_pr__res_xhigh_po_0p35 20 coupled amplified_n}
         {c XCCOUPLE 6 6 amplified coupled -12.7}
-        {m XMNAI nfet_01v8_lvt 1   0.15 VSS        coupled     amplified_n}
-        {m XMNSK nfet_01v8_lvt 2.2 0.15 VSS        amplified_n clock_n}
+        {m XMNAI nfet_01v8_lvt 1.5 0.15 VSS        coupled     amplified_n}
+        {m XMNSK nfet_01v8_lvt 4.4 0.15 VSS        amplified_n clock_n}
         {m XMNCK nfet_01v8 6   0.15 VSS        clock_n   clock}
         {m XMREF nfet_01v8 2   0.5  VSS        bias      bias}
         {h XRREF sky130_fd_pr__res_high_po_0p35 30.15 bias VDD}
@@ -811,8 +811,8 @@ if {[catch {
         {m XMOM  pfet_01v8 3    0.15 VDD mirror    mirror}
         {m XMOA  pfet_01v8 3    0.15 VDD mirror      amplified}
         {gap 25.4}
-        {m XMPAI pfet_01v8_lvt 2    0.35 VDD coupled     amplified_n}
-        {m XMPSK pfet_01v8_lvt 4.4  0.35 VDD amplified_n clock_n}
+        {m XMPAI pfet_01v8_lvt 3    0.35 VDD coupled     amplified_n}
+        {m XMPSK pfet_01v8_lvt 6.6  0.35 VDD amplified_n clock_n}
         {m XMPCK pfet_01v8 12   0.15 VDD clock_n   clock}
     }
 

@@ -209,10 +209,10 @@ XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
 XCCOUPLE      amplified    coupled                        sky130_fd_pr__cap_mim_m3_1  w=6    l=6                                                $ about 72 fF against 13 fF of drawn wire and the gates on coupled
 XRSELF        amplified_n  coupled                   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=20                                              $ about 120 kohm, 12 ns with XCCOUPLE and the gates
-XMPAI         amplified_n  coupled      VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ the low-Vt PMOS's shortest gate
-XMNAI         amplified_n  coupled      VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58          $ 2:1 against XMPAI
-XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=4.4  l=0.35 ad=1.276 as=1.276 pd=9.38  ps=9.38          $ 2.2x XMPAI; 3.3 um at ss and 125 C dropped clock edges
-XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98          $ same ratio as the first inverter, so the same trip
+XMPAI         amplified_n  coupled      VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ the low-Vt PMOS's shortest gate; at 2 um XMPSK's load held the clock high 38 % of the period at ss and -40 C
+XMNAI         amplified_n  coupled      VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 2:1 against XMPAI
+XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=6.6  l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78         $ 2.2x XMPAI; drives the clock driver, the load gate and 25 fF of drawn wire
+XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=4.4  l=0.15 ad=1.276 as=1.276 pd=9.38  ps=9.38          $ 1.5:1, trips a little under the first: the clock low lasts about 500 ps at ss and -40 C, so the sample flops take a code on the first edge
 XMPCK         clock        clock_n      VDD          VDD  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58         $ full swing on 80 fF of drawn clock wire
 XMNCK         clock        clock_n      VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58         $ full swing on 80 fF of drawn clock wire
 
