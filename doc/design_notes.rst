@@ -972,15 +972,15 @@ loads on the 90 degree clocks.
        minutes and the lane benches' to 75.
    * - At slow transistors and -40 C the extracted pi6 took no code: bench
        pi read CK 555.2 ps after CKI at every code, and pi6 drew 0.67 mA
-       against 1.60 mA at slow (open).
+       against 1.60 mA at slow.
      - The local clock stopped high. Probed on the extracted netlist, the
        comparator swung 0.37 to 1.21 V there, and the skewed inverter (0.7
        um NMOS) pulled amplified_n down only to 0.56 V for about 300 ps a
        period, so clock_n rose to 0.18 V at most, the clock never fell and
        the sample flops never clocked. Match line, load gate and latches
        were never exercised.
-     - None kept (crossed rows of pi and codestep at the cold point on
-       signoff/pending). XMNAI at 1.4 um ran the clock at ss and -40 C, and
+     - Four resizings of the skewed inverter were tried and none kept.
+       XMNAI at 1.4 um ran the clock at ss and -40 C, and
        with XMPSK at 4.4 um and XMNCK at 9 um it swung fully and the phase
        moved at each of 16 codes of a sweep, but on the redrawn layout at
        ss and 125 C the clock then stayed low (0 to 0.64 V), since the
@@ -989,7 +989,8 @@ loads on the 90 degree clocks.
        125 C and none at -40 C. Comparator inputs at 4 um, or a 135 uA
        tail, gave no clock at -40 C. The comparator's output range falls by
        about 0.2 V from 125 to -40 C while the inverter's trip rises, so no
-       fixed ratio serves both ends.
+       fixed ratio serves both ends. Mended by the AC-coupled first stage
+       of the rows that close this section.
    * - Code steps of eight gave runt CK pulses on the extracted pi6: 249.6
        ps at slow and 341.1 ps at fast against 375 ps, and one word out of
        order at slow.
@@ -1042,6 +1043,133 @@ loads on the 90 degree clocks.
      - None yet; codestep_settle_spare on signoff/pending. The measure times
        the steps of eight codes only, since the drift hides a one-code step
        (48 to 47 read 1.2 ps at slow).
+   * - The first trials of an AC-coupled first stage took no code at ss and
+       -40 C. Each trial edited the clock stage of the extracted netlist and
+       ran a short deck of five to eight codes outside the benches.
+     - A standard-Vt inverter held at its own trip (2.2/0.7 um behind a
+       3 by 3 um MIM capacitor, or 4.4/1.4 um behind 4 by 4 um) has both
+       devices near threshold at ss and -40 C. The coupled node swung 0.48
+       to 1.15 V and amplified_n only 0.25 to 1.12 V, and at code 20 the
+       3.3/2.2 um second inverter lifted clock_n to 0.63 V at most.
+     - Low-Vt devices in the coupled inverter (pfet_01v8_lvt at its least
+       length, 0.35 um).
+   * - A low-Vt coupled inverter into the standard-Vt 3.3/2.2 um second
+       inverter dropped clock edges at ss and -40 C and took a code one
+       hold late. Coupling the second inverter instead of the first lost a
+       third of the clock edges there and took codes late.
+     - The first inverter's output swings about its own trip, and the
+       standard-Vt second inverter trips elsewhere. Behind the skewed
+       first inverter the signal is a narrow pulse with two flat levels,
+       and no bias point leaves both of them clear of the trip.
+     - The second inverter a low-Vt copy of the first at the same 2:1
+       ratio (4.4/2.2 um). At that ratio standard-Vt devices still lost the
+       clock at ss and -40 C, and a standard-Vt 4.4/2.2 um second inverter
+       behind the low-Vt first left ngspice without an operating point at
+       ff and -40 C.
+   * - With the comparator tail at 60 uA, to pay for the coupled inverters'
+       current, the drawn block's local clock stopped for 4.8 ns after a
+       step to code 16 at ss and 125 C, and code 17 was not taken within 8
+       ns (trial deck on the extracted netlist).
+     - The drawn layout puts about 15 fF of wire on coupled (4.6 fF to VSS,
+       3.1 fF to amplified). Behind the 4 by 4 um capacitor the coupled node
+       then swung 0.67 to 1.03 V at code 16 and amplified_n only 0.55 to
+       1.22 V.
+     - Tail back at 90 uA and XCCOUPLE at 6 by 6 um (about 72 fF).
+   * - With the coupled inverter at 2/1 um and the second at 4.4/2.2 um,
+       the drawn pi6 met the rows of bench pi at all five points (slow
+       transistors at -40 C: 64 codes, none backward, 0.88 LSB of INL,
+       11.1 ps of spacing error), but bench codestep stopped at step 32
+       (24 to 16) at slow, where CK moved 3.6 ps, and at slow and -40 C
+       (13.4 ps).
+     - The local clock was high for 62 % of the period at ss and -40 C
+       (trial deck). The sample flop's first node charges through two 1 um
+       PMOS in series in the 380 ps low half, and the older bank took C3 one
+       edge late (older_n3 rose 1.33 ns after the second edge), so a step
+       took 5.5 to 7 ns against the bench's 6 ns hold.
+     - Coupled inverter 3/1.5 um and second inverter 6.6/4.4 um (1.5:1,
+       tripping a little under the first). The clock low lasts about 500 ps
+       at ss and -40 C, and every step of the trial deck settled within its
+       6 ns hold. Figures in the table below.
+   * - A comparator tail of 60 uA with the wider inverters, to win back
+       supply current, gave 2 demux words out of order at slow transistors
+       and -40 C (bench codestep: shortest CK pulse 309.9 ps, settle spare
+       0.00 ns; at slow 342.2 ps and no word out of order).
+     - Not traced. The trial deck had given 35 uA less at typical and every
+       step settled within its hold at ss and -40 C.
+     - Not kept: the tail stays at 90 uA.
+   * - With the coupled local clock as kept, the pi6 supply rose by 0.07 to
+       0.13 mA over the three corners (open), and at slow transistors and
+       -40 C the shortest CK pulse during code steps and the settle spare
+       stay short (open).
+     - The two coupled inverters are low-Vt and sit near their trip at every
+       edge, and the comparator tail stays at 90 uA. At the cold point the
+       update takes 5.87 ns and 6 output edges. The short pulse there was
+       not traced.
+     - None yet. Figures of ``signoff sim`` runs of benches pi and codestep
+       at revision 4fd088a in the table below. pi_supply,
+       codestep_pulse_cold and codestep_settle_spare_cold stay on
+       signoff/pending.
+
+The following table gives the figures of the kept stage, from ``signoff
+sim`` runs of benches pi and codestep on the extracted layout at revision
+4fd088a, beside those of the skewed inverter before it (revision 4561256).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Slow, -40 C
+   * - codes, backward steps
+     - 64, 0
+     - 64, 0
+     - 64, 0
+     - 64, 0
+   * - INL (LSB), before
+     - 1.09, 1.12
+     - 1.46, 1.34
+     - 1.12, 1.10
+     - 0.90, no code
+   * - spacing error (ps), before
+     - 5.9, 5.1
+     - 7.2, 7.0
+     - 4.5, 3.8
+     - 9.1, no code
+   * - supply (mA), before
+     - 1.99, 1.89
+     - 1.70, 1.63
+     - 2.30, 2.17
+     - 1.65, 0.67
+   * - output swing (mV), before
+     - 300 to 399, 299 to 394
+     - 216 to 295, 216 to 300
+     - 391 to 497, 394 to 486
+     - 280 to 384, no code
+   * - shortest CK pulse (ps), before
+     - 341.2, 353.0
+     - 355.4, 345.2
+     - 388.8, 391.9
+     - 292.0, no code
+   * - words out of order, before
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 2
+   * - settle spare (ns), before
+     - 0.53, 0.53
+     - -0.02, -0.02
+     - 1.58, 1.58
+     - -0.65, no code
+
+At fast transistors, 125 C and 1.71 V bench pi reads 64 codes, none backward,
+1.37 LSB of INL, 4.3 ps of spacing error, 2.02 mA and a swing of 235 to 318
+mV (1.41 LSB of INL before). signoff/pi6.toml ends in SIGNOFF PASS on the
+same layout, with pi6_inl at 1.58, 1.83 and 1.67 LSB at typical, slow and
+fast (1.57, 1.88 and 1.73 before). The capacitor, the resistor and the
+wider inverters take the block from 17,303 to 18,692 um2.
 
 12 Logic flow
 ==============

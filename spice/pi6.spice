@@ -196,20 +196,21 @@ XRLN          VDD          OUTN                      VSS  sky130_fd_pr__res_high
 * The comparator output swings from its tail node to VDD, and that range
 * falls by about 0.2 V from 125 to -40 C while a fixed inverter's trip
 * rises. The first inverter is therefore AC coupled and held at its own
-* trip by a poly resistor from its output, and the second is a scaled copy
-* of it, so it trips at the middle of the first one's swing. Both use
-* low-Vt devices because at ss and -40 C standard-Vt devices biased at
-* their trip carry too little current to switch at 1 GHz.
+* trip by a poly resistor from its output, and the second is built of the
+* same devices, skewed a little low, so it trips near the middle of the
+* first one's swing. Both use low-Vt devices because at ss and -40 C
+* standard-Vt devices biased at their trip carry too little current to
+* switch at 1 GHz.
 * The first inverter inverts once more, so the comparator's inputs are
 * crossed and the clock keeps its phase against the output.
 XMOP          mirror       OUTN         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
 XMON          amplified    OUTP         sense_tail   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ switches fully on 0.25 V at typical
-XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; 60 uA left too little swing through XCCOUPLE at ss and 125 C
+XMOT          sense_tail   bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference; at 60 uA code steps failed at both slow points
 XMOM          mirror       mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
 XMOA          amplified    mirror       VDD          VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ mirror load
-XCCOUPLE      amplified    coupled                        sky130_fd_pr__cap_mim_m3_1  w=6    l=6                                                $ about 72 fF against 13 fF of drawn wire and the gates on coupled
+XCCOUPLE      amplified    coupled                        sky130_fd_pr__cap_mim_m3_1  w=6    l=6                                                $ about 72 fF against 18 fF of drawn wire and the gates on coupled
 XRSELF        amplified_n  coupled                   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=20                                              $ about 120 kohm, 12 ns with XCCOUPLE and the gates
-XMPAI         amplified_n  coupled      VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ the low-Vt PMOS's shortest gate; at 2 um XMPSK's load held the clock high 38 % of the period at ss and -40 C
+XMPAI         amplified_n  coupled      VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58          $ the low-Vt PMOS's shortest gate; at 2 um the clock was low for 38 % of the period at ss and -40 C
 XMNAI         amplified_n  coupled      VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 2:1 against XMPAI
 XMPSK         clock_n      amplified_n  VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=6.6  l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78         $ 2.2x XMPAI; drives the clock driver, the load gate and 25 fF of drawn wire
 XMNSK         clock_n      amplified_n  VSS          VSS  sky130_fd_pr__nfet_01v8_lvt w=4.4  l=0.15 ad=1.276 as=1.276 pd=9.38  ps=9.38          $ 1.5:1, trips a little under the first: the clock low lasts about 500 ps at ss and -40 C, so the sample flops take a code on the first edge
