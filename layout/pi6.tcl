@@ -793,7 +793,7 @@ if {[catch {
     # keeps amplified and clock_n short: coupled along the channel, they
     # held the clock inverter at its trip point. The coupling capacitor lies
     # over the self-bias resistor, between the comparator and the first
-    # inverter, so the high-impedance coupled net stays a few microns long.
+    # inverter, so the high-impedance coupled net stays short.
     row compare n {
         {m XMOP  nfet_01v8 2   0.15 mirror     OUTN        sense_tail}
         {m XMON  nfet_01v8 2   0.15 sense_tail OUTP        amplified}
