@@ -1166,10 +1166,12 @@ sim`` runs of benches pi and codestep on the extracted layout at revision
 
 At fast transistors, 125 C and 1.71 V bench pi reads 64 codes, none backward,
 1.37 LSB of INL, 4.3 ps of spacing error, 2.02 mA and a swing of 235 to 318
-mV (1.41 LSB of INL before). signoff/pi6.toml ends in SIGNOFF PASS on the
-same layout, with pi6_inl at 1.58, 1.83 and 1.67 LSB at typical, slow and
-fast (1.57, 1.88 and 1.73 before). The capacitor, the resistor and the
-wider inverters take the block from 17,303 to 18,692 um2.
+mV (1.41 LSB of INL before), and bench codestep reads a shortest CK pulse of
+335.9 ps (317.2 before), no word out of order and 1.23 ns of settle spare.
+signoff/pi6.toml ends in SIGNOFF PASS on the same layout, with pi6_inl at
+1.58, 1.83 and 1.67 LSB at typical, slow and fast (1.57, 1.88 and 1.73
+before). The capacitor, the resistor and the wider inverters take the block
+from 17,303 to 18,692 um2.
 
 12 Logic flow
 ==============
