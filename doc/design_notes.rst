@@ -1235,6 +1235,16 @@ signoff/pi6.toml ends in SIGNOFF PASS on the same layout, with pi6_inl at
 before). The capacitor, the resistor and the wider inverters take the block
 from 17,303 to 18,692 um2.
 
+With the logic's steps of at most four codes and its 18 ns settle time
+(section 8), bench codestep on the same layout (revision 819d5b4) reads a
+shortest CK pulse of 416.2, 418.8 and 425.3 ps at typical, slow and fast,
+428.0 ps at fast transistors, 125 C and 1.71 V, and 365.0 ps at slow
+transistors and -40 C (open), with no word out of order at any of the five
+points and a settle spare of 4.69, 4.46, 5.61, 4.73 and 3.30 ns. The cold
+point's short pulses are low pulses 4.4 to 4.5 ns after the steps 59 to 55
+and 27 to 23 (365.0 and 366.8 ps), where pi6 takes the code after 7 output
+edges (5.98 ns).
+
 12 Logic flow
 ==============
 
