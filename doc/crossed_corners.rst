@@ -22,7 +22,10 @@ benches pad, slicer, strobe, pi, codestep and demux (rows ending in
 ``_cold`` and ``_hot`` in signoff/duffel.toml), and their figures at the
 current revision are those of the clean-clone run in the README. Since the
 runs below, the demux's LD path and the ODT switches were mended for these
-two cases (doc/design_notes.rst, sections 2 and 5).
+two cases (doc/design_notes.rst, sections 2 and 5), pi6's local clock was
+rebuilt for case A and the logic now steps the code by at most four codes
+(sections 8 and 11), so the codestep figures of section 4.3 belong to the
+earlier pi6 and the earlier 8-code steps.
 
 Sections 4 and 5 cover the benches ``slicer``, ``demux``, ``codestep`` and
 ``pi``, and the bench part ``channel``. The benches ``pad``, ``write`` and

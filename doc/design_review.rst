@@ -268,8 +268,8 @@ the test or run that covers it and its status at this revision.
        later word by two bits with nothing to flag it.
      - serious
      - pi6's update path is driven harder so the new code reaches the
-       update latch before it opens; the step size of the logic is the
-       remaining lever (section 3).
+       update latch before it opens, and the logic steps the code by at
+       most four codes a word, crossing a quadrant boundary by one code.
      - codestep_pulse and codestep_order at the three corners and at both
        crossed points.
      - See section 3.
@@ -329,14 +329,16 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Status
    * - R3, G1
      - codestep_pulse, codestep_order and their _cold and _hot copies
-     - 388.8 ps shortest CK pulse (typical; 418.7 slow, 415.0 fast, 409.7
-       at fast transistors 125 C 1.71 V) and no word out of order, on the
-       extracted pi6 with the logic's steps of at most 4 codes, a quadrant
-       boundary crossed by one code (bench codestep, revision 992c9f8)
-     - Met at the three corners and at the hot point. Both rows at slow
-       transistors -40 C, where pi6 takes no code, are on signoff/pending.
-       With steps of eight codes the pulse was 345.2 ps at slow and 353.0
-       at typical, and with steps of four alone 290.4 ps at typical.
+     - 416.2 ps shortest CK pulse (typical; 418.8 slow, 425.3 fast, 428.0
+       at fast transistors 125 C 1.71 V, 365.0 at slow transistors -40 C)
+       and no word out of order at any of the five points, on the
+       extracted pi6 with its AC-coupled local clock and the logic's steps
+       of at most 4 codes, a quadrant boundary crossed by one code (bench
+       codestep, revision 819d5b4)
+     - Met at the three corners and at the hot point. codestep_pulse_cold
+       (365.0 ps) is on signoff/pending. With steps of eight codes the
+       pulse was 345.2 ps at slow and 353.0 at typical, and with steps of
+       four alone 290.4 ps at typical.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
      - 0 errors in 128 burst bits; 545.7 mV (slow) and 0.869 UI (fast),
@@ -461,17 +463,19 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - demux 0 of 432 bit errors at both points (14 before), LD 185.6 ps
        before its latch shuts at slow -40 C; ODT legs off 0.058 uA at the
        hot point (64.14 before); driver Hi-Z 51.35 uA there
-     - Demux, ODT, slicer and strobe rows met at both points; driver_hiz
-       at the hot point and every pi and codestep row at the cold point
-       missed and on signoff/pending.
+     - Demux, ODT, slicer, strobe and pi rows met at both points, and the
+       codestep rows but the pulse at the cold point (365.0 ps, revision
+       819d5b4); driver_hiz at the hot point and codestep_pulse_cold missed
+       and on signoff/pending. pi6 took no code at the cold point until its
+       local clock was AC coupled (design notes, section 11).
    * - H4
      - codestep_settle_spare and its _cold and _hot copies
-     - 4.39 ns at slow (latency 4.88 ns, 5 output edges), 4.68 ns at
-       typical, 5.65 ns at fast, 4.94 ns at the hot point, against the
-       logic's 18 ns settle time (bench codestep, revision 992c9f8)
-     - Met at the three corners and at the hot point; the cold point is on
-       signoff/pending. With the 14 ns settle time it read -0.02 ns at
-       slow.
+     - 3.30 ns at the cold point (latency 5.98 ns, 7 output edges), 4.46
+       ns at slow, 4.69 ns at typical, 5.61 ns at fast, 4.73 ns at the hot
+       point, against the logic's 18 ns settle time (bench codestep,
+       revision 819d5b4)
+     - Met at the five points. With the 14 ns settle time it read -0.02 ns
+       at slow.
    * - H5
      - the crossed copies run at two points only
      - the CI run's wall and CPU minutes (README, section 2.1)

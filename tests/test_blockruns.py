@@ -156,7 +156,8 @@ def test_held_clocks_name_each_block_at_the_supply():
     line = br.ngspice.held_clocks(1.71, buffers=["xbuf"], interpolators=["xpi"])
     held = dict(item.split("=") for item in line.split()[1:])
     assert line.startswith(".ic ")
-    assert held == {"v(xbuf.mid_p)": "0", "v(xbuf.mid_n)": "1.71", "v(xpi.clock_n)": "1.71"}
+    assert held == {"v(xbuf.mid_p)": "0", "v(xbuf.mid_n)": "1.71", "v(xpi.coupled)": "0.855",
+                    "v(xpi.amplified_n)": "0.855", "v(xpi.clock_n)": "1.71"}
 
 
 def test_held_clocks_refuse_an_empty_hold():

@@ -139,7 +139,9 @@ def test_held_latches_set_both_copies_at_the_corner_supply():
         assert float(held[f"v(xslice.xbuf_{copy}.mid_p)"]) == 0.0
         assert float(held[f"v(xslice.xbuf_{copy}.mid_n)"]) == 1.8
         assert float(held[f"v(xslice.xpi_{copy}.clock_n)"]) == 1.8
-    assert len(held) == 6
+        assert float(held[f"v(xslice.xpi_{copy}.coupled)"]) == 0.9
+        assert float(held[f"v(xslice.xpi_{copy}.amplified_n)"]) == 0.9
+    assert len(held) == 10
 
 
 # ----------------------------------------------------------------------------

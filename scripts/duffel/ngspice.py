@@ -65,18 +65,22 @@ def corner_from_environment():
 # Held clock nodes
 # ----------------------------------------------------------------------------
 # Each clock receiver is AC coupled and biased at its trip point, so at DC
-# its cross-coupled pair sits balanced, and each interpolator's local clock
-# has a second high-gain stage. Held in one state for the operating point
+# its cross-coupled pair sits balanced, and so does the coupled inverter at
+# the head of each interpolator's local clock. Held for the operating point
 # (.ic, released when the transient starts), source stepping completes; left
 # free, the operating point fell to a transient one that at fast could run
-# for over 30 minutes.
+# for over 30 minutes. The coupled inverter is held at mid-rail on both
+# sides: with only clock_n held, source stepping met a singular matrix at
+# its input at fast.
 def held_clocks(vdd, buffers=(), interpolators=()):
     """.ic line holding the receivers BUFFERS and the interpolators INTERPOLATORS."""
     nodes = []
     for buffer in buffers:
         nodes += [f"v({buffer}.mid_p)=0", f"v({buffer}.mid_n)={vdd}"]
     for interpolator in interpolators:
-        nodes.append(f"v({interpolator}.clock_n)={vdd}")
+        nodes += [f"v({interpolator}.coupled)={vdd / 2:g}",
+                  f"v({interpolator}.amplified_n)={vdd / 2:g}",
+                  f"v({interpolator}.clock_n)={vdd}"]
     if not nodes:
         raise ValueError("no clock node to hold")
     return ".ic " + " ".join(nodes)

@@ -215,10 +215,12 @@ In the slice, signoff/duffel.toml gives pi6 its layout key, so the pi,
 codestep, model and lane benches simulate the extracted pi6 in both copies,
 and the interpolator rows of section 2 come from it. Its misses stand on
 signoff/pending: the supply at every corner (the clocked code path switches
-at 1 GHz on the drawn wire), the output swing at slow, the shortest CK
-pulse during code steps at typical and slow (codestep_pulse), the settle
-spare (codestep_settle_spare) and every pi and codestep row at slow
-transistors and -40 C (section 2.4). The drawn pi6 takes a new code
+at 1 GHz on the drawn wire), the output swing at slow, and the shortest CK
+pulse during code steps at slow transistors and -40 C (section 2.4). The
+local clock that samples the code lines is taken from pi6's own output
+through a comparator and an inverter pair that is AC coupled and biased at
+its own trip, so that it runs from slow transistors at -40 C to fast
+transistors at 125 C (design notes, section 11). The drawn pi6 takes a new code
 up to 5.4 ns after its code lines change at slow, against 3.2 to 3.4 ns on
 its schematic, so the pi6 bench holds each code 8 ns and the model's PI
 table 6 ns; the model takes the measured number of output edges
@@ -231,7 +233,11 @@ The model's lock time is the first word clock after the gate opening from
 which the code stays within +-2 codes (modulo 32) of the ideal eye-centre
 code of the model's own eye; a start that ends in FAIL or times out counts
 as the whole run (72 word clocks). The logic declares lock after its search
-and four clean PRBS-7 words, 26 to 31 word clocks after the opening. The
+and four clean PRBS-7 words, 32 to 37 word clocks after the opening in the
+model runs at typical. The code moves by at most four codes a word, so that
+no code step can shorten a CK pulse below 375 ps by its size alone, and a
+word's votes count only from 18 ns after the code change that its epoch
+tag names (doc/registers.rst). The
 logic bench runs on the committed idealised parameter set
 model/ideal_params.txt, written by model/ideal_params.py.
 doc/plots/training_trace.png (scripts/plot_training.py) shows the code
