@@ -708,6 +708,19 @@ loads on the 90 degree clocks.
        found its operating point by source stepping and ran in 5.1 minutes.
        The planted faults on the model are aimed at a copy of lock_time at
        typical.
+   * - In the clean-clone run of 535e565, with pi6's AC-coupled local
+       clock, the PI table decks of the model and lane benches at fast
+       stopped on the warning "singular matrix: check node xpi.coupled",
+       and neither bench gave figures there.
+     - Only clock_n of pi6 was held. The coupled inverter at the head of
+       the local clock is biased at its own trip through a 120 kohm
+       resistor, and source stepping passed through a step at which its
+       input had no other path; ngspice went on, but the block runs stop on
+       any singular-matrix line.
+     - The coupled inverter's input and output are held at mid-rail too:
+       source stepping completes at fast without the warning, and gmin
+       stepping at typical and slow (decks of that run). The model at fast
+       read a worst lock of 33 word clocks.
 
 10 Crossed corners
 ==================
