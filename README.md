@@ -44,13 +44,7 @@ parts in bench/ and scripts/duffel/.
 
 Unless a row says otherwise, the figures below come from the clean-clone
 run of `bash .ci/run` (an empty HOME, `make test`, `signoff run` on
-signoff/duffel.toml and signoff/pi6.toml) on commit 5f2eb50. Since that run,
-pi6's update path, div4, demux4, dq_pad's ODT switches and vref_gen's
-decoupling were changed for the crossed points (section 2.4); the rows of
-the benches pi, codestep, demux and pad give the figures of `signoff sim`
-runs of each bench on the changed circuits (revision 4561256), and the
-lane rows marked 07e233f come from the clean-clone run of that revision
-(section 4), whose lane runs with Gear integration. Transistor
+signoff/duffel.toml and signoff/pi6.toml) on commit df29c28. Transistor
 figures are ngspice on the schematic netlists of the blocks, except pi6,
 whose netlist is extracted from its layout (capacitance only) in both
 copies (section 2.2); the source column says "extracted pi6" where it bears
@@ -61,47 +55,47 @@ bits after a 40 ns preamble. The following table lists them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane (07e233f) |
-| data code found by the logic on the model, and its lock time | | 26, 18 word clocks | 16, 18 | 0, 15 | model on the extracted pi6's table, lane (07e233f) |
-| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.858 UI | 546 mV / 0.858 UI | 607 mV / 0.856 UI | extracted pi6 and schematics, lane (07e233f) |
-| sampling margin of the data clock | | 201.1 ps | 179.7 ps | 185.1 ps | extracted pi6 and schematics, lane (07e233f) |
-| model against transistors: eye height / width / margin | 20 % each | 4.7 / 3.1 / 4.0 % | 4.5 / 2.8 / 4.8 % | 4.7 / 4.4 / 2.1 % | model and extracted pi6 with schematics, lane (07e233f) |
-| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 26 / 13 | 23 / 13 | 22 / 13 | model on the extracted pi6's table, bench model |
+| lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane |
+| data code found by the logic on the model, and its lock time | | 26, 22 word clocks | 16, 20 | 1, 20 | model on the extracted pi6's table, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.859 UI | 546 mV / 0.858 UI | 605 mV / 0.861 UI | extracted pi6 and schematics, lane |
+| sampling margin of the data clock | | 201.1 ps | 178.8 ps | 203.4 ps | extracted pi6 and schematics, lane |
+| model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.9 / 1.8 % | 4.5 / 2.8 / 5.6 % | 5.0 / 3.8 / 3.0 % | model and extracted pi6 with schematics, lane |
+| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 45 / 19 | 44 / 15 | 33 / 15 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
-| timing budget margin (scripts/budget.py) | 0 ps (own row) | 301.8 ps | 277.3 ps | 297.5 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 21.1 ps | 42.7 ps | 14.9 ps | extracted pi6 and schematics, lane (07e233f) |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.4 pJ/bit | 13.0 pJ/bit | 16.7 pJ/bit | extracted pi6 and schematics, lane (07e233f) |
+| timing budget margin (scripts/budget.py) | 0 ps (own row) | 297.8 ps | 277.8 ps | 312.9 ps | block runs, bench model |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 20.6 ps | 41.4 ps | 15.9 ps | extracted pi6 and schematics, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.6 pJ/bit | 13.0 pJ/bit | 16.7 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
-| logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.043 ns / 0.071 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
+| logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.049 ns / 0.075 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
-| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.12 | 64 / 0 / 1.34 | 64 / 0 / 1.10 | extracted pi6, bench pi (4561256) |
-| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.1 ps | 7.0 ps | 3.8 ps | extracted pi6, bench pi (4561256) |
-| pi6 supply | 1.5 mA (own row) | 1.89 mA (missed) | 1.63 mA (missed) | 2.17 mA (missed) | extracted pi6, bench pi (4561256) |
-| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 299 to 394 mV | 216 (missed) to 300 mV | 394 to 486 mV | extracted pi6, bench pi (4561256) |
-| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 353.0 ps (missed) / 0 | 345.2 ps (missed) / 0 | 391.9 ps / 0 | extracted pi6, bench codestep (4561256) |
-| settle spare of the logic's 14 ns after pi6's update latency | 1.5 ns (own row) | 0.53 ns (missed) | -0.02 ns (missed) | 1.58 ns | extracted pi6, bench codestep (4561256) |
-| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.7 to 60.6 | 5 legs, 59.7 to 62.5 | 3 legs, 61.8 to 62.6 | schematic, bench pad (4561256) |
+| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.09 | 64 / 0 / 1.46 | 64 / 0 / 1.12 | extracted pi6, bench pi |
+| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.9 ps | 7.2 ps | 4.5 ps | extracted pi6, bench pi |
+| pi6 supply | 1.5 mA (own row) | 1.99 mA (missed) | 1.70 mA (missed) | 2.30 mA (missed) | extracted pi6, bench pi |
+| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 300 to 399 mV | 216 (missed) to 295 mV | 391 to 497 mV | extracted pi6, bench pi |
+| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 416.2 ps / 0 | 418.8 ps / 0 | 425.3 ps / 0 | extracted pi6, bench codestep |
+| settle spare of the logic's 18 ns after pi6's update latency | 1.5 ns (own row) | 4.69 ns | 4.46 ns | 5.61 ns | extracted pi6, bench codestep |
+| ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.7 to 60.6 | 5 legs, 59.7 to 62.5 | 3 legs, 61.8 to 62.6 | schematic, bench pad |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
-| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 556.5 fF | 599.6 fF | 533.4 fF | schematic, bench pad (4561256) |
-| VREF against 0.7 VDDQ with a 100 mV, 159 MHz tone on VDDQ, peak to peak | 5 mV (own row) | 0.34 mV | 0.31 mV | 0.38 mV | schematic, bench pad (4561256) |
-| Hi-Z leakage, driver with OE low / ODT legs off | 1 uA each (own rows) | 0.037 / 0.00005 uA | 0.58 / 0.0086 uA | 0.0095 / 0.0001 uA | schematic, bench pad (4561256) |
-| write eye at the far-end DQ pin, height / width | 250 mV / 0.6 UI | 618 mV / 0.886 UI | 546 mV / 0.878 UI | 660 mV / 0.869 UI | schematic, bench write |
+| pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 556.5 fF | 599.6 fF | 533.4 fF | schematic, bench pad |
+| VREF against 0.7 VDDQ with a 100 mV, 159 MHz tone on VDDQ, peak to peak | 5 mV (own row) | 0.34 mV | 0.31 mV | 0.38 mV | schematic, bench pad |
+| Hi-Z leakage, driver with OE low / ODT legs off | 1 uA each (own rows) | 0.037 / 0.00005 uA | 0.58 / 0.0086 uA | 0.0095 / 0.0001 uA | schematic, bench pad |
+| write eye at the far-end DQ pin, height / width | 250 mV / 0.6 UI | 618 mV / 0.886 UI | 545 mV / 0.878 UI | 660 mV / 0.868 UI | schematic, bench write |
 | write bursts: bit errors of 128 / first and last bit errors | 0 / 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, bench write |
-| DQ driven before the first / after the last bit of a burst | 500 ps each (own rows) | 3286 / 3079 ps | 2418 / 4049 ps | 3549 / 2765 ps | schematic, bench write |
-| strobe edges missing or extra / smallest crossing distance to a DQ eye edge | 0 / 100 ps (own rows) | 0 / 192.1 ps | 0 / 185.6 ps | 0 / 188.7 ps | schematic, bench write |
-| strobe preamble, driven low before the first edge | 1000 ps (own row) | 3633 ps | 2773 ps | 3888 ps | schematic, bench write |
-| IBIS against transistors: write eye height / width / largest pin difference | 20 % / 20 % / 25 mV (own row) | 0.02 / 0.01 % / 2.4 mV | 0.10 / 0.27 % / 9.4 mV | 0.04 / 0.04 % / 2.4 mV | IBIS model and schematic, bench ibis |
-| IBIS C_comp | 10 % against the pad node's .ac (own row) | 740.3 fF | 794.4 fF | 683.8 fF | schematic, ibis/duffel_dq.ibs rebuilt for the high-Vt ODT switches |
+| DQ driven before the first / after the last bit of a burst | 500 ps each (own rows) | 3286 / 3079 ps | 2418 / 4050 ps | 3549 / 2765 ps | schematic, bench write |
+| strobe edges missing or extra / smallest crossing distance to a DQ eye edge | 0 / 100 ps (own rows) | 0 / 192.0 ps | 0 / 185.5 ps | 0 / 188.6 ps | schematic, bench write |
+| strobe preamble, driven low before the first edge | 1000 ps (own row) | 3634 ps | 2774 ps | 3888 ps | schematic, bench write |
+| IBIS against transistors: write eye height / width / largest pin difference | 20 % / 20 % / 25 mV (own row) | 0.02 / 0.02 % / 2.5 mV | 0.10 / 0.26 % / 9.4 mV | 0.04 / 0.04 % / 2.1 mV | IBIS model and schematic, bench ibis |
+| IBIS C_comp | 10 % against the pad node's .ac (own row) | 740.3 fF | 794.4 fF | 683.8 fF | schematic, ibis/duffel_dq.ibs |
 | shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic, bench strobe |
-| first DQS rise to GATE_OPEN | 500 ps (own row) | 347 ps | 453 ps | 263 ps | schematic, bench strobe |
-| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 254 ps | 0 of 384, 204 ps | 0 of 384, 185 ps | schematic, bench demux (4561256) |
-| demux capture setup / hold of the slicer bits | 100 ps each (own rows) | 309 / 180 ps | 224 / 253 ps | 371 / 120 ps | schematic with sa_slicer, bench demux (4561256) |
+| first DQS rise to GATE_OPEN | 500 ps (own row) | 346 ps | 453 ps | 264 ps | schematic, bench strobe |
+| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 254 ps | 0 of 384, 204 ps | 0 of 384, 185 ps | schematic, bench demux |
+| demux capture setup / hold of the slicer bits | 100 ps each (own rows) | 309 / 180 ps | 224 / 253 ps | 371 / 120 ps | schematic with sa_slicer, bench demux |
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
-built yet. Read-lane energy at typical is 9.3 mW from VDD and 15.4 mW from
+built yet. Read-lane energy at typical is 9.7 mW from VDD and 15.4 mW from
 VDDQ (mostly the DQ termination) for the slice, plus one eighth of the strobe
 path's 33.4 mW.
 
@@ -110,60 +104,57 @@ all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, cost 4.2, 3.9 and 4.9 CPU
+lane, with the extracted pi6 in both copies, cost 2.45, 2.37 and 2.95 CPU
 seconds a simulated bit at typical, slow and fast in the clean-clone run of
-07e233f (4.0, 3.7 and 4.7 in that of 5f2eb50 before Gear integration),
-against a planned 1.5. The deck finds its operating point with the clock receivers'
-cross-coupled pairs and the interpolators' local clocks held
-(doc/design_notes.rst, section 11).
+df29c28 (4.2, 3.9 and 4.9 in that of 07e233f, before pi6's local clock was
+AC coupled), against a planned 1.5. The deck finds its operating point with
+the clock receivers' cross-coupled pairs and the interpolators' local
+clocks held (doc/design_notes.rst, sections 9 and 11).
 
 The short runs prove no low error rate: 136 bits were compared in the read
 lane and 128 in the write bench at each corner, and ngspice's devices are
 silent in transient, so the only random jitter is the bench clocks' 1 ps
 rms. doc/plots/read_bathtub.png is an estimate from the model (bench model
-at typical): it assumes Gaussian random jitter of 1 ps rms, 2 mV rms of
-slicer noise (not simulated), the measured slicer offset as the threshold,
-and 47.1 ps of dual-Dirac deterministic jitter (the clock duty error and
-+-1 code of loop dither), and gives 383 ps of opening at 1e-12 (429 ps
-without the deterministic jitter). The recovered-clock jitter is made by the
+at typical in the clean-clone run of df29c28): it assumes Gaussian random
+jitter of 1 ps rms, 2 mV rms of slicer noise (not simulated), the measured
+slicer offset as the threshold, and 45.8 ps of dual-Dirac deterministic
+jitter (the clock duty error and +-1 code of loop dither), and gives 383.9
+ps of opening at 1e-12 (429.5 ps without the deterministic jitter). The recovered-clock jitter is made by the
 neighbouring slices (34.0 ps at slow with them switching and 10.3 ps with
 them quiet in an earlier `make lane-quiet` run, before the bench sources and
 the interpolator changed; not repeated at this revision).
 
 ### 2.1 CI cost
 
-The clean-clone run of 5f2eb50 took 50.0 minutes wall and 271 CPU minutes
-on 8 cores (`time` around `bash .ci/run`). signoff/duffel.toml's spec check
-took 28.5 minutes and its three planted faults 9.6 more (all caught), and
-signoff/pi6.toml's spec check 7.0 minutes. An earlier clean-clone run of
-41a6a73 took 45.0 minutes and 266 CPU minutes up to the end of
-signoff/duffel.toml, where it stopped on the channel rows (section 4). In
-the clean-clone run of 4561256, on a machine with no other jobs, the spec
-check of signoff/duffel.toml with the crossed copies (153 items) took 34.4
-minutes. The copies add one run of pad, slicer, strobe, pi, codestep and
-demux at each of the two crossed points, about 58 CPU minutes by the
-benches' by-hand runs (pi 9 to 13, codestep 6 to 10, demux 6 to 7, strobe
-3, pad 1 and slicer 0.2 CPU minutes a run). The
-following table gives the CPU budget of the plan beside what was measured
-in the run of 5f2eb50.
+The clean-clone run of df29c28 took 31.3 minutes wall and 181 CPU minutes
+(user and system) on 8 cores, `time` around `bash .ci/run` with an empty
+HOME on a machine with no other jobs. Of that, signoff/duffel.toml's spec
+check took 21.2 minutes (154 items), its four planted faults 2.6 minutes,
+and signoff/pi6.toml 4.9 minutes (its spec check 4.6). The faults on the
+model run at typical only, on the row lock_time_typical. The following
+table gives the budget of architecture section 8 beside the minutes of each
+bench in that run, taken from the file times of each run folder (first
+command file to last output). A deck run is one ngspice thread, so its wall
+minutes stand for its CPU minutes; the lane and model benches run their
+block runs on three workers and the flow runs on two threads.
 
-| part | budget, CPU minutes | measured |
+| part | budget, CPU minutes | measured in the run of df29c28, wall minutes |
 |---|---|---|
-| lane, 3 corners (block runs and deck) | 65 | deck 4.0, 3.7 and 4.7 CPU s a bit; not timed apart from its block runs |
-| model, 3 corners | 20 | 16.9 (block runs 15.1, Icarus 1.8, from the bench's own figures) |
-| pi, codestep, demux, clk_buf, 5 points | 50 | not timed apart; 3 points run |
-| pad, slicer, strobe, channel, write, 5 points | 30 | write 23.9 at 3 points; the others not timed apart |
-| logic, flow, ibis | 20 | flow 25.2, ibis about 5, logic under 1 |
-| faults | 20 | 9.6 minutes wall (three faults, all caught) |
-| signoff/pi6.toml | 20 | 7.0 minutes wall for its spec check |
-| installs, unit tests, layout, IBIS tables | 15 | IBIS tables 3.6 in a separate run |
-| total | 240 | 271 |
+| lane, 3 corners (block runs and deck) | 65 | 38.0 (12.0, 11.5 and 14.5 a corner; the deck 2.45, 2.37 and 2.95 CPU s a simulated bit) |
+| model, 3 corners | 20 | 8.7 (2.8, 2.6 and 3.3; 8.6 CPU minutes by the bench's own figures) |
+| pi, codestep, demux, clk_buf, 5 points | 50 | 68.9: pi 25.5 (4.6 to 5.6 a point), codestep 29.7 (5.3 to 6.8), demux with clk_buf 13.7 (2.5 to 3.1) |
+| pad, slicer, strobe, channel, write, 5 points | 30 | 31.1: write 11.6 at 3 corners, strobe 10.5, slicer 6.5 (55 runs with the 50 mismatch samples), pad 2.4, channel 0.1 |
+| logic, flow, ibis | 20 | flow 11.2 (17.6 CPU minutes), ibis 3.5, logic 0.2 |
+| faults | 20 | 2.6 wall for the four |
+| signoff/pi6.toml | 20 | 4.9 wall |
+| installs, unit tests, layout, IBIS tables | 15 | not timed apart |
+| total | 240 | 181 CPU minutes for the whole run |
 
-The whole run is over the plan's 30 minutes and over the 240 CPU minutes of
-the budget, and it stays under CI's limit of 120 minutes. Only the whole
-run's time, the check times that signoff reports and the benches' own
-figures were measured; a per-bench table from report.json is not written
-yet.
+The short benches at the five points (pi, codestep, demux, pad, slicer,
+strobe) cost more than their budget: the codestep bench walks the code as
+the logic steps it, by four codes at most, and holds its step run for 400
+ns. The whole run is within the CI limit of 120 minutes and within the 240
+CPU minutes of the budget; it is over the plan's 30 minutes of wall time.
 
 ### 2.2 Interpolator layout
 
@@ -187,29 +178,24 @@ and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
 The following figures come from `signoff run signoff/pi6.toml` in the same
-clean-clone run, which ended in SIGNOFF PASS: DRC, LVS and extraction, and
-the bench pi6 at each corner on the extracted netlist (capacitance only).
-The bench pi6 loads pi6 with clk_buf's input, holds each code 8 ns
-and reads the phase at the zero crossing of OUTP - OUTN against the CKI
-source in the last 1.5 ns.
+clean-clone run of df29c28, which ended in SIGNOFF PASS: DRC, LVS and
+extraction, and the bench pi6 at each corner on the extracted netlist
+(capacitance only). The bench pi6 loads pi6 with clk_buf's input, holds each
+code 8 ns and reads the phase at the zero crossing of OUTP - OUTN against
+the CKI source in the last 1.5 ns. The supply is that of the slice's bench
+pi in the same run.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | pass | | | layout |
-| LVS against spice/pi6.spice | match | pass: 383 devices and 14 ports match | | | layout |
-| area | | 16,673 um2 | | | layout |
-| wiring capacitance | | 2,078 fF | | | extracted |
-| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.57 LSB | 1.88 LSB | 1.73 LSB | extracted, bench pi6 |
-| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.71 LSB | 64 / 0 / 0.79 LSB | 64 / 0 / 1.09 LSB | extracted, bench pi6 |
-| data-to-edge spacing error (C4) | 15 ps (own row in the slice) | 6.6 ps | 8.3 ps | 6.0 ps | extracted, bench pi6 |
-| supply | 1.5 mA (own row in the slice) | 1.86 mA | 1.60 mA | 2.14 mA | extracted, bench pi6 |
-| single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 299 to 394 mV | 216 to 302 mV | 395 to 485 mV | extracted, bench pi6 |
-
-pi6's update path was widened after that run (revision 4561256, design
-notes section 11): the drawn cell is 75.9 by 228.0 um (17,303 um2) with the
-same 375 transistors, and `signoff run signoff/pi6.toml` on it ended in
-SIGNOFF PASS with pi6_inl at 1.885 LSB worst; the other figures of this
-table were not repeated on it.
+| LVS against spice/pi6.spice | match | pass: 385 devices and 14 ports match | | | layout |
+| area | | 18,692 um2 | | | layout |
+| wiring capacitance | | 2,253 fF | | | extracted |
+| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.58 LSB | 1.83 LSB | 1.67 LSB | extracted, bench pi6 |
+| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.77 LSB | 64 / 0 / 0.81 LSB | 64 / 0 / 1.10 LSB | extracted, bench pi6 |
+| data-to-edge spacing error (C4) | 15 ps (own row in the slice) | 7.6 ps | 7.7 ps | 6.4 ps | extracted, bench pi6 |
+| supply | 1.5 mA (own row in the slice) | 1.99 mA | 1.70 mA | 2.30 mA | extracted, bench pi of the slice |
+| single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 300 to 399 mV | 216 to 295 mV | 391 to 497 mV | extracted, bench pi6 |
 
 In the slice, signoff/duffel.toml gives pi6 its layout key, so the pi,
 codestep, model and lane benches simulate the extracted pi6 in both copies,
@@ -237,19 +223,19 @@ and four clean PRBS-7 words, 32 to 37 word clocks after the opening in the
 model runs at typical. The code moves by at most four codes a word, so that
 no code step can shorten a CK pulse below 375 ps by its size alone, and a
 word's votes count only from 18 ns after the code change that its epoch
-tag names (doc/registers.rst). The
-logic bench runs on the committed idealised parameter set
-model/ideal_params.txt, written by model/ideal_params.py.
-doc/plots/training_trace.png (scripts/plot_training.py) shows the code
-against word clocks for four of the 200 starts of a model bench run at
-typical, with the code trace's entry into the lock window and the logic's
-declared lock; the lock figure does not yet take the later of the two
-(signoff/pending, lock_declared).
+tag names (doc/registers.rst). The logic bench runs on the committed
+idealised parameter set model/ideal_params.txt, written by
+model/ideal_params.py. doc/plots/training_trace.png
+(scripts/plot_training.py) shows the code against word clocks for four of
+the 200 starts of the model bench run at typical in the clean-clone run of
+df29c28, with the code trace's entry into the lock window and the logic's
+declared lock. In its slowest start the logic declares lock at word 33 and
+the code enters the window at word 45; the lock figure does not yet take
+the later of the two (signoff/pending, lock_declared).
 
 doc/plots/read_eye.png shows the typical read eye on both waveforms, the
-transistor lane and the model (scripts/plot_eye.py, from a lane run folder
-of the clean-clone run of f654d64, whose read figures this run repeats
-exactly).
+transistor lane and the model (scripts/plot_eye.py, from the lane run
+folder at typical of the clean-clone run of df29c28).
 
 ### 2.3 Write strobe, IBIS model and logic flow
 
@@ -275,9 +261,10 @@ driver.
 flow/flow.py runs the stock OpenROAD flow on sky130hd with CORNERS = slow
 fast (ss_n40C_1v60 and ff_n40C_1v95), a hold margin, and a 5 % derate, and
 times the routed block at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95,
-each library alone. It took 15.6 minutes wall and 25.2 CPU minutes on two
-threads in the clean-clone run. The routed block holds 4,152 cells (49,858 um2); setup is worst at
-ss_n40C_1v60 (0.043 ns) and hold at ff_n40C_1v95 (0.071 ns). The SDC takes
+each library alone. It took 11.2 minutes wall and 17.6 CPU minutes on two
+threads in the clean-clone run of df29c28. The routed block holds 4,259
+cells (52,378 um2); setup is worst at ss_n40C_1v60 (0.049 ns) and hold at
+ff_n40C_1v95 (0.075 ns). The SDC takes
 RX_DATA and RX_EDGE from the demux outputs' measured stable window and the
 TX outputs' budget from ser4's input register (bench ser4_timing,
 `make ser4-timing`). The flow rewrites flow/tx_output_delay.txt with
@@ -290,31 +277,33 @@ The locked corners put transistors and temperature at matching extremes, so
 two points between them are run in CI as named copies of the function rows
 of the benches pad, slicer, strobe, pi, codestep and demux (rows ending in
 `_cold`, slow transistors at -40 C, and `_hot`, fast transistors at 125 C
-and 1.71 V). The following table gives their figures from `signoff sim`
-runs of each bench at revision 4561256, the same circuits as the
-clean-clone run of section 4.
+and 1.71 V). The demux bench also holds clk_buf's duty error and supply
+there. The following table gives their figures from the clean-clone run of
+df29c28.
 
 | figure | limit | slow, -40 C | fast, 125 C, 1.71 V | source |
 |---|---|---|---|---|
-| demux bit errors / LD setup / capture hold | 0 / 150 ps / 100 ps | 0 of 432 / 296 ps / 244 ps | 0 of 432 / 455 ps / 168 ps | schematic, bench demux |
-| pad node capacitance / VREF tone | 600 fF / 5 mV | 584 fF / 0.31 mV | 523 fF / 0.39 mV | schematic, bench pad |
+| demux bit errors / LD setup / capture hold | 0 / 150 ps / 100 ps | 0 of 432 / 296.2 ps / 243.7 ps | 0 of 432 / 455.5 ps / 168.4 ps | schematic, bench demux |
+| clk_buf duty error | 3 % (own row) | 2.33 % | 1.63 % | schematic, bench demux |
+| pad node capacitance / VREF tone | 600 fF / 5 mV | 584.2 fF / 0.31 mV | 522.7 fF / 0.38 mV | schematic, bench pad |
 | Hi-Z leakage, driver / ODT legs | 1 uA each | 0.00004 / 0.00002 uA | 51.35 (missed) / 0.058 uA | schematic, bench pad |
-| slicer valid / hold | 300 ps / 50 ps (own rows) | 212.5 / 147.9 ps | 178.9 / 121 ps | schematic, bench slicer |
-| strobe open delay / offset / false opens | 500 ps / 30 mV / 0 (own rows) | 393 ps / 49.4 mV / 0 | 361 ps / 68.9 mV / 0 | schematic, bench strobe |
-| PI codes / backward steps / INL | 64 / 0 / 3 LSB | no turn (missed) | 64 / 0 / 1.41 LSB | extracted pi6, bench pi |
-| shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | pi6 takes no code (missed) | 317.2 ps (missed) / 0 / 1.23 ns (missed) | extracted pi6, bench codestep |
+| slicer valid / hold | 300 ps / 50 ps (own rows) | 212.5 / 147.9 ps | 178.9 / 121.0 ps | schematic, bench slicer |
+| strobe open delay / offset / false opens | 500 ps / 30 mV / 0 (own rows) | 393.4 ps / 49.4 mV / 0 | 360.6 ps / 68.9 mV / 0 | schematic, bench strobe |
+| PI codes / backward steps / INL / spacing error | 64 / 0 / 3 LSB / 15 ps | 64 / 0 / 0.90 LSB / 9.1 ps | 64 / 0 / 1.37 LSB / 4.3 ps | extracted pi6, bench pi |
+| shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | 365.0 ps (missed) / 0 / 3.30 ns | 428.0 ps / 0 / 4.73 ns | extracted pi6, bench codestep |
 
-At slow transistors and -40 C pi6's local clock stops high, so pi6 takes no
-code (doc/design_notes.rst, section 11). The comparator's output range falls
-by about 0.2 V from 125 C to -40 C while the skewed inverter's trip rises,
-and no fixed ratio serves both ends; four resizings were recorded and none
-held at both slow points. The runt CK pulses follow steps of eight codes:
-the faster update path moved the slow corner's worst from 249.6 to 345.2 ps
-and cleared the word out of order there, and at typical the steps of -8
-into an odd quadrant now span the next output crossing. The driver's Hi-Z
-leakage at the hot point is subthreshold leakage of its pull-up PMOS; the
-four attempts recorded in design notes section 2 each lost the pull-down's
-linearity or the pad node's capacitance.
+pi6's local clock stopped at slow transistors and -40 C with its former
+first stage, a skewed inverter on the comparator, since the comparator's
+output range falls by about 0.2 V from 125 C to -40 C while the inverter's
+trip rises. Its first stage is now an inverter pair that is AC coupled
+through a MIM capacitor and biased at its own trip by a high-resistance
+poly resistor, and pi6 takes every code there (doc/design_notes.rst,
+section 11). The code steps at that point still make a low CK pulse of
+365.0 ps, 4.4 ns after a step of four codes down; the three recorded
+attempts are in design notes section 11. The driver's Hi-Z leakage at the
+hot point is subthreshold leakage of its pull-up PMOS; the four attempts
+recorded in design notes section 2 each lost the pull-down's linearity or
+the pad node's capacitance.
 
 ## 3 Sign-off and commands
 
@@ -349,60 +338,51 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-The clean-clone run of 07e233f (`bash .ci/run` with an empty HOME and
-CI=true, on the circuits of section 2.4 and the lane with Gear integration)
-had not ended when this section was written. Its spec check of
-signoff/duffel.toml ended OPEN, 139 of 153 items in 40.2 minutes, with every
-failing item on signoff/pending, and its three lane runs with 0 of 136 bit
-errors each (figures in section 2). Its fault runs, signoff/pi6.toml, the
-final verdict and the wall and CPU minutes of the whole run are not
-recorded here. The last
-clean-clone run with a recorded verdict that passed is that of 5f2eb50,
-before the short benches became plain decks and before the changes of
-section 2.4.
+The clean-clone run of df29c28 (`bash .ci/run` with an empty HOME and
+CI=true) passed in 31.3 minutes: 764 unit tests, signoff/duffel.toml in
+SIGNOFF OPEN with every failing item on signoff/pending (spec 150 of 154
+items, faults 3 of 4), and signoff/pi6.toml in SIGNOFF PASS. The read lane
+had 0 of 136 bit errors at each corner at the logic's code, on the
+extracted pi6 in both copies (figures in section 2).
 
-The clean-clone run of 5f2eb50 passed: 649 unit tests, signoff/duffel.toml
-in SIGNOFF OPEN with every failing item on signoff/pending, and
-signoff/pi6.toml in SIGNOFF PASS. A clean-clone run of 952a8cf (the short
-benches as plain decks) ended in SIGNOFF ERROR while three other simulation
-jobs shared the machine, on the time-outs of the flow and strobe benches,
-which were then raised (doc/design_notes.rst, section 1). A run of 4561256
-(the changed circuits of section 2.4) stopped the lane at typical and fast
-on convergence; every other row that failed there is on signoff/pending,
-and the lane's options were changed in 07e233f.
+Earlier clean-clone runs: 5f2eb50 passed (SIGNOFF OPEN and SIGNOFF PASS);
+952a8cf ended in SIGNOFF ERROR on the time-outs of the flow and strobe
+benches while three other simulation jobs shared the machine; 4561256
+stopped the lane at typical and fast on convergence; in 07e233f and b4afa85
+the planted fault with pi6's code lines crossed ran past its ngspice
+time-out at fast; and 535e565 stopped the model and lane benches at fast on
+a singular matrix at pi6's coupled clock node. Each cause and fix is in
+doc/design_notes.rst (sections 1, 9 and 11).
 
 The read lane, the write path with its strobe, the slicer, the
 interpolator, the clock path, the strobe path, the logic with its OpenROAD
 flow, the real-number model, the IBIS model and the datasheet
 (doc/datasheet.rst) are built. Three planted faults are caught in CI by
-signoff/duffel.toml: ESD diodes sized for the pair (pad_cap), a search that
-decides one word early (lock_time) and pi6's code lines C3 and C2 crossed in
-schematic and layout alike (lock_time through the model's PI table). A
-fourth, the shaped phases ip and in crossed at one phase pair of the
-layout, is caught by LVS in signoff/pi6.toml.
+signoff/duffel.toml: ESD diodes sized for the pair (pad_cap), pi6's code
+lines C3 and C2 crossed in schematic and layout alike (lock_time_typical
+through the model's PI table), and a search that counts words without
+comparing their epoch tag (logic_failures). A fourth, the search deciding
+on the word before its epoch's first word (search_decides_early), no longer
+moves lock since the settle time grew to 18 ns and stands on
+signoff/pending as a listed miss. The shaped phases ip and in crossed at
+one phase pair of the layout are caught by LVS in signoff/pi6.toml.
 
-`signoff run --release` was tried on both configurations. On
-signoff/pi6.toml (revision 81c77eb) it ended in SIGNOFF PASS; pi6's update
-path has since been widened, and `signoff run signoff/pi6.toml` on the
-widened pi6 (not the release run) ended in SIGNOFF PASS with DRC, LVS,
-pi6_inl (1.885 LSB worst) and its layout fault caught. On
-signoff/duffel.toml (revision b2828f5, 51.0 minutes wall and 227 CPU minutes
-beside other work on the machine) it ended in SIGNOFF FAIL: spec 69 of 73
-items, the four failures being pi_supply, pi_swing_low, codestep_pulse and
-codestep_order, and the three planted faults caught. It was not run again
-after the changes of section 2.4, and it cannot pass while
-signoff/pending holds items. What stands open is that list: pi6's supply
-(1.63 to 2.17 mA against 1.5 mA) and its swing at slow (216 mV against
-250 mV); the code-step pulse (345.2 ps at slow and 353.0 ps at typical
-against 375 ps) and the settle spare (-0.02 ns at slow, 0.53 ns at typical
-against 1.5 ns); pi6 taking no code at slow transistors and -40 C, with
-every pi and codestep row there; the code-step pulse and settle spare at
-fast transistors and 125 C; the driver's Hi-Z leakage there (51.35 uA
-against 1 uA); the lane's cost (3.7 to 4.7 CPU seconds a bit against 1.5,
-run of 5f2eb50) and its vote check; the 50-sample strobe mismatch run; the
+`signoff run --release` was last tried on signoff/pi6.toml at revision
+81c77eb (SIGNOFF PASS) and on signoff/duffel.toml at revision b2828f5
+(SIGNOFF FAIL, spec 69 of 73 items; the four failures were pi_supply,
+pi_swing_low, codestep_pulse and codestep_order). Neither was run again
+after pi6's local clock and the logic's code steps changed, and the slice
+cannot pass a release run while signoff/pending holds items. What stands
+open is that list: pi6's supply (1.70 to 2.30 mA against 1.5 mA) and its
+swing at slow (216 mV against 250 mV); the code-step pulse at slow
+transistors and -40 C (365.0 ps against 375 ps); the driver's Hi-Z leakage
+at fast transistors and 125 C (51.35 uA against 1 uA); the planted
+early-decision fault; the lane's cost (2.37 to 2.95 CPU seconds a bit
+against 1.5) and its vote check; the 50-sample strobe mismatch run; the
 strobe pads' driver load in the read lane; a read-mode IBIS model; the lock
-figure as declared; and one slicer offset trial undecided at slow with VDDQ
-at 1.89 V (a crossed case outside CI).
+figure as declared; the directed logic smoke bench's two misses; and one
+slicer offset trial undecided at slow with VDDQ at 1.89 V (a crossed case
+outside CI).
 
 ## 5 Repository
 
