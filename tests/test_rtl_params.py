@@ -95,20 +95,21 @@ def run_bench(tmp_path, top, design):
     return {name: float(value) for name, value in figures.items()}
 
 
-def stepper_figures(tmp_path, text=None):
-    design = ROOT / "rtl" / "code_stepper.sv"
+def module_figures(tmp_path, module, top, text=None):
+    """Figures of bench TOP around rtl/MODULE.sv, or around TEXT in its place."""
+    design = ROOT / "rtl" / f"{module}.sv"
     if text is not None:
-        design = tmp_path / "code_stepper.sv"
+        design = tmp_path / f"{module}.sv"
         design.write_text(text)
-    return run_bench(tmp_path, "code_stepper_tb", design)
+    return run_bench(tmp_path, top, design)
+
+
+def stepper_figures(tmp_path, text=None):
+    return module_figures(tmp_path, "code_stepper", "code_stepper_tb", text)
 
 
 def capture_figures(tmp_path, text=None):
-    design = ROOT / "rtl" / "rx_capture.sv"
-    if text is not None:
-        design = tmp_path / "rx_capture.sv"
-        design.write_text(text)
-    return run_bench(tmp_path, "rx_capture_settle_tb", design)
+    return module_figures(tmp_path, "rx_capture", "rx_capture_settle_tb", text)
 
 
 def words_to(code, target):
