@@ -14,19 +14,15 @@ finds the sampling phase in a few tens of word clocks. A second-order loop
 filter then keeps tracking.
 
 Every figure below names the run that made it and says whether it comes from
-the real-number model, the schematic or the extracted layout. Unless a table
+the real-number model, the schematic or the extracted layout. Unless a row
 says otherwise, the figures come from the clean-clone CI run of commit
-5f2eb50 (``signoff run`` on signoff/duffel.toml), and the figures of pi6
-alone from ``signoff run --release`` on signoff/pi6.toml at revision
-81c77eb. Since those runs pi6's update path, div4, demux4, the ODT switches
-and vref_gen's decoupling were changed; the figures of the benches pi,
-codestep, demux and pad, and C_comp, come from ``signoff sim`` runs of each
-bench on the changed circuits (revision 4561256), and the lane and model
-figures are still those of 5f2eb50. In those runs pi6 is simulated from its extracted
+df29c28 (``bash .ci/run``), which ends in ``signoff run`` on
+signoff/duffel.toml and on signoff/pi6.toml. A source given as "CI bench"
+names a bench of that run. In that run pi6 is simulated from its extracted
 netlist (capacitance only) in both copies, and every other block from its
-schematic. A source given as
-"bench model at typical" is one ``signoff sim`` run of the model bench at
-typical on the same circuits. The channel, package, DRAM pin and
+schematic. A figure from elsewhere, such as a make target outside CI, the
+bathtub estimate or a mismatch run, keeps its own run label, and each plot
+names the revision that drew it. The channel, package, DRAM pin and
 neighbouring slices are the project's own bench models, and no compliance
 with a standard is claimed.
 
@@ -49,7 +45,7 @@ with a standard is claimed.
 - Write path with DQS and DQS# from two matched serialisers on the 90°
   clock, each strobe crossing at least 185 ps inside the DQ eye at the
   DRAM pin (schematic).
-- Read-path energy of 14.4 pJ/bit at typical, termination included.
+- Read-path energy of 14.6 pJ/bit at typical, termination included.
 - Logic in SystemVerilog on a 62.5 MHz word clock with a 32-bit word,
   PRBS-7 and PRBS-15 generation and checking, and sixteen registers,
   routed by the PDK's stock OpenROAD flow with positive setup and hold
@@ -333,9 +329,15 @@ which are part of the conditions.
      - Ω
 
 Every figure in section 6 is given at the three corners of the following
-table. The crossed cases (slow transistors at −40 °C, fast transistors at
-125 °C and 1.71 V, passives opposite, VDD and VDDQ at opposite ends) run
-outside CI, and their results are given in duffel-phase crossed corners.
+table. Two crossed points that the locked corners lack also run in CI, as
+copies of the function rows of the benches pad, slicer, strobe, pi,
+codestep and demux (rows ending in ``_cold`` and ``_hot``). The cold point
+has slow transistors at −40 °C and the hot point fast transistors at
+125 °C with VDD at 1.71 V. VDDQ and the passives stay at their corner's
+values, so VDDQ is 1.89 V at the hot point. Section 6.5 gives their figures.
+The other crossed cases (passives opposite the transistors, VDD and VDDQ at
+opposite ends) run outside CI, and their results are given in duffel-phase
+crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +365,8 @@ outside CI, and their results are given in duffel-phase crossed corners.
      - low
 
 The channel's insertion loss is plotted in doc/plots/channel_loss.png
-(scripts/plot_channel.py).
+(scripts/plot_channel.py, plot of revision b3b4174). The CI run reads
+5.00 dB at 1 GHz on the same channel.
 
 6 Electrical and timing characteristics
 =======================================
@@ -396,42 +399,43 @@ devices are silent in transient.
    * - Read eye on v(dq_in) − v(vref), height
      -
      - 569 mV
-     - 543 mV
-     - 602 mV
+     - 546 mV
+     - 605 mV
      - CI bench lane, extracted pi6 and schematics
    * - Read eye, width
      -
+     - 0.859 UI
+     - 0.858 UI
      - 0.861 UI
-     - 0.855 UI
-     - 0.857 UI
      - CI bench lane, extracted pi6 and schematics
    * - Sampling margin of the data clock
      -
-     - 199.9 ps
-     - 180.5 ps
-     - 185.4 ps
+     - 201.1 ps
+     - 178.8 ps
+     - 203.4 ps
      - CI bench lane, extracted pi6 and schematics
    * - Recovered-clock jitter, peak to peak
      - 50 ps at slow
-     - 20.8 ps
-     - 43.6 ps
-     - 14.8 ps
+     - 20.6 ps
+     - 41.4 ps
+     - 15.9 ps
      - CI bench lane, extracted pi6 and schematics
    * - Model against transistors, eye height / width / margin
      - 20 % each
-     - 4.7 / 2.9 / 3.3 %
-     - 4.8 / 3.8 / 5.8 %
-     - 4.9 / 4.1 / 1.7 %
+     - 4.6 / 2.9 / 1.8 %
+     - 4.5 / 2.8 / 5.6 %
+     - 5.0 / 3.8 / 3.0 %
      - CI bench lane, model and transistors
    * - Timing budget margin
      - 0 ps min
-     - 301.8 ps
-     - 277.3 ps
-     - 297.5 ps
+     - 297.8 ps
+     - 277.8 ps
+     - 312.9 ps
      - CI bench model, block runs
 
 The read eye of the typical lane on both the transistors and the model is
-plotted in doc/plots/read_eye.png (scripts/plot_eye.py).
+plotted in doc/plots/read_eye.png (scripts/plot_eye.py, plot of revision
+81c77eb).
 
 6.2 Slicer, interpolator and clock path
 ---------------------------------------
@@ -464,46 +468,52 @@ cell says so, and the row stands open on the project's pending list.
      - CI bench slicer, schematic
    * - PI codes per turn / backward steps / INL
      - 64 / 0 / 3 LSB
+     - 64 / 0 / 1.09
+     - 64 / 0 / 1.46
      - 64 / 0 / 1.12
-     - 64 / 0 / 1.34
-     - 64 / 0 / 1.10
-     - bench pi (4561256), extracted pi6
+     - CI bench pi, extracted pi6
    * - PI data-to-edge spacing error
      - 15 ps
-     - 5.1 ps
-     - 7.0 ps
-     - 3.8 ps
-     - bench pi (4561256), extracted pi6
+     - 5.9 ps
+     - 7.2 ps
+     - 4.5 ps
+     - CI bench pi, extracted pi6
    * - pi6 supply current
      - 1.5 mA
-     - 1.89 mA (missed)
-     - 1.63 mA (missed)
-     - 2.17 mA (missed)
-     - bench pi (4561256), extracted pi6
+     - 1.99 mA (missed)
+     - 1.70 mA (missed)
+     - 2.30 mA (missed)
+     - CI bench pi, extracted pi6
    * - pi6 single-ended output swing over the codes
      - 250 to 500 mV
-     - 299 to 394 mV
-     - 216 (missed) to 300 mV
-     - 394 to 486 mV
-     - bench pi (4561256), extracted pi6
+     - 300 to 399 mV
+     - 216 (missed) to 295 mV
+     - 391 to 497 mV
+     - CI bench pi, extracted pi6
    * - Shortest CK pulse during code steps / words out of order
      - 375 ps / 0
-     - 388.8 ps / 0
-     - 418.7 ps / 0
-     - 415.0 ps / 0
-     - bench codestep (992c9f8), extracted pi6
+     - 416.2 ps / 0
+     - 418.8 ps / 0
+     - 425.3 ps / 0
+     - CI bench codestep, extracted pi6
    * - Settle spare of the logic's 18 ns after pi6's update latency
      - 1.5 ns
-     - 4.68 ns
-     - 4.39 ns
-     - 5.65 ns
-     - bench codestep (992c9f8), extracted pi6
+     - 4.69 ns
+     - 4.46 ns
+     - 5.61 ns
+     - CI bench codestep, extracted pi6
    * - Demultiplexer bit errors, load strobe margin
      - 0, 150 ps
      - 0 of 432, 254 ps
      - 0 of 384, 204 ps
      - 0 of 384, 185 ps
-     - bench demux (4561256), schematic
+     - CI bench demux, schematic
+   * - Clock buffer duty error / supply current
+     - 3 % / 1.2 mA
+     - 1.28 % / 0.40 mA
+     - 2.43 % / 0.35 mA
+     - 1.07 % / 0.48 mA
+     - CI bench demux, schematic
 
 6.3 Pad, termination and strobe path
 ------------------------------------
@@ -527,19 +537,25 @@ which stands in for an impedance calibration.
      - 4 legs, 59.7 to 60.6 Ω
      - 5 legs, 59.7 to 62.5 Ω
      - 3 legs, 61.8 to 62.6 Ω
-     - bench pad (4561256), schematic
+     - CI bench pad, schematic
    * - Driver code, pull-up / pull-down
      - 34 to 46 Ω
      - 6, 40.5 / 38.0 Ω
      - 7, 42.2 / 42.7 Ω
      - 5, 41.1 / 36.4 Ω
      - CI bench pad, schematic
+   * - Driver leakage with OE low, pad from 0 V to VDDQ
+     - 1 µA
+     - 0.037 µA
+     - 0.578 µA
+     - 0.009 µA
+     - CI bench pad, schematic
    * - Pad node capacitance at 1 GHz, at the ODT code
      - 600 fF
      - 556.5 fF
      - 599.6 fF
      - 533.4 fF
-     - bench pad (4561256), schematic
+     - CI bench pad, schematic
    * - Shortest DQS-alone low that opens the gate
      - 400 ps min
      - 546 ps
@@ -548,9 +564,9 @@ which stands in for an impedance calibration.
      - CI bench strobe, schematic
    * - First DQS rise to GATE_OPEN
      - 500 ps
-     - 347 ps
+     - 346 ps
      - 453 ps
-     - 263 ps
+     - 264 ps
      - CI bench strobe, schematic
 
 6.4 Read bathtub estimate
@@ -575,15 +591,136 @@ mismatch are left out. The following table gives the opening at 1e-12.
      - Run and source
    * - random jitter and slicer noise only
      - 429 ps
-     - bench model at typical, model
+     - bench model (f654d64), model
    * - with 47.1 ps dual-Dirac deterministic jitter (clock duty error
        15.8 ps and loop dither of ±1 code, 31.2 ps)
      - 383 ps
-     - bench model at typical, model
+     - bench model (f654d64), model
 
 .. figure:: plots/read_bathtub.png
 
-   Estimated read bathtub, model, typical (scripts/plot_bathtub.py).
+   Estimated read bathtub, model, typical (scripts/plot_bathtub.py, plot of
+   revision 4d5ac12 from the model run of revision f654d64).
+
+6.5 Crossed points
+------------------
+
+The following table gives the copies of the function rows at the two
+crossed points of section 5. The ODT and driver codes are those of the DC
+search at each point, four legs and six segments at both. Two rows miss
+their limits and stand open on the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 17 17 22
+
+   * - Parameter
+     - Limit
+     - Slow, −40 °C
+     - Fast, 125 °C, VDD 1.71 V
+     - Run and source
+   * - PI codes per turn / backward steps / INL
+     - 64 / 0 / 3 LSB
+     - 64 / 0 / 0.90
+     - 64 / 0 / 1.37
+     - CI bench pi, extracted pi6
+   * - PI data-to-edge spacing error
+     - 47 ps
+     - 9.1 ps
+     - 4.3 ps
+     - CI bench pi, extracted pi6
+   * - Shortest CK pulse during code steps / words out of order
+     - 375 ps / 0
+     - 365.0 ps (missed) / 0
+     - 428.0 ps / 0
+     - CI bench codestep, extracted pi6
+   * - Settle spare of the logic's 18 ns after pi6's update latency
+     - 1.5 ns
+     - 3.30 ns
+     - 4.73 ns
+     - CI bench codestep, extracted pi6
+   * - Demultiplexer bit errors, load strobe margin
+     - 0, 150 ps
+     - 0 of 432, 186 ps
+     - 0 of 432, 218 ps
+     - CI bench demux, schematic
+   * - Demultiplexer capture setup / hold at the master latch
+     - 100 ps each
+     - 240 / 244 ps
+     - 323 / 168 ps
+     - CI bench demux, schematic
+   * - Clock buffer duty error / supply current
+     - 3 % / 1.2 mA
+     - 2.33 % / 0.30 mA
+     - 1.63 % / 0.46 mA
+     - CI bench demux, schematic
+   * - Slicer resolution time, 20 mV / hold of the old output
+     - 300 ps / 50 ps min
+     - 212.5 / 147.9 ps
+     - 178.9 / 121.0 ps
+     - CI bench slicer, schematic
+   * - Slicer input load
+     - 15 fF
+     - 13.4 fF
+     - 13.6 fF
+     - CI bench slicer, schematic
+   * - ODT resistance over the swing
+     - 51 to 69 Ω
+     - 64.7 to 66.3 Ω
+     - 57.7 to 58.4 Ω
+     - CI bench pad, schematic
+   * - Driver pull-up / pull-down
+     - 34 to 46 Ω
+     - 45.4 / 39.4 Ω
+     - 38.4 / 38.3 Ω
+     - CI bench pad, schematic
+   * - Driver leakage with OE low, pad from 0 V to VDDQ
+     - 1 µA
+     - 0.00004 µA
+     - 51.35 µA (missed)
+     - CI bench pad, schematic
+   * - Pad leakage with every ODT leg off
+     - 1 µA
+     - 0.00002 µA
+     - 0.058 µA
+     - CI bench pad, schematic
+   * - Pad node capacitance at 1 GHz, at the ODT code
+     - 600 fF
+     - 584.2 fF
+     - 522.7 fF
+     - CI bench pad, schematic
+   * - VREF divider current / kickback / error under a VDDQ tone
+     - 100 µA / 5 mV / 5 mV
+     - 34.8 µA / 1.74 / 0.31 mV
+     - 46.1 µA / 2.69 / 0.38 mV
+     - CI bench pad, schematic
+   * - GATE_OPEN edges with the strobe undriven / openings at the first
+       DQS rise
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - CI bench strobe, schematic
+   * - First DQS rise to GATE_OPEN
+     - 500 ps
+     - 393 ps
+     - 361 ps
+     - CI bench strobe, schematic
+   * - Shortest DQS-alone low that opens the gate
+     - 400 ps min
+     - 564 ps
+     - 522 ps
+     - CI bench strobe, schematic
+   * - Shortest DQS low at the gate that opens it / receiver offset
+     - 400 to 750 ps / 30 mV min
+     - 592 ps / 49.4 mV
+     - 559 ps / 68.9 mV
+     - CI bench strobe, schematic
+
+At the cold point pi6 takes a new code after 7 output edges (5.98 ns). Its
+short CK pulses there were low pulses after the steps 59 to 55 and 27 to 23
+in a bench codestep run of revision 819d5b4 (duffel-phase design notes,
+section 11). The driver's leakage at the hot point is the subthreshold
+current of its 350 µm of 0.15 µm pull-up PMOS.
 
 7 Training sequence and lock time
 =================================
@@ -601,6 +738,15 @@ lock (STATUS.LOCKED, LOCK_TIME) and enters TRACK, where the loop filter
 runs. No lock within 64 word clocks ends in FAIL. Between bursts HOLD
 freezes the code and the integral path, and the next gate opening resumes
 TRACK with no search.
+
+The code moves by at most four codes a word, and across a quadrant boundary
+by one code from the quadrant's end code, so a search decision of eight or
+sixteen codes takes two or more words. A captured word takes the new code
+epoch only when it was captured more than 18 ns after the WCLK edge that
+changed the code. The 18 ns cover pi6's update latency, the demux pipeline
+and the RCLK delay, and the settle spare of sections 6.2 and 6.5 is what
+remains of them. The five search steps then take 26 or 27 word clocks
+(duffel-phase logic registers, section 3).
 
 Lock time is the first word clock after the gate opening from which the code
 stays within ±2 codes (modulo 32) of the ideal eye-centre code of the model's
@@ -625,37 +771,39 @@ gives the lock figures.
      - Run and source
    * - Lock time over 200 starts, worst / median
      - 48 word clocks (stretch 24)
-     - 44 / 19 (stretch missed)
-     - 45 / 15
-     - 33 / 15
-     - bench model (6d29acb), model on the extracted pi6's table
+     - 45 / 19 (stretch missed)
+     - 44 / 15 (stretch missed)
+     - 33 / 15 (stretch missed)
+     - CI bench model, model on the extracted pi6's table
    * - Starts that failed to lock
      - 0
      - 0 of 200
      - 0 of 200
      - 0 of 200
-     - bench model (6d29acb), model
+     - CI bench model, model
    * - LOCK_TIME register over 200 starts
      -
-     - 32 to 37
+     - 32 to 38
      - 32 to 33
      - 32 to 36
-     - bench model (6d29acb), model
+     - CI bench model, model
    * - Code found in the lane's training run from code 0, and its lock time
      -
-     - 26, 18 word clocks
-     - 16, 18
-     - 0, 15
+     - 26, 22 word clocks
+     - 16, 20
+     - 1, 20
      - CI bench lane, model on the extracted pi6's table
 
-The trace below shows the data code of four of the 200 starts of the typical
-model run: the slowest, the median, the fastest and the start whose code at
-the gate opening lay farthest from its ideal code.
+The LOCK_TIME figures are read from the register values that the model
+bench writes for each start. The trace below shows the data code of four of
+the 200 starts of a typical model run: the slowest, the median, the fastest
+and the start whose code at the gate opening lay farthest from its ideal
+code. It was drawn before the 4-code steps and the 18 ns settle time.
 
 .. figure:: plots/training_trace.png
 
    Data code against word clocks after the gate opening, model with the
-   logic, typical (scripts/plot_training.py).
+   logic, typical (scripts/plot_training.py, plot of revision 52d55a3).
 
 8 Energy
 ========
@@ -676,9 +824,9 @@ path, which serves eight slices. The following table gives it at each corner.
      - Run and source
    * - Read-path energy
      - 25 pJ/bit at typical (stretch 15)
-     - 14.4 pJ/bit
-     - 12.9 pJ/bit
-     - 16.8 pJ/bit
+     - 14.6 pJ/bit
+     - 13.0 pJ/bit
+     - 16.7 pJ/bit
      - CI bench lane, extracted pi6 and schematics
 
 The following table splits the typical figure by supply.
@@ -692,7 +840,7 @@ The following table splits the typical figure by supply.
      - Run and source
    * - Slice from VDD (interpolators, clock buffers, slicers, demultiplexers
        and divider)
-     - 9.3 mW
+     - 9.7 mW
      - CI bench lane, extracted pi6 and schematics
    * - Slice from VDDQ, mostly the DQ termination
      - 15.4 mW
@@ -747,7 +895,7 @@ the far-end pins.
      - 250 mV / 0.6 UI
      - 618 mV / 0.886 UI
      - 546 mV / 0.878 UI
-     - 660 mV / 0.869 UI
+     - 660 mV / 0.868 UI
      - CI bench write, schematic
    * - Bit errors of 128 in the bursts / among the first and last bits
      - 0 / 0
@@ -758,27 +906,27 @@ the far-end pins.
    * - DQ driven before the first and after the last bit of a burst
      - 500 ps each
      - 3286 / 3079 ps
-     - 2418 / 4049 ps
+     - 2418 / 4050 ps
      - 3549 / 2765 ps
      - CI bench write, schematic
    * - Strobe edges missing or extra / smallest distance of a strobe
        crossing to either edge of the DQ eye
      - 0 / 100 ps
-     - 0 / 192.1 ps
-     - 0 / 185.6 ps
-     - 0 / 188.7 ps
+     - 0 / 192.0 ps
+     - 0 / 185.5 ps
+     - 0 / 188.6 ps
      - CI bench write, schematic
    * - Strobe preamble, driven low before the first edge
      - 1000 ps
-     - 3633 ps
-     - 2773 ps
+     - 3634 ps
+     - 2774 ps
      - 3888 ps
      - CI bench write, schematic
 
 .. figure:: plots/write_eye.png
 
    Write eye at the DQ pin with the strobe crossings, typical, schematic
-   (scripts/plot_write_eye.py).
+   (scripts/plot_write_eye.py, plot of revision 5f2eb50).
 
 10 IBIS model
 =============
@@ -820,18 +968,18 @@ agreement.
      - CI bench ibis, schematic
    * - Write eye width, IBIS against transistors
      - 20 %
-     - 0.01 %
-     - 0.27 %
+     - 0.02 %
+     - 0.26 %
      - 0.04 %
      - CI bench ibis, schematic
    * - Largest difference of the pin waveforms
      - 25 mV
-     - 2.4 mV
+     - 2.5 mV
      - 9.4 mV
-     - 2.4 mV
+     - 2.1 mV
      - CI bench ibis, schematic
    * - C_comp (its error against a fresh .ac of the pad node is held to
-       10 %; 0.004 % at typical in a bench ibis run of revision 4561256)
+       10 %, and reads 0.004, 0.003 and 0.006 % at the three corners)
      - 10 %
      - 740.3 fF
      - 794.4 fF
@@ -854,10 +1002,12 @@ a four-entry FIFO with Gray pointers. The flow repairs the block at
 ss_n40C_1v60 and ff_n40C_1v95 and times it after routing at ss_100C_1v60,
 ss_n40C_1v60 and ff_n40C_1v95, each library alone, with a 5 % derate. The
 port budgets come from the slice. The demux outputs are stable from 2.038 ns
-before an RCLK rise to 1.603 ns after it (bench demux, schematic, typical
-and slow), shrunk by 0.70 ns each side, and ser4's input register takes data
-changing up to 26.1 ps after its TCLK edge and needs 115.8 ps of hold (bench
-ser4_timing, schematic, worst of three corners), with 150 ps added each side.
+before an RCLK rise to 1.603 ns after it (CI bench demux, schematic, at
+typical and slow, the worst of the three corners), shrunk by 0.70 ns each
+side. ser4's input register takes data changing up to 26.1 ps after its
+TCLK edge and needs 115.8 ps of hold (bench ser4_timing, schematic, worst of
+three corners, ``make ser4-timing`` outside CI at revision 8defb5d), with
+150 ps added each side.
 The following table gives the results.
 
 .. list-table::
@@ -869,24 +1019,26 @@ The following table gives the results.
      - Result and run
    * - Routing and antenna violations
      - 0
-     - 0 (bench flow, 6d29acb)
+     - 0, CI bench flow
    * - Worst setup slack over the three libraries
      - 0 ns min
-     - 0.049 ns at ss_n40C_1v60 (0.184 ns at ss_100C_1v60, 1.145 ns at ff_n40C_1v95), bench flow (6d29acb)
+     - 0.049 ns at ss_n40C_1v60 (0.184 ns at ss_100C_1v60, 1.145 ns at
+       ff_n40C_1v95), CI bench flow
    * - Worst hold slack over the three libraries
      - 0 ns min
-     - 0.075 ns at ff_n40C_1v95 (0.079 ns at ss_n40C_1v60, 0.187 ns at ss_100C_1v60), bench flow (6d29acb)
+     - 0.075 ns at ff_n40C_1v95 (0.079 ns at ss_n40C_1v60, 0.187 ns at
+       ss_100C_1v60), CI bench flow
    * - Derate
      - 5 % min
-     - 5 %, bench flow (6d29acb)
+     - 5 %, CI bench flow
    * - Cells and cell area
      -
-     - 4,259 cells, 52,378 µm², bench flow (6d29acb)
+     - 4,259 cells, 52,378 µm², CI bench flow
 
 The flow also writes the worst and earliest TCLK-to-output delays of the
 TX outputs at each corner into flow/tx_output_delay.txt, which the write
 bench uses to launch its data, and CI requires the committed table to agree
-with the routed timing within 20 ps.
+with the routed timing within 20 ps. The CI run found 14 ps between them.
 
 The logic bench closes the loop around the model on an idealised parameter
 set and passes a reset test that fails on any unknown output. It ran 19
@@ -902,9 +1054,18 @@ net has its own met3 track in the channel above its row. The sixteen unit
 tails and their steering switches form a common-centroid array over two rows
 with a dummy at each row end. The four clock inputs and the shaped phases
 run on fixed tracks with VSS shields between them, padded to equal length,
-and the Q half mirrors the I half. The following table gives the checks of
-signoff/pi6.toml and pi6 alone on its extracted netlist, from its release
-run at revision 81c77eb.
+and the Q half mirrors the I half. The local clock's first stage is a pair
+of low-Vt inverters, the first AC coupled through a 6 by 6 µm MIM capacitor
+and biased at its own trip point through a poly resistor of about 120 kΩ,
+so the clock runs at the three corners and at both crossed points. That
+stage and the faster update path take the block from 16,673 to
+18,692 µm².
+
+The following table gives the checks of signoff/pi6.toml and pi6 alone on
+its extracted netlist, from ``signoff run signoff/pi6.toml`` in the same
+clean-clone CI run of df29c28, which is not a release run. It ended in
+SIGNOFF PASS. The supply current is that of the slice's bench pi in the
+same run, on the same extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -921,56 +1082,69 @@ run at revision 81c77eb.
      - pass
      -
      -
-     - release run of signoff/pi6.toml, layout
+     - CI run of signoff/pi6.toml, layout
    * - LVS against the schematic
      - match
-     - 383 devices and 14 ports match
+     - 385 devices and 14 ports match
      -
      -
-     - release run of signoff/pi6.toml, layout
+     - CI run of signoff/pi6.toml, layout
    * - Area
      -
-     - 16,673 µm²
+     - 18,692 µm²
      -
      -
-     - release run of signoff/pi6.toml, layout
+     - CI run of signoff/pi6.toml, layout
    * - Wiring capacitance
      -
-     - 2,078 fF
+     - 2,253 fF
      -
      -
-     - release run of signoff/pi6.toml, extracted
+     - CI run of signoff/pi6.toml, extracted
    * - INL over the 64 codes at OUTP − OUTN
      - 3 LSB
-     - 1.57 LSB
-     - 1.88 LSB
-     - 1.73 LSB
+     - 1.58 LSB
+     - 1.83 LSB
+     - 1.67 LSB
      - bench pi6 of that run, extracted
    * - DNL
      -
-     - 0.71 LSB
-     - 0.79 LSB
-     - 1.09 LSB
+     - 0.77 LSB
+     - 0.81 LSB
+     - 1.10 LSB
      - bench pi6 of that run, extracted
    * - Data-to-edge spacing error
      - 15 ps
-     - 6.6 ps
-     - 8.3 ps
-     - 6.0 ps
+     - 7.6 ps
+     - 7.7 ps
+     - 6.4 ps
      - bench pi6 of that run, extracted
+   * - Supply current
+     - 1.5 mA
+     - 1.99 mA (missed)
+     - 1.70 mA (missed)
+     - 2.30 mA (missed)
+     - CI bench pi, extracted pi6
+
+DRC leaves out the density and antenna rules. A planted crossing of the
+shaped phases ip and in in the layout fails LVS in the same run (section
+14).
 
 .. figure:: plots/pi6_layout.png
 
-   pi6 layout (scripts/plot_layout.py).
+   pi6 layout (scripts/plot_layout.py, plot of revision 6632998, before the
+   faster update path and the AC-coupled local clock).
 
 13 Design review summary
 ========================
 
 The plan was reviewed before design work against the requirements alone,
-and later readings of the plan and of the first transistor lane added
-further cases. Each of the 23 findings was shown by a worked failing case
-and fixed in the plan. The following table gives their status at this
-revision, from duffel-phase design review findings, section 3.
+and later readings of the plan, of the first transistor lane and of the
+drawn lane and the logic added further cases. Each finding was shown by a
+worked failing case and fixed in the plan, and 28 of them are listed with
+their tests. The following table gives their status at this revision, from
+duffel-phase design review findings, section 3, with the figures of the CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -980,11 +1154,62 @@ revision, from duffel-phase design review findings, section 3.
      - Findings
      - Note
    * - Met
-     - R1, R2, R4 to R11, C1 to C5, D2 to D4, E1 to E3
-     - held by their rows at every corner or by logic bench cases. The
-       50-sample strobe mismatch run (R10) and the lane's vote check (C1)
-       are not run.
+     - R1, R2, R4 to R11, C1 to C5, D2 to D4, E1 to E3, G6, H4
+     - held by their rows at every corner and by their crossed copies, or
+       by logic bench cases. The 50-sample strobe mismatch run (R10) and the
+       lane's vote check (C1) are not run.
    * - Not met
-     - R3, D1
-     - code-step pulses at slow and fast on the extracted pi6 (R3), and a
-       lane cost of 3.7 to 4.7 CPU seconds a simulated bit against 1.5 (D1)
+     - R3 and G1, G9, D1, H5
+     - the code-step pulse at the cold point, 365.0 ps against 375 ps (R3
+       and G1, met at the other four points), the driver's leakage at the
+       hot point, 51.35 µA against 1 µA (G9, whose demux, ODT, slicer,
+       strobe and pi rows are met), a lane cost of 2.4, 2.4 and 2.9 CPU
+       seconds a simulated bit at typical, slow and fast against 1.5 (D1),
+       and a CI run of 31.3 minutes against the 30 that CI aims at (H5)
+
+14 Planted faults
+=================
+
+CI applies each planted fault to a copy of the project and requires the
+named row or check to fail. The following table gives the faults and what
+the CI run saw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 16 24
+
+   * - Fault
+     - Slip
+     - Must fail
+     - Result in the CI run
+   * - esd_area_doubled
+     - dq_pad's ESD diodes sized for the pair, about 200 fF more on the pad
+     - pad_cap
+     - caught, 702.4 to 832.3 fF
+   * - pi6_code_lines_crossed
+     - code lines C3 and C2 crossed at pi6's hold register, in the schematic
+       and the layout alike
+     - lock_time_typical
+     - caught, 72 word clocks
+   * - search_ignores_epoch
+     - the search counts words without comparing their epoch tag
+     - logic_failures
+     - caught, 9 failed checks
+   * - search_decides_early
+     - each search step decides on the votes of the word before the first
+       word of its epoch
+     - lock_time_typical
+     - not caught (missed)
+   * - pi6_phases_crossed
+     - the shaped phases ip and in crossed at one phase pair of the pi6
+       layout
+     - LVS of signoff/pi6.toml
+     - caught
+
+The early-decision fault no longer moves lock, because with the 18 ns
+settle time the word before an epoch's first word is sampled mostly at the
+new code. Icarus runs of lock_tb on the parameters of the model bench read
+a worst lock of 30 word clocks at each corner with it (duffel-phase design
+notes, section 11). The fault that drops the epoch compare stands in as the
+logic's caught fault, and the miss stands open on the project's pending
+list.
