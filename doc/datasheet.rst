@@ -20,9 +20,9 @@ df29c28 (``bash .ci/run``), which ends in ``signoff run`` on
 signoff/duffel.toml and on signoff/pi6.toml. A source given as "CI bench"
 names a bench of that run. In that run pi6 is simulated from its extracted
 netlist (capacitance only) in both copies, and every other block from its
-schematic. A figure from elsewhere, such as a make target outside CI, the
-bathtub estimate or a mismatch run, keeps its own run label, and each plot
-names the revision that drew it. The channel, package, DRAM pin and
+schematic. A figure from elsewhere, such as a make target outside CI or a
+mismatch run, keeps its own run label, and each plot names the run that it
+was drawn from. The channel, package, DRAM pin and
 neighbouring slices are the project's own bench models, and no compliance
 with a standard is claimed.
 
@@ -434,8 +434,8 @@ devices are silent in transient.
      - CI bench model, block runs
 
 The read eye of the typical lane on both the transistors and the model is
-plotted in doc/plots/read_eye.png (scripts/plot_eye.py, plot of revision
-81c77eb).
+plotted in doc/plots/read_eye.png (scripts/plot_eye.py, from the lane run
+at typical of the clean-clone run of df29c28).
 
 6.2 Slicer, interpolator and clock path
 ---------------------------------------
@@ -574,10 +574,10 @@ which stands in for an impedance calibration.
 
 The bit-error rate of the read lane against the sampling phase is estimated
 from the model's pulse response at the slicer input and the block-run
-parameters of one model run at typical (``signoff sim signoff/duffel.toml
-model --corner typical`` on the circuits of revision f654d64). The PRBS-7
+parameters of the model bench run at typical in the clean-clone run of
+df29c28. The PRBS-7
 pattern on that pulse gives the ISI. The random jitter is 1 ps rms, the
-bench clocks' own (0.59 ps rms was measured at CK), the threshold sits at
+bench clocks' own (0.98 ps rms was measured at CK), the threshold sits at
 the slicer's measured offset of 10.0 mV, and the slicer noise is an assumed
 2 mV rms, because it is not simulated. Supply-driven jitter and slicer
 mismatch are left out. The following table gives the opening at 1e-12.
@@ -590,17 +590,17 @@ mismatch are left out. The following table gives the opening at 1e-12.
      - Opening at 1e-12
      - Run and source
    * - random jitter and slicer noise only
-     - 429 ps
-     - bench model (f654d64), model
-   * - with 47.1 ps dual-Dirac deterministic jitter (clock duty error
-       15.8 ps and loop dither of ±1 code, 31.2 ps)
-     - 383 ps
-     - bench model (f654d64), model
+     - 429.5 ps
+     - CI bench model, model
+   * - with 45.8 ps dual-Dirac deterministic jitter (clock duty error
+       14.6 ps and loop dither of ±1 code, 31.2 ps)
+     - 383.9 ps
+     - CI bench model, model
 
 .. figure:: plots/read_bathtub.png
 
-   Estimated read bathtub, model, typical (scripts/plot_bathtub.py, plot of
-   revision 4d5ac12 from the model run of revision f654d64).
+   Estimated read bathtub, model, typical (scripts/plot_bathtub.py, from the
+   model run at typical of the clean-clone run of df29c28).
 
 6.5 Crossed points
 ------------------
@@ -798,12 +798,14 @@ The LOCK_TIME figures are read from the register values that the model
 bench writes for each start. The trace below shows the data code of four of
 the 200 starts of a typical model run: the slowest, the median, the fastest
 and the start whose code at the gate opening lay farthest from its ideal
-code. It was drawn before the 4-code steps and the 18 ns settle time.
+code. In the slowest start the logic declares lock at word 33 and the
+code enters the +-2 window at word 45.
 
 .. figure:: plots/training_trace.png
 
    Data code against word clocks after the gate opening, model with the
-   logic, typical (scripts/plot_training.py, plot of revision 52d55a3).
+   logic, typical (scripts/plot_training.py, from the model run at typical
+   of the clean-clone run of df29c28).
 
 8 Energy
 ========
@@ -1132,8 +1134,8 @@ shaped phases ip and in in the layout fails LVS in the same run (section
 
 .. figure:: plots/pi6_layout.png
 
-   pi6 layout (scripts/plot_layout.py, plot of revision 6632998, before the
-   faster update path and the AC-coupled local clock).
+   pi6 layout (scripts/plot_layout.py, drawn from the layout of revision
+   df29c28, 81.00 by 230.77 um).
 
 13 Design review summary
 ========================

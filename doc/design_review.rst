@@ -312,9 +312,10 @@ the test or run that covers it and its status at this revision.
 =====================
 
 The following table gives, for each finding with a built test, the row that
-holds it and its worst figure over the typical, slow and fast corners. All
-figures come from ``signoff run signoff/duffel.toml`` in the clean-clone run
-of this revision, on the schematic netlists of the blocks and the
+holds it and its worst figure over the typical, slow and fast corners.
+Unless a row names another run, the figures come from ``signoff run
+signoff/duffel.toml`` in the clean-clone run of df29c28, on the schematic
+netlists of the blocks and the
 extracted netlist of pi6 in both copies and, for the lock rows, on the model
 with the logic. The C4 row also gives pi6 alone from the bench pi6 of
 ``signoff run signoff/pi6.toml`` in the same clean-clone run.
@@ -334,29 +335,29 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        and no word out of order at any of the five points, on the
        extracted pi6 with its AC-coupled local clock and the logic's steps
        of at most 4 codes, a quadrant boundary crossed by one code (bench
-       codestep, revision 819d5b4)
+       codestep, revisions 819d5b4 and df29c28 alike)
      - Met at the three corners and at the hot point. codestep_pulse_cold
        (365.0 ps) is on signoff/pending. With steps of eight codes the
        pulse was 345.2 ps at slow and 353.0 at typical, and with steps of
        four alone 290.4 ps at typical.
    * - R4
      - write_prbs, write_bits, write_eye_height, write_eye_width
-     - 0 errors in 128 burst bits; 545.7 mV (slow) and 0.869 UI (fast),
+     - 0 errors in 128 burst bits; 545.5 mV (slow) and 0.868 UI (fast),
        data launched at the routed logic's clock-to-output
        (flow/tx_output_delay.txt)
      - Met at every corner.
    * - R6
      - flow_violations, flow_setup_slack, flow_hold_slack, flow_derate,
        flow_tx_table
-     - 0 violations; setup 0.043 ns (ss_n40C_1v60), hold 0.071 ns
-       (ff_n40C_1v95), 5 % derate; TX delay table within 0 ps of the
+     - 0 violations; setup 0.049 ns (ss_n40C_1v60), hold 0.075 ns
+       (ff_n40C_1v95), 5 % derate; TX delay table within 14 ps of the
        routed timing
      - Met. tx_gearbox's load strobe was copied four times and its word
        is ORed into the shift registers to meet setup at ss_n40C_1v60.
    * - C3, E1
      - write_strobe_margin, write_strobe_edges, write_strobe_preamble,
        write_first_last, write_driven_lead, write_driven_trail
-     - strobe crossings at least 185.6 ps inside either DQ eye edge (slow),
+     - strobe crossings at least 185.5 ps inside either DQ eye edge (slow),
        128 of 128 strobe edges, preamble 2773 ps, no first or last bit
        wrong, DQ driven 2418 ps before and 2765 ps after a burst (slow,
        fast), single-word and back-to-back bursts from tx_gearbox's own
@@ -364,53 +365,52 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Met at every corner.
    * - R5
      - rclk_jitter (slow, neighbours switching); bench lane_quiet
-     - 43.6 ps at slow with the neighbours switching (typical 20.8, fast
-       14.8), extracted pi6; 34.0 and 10.3 ps
+     - 41.4 ps at slow with the neighbours switching (typical 20.6, fast
+       15.9), extracted pi6; 34.0 and 10.3 ps
        switching and quiet in an earlier run at slow on the schematic
      - Met. The quiet-neighbour run is the make target lane-quiet, run once
        at slow before the bench sources and pi6 changed and not repeated;
        it is not in CI because it doubles the lane's cost.
    * - R7
      - pi_spacing (47 ps)
-     - 9.9 ps (slow, extracted pi6); budget margin 277.3 ps (slow)
+     - 7.2 ps (slow, extracted pi6); budget margin 277.8 ps (slow)
      - Met at every corner. budget.py's known-answer test (an I/Q skew of
        6 LSB gives 93.75 ps) passes, and the own row budget_margin holds
        its margin at 0 ps or more.
    * - R8
      - pad_cap; ibis_c_comp
-     - 589.1 fF (slow, five ODT legs on); IBIS C_comp within 0.005 % of a
-       fresh .ac of the pad node with the ODT off (781.9 fF at slow)
+     - 599.6 fF (slow, five ODT legs on); IBIS C_comp within 0.006 % of a
+       fresh .ac of the pad node with the ODT off (794.4 fF at slow)
      - Met at every corner; a planted fault (ESD diodes sized for the
        pair) must fail pad_cap, and does. The IBIS file's C_comp is the
        write configuration (ODT off) and lies above the 600 fF read budget.
    * - R9
      - read_energy, read_energy_stretch
-     - 14.4 pJ/bit at typical, extracted pi6
+     - 14.6 pJ/bit at typical, extracted pi6
      - Met, the stretch row too.
    * - R10
      - strobe_false_open, strobe_opens, strobe_offset
-     - 0 false opens; 56.0 mV designed offset (fast)
+     - 0 false opens; 56.8 mV designed offset (slow)
      - Met at every corner without mismatch; 8 mismatch samples were run
        with signoff sim after the D2 repair, none opened; the 50-sample run
        is a make target (make strobe-mismatch) and was not run.
    * - R11, C1
      - demux_bits, demux_ld_setup, demux_ld_hold, demux_window
-     - 0 errors in 384 data and edge bits; LD margin 192.1 ps (fast)
+     - 0 errors in 384 to 432 data and edge bits; LD margin 185.3 ps (fast)
      - Met at every corner, edge phase at 0 and +-47 ps.
    * - C4
      - pi_spacing_tight (15 ps); spacing_error_ps of bench pi6 in
        signoff/pi6.toml on the extracted pi6
-     - 9.9 ps at slow in the slice (5.7 typical, 4.1 fast); pi6 alone 8.3 ps
-       at slow (6.6 typical, 6.0 fast); all on the extracted pi6
+     - 7.2 ps at slow in the slice (5.9 typical, 4.5 fast); pi6 alone 7.7 ps
+       at slow (7.6 typical, 6.4 fast); all on the extracted pi6
      - Met at every corner on the extracted pi6.
    * - R1
      - lock_time, lock_starts; logic bench rclk_sweep cases; fault
        search_decides_early
-     - 45 word clocks worst over 200 starts (slow; typical 44, fast 33),
+     - 45 word clocks worst over 200 starts (typical; slow 44, fast 33),
        median 15 to 19, no failed start, on the extracted pi6's PI table,
-       with the code stepped by at most 4 codes and the 18 ns settle time
-       (bench model, revision 6d29acb); 64 sweep runs locked with no word
-       off its epoch
+       with the code stepped by at most 4 codes and the 18 ns settle time;
+       64 sweep runs locked with no word off its epoch
      - Met at every corner. The early-decision fault no longer fails
        lock_time_typical (on signoff/pending); the fault that drops the epoch
        compare fails the logic bench.
@@ -426,9 +426,9 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Met.
    * - D1
      - lane cpu_seconds_per_bit
-     - 5.2, 5.0 and 6.3 CPU seconds a simulated bit (typical, slow, fast)
-       with the extracted pi6 in both copies; whole clean-clone CI run 78
-       minutes on 8 cores
+     - 2.45, 2.37 and 2.95 CPU seconds a simulated bit (typical, slow,
+       fast) with the extracted pi6 in both copies; whole clean-clone CI
+       run 31.3 minutes and 181 CPU minutes on 8 cores
      - Not met against 1.5, after twelve recorded attempts; on
        signoff/pending (lane_cost).
    * - D2
@@ -438,11 +438,11 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Met at every corner and at the crossed cases of the strobe bench.
    * - D3
      - odt_low, odt_high, driver_pullup, driver_pulldown, pad_cap
-     - 59.9 to 61.9 ohm ODT, 36.4 to 42.7 ohm driver, 589.1 fF (slow)
+     - 59.7 to 62.6 ohm ODT, 36.4 to 42.7 ohm driver, 599.6 fF (slow)
      - Met at every corner at the codes of the DC search.
    * - D4
      - model_eye_height, model_eye_width, model_margin
-     - 5.4 %, 4.3 % and 8.9 % worst (typical, typical, fast)
+     - 5.0 %, 3.8 % and 5.6 % worst (fast, fast, slow)
      - Met at every corner, both eyes on v(dq_in) - v(vref).
    * - E2, E3
      - logic bench cases train_write_read, read_write_read,
@@ -453,8 +453,8 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
 
    * - G6
      - vref_tone and its _cold and _hot copies
-     - 0.39 mV peak to peak worst (fast transistors 125 C; 40.2 mV before
-       the split), bench pad, revision 4561256
+     - 0.38 mV peak to peak worst (fast transistors 125 C; 40.2 mV before
+       the split), bench pad
      - Met at the five points, with vref_kickback met (2.69 mV worst).
    * - G9
      - the _cold and _hot copies of the function rows of pad, slicer,
