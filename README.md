@@ -343,7 +343,10 @@ CI=true) passed in 31.3 minutes: 764 unit tests, signoff/duffel.toml in
 SIGNOFF OPEN with every failing item on signoff/pending (spec 150 of 154
 items, faults 3 of 4), and signoff/pi6.toml in SIGNOFF PASS. The read lane
 had 0 of 136 bit errors at each corner at the logic's code, on the
-extracted pi6 in both copies (figures in section 2).
+extracted pi6 in both copies (figures in section 2). A clean-clone run of
+259df0b, which changes only documents, the pending list's text and a unit
+test's helper after df29c28, passed with the same verdicts and figures in
+30.8 minutes and 176 CPU minutes.
 
 Earlier clean-clone runs: 5f2eb50 passed (SIGNOFF OPEN and SIGNOFF PASS);
 952a8cf ended in SIGNOFF ERROR on the time-outs of the flow and strobe
