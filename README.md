@@ -153,8 +153,10 @@ block runs on three workers and the flow runs on two threads.
 The short benches at the five points (pi, codestep, demux, pad, slicer,
 strobe) cost more than their budget: the codestep bench walks the code as
 the logic steps it, by four codes at most, and holds its step run for 400
-ns. The whole run is within the CI limit of 120 minutes and within the 240
-CPU minutes of the budget; it is over the plan's 30 minutes of wall time.
+ns. The whole run is within the 60 minutes and 240 CPU minutes that
+architecture section 8 allows on 8 cores, and within CI's limit of 120
+minutes. The lane's 2.37 to 2.95 CPU seconds a bit are over the 1.5 that
+section 8 asks (signoff/pending, lane_cost).
 
 ### 2.2 Interpolator layout
 
