@@ -32,8 +32,19 @@ pending:
 	@cat signoff/pending
 	@echo "====================================="
 
+# The configurations run side by side, each into its own log, which is
+# printed when all have ended; a missing exit status counts as a failure.
 signoff: layout ibis
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@rm -f build/signoff-*.log build/signoff-*.rc
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "==== $$config ===="; cat build/signoff-$$name.log || status=1; \
+	    test "$$(cat build/signoff-$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Layout
