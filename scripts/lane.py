@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from duffel import lane_model, measure, ngspice, stimulus, trim  # noqa: E402
+from duffel import lane_model, measure, ngspice, rtl_params, stimulus, trim, votes  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing of the run
@@ -23,10 +23,23 @@ DATA_START   = 2e-9      # first PRBS bit leaves the DRAM pin
 GATE_ARM     = 10e-9     # GATE_EN rises
 STROBE_START = 30e-9     # DQS driven low: one-clock preamble
 COMPARE_FROM = 40e-9     # preamble and settling over
-STOP         = 108e-9
+STEP_AT      = 108e-9    # compared window over, both codes step off centre
 MIN_BITS     = 127
 PRBS_SEED    = 0x7F
 CLOCK_SEED   = 1
+RCLK_PERIOD  = 4e-9
+
+# Off-centre code for the votes: one step of the code stepper, inside a
+# quadrant, so that pi6 takes it on the path that the codestep bench clears
+# of runt pulses. A beat is counted only from the RCLK edge at which
+# rx_capture would tag it with the new epoch, which covers pi6's update
+# latency at every point.
+STEP_CODES     = rtl_params.step_limit_codes()
+VOTE_FROM      = STEP_AT + rtl_params.settle_budget_ns(RCLK_PERIOD * 1e9) * 1e-9
+VOTE_MIN_BITS  = 64
+STOP           = VOTE_FROM + VOTE_MIN_BITS * UI + RCLK_PERIOD
+CODE_EDGE      = 60e-12
+MODEL_WORDS    = 40
 
 
 # Serial order of the demux outputs within one RCLK period, oldest first.
@@ -55,14 +68,44 @@ def includes(corner, extra=()):
     return "\n".join(lines)
 
 
-def code_sources(prefix, node_prefix, code, vdd):
-    """Static code lines from the bench, 1 kohm source resistance."""
+def code_sources(prefix, node_prefix, code, vdd, step=None):
+    """Code lines from the bench, 1 kohm source resistance.
+
+    STEP, when given, is (time, new_code): every line that changes then
+    moves with a 60 ps edge and the others stay static.
+    """
     lines = []
     for bit in range(5, -1, -1):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"V{prefix}{bit} {node_prefix}{bit}_src 0 {level}")
+        after = level if step is None else (vdd if (step[1] >> bit) & 1 else 0.0)
+        if after == level:
+            lines.append(f"V{prefix}{bit} {node_prefix}{bit}_src 0 {level}")
+        else:
+            at = step[0]
+            lines.append(pwl_source(f"B{prefix}{bit}", f"{node_prefix}{bit}_src", 0,
+                                    [(0.0, level), (at, level), (at + CODE_EDGE, after)]))
         lines.append(f"R{prefix}{bit} {node_prefix}{bit}_src {node_prefix}{bit} 1k")
     return "\n".join(lines)
+
+
+def off_centre_code(code, step=None):
+    """CODE moved by one code-stepper step, the way that stays in its quadrant.
+
+    The edge code is 16 codes on, so it sits at the same place in its own
+    quadrant and stays in it too. Later (a higher code) is taken when both
+    stay.
+    """
+    step = STEP_CODES if step is None else step
+    if not 0 <= code < 64:
+        raise ValueError(f"code {code} is outside 0 to 63")
+    if not 0 < step < 16:
+        raise ValueError(f"step {step} does not fit in a quadrant")
+    place = code % 16
+    if place + step <= 15:
+        return code + step
+    if place - step >= 0:
+        return code - step
+    raise ValueError(f"code {code}: a step of {step} leaves its quadrant both ways")
 
 
 # The bench's edges are B sources with pwl(time): a PWL voltage source sets a
@@ -101,8 +144,9 @@ def sent_bits():
 # ----------------------------------------------------------------------------
 # Main run: the whole read lane
 # ----------------------------------------------------------------------------
-def lane_deck(corner, code, odt, neighbours_active=1):
+def lane_deck(corner, code, odt, neighbours_active=1, vote_code=None):
     bits = sent_bits()
+    vote_code = off_centre_code(code) if vote_code is None else vote_code
     cycles = int(np.ceil(STOP / PERIOD)) + 1
     strobe_cycles = int((STOP - STROBE_START) / PERIOD)
     strobe_bits = [0, 0] + [1, 0] * strobe_cycles
@@ -134,8 +178,8 @@ Vsense_vddqs vddq_die vddq_strobe 0
 * Clocks, codes and enables
 * ----------------------------------------------------------------------------
 {clock_sources(corner, cycles)}
-{code_sources("cd", "cd", code, corner.vdd)}
-{code_sources("ce", "ce", edge_code, corner.vdd)}
+{code_sources("cd", "cd", code, corner.vdd, (STEP_AT, vote_code))}
+{code_sources("ce", "ce", edge_code, corner.vdd, (STEP_AT, (vote_code + 16) % 64))}
 {trim.code_sources('odt', odt, trim.ODT_LEGS, corner.vdd)}
 {pwl_source("Bgate_en", "gate_en_src", 0, [(0.0, 0.0), (GATE_ARM, 0.0), (GATE_ARM + 100e-12, corner.vdd)])}
 Rgate_en gate_en_src gate_en 1k
@@ -169,7 +213,7 @@ xslice dq_pad dqs_pad dqsb_pad cki ckq ckib ckqb
 .tran 10p {STOP * 1e9:.3f}n
 .control
 run
-wrdata lane.txt {" ".join(f"v({name})" for name in DATA_ORDER + EDGE_ORDER)} v(rclk) v(xslice.ckd) v(dq_pad) v(xslice.dq_in) v(xslice.vref) v(gate_open) v(xslice.dqs_rx_out) v(dqs_pad) v.xneighbours_vdd.vsense#branch vsense_vddq#branch vsense_vdds#branch vsense_vddqs#branch v(vdd_die,vss_die) v(vddq_die,vss_die)
+wrdata lane.txt {" ".join(f"v({name})" for name in DATA_ORDER + EDGE_ORDER)} v(rclk) v(xslice.ckd) v(xslice.ckdb) v(xslice.cke) v(xslice.ckeb) v(dq_pad) v(xslice.dq_in) v(xslice.vref) v(gate_open) v(xslice.dqs_rx_out) v(dqs_pad) v.xneighbours_vdd.vsense#branch vsense_vddq#branch vsense_vdds#branch vsense_vddqs#branch v(vdd_die,vss_die) v(vddq_die,vss_die)
 .endc
 .end
 """
@@ -201,7 +245,7 @@ def logic_loads():
 
 
 LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
-                + ["rclk", "ckd", "dq_pad", "dq_in", "vref", "gate_open", "dqs", "dqs_pad",
+                + ["rclk", "ckd", "ckdb", "cke", "ckeb", "dq_pad", "dq_in", "vref", "gate_open", "dqs", "dqs_pad",
                    "i_vdd", "i_vddq", "i_vdd_strobe", "i_vddq_strobe", "vdd_die", "vddq_die"])
 
 
@@ -219,33 +263,80 @@ def without_repeated_times(time, signals):
     return time[keep], {name: values[keep] for name, values in signals.items()}
 
 
-def run_lane(corner, code, odt, name="lane", neighbours_active=1):
+def run_lane(corner, code, odt, name="lane", neighbours_active=1, vote_code=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    # the deck takes 18 to 24 CPU minutes with the extracted pi6 in both copies
-    ngspice.run(lane_deck(corner, code, odt, neighbours_active), name, corner.folder, timeout=3600)
+    # the deck takes 8 to 11 CPU minutes with the extracted pi6 in both copies
+    ngspice.run(lane_deck(corner, code, odt, neighbours_active, vote_code), name, corner.folder,
+                timeout=3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, signals = ngspice.read_wrdata(corner.folder / f"{name}.txt", LANE_COLUMNS)
     time, signals = without_repeated_times(time, signals)
     return time, signals, cpu
 
 
-def eye_figures(corner, time, signals):
-    """Eye and sampling margin on the difference that the slicers resolve."""
+# Slicers by their clocks, each sampling on its clock's rising edge
+DATA_SLICERS = {"000": "ckd", "180": "ckdb"}
+EDGE_SLICERS = {"090": "cke", "270": "ckeb"}
+CLOCK_ORDER  = [("000", "ckd"), ("090", "cke"), ("180", "ckdb"), ("270", "ckeb")]
+
+
+def rising_instants(time, clock, level, t_start, t_stop):
+    instants = measure.crossings(time, clock, level, "rising")
+    instants = instants[(instants >= t_start) & (instants <= t_stop)]
+    if instants.size == 0:
+        raise ValueError(f"clock: no rising crossing of {level:g} V from {t_start:g} to {t_stop:g} s")
+    return instants
+
+
+def eye_figures(corner, time, signals, t_start=COMPARE_FROM, t_stop=STEP_AT - UI):
+    """Eye, each slicer's margin on its own clock, edge offsets and clock spacing.
+
+    All are taken on the difference that the slicers resolve, over T_START
+    to T_STOP. The margin that the model is held against is the smaller of
+    the two data slicers'.
+    """
+    missing = [name for name in ["dq_in", "vref"] + [clock for _, clock in CLOCK_ORDER]
+               if name not in signals]
+    if missing:
+        raise ValueError("eye figures: no " + ", ".join(missing))
     difference = signals["dq_in"] - signals["vref"]
-    stop = time[-1] - UI
-    eye = measure.eye(time, difference, UI, 0.0, COMPARE_FROM, stop)
-    margin = measure.sampling_margin(time, difference, signals["ckd"], corner.vdd / 2, UI,
-                                     COMPARE_FROM, stop)
-    return {"eye_height_mv": eye.height * 1e3,
-            "eye_width_ui": eye.width,
-            "sampling_margin_ps": margin.smallest * 1e12,
-            "sampling_margin_left_ps": margin.left * 1e12,
-            "sampling_margin_right_ps": margin.right * 1e12}
+    level = corner.vdd / 2
+    figures = {}
+    eye = measure.eye(time, difference, UI, 0.0, t_start, t_stop)
+    figures["eye_height_mv"] = eye.height * 1e3
+    figures["eye_width_ui"] = eye.width
+
+    # data slicers
+    margins = {}
+    for slicer, clock in DATA_SLICERS.items():
+        margins[slicer] = measure.sampling_margin(time, difference, signals[clock], level, UI,
+                                                  t_start, t_stop, direction="rising")
+        figures[f"sampling_margin_{slicer}_ps"] = margins[slicer].smallest * 1e12
+        figures[f"sampling_margin_{slicer}_left_ps"] = margins[slicer].left * 1e12
+        figures[f"sampling_margin_{slicer}_right_ps"] = margins[slicer].right * 1e12
+    figures["sampling_margin_left_ps"] = min(m.left for m in margins.values()) * 1e12
+    figures["sampling_margin_right_ps"] = min(m.right for m in margins.values()) * 1e12
+    figures["sampling_margin_ps"] = min(m.smallest for m in margins.values()) * 1e12
+
+    # edge slicers against the crossings
+    for slicer, clock in EDGE_SLICERS.items():
+        instants = rising_instants(time, signals[clock], level, t_start, t_stop)
+        figures[f"edge_offset_{slicer}_ps"] = measure.edge_offset(
+            time, difference, instants, UI, t_start, t_stop) * 1e12
+
+    # quarter-period spacing of the four clocks
+    spacing = measure.clock_spacing(time, [(phase, signals[clock]) for phase, clock in CLOCK_ORDER],
+                                    level, PERIOD, t_start, t_stop)
+    for pair, error in spacing.items():
+        first, second = pair.split("-")
+        figures[f"clock_spacing_{first}_{second}_ps"] = error * 1e12
+    figures["clock_spacing_error_ps"] = measure.worst_signed(spacing) * 1e12
+    return figures
 
 
 def lane_figures(corner, time, signals):
     figures = {}
-    window = time >= COMPARE_FROM
+    window = (time >= COMPARE_FROM) & (time <= STEP_AT)
 
     # bits
     received = measure.recover_bits(time[window], {n: signals[n][window] for n in DATA_ORDER},
@@ -265,19 +356,77 @@ def lane_figures(corner, time, signals):
     # energy: the slice's own read blocks, and one eighth of the strobe path
     # The sense sources sit in series from the die rail into the slice, so
     # their branch current is already positive out of the supply.
-    bits = (time[-1] - COMPARE_FROM) / UI
+    bits = round((STEP_AT - COMPARE_FROM) / UI)
     slice_energy = measure.energy_per_bit(
         time, {"vdd": signals["i_vdd"], "vddq": signals["i_vddq"]},
         {"vdd": signals["vdd_die"], "vddq": signals["vddq_die"]},
-        bits, COMPARE_FROM, time[-1])
+        bits, COMPARE_FROM, STEP_AT)
     strobe_energy = measure.energy_per_bit(
         time, {"vdd": signals["i_vdd_strobe"], "vddq": signals["i_vddq_strobe"]},
         {"vdd": signals["vdd_die"], "vddq": signals["vddq_die"]},
-        bits, COMPARE_FROM, time[-1])
+        bits, COMPARE_FROM, STEP_AT)
     figures["energy_pj_per_bit"] = (slice_energy.per_bit + strobe_energy.per_bit / 8) * 1e12
     figures["vdd_power_mw"] = slice_energy.power["vdd"] * 1e3
     figures["vddq_power_mw"] = slice_energy.power["vddq"] * 1e3
     figures["strobe_power_mw"] = sum(strobe_energy.power.values()) * 1e3
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Votes at the off-centre code
+# ----------------------------------------------------------------------------
+def vote_reference():
+    """Two periods of the PRBS-7 that the DRAM sends, to key votes by phase."""
+    return stimulus.prbs7(2 * 127, PRBS_SEED)
+
+
+def lane_votes(corner, time, signals):
+    """Votes of the beats that rx_capture would tag with the off-centre code.
+
+    Returns (votes by PRBS phase, data comparison, eye figures of the window).
+    """
+    window = (time >= VOTE_FROM) & (time <= STOP)
+    streams = {}
+    for name, order in (("data", DATA_ORDER), ("edge", EDGE_ORDER)):
+        outputs = {n: signals[n][window] for n in order if n in signals}
+        streams[name] = measure.recover_bits(time[window], outputs,
+                                             signals["rclk"][window], corner.vdd / 2, order,
+                                             vdd=corner.vdd)
+    if streams["data"].size < VOTE_MIN_BITS:
+        raise ValueError(f"votes: {streams['data'].size} bits after the step, "
+                         f"fewer than {VOTE_MIN_BITS}")
+    found, comparison = votes.by_phase(streams["data"], streams["edge"], vote_reference(),
+                                       VOTE_MIN_BITS)
+    offsets = {}
+    difference = signals["dq_in"] - signals["vref"]
+    for slicer, clock in EDGE_SLICERS.items():
+        instants = rising_instants(time, signals[clock], corner.vdd / 2, VOTE_FROM, STOP - UI)
+        offsets[f"vote_edge_offset_{slicer}_ps"] = measure.edge_offset(
+            time, difference, instants, UI, VOTE_FROM, STOP - UI) * 1e12
+    return found, comparison, offsets
+
+
+def model_votes(params, folder, code):
+    """Votes of the model with both codes held at CODE, by PRBS phase."""
+    data, edge = lane_model.model_run.run_fixed_code(params, folder, code, MODEL_WORDS)
+    found, comparison = votes.by_phase(data, edge, vote_reference(), 127)
+    if comparison.errors:
+        raise ValueError(f"model at code {code}: {comparison.errors} bit errors in "
+                         f"{comparison.compared}, its votes are not those of the sent bits")
+    return found
+
+
+def vote_figures(lane, model, comparison, offsets):
+    agreement = votes.agreement(lane, model)
+    figures = {"vote_transitions": agreement.transitions,
+               "vote_disagreements": agreement.disagreements,
+               "lane_votes_early": agreement.lane_early,
+               "lane_votes_late": agreement.lane_late,
+               "model_votes_early": agreement.model_early,
+               "model_votes_late": agreement.model_late,
+               "vote_bits": comparison.compared,
+               "vote_bit_errors": comparison.errors}
+    figures.update(offsets)
     return figures
 
 
@@ -300,9 +449,20 @@ def main():
     # transistor deck at that code
     neighbours = 0 if arguments.quiet else 1
     print(f"lane: neighbouring slices {'quiet' if arguments.quiet else 'switching'}")
-    time, signals, cpu = run_lane(corner, code, training.odt_code, neighbours_active=neighbours)
+    # model's votes at the off-centre code, before the deck so that a failed run costs little
+    vote_code = off_centre_code(code)
+    model_found = model_votes(training.params, corner.folder / "model", vote_code)
+    print(f"lane: after {STEP_AT * 1e9:g} ns both codes step to {vote_code} and "
+          f"{(vote_code + 16) % 64}; votes from {VOTE_FROM * 1e9:g} ns")
+    time, signals, cpu = run_lane(corner, code, training.odt_code, neighbours_active=neighbours,
+                                  vote_code=vote_code)
     figures = lane_figures(corner, time, signals)
     figures["code"] = code
+
+    # votes at the off-centre code, lane and model
+    found, comparison, offsets = lane_votes(corner, time, signals)
+    figures["vote_code"] = vote_code
+    figures.update(vote_figures(found, model_found, comparison, offsets))
     if training.lock_wclk is not None:
         figures["model_lock_wclk"] = training.lock_wclk
     figures["cpu_seconds_per_bit"] = cpu / (STOP / UI)

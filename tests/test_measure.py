@@ -573,6 +573,174 @@ def test_margin_refuses_a_closed_eye():
         measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP)
 
 
+def late_falling_clock(late):
+    """Half-rate clock centred on the eye whose falling edges are LATE."""
+    grid = np.arange(0.0, MARGIN_STOP + 3 * NS, 1 * PS)
+    time, signal = nrz_with_isi(EYE_BITS, UI, RISE, 0.0, AMPLITUDE, 0.25)
+    times, levels = [0.0], [0.0]
+    for edge in 1 * NS + MARGIN_CENTRE + 2 * UI * np.arange(WHOLE // 2 + 4):
+        fall = edge + UI + late
+        times += [edge - 50 * PS, edge + 50 * PS, fall - 50 * PS, fall + 50 * PS]
+        levels += [0.0, VDD, VDD, 0.0]
+    return grid, np.interp(grid, time, signal), np.interp(grid, times, levels)
+
+
+@pytest.mark.parametrize("late", [-40 * PS, 40 * PS])
+def test_margin_on_rising_edges_ignores_the_falling_ones(late):
+    time, vdiff, ck = late_falling_clock(late)
+    rising = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP,
+                                     direction="rising")
+    falling = measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP,
+                                      direction="falling")
+    assert rising.left == pytest.approx(MARGIN_HALF, abs=2 * PS)
+    assert rising.right == pytest.approx(MARGIN_HALF, abs=2 * PS)
+    assert falling.left == pytest.approx(MARGIN_HALF + late, abs=2 * PS)
+    assert falling.right == pytest.approx(MARGIN_HALF - late, abs=2 * PS)
+
+
+def test_margin_refuses_an_unknown_direction():
+    time, vdiff, ck = margin_record(0.0)
+    with pytest.raises(ValueError):
+        measure.sampling_margin(time, vdiff, ck, VDD / 2, UI, START, MARGIN_STOP,
+                                direction="up")
+
+
+# ----------------------------------------------------------------------------
+# edge_offset
+# ----------------------------------------------------------------------------
+# The crossings of the margin record lie 0 to 50 ps after each boundary, so
+# their middle is 25 ps after it.
+CROSSING_MIDDLE = 25 * PS
+
+
+def edge_instants(offset, count=WHOLE - 4):
+    return START + CROSSING_MIDDLE + offset + UI * np.arange(2, count)
+
+
+@pytest.mark.parametrize("offset", [-60 * PS, 0.0, 60 * PS, 240 * PS])
+def test_edge_offset_is_signed_from_the_crossings(offset):
+    time, vdiff, _ = margin_record(0.0)
+    found = measure.edge_offset(time, vdiff, edge_instants(offset), UI, START, MARGIN_STOP)
+    assert found == pytest.approx(offset, abs=2 * PS)
+
+
+def test_edge_offset_is_a_mean_over_the_instants():
+    time, vdiff, _ = margin_record(0.0)
+    instants = edge_instants(0.0)
+    instants[::2] += 40 * PS
+    instants[1::2] -= 20 * PS
+    found = measure.edge_offset(time, vdiff, instants, UI, START, MARGIN_STOP)
+    assert found == pytest.approx(10 * PS, abs=2 * PS)
+
+
+def test_edge_offset_refuses_missing_or_garbled_input():
+    time, vdiff, _ = margin_record(0.0)
+    instants = edge_instants(0.0)
+    with pytest.raises(ValueError):
+        measure.edge_offset(time, vdiff, [], UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError, match="none in the window"):
+        measure.edge_offset(time, vdiff, instants + 1e-6, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.edge_offset(time, vdiff, np.where(instants > 20 * NS, np.nan, instants), UI,
+                            START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.edge_offset(time, vdiff[:-1], instants, UI, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.edge_offset(time, vdiff, instants, 0.0, START, MARGIN_STOP)
+    with pytest.raises(ValueError):
+        measure.edge_offset(time, vdiff, instants, UI, MARGIN_STOP, START)
+    closed = np.where((time >= START + 40 * UI) & (time < START + 41 * UI), 0.0, vdiff)
+    with pytest.raises(ValueError, match="closed"):
+        measure.edge_offset(time, closed, instants, UI, START, MARGIN_STOP)
+
+
+# ----------------------------------------------------------------------------
+# clock_spacing and worst_signed
+# ----------------------------------------------------------------------------
+QUARTER = 250 * PS
+PHASES = ["000", "090", "180", "270"]
+
+
+def four_clocks(shifts=None, cycles=40):
+    """Four 1 ns clocks a quarter period apart; SHIFTS moves a phase's edges."""
+    shifts = shifts or {}
+    grid = np.arange(0.0, (cycles + 2) * NS, 1 * PS)
+    waves = []
+    for index, phase in enumerate(PHASES):
+        edges = 1 * NS + index * QUARTER + shifts.get(phase, 0.0) + NS * np.arange(cycles)
+        clock_time, clock_wave = clock(edges, 1 * NS)
+        waves.append((phase, np.interp(grid, clock_time, clock_wave)))
+    return grid, waves
+
+
+def test_spacing_of_ideal_quadrature_is_zero():
+    time, waves = four_clocks()
+    errors = measure.clock_spacing(time, waves, VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+    assert list(errors) == ["000-090", "090-180", "180-270", "270-000"]
+    assert all(abs(value) < 0.5 * PS for value in errors.values())
+
+
+def test_spacing_follows_a_late_clock():
+    time, waves = four_clocks({"090": 20 * PS, "180": 50 * PS})
+    errors = measure.clock_spacing(time, waves, VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+    assert errors["000-090"] == pytest.approx(20 * PS, abs=0.5 * PS)
+    assert errors["090-180"] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert errors["180-270"] == pytest.approx(-50 * PS, abs=0.5 * PS)
+    assert errors["270-000"] == pytest.approx(0.0, abs=0.5 * PS)
+    assert measure.worst_signed(errors) == pytest.approx(-50 * PS, abs=0.5 * PS)
+
+
+def test_spacing_refuses_swapped_clocks():
+    time, waves = four_clocks()
+    swapped = [waves[0], waves[3], waves[2], waves[1]]
+    with pytest.raises(ValueError, match="missed or extra"):
+        measure.clock_spacing(time, swapped, VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+
+
+def test_spacing_refuses_a_missed_edge():
+    time, waves = four_clocks()
+    phase, wave = waves[1]
+    gap = (time > 10.1 * NS) & (time < 10.9 * NS)
+    waves[1] = (phase, np.where(gap, 0.0, wave))
+    with pytest.raises(ValueError, match="missed or extra"):
+        measure.clock_spacing(time, waves, VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+
+
+def test_spacing_refuses_missing_or_garbled_input():
+    time, waves = four_clocks()
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, waves[:1], VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, [waves[0], waves[0]], VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, waves, VDD / 2, 0.0, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, waves, VDD / 2, 1 * NS, 30 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, waves, VDD + 0.1, 1 * NS, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, [(waves[0][0], waves[0][1][:-1])] + waves[1:], VDD / 2,
+                              1 * NS, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        measure.clock_spacing(time, [(waves[0][0], np.full(time.size, np.nan))] + waves[1:],
+                              VDD / 2, 1 * NS, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError, match="fewer than"):
+        measure.clock_spacing(time, waves, VDD / 2, 1 * NS, 2 * NS, 4 * NS)
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -7.0], -7.0), ([-7.0, 3.0], -7.0),
+                                           ([7.0, -3.0], 7.0), ([-3.0, 7.0], 7.0),
+                                           ({"a": 1.0, "b": -2.0}, -2.0)])
+def test_worst_signed_keeps_the_sign(values, worst):
+    assert measure.worst_signed(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], {}, [1.0, np.nan], ["x"]])
+def test_worst_signed_refuses_missing_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        measure.worst_signed(values)
+
+
 # ----------------------------------------------------------------------------
 # jitter_pp
 # ----------------------------------------------------------------------------

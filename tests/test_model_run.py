@@ -4,12 +4,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from duffel import lock_measure, model_run  # noqa: E402
+from duffel import lock_measure, model_run, stimulus, votes  # noqa: E402
 
 PARAMS = ROOT / "model" / "ideal_params.txt"
 
@@ -97,3 +98,59 @@ def test_corner_note_missing_or_garbled_fails(tmp_path, text):
 def test_corner_of_a_missing_file_fails(tmp_path):
     with pytest.raises(model_run.ModelRunError):
         model_run.run_corner(tmp_path / "params.txt")
+
+
+# ----------------------------------------------------------------------------
+# Received bits at a fixed code
+# ----------------------------------------------------------------------------
+SAMPLE = ROOT / "tests" / "cases" / "votes_tb_sample.txt"
+
+
+def test_vote_words_unpack_oldest_bit_first():
+    data, edge = model_run.parse_vote_words(SAMPLE, 30)
+    assert list(data) == [1, 0, 0, 0, 0, 0, 0, 0,
+                          0, 0, 0, 0, 0, 0, 0, 1,
+                          0, 1, 0, 1, 1, 0, 1, 0]
+    assert list(edge) == [0] * 8 + [1] * 8 + [1, 0, 1, 0, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("end\n", ""),
+    ("word 109000.000 90 165\n", ""),
+    ("word 109000.000 90 165", "word 109000.000 90 x"),
+    ("word 109000.000 90 165", "word 109000.000 90 256"),
+    ("word 109000.000 90 165", "word 109000.000 90"),
+    ("edge_code 46", "edge_code 47"),
+    ("code 30\n", ""),
+    ("end\n", "end\nword 113000.000 1 1\n"),
+    ("words 3", "words three"),
+])
+def test_garbled_vote_words_fail(tmp_path, old, new):
+    path = tmp_path / "votes.txt"
+    text = SAMPLE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(model_run.ModelRunError):
+        model_run.parse_vote_words(path, 30)
+
+
+def test_vote_words_of_another_code_or_no_file_fail(tmp_path):
+    with pytest.raises(model_run.ModelRunError, match="expected 31"):
+        model_run.parse_vote_words(SAMPLE, 31)
+    with pytest.raises(model_run.ModelRunError, match="not written"):
+        model_run.parse_vote_words(tmp_path / "none.txt", 30)
+
+
+# The idealised set places the edge slicer's instant at pi_phase(c + 16) +
+# 20 ps, 390 + 15.625 c ps into the bit grid modulo 500, and the middle of
+# its crossings at 17 ps (eye centre 267 ps). Code 4 samples 64.5 ps before
+# the crossings and code 12 60.5 ps after them.
+@pytest.mark.parametrize("code, vote", [(4, votes.EARLY), (12, votes.LATE)])
+def test_model_votes_at_a_held_code(tmp_path, code, vote):
+    data, edge = model_run.run_fixed_code(PARAMS, tmp_path, code, 20)
+    found, comparison = votes.by_phase(data, edge, stimulus.prbs7(254), 127)
+    assert comparison.errors == 0
+    assert comparison.compared == 160
+    period = stimulus.prbs7(127)
+    assert len(found) == int(np.count_nonzero(period != np.roll(period, 1)))
+    assert set(found.values()) == {vote}

@@ -39,9 +39,10 @@ def train(corner, report=print, start_code=START_CODE):
 def model_eye(params_path, prefix, ui):
     """Eye height, width and sampling margin of the model's own waveform.
 
-    The dumped instants are the slicers' sampling instants, so the slicer
-    delay is taken off to place them on the data clock's crossings, as the
-    transistor lane reads them from v(ckd).
+    The dumped instants are the 0 and 180 degree slicers' sampling
+    instants, each its own clock's rise (CK, CKB) plus the slicer delay and
+    without jitter. The delay is taken off to place them on those rising
+    edges, as the transistor lane reads them from v(ckd) and v(ckdb).
     """
     time_ps, v_mv, instants_ps = model_run.read_waveform(prefix)
     params = blockruns.read_params(params_path)

@@ -357,22 +357,23 @@ def eye(time, signal, ui, threshold, t_start, t_stop, bits=None):
 # ----------------------------------------------------------------------------
 # Sampling margin
 # ----------------------------------------------------------------------------
-def sampling_margin(time, vdiff, clock, clock_level, ui, t_start, t_stop):
-    """Distances from the data clock's sampling instants to the eye edges.
+def sampling_margin(time, vdiff, clock, clock_level, ui, t_start, t_stop, direction="both"):
+    """Distances from a clock's sampling instants to the eye edges.
 
     VDIFF is the difference that the slicers resolve, so the eye is folded
     modulo UI over T_START to T_STOP and its edges are taken at zero. The
-    data clock samples the even bits on its rising crossings of CLOCK_LEVEL
-    and the odd bits on its falling ones, since the 180 degree slicer runs
-    on its complement. Every instant in the window is placed in the fold
-    within half a UI of the eye centre. Returns Margin(left, right,
-    smallest) in seconds: the worst instant's distance to the left edge,
-    the worst instant's distance to the right edge, and the smaller of the
-    two. An instant outside the eye gives a negative distance.
+    instants are the crossings of CLOCK_LEVEL in DIRECTION: 'rising' for
+    one slicer on its own clock, 'both' for a data clock whose falling
+    edges stand for the 180 degree slicer's. Every instant in the window is
+    placed in the fold within half a UI of the eye centre. Returns
+    Margin(left, right, smallest) in seconds: the worst instant's distance
+    to the left edge, the worst instant's distance to the right edge, and
+    the smaller of the two. An instant outside the eye gives a negative
+    distance.
     """
     time, vdiff = _record(time, vdiff, "vdiff")
     clock = _record(time, clock, "clock")[1]
-    instants = crossings(time, clock, clock_level, "both")
+    instants = crossings(time, clock, clock_level, direction)
     window = (instants >= t_start) & (instants <= t_stop)
     if not np.any(window):
         raise ValueError(f"clock: no crossing of {clock_level:g} V in the window")
@@ -404,6 +405,94 @@ def sampling_margin_at(time, vdiff, instants, ui, t_start, t_stop):
     left = float(np.min(half + offset))
     right = float(np.min(half - offset))
     return Margin(left, right, min(left, right))
+
+
+def edge_offset(time, vdiff, instants, ui, t_start, t_stop):
+    """Mean signed distance of INSTANTS from the middle of the data crossings.
+
+    The eye of VDIFF is folded modulo UI over T_START to T_STOP as in
+    sampling_margin_at(), and the middle of its crossings at zero lies half
+    a UI from the eye centre. Each instant in the window is placed within
+    half a UI of that middle. Returns seconds, positive when the instants
+    fall after the crossings (an edge slicer that votes late).
+    """
+    time, vdiff = _record(time, vdiff, "vdiff")
+    instants = _vector(instants, "instants")
+    ui = _scalar(ui, "ui")
+    if ui <= 0:
+        raise ValueError(f"ui: {ui:g} s is not positive")
+    t_start, t_stop = _window(time, t_start, t_stop)
+
+    opening = eye(time, vdiff, ui, 0.0, t_start, t_stop)
+    if opening.width <= 0:
+        raise ValueError("vdiff: the eye is closed at zero, no crossings to measure from")
+    instants = instants[(instants >= t_start) & (instants <= t_stop)]
+    if instants.size == 0:
+        raise ValueError("instants: none in the window")
+
+    middle = opening.centre + ui / 2
+    offset = (instants - t_start - middle + ui / 2) % ui - ui / 2
+    return float(np.mean(offset))
+
+
+def clock_spacing(time, clocks, level, period, t_start, t_stop):
+    """Mean spacing of successive clocks' rising edges against a quarter PERIOD.
+
+    CLOCKS is a sequence of (name, waveform) in phase order (0, 90, 180 and
+    270 degrees). For each pair of neighbours, the last one paired with the
+    first, every rising crossing of LEVEL of the earlier clock in the window
+    is matched with the next rising crossing of the later one. Returns a
+    dict of 'first-second' to the mean spacing minus PERIOD / len(CLOCKS),
+    in seconds. A spacing outside (0, PERIOD / 2) is a missed or extra edge
+    and fails.
+    """
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError(f"period: {period:g} s is not positive")
+    level = _scalar(level, "level")
+    clocks = list(clocks)
+    if len(clocks) < 2:
+        raise ValueError("clocks: at least two are needed")
+    names = [name for name, _ in clocks]
+    if len(set(names)) != len(names):
+        raise ValueError("clocks: a name is given twice")
+    time = _vector(time, "time")
+    t_start, t_stop = _window(time, t_start, t_stop)
+    edges = {}
+    for name, wave in clocks:
+        rising = crossings(time, wave, level, "rising")
+        edges[name] = rising[rising >= t_start]
+        if np.count_nonzero(edges[name] <= t_stop) < MINIMUM_EDGES:
+            raise ValueError(f"{name}: fewer than {MINIMUM_EDGES} rising edges in the window")
+
+    nominal = period / len(clocks)
+    errors = {}
+    for index, (first, _) in enumerate(clocks):
+        second = names[(index + 1) % len(names)]
+        starts = edges[first][edges[first] <= t_stop]
+        following = np.searchsorted(edges[second], starts, side="right")
+        if following[-1] >= edges[second].size:
+            raise ValueError(f"{second}: no rising edge after {first}'s at {starts[-1]:g} s")
+        spacing = edges[second][following] - starts
+        wrong = (spacing <= 0) | (spacing >= period / 2)
+        if np.any(wrong):
+            at = np.nonzero(wrong)[0][0]
+            raise ValueError(f"{first} to {second}: spacing {spacing[at]:g} s after the edge "
+                             f"at {starts[at]:g} s, a missed or extra edge")
+        errors[f"{first}-{second}"] = float(np.mean(spacing) - nominal)
+    return errors
+
+
+def worst_signed(values):
+    """The value of largest magnitude in VALUES (a dict or a sequence), sign kept.
+
+    Of two with equal magnitude the first is kept.
+    """
+    items = list(values.values()) if isinstance(values, Mapping) else list(values)
+    if not items:
+        raise ValueError("values: empty")
+    numbers = [_scalar(value, "value") for value in items]
+    return max(numbers, key=abs)
 
 
 # ----------------------------------------------------------------------------

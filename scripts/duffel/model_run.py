@@ -5,6 +5,8 @@
 run_starts() trains from many start phases and returns one StartResult a
 start. run_training() trains once and returns the code that the logic
 found, its lock time and the model's eye waveform for the lane.
+run_fixed_code() builds tb/votes_tb.sv and returns the model's received
+bits with the codes held.
 """
 import subprocess
 from dataclasses import dataclass, field
@@ -246,3 +248,63 @@ def run_training(params_path, folder, start_code, data_delay_ps=0.0):
     if result.status != "locked":
         raise ModelRunError(f"training from code {start_code} did not lock: {result.status}")
     return result.codes[-1], result.lock_wclk, prefix.with_name(prefix.name + "_wave.txt")
+
+
+# ----------------------------------------------------------------------------
+# Received bits at a fixed code
+# ----------------------------------------------------------------------------
+def parse_vote_words(path, code=None):
+    """(data, edge) serial streams of a votes_tb output file, oldest bit first.
+
+    Raises on a missing or garbled file, a word count other than the header's,
+    or a code other than CODE.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ModelRunError(f"{path} was not written")
+    header, data, edge, ended = {}, [], [], False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if ended:
+            raise ModelRunError(f"{path} line {number}: text after the end line")
+        if words == ["end"]:
+            ended = True
+            continue
+        try:
+            if words[0] == "word" and len(words) == 4:
+                float(words[1])
+                values = [int(words[2]), int(words[3])]
+                if not all(0 <= value <= 255 for value in values):
+                    raise ValueError("a byte out of range")
+                data += [(values[0] >> bit) & 1 for bit in range(8)]
+                edge += [(values[1] >> bit) & 1 for bit in range(8)]
+            elif len(words) == 2 and words[0] in ("code", "edge_code", "words"):
+                header[words[0]] = int(words[1])
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise ModelRunError(f"{path} line {number}: garbled ({error})") from error
+    if not ended:
+        raise ModelRunError(f"{path}: no end line, the run stopped early")
+    missing = [name for name in ("code", "edge_code", "words") if name not in header]
+    if missing:
+        raise ModelRunError(f"{path}: header {', '.join(missing)} missing")
+    if len(data) != 8 * header["words"]:
+        raise ModelRunError(f"{path}: {len(data) // 8} words of {header['words']}")
+    if header["edge_code"] != (header["code"] + 16) % 64:
+        raise ModelRunError(f"{path}: edge code {header['edge_code']} is not code + 16")
+    if code is not None and header["code"] != code:
+        raise ModelRunError(f"{path}: code {header['code']}, expected {code}")
+    return np.array(data, dtype=np.int64), np.array(edge, dtype=np.int64)
+
+
+def run_fixed_code(params_path, folder, code, words):
+    """Model's RX_DATA and RX_EDGE streams with the codes held at CODE."""
+    folder = Path(folder).resolve()
+    program = compile_bench(folder, "votes_tb")
+    out = folder / f"votes_{code}.txt"
+    run_vvp(program, folder, {"params": Path(params_path).resolve(), "code": int(code),
+                              "words": int(words), "out": out})
+    return parse_vote_words(out, code)
