@@ -135,6 +135,31 @@ block and kept in the order they were met.
      - Gmin stepping allowed again, which found the typical operating point,
        and Gear integration, which passed the fast run's first 32 ns in a
        by-hand run of the same deck.
+   * - The lane read the 180 degree slicer's sampling instants on the data
+       clock's falling edge. At typical ckdb rises 24.5 ps before ckd
+       falls, so the margin read 201.8 ps where the slicer's own clock
+       gives 189.4 ps (lane at typical on revision 3338524, extracted pi6
+       and schematics).
+     - xs180 runs on ckdb, which comes from clk_buf's other side under a
+       lighter load (about 30 fF against 50 fF on ckd), so it is not ckd's
+       exact complement.
+     - The lane writes all four slicer clocks and takes each data slicer's
+       margin on its own clock's rising edge. The model's instants are its
+       CK and CKB rises, so the comparison stays like for like (margin
+       error 8.1 % at typical in that run).
+   * - The four slicer clocks are not a quarter period apart: ckd to cke is
+       13.8 ps short and ckdb to ckeb 10.6 ps long at typical (same run).
+     - ckd and ckeb carry about 50 fF, ckdb and cke about 30 fF, and each
+       copy of clk_buf charges its heavier side later.
+     - None in the lane. Equal loads on the four clocks belong to
+       read_slice. The lane prints the four spacings and their worst
+       (clock_spacing_error_ps).
+   * - The model's bench of held codes (tb/votes_tb.sv) never ended in its
+       first run.
+     - It waited with ``wait ($realtime >= from_ps)``. Such a wait wakes
+       only when a variable in its expression changes, and $realtime is
+       not a variable.
+     - A delay of ``from_ps - $realtime``.
 
 2 Pad, reference and driver
 ===========================
