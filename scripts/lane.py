@@ -31,9 +31,11 @@ RCLK_PERIOD  = 4e-9
 
 # Off-centre code for the votes: one step of the code stepper, inside a
 # quadrant, so that pi6 takes it on the path that the codestep bench clears
-# of runt pulses. A beat is counted only from the RCLK edge at which
-# rx_capture would tag it with the new epoch, which covers pi6's update
-# latency at every point.
+# of runt pulses. Four codes (62.5 ps) move the edge slicers well past the
+# spread of the crossings, so the votes are mostly one-sided and a
+# disagreement points at a shifted crossing or edge clock, not at noise. A
+# beat is counted only from the RCLK edge at which rx_capture would tag it
+# with the new epoch, which covers pi6's update latency at every point.
 STEP_CODES     = rtl_params.step_limit_codes()
 VOTE_FROM      = STEP_AT + rtl_params.settle_budget_ns(RCLK_PERIOD * 1e9) * 1e-9
 VOTE_MIN_BITS  = 64
@@ -245,8 +247,8 @@ def logic_loads():
 
 
 LANE_COLUMNS = (DATA_ORDER + EDGE_ORDER
-                + ["rclk", "ckd", "ckdb", "cke", "ckeb", "dq_pad", "dq_in", "vref", "gate_open", "dqs", "dqs_pad",
-                   "i_vdd", "i_vddq", "i_vdd_strobe", "i_vddq_strobe", "vdd_die", "vddq_die"])
+                + ["rclk", "ckd", "ckdb", "cke", "ckeb", "dq_pad", "dq_in", "vref", "gate_open",
+                   "dqs", "dqs_pad", "i_vdd", "i_vddq", "i_vdd_strobe", "i_vddq_strobe", "vdd_die", "vddq_die"])
 
 
 def without_repeated_times(time, signals):
@@ -265,7 +267,7 @@ def without_repeated_times(time, signals):
 
 def run_lane(corner, code, odt, name="lane", neighbours_active=1, vote_code=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    # the deck takes 8 to 11 CPU minutes with the extracted pi6 in both copies
+    # the deck takes 11 to 16 CPU minutes with the extracted pi6 in both copies
     ngspice.run(lane_deck(corner, code, odt, neighbours_active, vote_code), name, corner.folder,
                 timeout=3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -383,7 +385,7 @@ def vote_reference():
 def lane_votes(corner, time, signals):
     """Votes of the beats that rx_capture would tag with the off-centre code.
 
-    Returns (votes by PRBS phase, data comparison, eye figures of the window).
+    Returns (votes by PRBS phase, data comparison, edge offsets in the window).
     """
     window = (time >= VOTE_FROM) & (time <= STOP)
     streams = {}

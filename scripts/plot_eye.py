@@ -22,11 +22,11 @@ RUN = ROOT / "build" / "signoff" / "duffel.sim.lane" / "spec" / "lane" / "typica
 OUTPUT = ROOT / "doc" / "plots" / "read_eye.png"
 
 
-def folded(axes, time, difference, eye, title):
-    """Traces of two UI around the eye centre, in millivolts."""
+def folded(axes, time, difference, eye, title, stop):
+    """Traces of two UI around the eye centre up to STOP, in millivolts."""
     start = lane.COMPARE_FROM + eye.centre - lane.UI
     span = 2 * lane.UI
-    traces = int((time[-1] - start) / lane.UI) - 2
+    traces = int((stop - start) / lane.UI) - 2
     for index in range(traces):
         begin = start + index * lane.UI
         mask = (time >= begin) & (time <= begin + span)
@@ -48,7 +48,8 @@ def main():
     # transistor lane
     time, signals = ngspice.read_wrdata(arguments.from_run / "lane.txt", lane.LANE_COLUMNS)
     difference = signals["dq_in"] - signals["vref"]
-    eye = measure.eye(time, difference, lane.UI, 0.0, lane.COMPARE_FROM, time[-1] - lane.UI)
+    # the compared window only: both codes step off centre after it
+    eye = measure.eye(time, difference, lane.UI, 0.0, lane.COMPARE_FROM, lane.STEP_AT - lane.UI)
 
     # model of the same run
     model_ps, model_mv, _ = model_run.read_waveform(arguments.from_run / "model" / "training")
@@ -58,8 +59,8 @@ def main():
                             model_time[-1] - lane.UI)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80, sharey=True)
-    folded(left, time, difference, eye, "transistors (extracted pi6, schematics)")
-    folded(right, model_time, model_difference, model_eye, "model")
+    folded(left, time, difference, eye, "transistors (extracted pi6, schematics)", lane.STEP_AT)
+    folded(right, model_time, model_difference, model_eye, "model", model_time[-1])
     left.set_ylabel("v(dq_in) - v(vref) (mV)")
     figure.suptitle("read eye at the slicer input, typical", fontsize=10)
     figure.tight_layout()
