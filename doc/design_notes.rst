@@ -154,6 +154,21 @@ block and kept in the order they were met.
      - None in the lane. Equal loads on the four clocks belong to
        read_slice. The lane prints the four spacings and their worst
        (clock_spacing_error_ps).
+   * - With the 180 degree slicer's margin taken on ckdb, the model's
+       margin agreement at slow fell from 5.6 % to 17.8 % of the 20 %
+       limit (lane 160.3 ps, model 188.8 ps; lane at slow on revision
+       3338524, extracted pi6 and schematics).
+     - The 180 degree slicer samples 19 ps before half a period after ckd
+       (clk_buf's CK rise to CKB rise is 48.1 % of the period at slow).
+       The model places its CKB rise at that measured duty, and the mean
+       instants of both slicers agree with the lane's within 2.3 ps at
+       typical and slow. The lane's worst instant also carries the
+       recovered clock's jitter (48 ps peak to peak on ckdb at slow),
+       which the model's jitter-free instants do not, and its eye is
+       6 ps narrower on each side.
+     - None yet. The row is met. The clk_buf duty and the clock jitter
+       under the neighbours' supply noise are the terms that would close
+       the gap.
    * - The model's bench of held codes (tb/votes_tb.sv) never ended in its
        first run.
      - It waited with ``wait ($realtime >= from_ps)``. Such a wait wakes

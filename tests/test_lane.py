@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import lane  # noqa: E402
-from duffel import stimulus, votes  # noqa: E402
+from duffel import rtl_params, stimulus, votes  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -165,8 +165,10 @@ def test_off_centre_code_refuses_what_does_not_fit(code, step):
 
 
 def test_the_step_is_the_logic_largest():
-    assert lane.STEP_CODES == 4
-    assert lane.VOTE_FROM - lane.STEP_AT == pytest.approx(18e-9)
+    assert lane.STEP_CODES == rtl_params.step_limit_codes()
+    assert lane.VOTE_FROM - lane.STEP_AT == pytest.approx(
+        rtl_params.settle_budget_ns(lane.RCLK_PERIOD * 1e9) * 1e-9)
+    assert lane.VOTE_FROM - lane.STEP_AT > 6e-9 + 2 * lane.RCLK_PERIOD
     assert (lane.STOP - lane.VOTE_FROM) / lane.UI >= lane.VOTE_MIN_BITS
 
 
