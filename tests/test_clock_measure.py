@@ -81,6 +81,39 @@ def test_spacing_known_answer_and_order():
     assert measure.spacing(second, first, 1 * NS) == pytest.approx(0.53)
 
 
+def test_spacing_error_is_signed_in_seconds():
+    first = np.arange(10) * NS + 0.1 * NS
+    late = first + 0.512 * NS
+    early = first + 0.488 * NS
+    assert measure.spacing_error(first, late, 1 * NS) == pytest.approx(12 * PS)
+    assert measure.spacing_error(first, early, 1 * NS) == pytest.approx(-12 * PS)
+    assert measure.spacing_error(first, late, 2 * NS) == pytest.approx(-488 * PS)
+
+
+def test_spacing_error_of_clock_pair_from_duty():
+    time, ck = square(1 * NS, 0.52 * NS, 8)
+    ckb = VDD - ck
+    rises = measure.edges(time, ck, VDD / 2, "rising")
+    ckb_rises = measure.edges(time, ckb, VDD / 2, "rising")
+    falls = measure.edges(time, ck, VDD / 2, "falling")
+    ckb_falls = measure.edges(time, ckb, VDD / 2, "falling")
+    assert measure.spacing_error(rises, ckb_rises, 1 * NS) == pytest.approx(20 * PS, abs=0.5 * PS)
+    assert measure.spacing_error(falls, ckb_falls, 1 * NS) == pytest.approx(-20 * PS, abs=0.5 * PS)
+
+
+def test_signed_worst_keeps_sign_in_both_orders():
+    assert measure.signed_worst([3.0, -7.0]) == -7.0
+    assert measure.signed_worst([-7.0, 3.0]) == -7.0
+    assert measure.signed_worst([-2.0, 5.0]) == 5.0
+    assert measure.signed_worst([5.0, -2.0]) == 5.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], "wide", [[1.0, 2.0]]])
+def test_signed_worst_refuses_garbled(values):
+    with pytest.raises(ValueError):
+        measure.signed_worst(values)
+
+
 def test_spacing_missing_cycle_raises():
     with pytest.raises(ValueError):
         measure.spacing(np.arange(10) * NS, np.array([0.5, 3.5]) * NS, 1 * NS)

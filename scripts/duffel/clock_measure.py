@@ -131,6 +131,18 @@ def spacing(first, second, period):
     return float(np.mean(delays) / period)
 
 
+def spacing_error(first, second, period):
+    """Signed mean delay from FIRST's edges to SECOND's next edges, less half a PERIOD."""
+    period = _scalar(period, "period")
+    return (spacing(first, second, period) - 0.5) * period
+
+
+def signed_worst(values):
+    """The value of VALUES with the largest magnitude, sign kept; the first on a tie."""
+    values = _vector(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # ----------------------------------------------------------------------------
 # Timing margins
 # ----------------------------------------------------------------------------
