@@ -412,6 +412,54 @@ block and kept in the order they were met.
      - scripts/lane.py drops a point that repeats the time before it and
        fails on a time that goes back. The run's own file then gives 0 errors
        in 136 bits, 569 mV by 0.861 UI and 199.9 ps of margin, as before.
+   * - clk_buf's duty error and CK to CKB spacing error over 50 mismatch
+       samples at typical (bench clk_buf: 216 mV peak to peak a side through
+       pi6's 0.91 kohm, 44 fF on CK and CKB) were 14.9 % and -112.0 ps as
+       \|mean\| + 3 sigma (sigma 4.55 % and 35.7 ps) against 3 % and 15 ps.
+       Nominal devices gave 0.41 % and 0 ps.
+     - Each side started with a minimum low-Vt inverter (0.65/0.15 and
+       1.5/0.35, about 17.5 and 15 mV of threshold mismatch) biased at a
+       shared replica's trip point, so its own offset moved both edges of
+       the sine, about 8 ps per 5 mV at its gate.
+     - Two AC-coupled stages, each inverter biased at its own trip point
+       through a resistor from its output, and the second stage's pull-down
+       and the cross-coupled NMOS made low-Vt. Over 50 samples (signoff sim,
+       typical) the duty error is 1.08 % (CKB 1.11 %) and the spacing error
+       11.45 ps as \|mean\| + 3 sigma (sigma 0.30 % and 3.69 ps). Nominal
+       supply is 0.418, 0.386, 0.475, 0.336 and 0.457 mA at typical, slow,
+       fast, slow -40 C and fast 125 C 1.71 V, against 0.441, 0.394, 0.525,
+       0.339 and 0.502 mA before, on the same bench.
+   * - An NMOS pair with 6 kohm poly loads and a 20 kohm tail (22 uA a side)
+       ahead of the replica-biased inverters still gave 31.8 ps of spacing
+       sigma (30 samples in a trial run of the bench deck) and drew 0.48 mA
+       at typical.
+     - Its gain at 1 GHz was under 2, so the inverters' mismatch still
+       reached the clock.
+     - Dropped.
+   * - Each first inverter biased through 20 kohm from its own output gave
+       16.7 ps of spacing sigma (30 samples, trial run), and through 100 kohm
+       9.2 ps at 0.401 mA.
+     - The resistor loads the gate by R/(1 + gain) and cut the swing. What
+       remains is the second stage's trip point against the first stage's
+       own, over a slope of 3.7 mV/ps at amp_p.
+     - Larger self-biased inverters (2/0.3 and 4.6/0.7) gave 14.0 ps (50
+       samples, trial run), but drew 0.442, 0.410 and 0.345 mA at typical,
+       slow and slow -40 C against 0.441, 0.394 and 0.339 mA.
+   * - A second self-biased stage, AC coupled from the first, met the
+       spacing row with 11.6 ps (50 samples, trial run) but drew 11 and 14
+       uA more than before at slow and slow -40 C. A standard-Vt PMOS in the
+       gain stage left CK stuck at slow -40 C.
+     - At slow the second stage's crowbar current rose with the slower edges
+       of amp_p, and its standard-Vt 2/0.3 pull-down added gate load. A
+       standard-Vt PMOS carries almost no current at the trip point there.
+     - A near-minimum first stage, the low-Vt gain stage of the mend and a
+       low-Vt 1/0.2 pull-down in the second stage.
+   * - The bench's first window, 4 to 12 ns, read up to 12 ps of spacing error
+       with nominal devices on the self-biased stages.
+     - They start from their DC trip points, and the two coupled stages ring
+       for about 20 ns at slow -40 C before the large-signal bias settles.
+     - The figures are read from 20 to 28 ns, where what is left of it moves
+       the spacing by under 0.4 ps at slow -40 C and 0.02 ps at typical.
 
 6 Strobe path
 =============
