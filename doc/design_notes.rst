@@ -424,9 +424,9 @@ block and kept in the order they were met.
      - Two AC-coupled stages, each inverter biased at its own trip point
        through a resistor from its output, and the second stage's pull-down
        and the cross-coupled NMOS made low-Vt. Over 50 samples (signoff sim,
-       typical) the duty error is 1.08 % (CKB 1.11 %) and the spacing error
-       11.45 ps as \|mean\| + 3 sigma (sigma 0.30 % and 3.69 ps). Nominal
-       supply is 0.418, 0.386, 0.475, 0.336 and 0.457 mA at typical, slow,
+       typical) the duty error is 1.44 % (CKB 1.46 %) and the spacing error
+       11.66 ps as \|mean\| + 3 sigma (sigma 0.32 % and 3.83 ps). Nominal
+       supply is 0.412, 0.381, 0.467, 0.331 and 0.449 mA at typical, slow,
        fast, slow -40 C and fast 125 C 1.71 V, against 0.441, 0.394, 0.525,
        0.339 and 0.502 mA before, on the same bench.
    * - An NMOS pair with 6 kohm poly loads and a 20 kohm tail (22 uA a side)
@@ -454,6 +454,15 @@ block and kept in the order they were met.
        standard-Vt PMOS carries almost no current at the trip point there.
      - A near-minimum first stage, the low-Vt gain stage of the mend and a
        low-Vt 1/0.2 pull-down in the second stage.
+   * - With a 0.88 um first-stage PMOS and a 2.65 um second-stage PMOS the
+       demux bench read 0.3025 mA for one clk_buf at slow -40 C against
+       0.3004 mA before, although bench clk_buf read less than before at
+       every point (0.336 against 0.339 mA there).
+     - The demux bench drives 300 mV through 500 ohm into a 45 fF and a 25
+       fF load, where the input stages carry a larger share of the current.
+     - First-stage PMOS 0.7/0.45 and second-stage PMOS 2.5/0.15: the demux
+       bench reads 0.2969 mA there, and the spacing error over the 50
+       samples is 11.66 ps against 11.45 ps.
    * - The bench's first window, 4 to 12 ns, read up to 12 ps of spacing error
        with nominal devices on the self-biased stages.
      - They start from their DC trip points, and the two coupled stages ring

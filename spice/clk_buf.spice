@@ -20,9 +20,9 @@ Cw_INN   INN    VSS 4f                                   $ wire, about 20 um, an
 * output, so its threshold mismatch never reaches the clock edges. Biased
 * from a shared replica instead, each side's mismatch moved the edges of a
 * 216 mV sine by about 8 ps per 5 mV.
-XMAPP  first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.88 l=0.45 ad=0.2552 as=0.2552 pd=2.34 ps=2.34  $ long, low current; its offset is cancelled
+XMAPP  first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7  l=0.45 ad=0.203  as=0.203  pd=1.98 ps=1.98  $ long and narrow: its offset is cancelled, and at slow -40 C its current counts
 XMANP  first_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ near minimum, keeps the gate load small
-XMAPN  first_n gate_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.88 l=0.45 ad=0.2552 as=0.2552 pd=2.34 ps=2.34  $ matches XMAPP
+XMAPN  first_n gate_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7  l=0.45 ad=0.203  as=0.203  pd=1.98 ps=1.98  $ matches XMAPP
 XMANN  first_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ matches XMANP
 XRAP   first_p gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=100                              $ 100 kOhm, settles within 20 ns
 XRAN   first_n gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=100                              $ matches XRAP
@@ -48,9 +48,9 @@ XRBN   amp_n second_n VSS sky130_fd_pr__res_high_po w=0.35 l=60                 
 * ----------------------------------------------------------------------------
 * Second stage and cross coupling
 * ----------------------------------------------------------------------------
-XMP2P  mid_p amp_p VDD VDD sky130_fd_pr__pfet_01v8     w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ centres the duty against the low-Vt pull-down
+XMP2P  mid_p amp_p VDD VDD sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58  $ centres the duty against the low-Vt pull-down
 XMN2P  mid_p amp_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.2  ad=0.29   as=0.29   pd=2.58 ps=2.58  $ low Vt: a standard 1/0.15 device mismatched by 20 mV
-XMP2N  mid_n amp_n VDD VDD sky130_fd_pr__pfet_01v8     w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ matches XMP2P
+XMP2N  mid_n amp_n VDD VDD sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58  $ matches XMP2P
 XMN2N  mid_n amp_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.2  ad=0.29   as=0.29   pd=2.58 ps=2.58  $ matches XMN2P
 
 * Weak cross-coupled pair holds mid_p and mid_n complementary, so both
@@ -64,11 +64,11 @@ XMNXN  mid_p mid_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 a
 * Output drivers
 * ----------------------------------------------------------------------------
 XMP3P  pre_p mid_p VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 3x taper
-XMN3P  pre_p mid_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x taper, longer for 12 mV of mismatch
+XMN3P  pre_p mid_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x taper
 XMP4P  CK    pre_p VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6  $ 100 fF in 50 ps
 XMN4P  CK    pre_p VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 100 fF in 50 ps
 XMP3N  pre_n mid_n VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ matches XMP3P
-XMN3N  pre_n mid_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches XMN3P
+XMN3N  pre_n mid_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches XMN3P
 XMP4N  CKB   pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6  $ matches XMP4P
 XMN4N  CKB   pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ matches XMN4P
 
