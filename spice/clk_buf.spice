@@ -20,7 +20,7 @@ Cw_INN   INN    VSS 4f                                   $ wire, about 20 um, an
 * output, so its threshold mismatch never reaches the clock edges. Biased
 * from a shared replica instead, each side's mismatch moved the edges of a
 * 216 mV sine by about 8 ps per 5 mV.
-XMAPP  first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7  l=0.45 ad=0.203  as=0.203  pd=1.98 ps=1.98  $ long and narrow: its offset is cancelled, and at slow -40 C its current counts
+XMAPP  first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7  l=0.45 ad=0.203  as=0.203  pd=1.98 ps=1.98  $ narrow and long for little current at slow -40 C; its offset is cancelled
 XMANP  first_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ near minimum, keeps the gate load small
 XMAPN  first_n gate_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7  l=0.45 ad=0.203  as=0.203  pd=1.98 ps=1.98  $ matches XMAPP
 XMANN  first_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ matches XMANP
