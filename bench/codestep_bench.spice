@@ -58,7 +58,7 @@ print code0_phase_ps
 * ----------------------------------------------------------------------------
 alterparam code0_phase = $&phase
 reset
-tran 20p 400n
+tran 20p 465n
 wrdata codestep_wave.txt v(ck) v(rclk) v(q0) v(q1) v(q2) v(q3) v(src_d) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

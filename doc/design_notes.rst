@@ -463,6 +463,17 @@ block and kept in the order they were met.
      - First-stage PMOS 0.7/0.45 and second-stage PMOS 2.5/0.15: the demux
        bench reads 0.2969 mA there, and the spacing error over the 50
        samples is 11.66 ps against 11.45 ps.
+   * - With the mended clk_buf the codestep bench at slow -40 C read no
+       figure: step 51 (code 27 to 23) seemed to move CK by +8.3 ps.
+     - The mend adds about 160 ps from pi6's output to CK there (529 against
+       370 ps in a trial run with the demux bench's clock source), and pi6's
+       update latency with clk_buf's delay was already 5.975 ns against the
+       bench's 6 ns hold, so the new phase fell after the end of the hold.
+     - The codestep bench holds each code 7 ns, a whole number of periods,
+       so that the code changes land at the same clock phases as before.
+       At slow -40 C the latency is then 6.125 ns (7 edges) and the shortest
+       CK pulse 448.0 ps, against 5.975 ns and 365.0 ps with the replica-biased
+       clk_buf and the 6 ns hold; at typical 4.772 ns and 429.5 ps.
    * - The bench's first window, 4 to 12 ns, read up to 12 ps of spacing error
        with nominal devices on the self-biased stages.
      - They start from their DC trip points, and the two coupled stages ring

@@ -18,7 +18,7 @@ OUTPUT = ROOT / "bench" / "codestep_stimulus.spice"
 # ----------------------------------------------------------------------------
 PERIOD_PS     = 1000.0
 START_NS      = 10.0       # clk_buf bias, hold register and divider settle
-HOLD_NS       = 6.0
+HOLD_NS       = 7.0        # over latency and clk_buf delay (6.1 ns at slow -40 C), whole ns to keep the phase walk
 CODE_SKEW_PS  = 90.0       # from the first code bit to switch to the last
 CODE_EDGE_PS  = 60.0
 CODE_OHMS     = 500.0
