@@ -43,9 +43,9 @@ Cedge_n edge_n 0 15f
 Xbuf_data data_p data_n ckd  ckdb vdd_clock_data 0 clk_buf
 Xbuf_edge edge_p edge_n cke  ckeb vdd_clock_edge 0 clk_buf
 Cw_ckd    ckd  0 15f    $ wire, about 100 um to a slicer, two demux and div4
-Cw_ckdb   ckdb 0 6f     $ wire, about 40 um to one slicer
-Cw_cke    cke  0 6f     $ wire, about 40 um to one slicer
-Cw_ckeb   ckeb 0 15f    $ wire, about 100 um to a slicer and two demux
+Cw_ckdb   ckdb 0 15f    $ wire, about 100 um to a slicer, two demux and div4
+Cw_cke    cke  0 15f    $ wire, about 100 um to a slicer, two demux and div4
+Cw_ckeb   ckeb 0 15f    $ wire, about 100 um to a slicer, two demux and div4
 
 * ----------------------------------------------------------------------------
 * Slicers, each on its own stream through 50 ohm about VREF
@@ -76,6 +76,15 @@ Xm000 s000 ckeb ld s000_q0 s000_q1 s000_q2 s000_q3 vdd_logic 0 demux4
 Xm090 s090 ckd  ld s090_q0 s090_q1 s090_q2 s090_q3 vdd_logic 0 demux4
 Xm180 s180 ckd  ld s180_q0 s180_q1 s180_q2 s180_q3 vdd_logic 0 demux4
 Xm270 s270 ckeb ld s270_q0 s270_q1 s270_q2 s270_q3 vdd_logic 0 demux4
+
+* clock load dummies, as in the read slice
+Xdum_ckdb_m1 ckdb vdd_logic 0 demux4_dummy
+Xdum_ckdb_m2 ckdb vdd_logic 0 demux4_dummy
+Xdum_ckdb_d  ckdb vdd_logic 0 div4_dummy
+Xdum_cke_m1  cke  vdd_logic 0 demux4_dummy
+Xdum_cke_m2  cke  vdd_logic 0 demux4_dummy
+Xdum_cke_d   cke  vdd_logic 0 div4_dummy
+Xdum_ckeb_d  ckeb vdd_logic 0 div4_dummy
 
 * capture flop and wire on each output
 Cs000_q0 s000_q0 0 15f

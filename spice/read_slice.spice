@@ -38,9 +38,9 @@ Cw_pd_n   pd_n VSS 5f     $ wire, about 30 um
 Cw_pe_p   pe_p VSS 5f     $ wire, about 30 um
 Cw_pe_n   pe_n VSS 5f     $ wire, about 30 um
 Cw_ckd    ckd  VSS 15f    $ wire, about 100 um to a slicer, two demux and div4
-Cw_ckdb   ckdb VSS 6f     $ wire, about 40 um to one slicer
-Cw_cke    cke  VSS 6f     $ wire, about 40 um to one slicer
-Cw_ckeb   ckeb VSS 15f    $ wire, about 100 um to a slicer and two demux
+Cw_ckdb   ckdb VSS 15f    $ wire, about 100 um to a slicer, two demux and div4
+Cw_cke    cke  VSS 15f    $ wire, about 100 um to a slicer, two demux and div4
+Cw_ckeb   ckeb VSS 15f    $ wire, about 100 um to a slicer, two demux and div4
 
 * ----------------------------------------------------------------------------
 * Slicers at 0, 90, 180 and 270 degrees
@@ -63,6 +63,20 @@ xm090 s090 ckd  ld RE1 RE3 RE5 RE7 VDD VSS                  demux4
 xm270 s270 ckeb ld RE0 RE2 RE4 RE6 VDD VSS                  demux4
 xdiv  ckd RCLK ld VDD VSS                                   div4
 Cw_ld ld VSS 20f          $ wire, about 150 um to four demux
+
+* ----------------------------------------------------------------------------
+* Clock load dummies
+* ----------------------------------------------------------------------------
+* Every slicer clock carries one slicer, two demux4 clock inputs and one
+* div4 clock input on the same wire, real or dummy, so that the four
+* sampling instants stay a quarter period apart.
+xdum_ckdb_m1 ckdb VDD VSS                                  demux4_dummy
+xdum_ckdb_m2 ckdb VDD VSS                                  demux4_dummy
+xdum_ckdb_d  ckdb VDD VSS                                  div4_dummy
+xdum_cke_m1  cke  VDD VSS                                  demux4_dummy
+xdum_cke_m2  cke  VDD VSS                                  demux4_dummy
+xdum_cke_d   cke  VDD VSS                                  div4_dummy
+xdum_ckeb_d  ckeb VDD VSS                                  div4_dummy
 
 * ----------------------------------------------------------------------------
 * Strobe path
