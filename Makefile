@@ -66,6 +66,12 @@ ibis-tables-%:
 strobe-mismatch:
 	$(SIGNOFF) sim signoff/duffel.toml strobe --corner typical --samples 50 -j 4
 
+# Both pi6 copies and their clock buffers draw their own mismatch in every
+# sample, so the spacing error includes the two copies' independent skew.
+.PHONY: pi-mismatch
+pi-mismatch:
+	$(SIGNOFF) sim signoff/duffel.toml pi --corner typical --at temp=27 --at vdd=1.8 --samples 7 -j 2 --out build/pi_mismatch
+
 lane-quiet:
 	$(SIGNOFF) sim signoff/duffel.toml lane_quiet --corner slow
 

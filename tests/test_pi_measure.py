@@ -188,6 +188,41 @@ def test_bad_period_raises():
 
 
 # ----------------------------------------------------------------------------
+# Spacing between two copies
+# ----------------------------------------------------------------------------
+def test_pair_spacing_known_answer():
+    data = 40.0 + PERIOD * np.arange(8)
+    edge = data + np.array([250.0, 250.0, 250.0, 250.0, 262.0, 262.0, 238.0, 238.0])
+    windows = [(0.0, 4000.0), (4000.0, 6000.0), (6000.0, 8000.0)]
+    errors = pm.pair_spacing_errors(data, edge, windows, PERIOD)
+    assert errors == pytest.approx([0.0, 12.0, -12.0], abs=1e-6)
+
+
+def test_pair_spacing_swapped_copies_read_half_a_period():
+    data = 40.0 + PERIOD * np.arange(8)
+    edge = data + 250.0
+    errors = pm.pair_spacing_errors(edge, data, [(1000.0, 8000.0)], PERIOD)
+    assert np.abs(errors) == pytest.approx([PERIOD / 2], abs=1e-6)
+
+
+def test_pair_spacing_without_data_clock_raises():
+    with pytest.raises(pm.MeasureError):
+        pm.pair_spacing_errors([], [290.0, 1290.0], [(0.0, 2000.0)], PERIOD)
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -9.0, 5.0], 9.0), ([-9.0, 3.0, 5.0], 9.0),
+                                           ([9.0, -3.0], 9.0), ([-3.0, 9.0], 9.0)])
+def test_largest_magnitude_in_either_order(values, worst):
+    assert pm.largest_magnitude(values) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [[1.0, 2.0]]])
+def test_largest_magnitude_garbled_raises(values):
+    with pytest.raises(pm.MeasureError):
+        pm.largest_magnitude(values)
+
+
+# ----------------------------------------------------------------------------
 # Pulses and word order
 # ----------------------------------------------------------------------------
 def square(edges, stop, samples=20001):

@@ -164,6 +164,24 @@ def spacing_error(phases, period, offset_codes=None):
     return float(np.max(np.abs(error)))
 
 
+def pair_spacing_errors(data_crossings, edge_crossings, windows, period):
+    """Edge clock against the data clock less a quarter period, in each window.
+
+    Each edge crossing is taken against the latest data crossing before it,
+    so an edge clock that leads the data clock reads near three quarters of
+    a period late, not a quarter early.
+    """
+    phases = window_phases(edge_crossings, data_crossings, windows, period)
+    return wrap(phases - period / 4, period)
+
+
+def largest_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("need a non-empty 1-D set of finite values")
+    return float(np.max(np.abs(values)))
+
+
 # ----------------------------------------------------------------------------
 # Clock pulses and word order
 # ----------------------------------------------------------------------------
