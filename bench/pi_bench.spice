@@ -5,9 +5,10 @@ pi bench: pi6 code sweep over one turn into clk_buf
 * pi6 drives clk_buf, whose outputs carry the next stage's 20 fF. The code
 * counts up from 0 to 63, one code every 8 ns after 6 ns, so that each code
 * is held long enough for the two-edge agreement, the hold load and settling
-* (up to 5.4 ns on the drawn pi6 at slow). scripts/pi_post.py reads each
-* code's phase in the last 1.5 ns of its hold from pi_wave.txt, at CK
-* against CKI, or with --alone at OUTP - OUTN against CKI's source.
+* (up to 5.4 ns on the drawn pi6 at slow). scripts/pi_post.py --alone reads
+* each code's phase in the last 1.5 ns of its hold from pi_wave.txt, at
+* OUTP - OUTN against CKI's source. The slice's pi bench with both copies
+* is bench/pi_pair_bench.spice.
 .include $ROOT/spice/clk_buf.spice
 
 .param period    = 1n

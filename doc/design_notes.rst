@@ -340,6 +340,21 @@ block and kept in the order they were met.
      - The deck holds the code before the first for 6 ns and enters every code
        by a one-code step. pi6 keeps about 4 ps of history dependence at codes
        where one axis is empty.
+   * - The pi bench with both extracted pi6 copies, four slicers and the
+       clock dummies took about 16.5 CPU minutes at typical, against 4.6 to
+       5.6 a point with one copy in the clean-clone run of df29c28.
+     - ngspice's default sparse solver on twice the extracted netlist (385
+       devices and about 2,800 capacitors a copy). The first 40 ns took 85
+       CPU seconds, and 63 without the slicers and dummies.
+     - The deck selects KLU, which takes 38 CPU seconds for the same 40 ns
+       with or without the loads. The sweep then took 8.7, 8.3 and 10.8 CPU
+       minutes at typical, slow and fast on a machine shared with other
+       simulations, and the typical figures equal those of the run without
+       KLU to the printed digits. A 50 ps cap on the time step saved 0.2 CPU minutes at
+       typical and moved the spacing error by 1.2 ps, so it was not kept.
+       The hold stays at 8 ns, because at slow the CK phase comes within
+       1 ps of its final value up to 6.4 ns after a code change, and the read
+       window starts at 6.5 ns.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
@@ -412,6 +427,23 @@ block and kept in the order they were met.
      - scripts/lane.py drops a point that repeats the time before it and
        fails on a time that goes back. The run's own file then gives 0 errors
        in 136 bits, 569 mV by 0.861 UI and 199.9 ps of margin, as before.
+   * - A copy of the two-copy pi bench's typical deck with the former slice
+       loads (a slicer, two demux4 and div4 on ckd, a slicer and two demux4
+       on ckeb, each on 15 fF, and one slicer on 6 fF on cke and ckdb) put
+       the edge CK 7.1 to 17.9 ps early against the data CK (12.8 ps on
+       average), over the 15 ps row. The single-copy bench, which read
+       codes c and c+16 of one copy under 20 fF, had given 5.9 ps in the
+       clean-clone run of df29c28.
+     - cke carried about 20 fF less than ckd (three clock-input stages and
+       9 fF of wire, estimated from the gate widths), so the edge buffer's
+       rising output led.
+     - Every slicer clock now carries one slicer, two demux4 clock inputs
+       and one div4 clock input on 15 fF of wire. Where the block is absent
+       its dummy stands in (demux4_dummy, div4_dummy): the block's local
+       clock inverters at their sizes, with their pass-gate load as one
+       gate of each type at the summed width. The demux bench mirrors it.
+       The two-copy pi bench reads 5.6 ps at typical, 7.0 ps at slow and
+       3.8 ps at fast (extracted pi6).
 
 6 Strobe path
 =============
