@@ -350,11 +350,22 @@ block and kept in the order they were met.
        with or without the loads. The sweep then took 8.7, 8.3 and 10.8 CPU
        minutes at typical, slow and fast on a machine shared with other
        simulations, and the typical figures equal those of the run without
-       KLU to the printed digits. A 50 ps cap on the time step saved 0.2 CPU minutes at
-       typical and moved the spacing error by 1.2 ps, so it was not kept.
-       The hold stays at 8 ns, because at slow the CK phase comes within
-       1 ps of its final value up to 6.4 ns after a code change, and the read
-       window starts at 6.5 ns.
+       KLU to the printed digits. A 50 ps cap on the time step saved 0.2 CPU
+       minutes at typical and moved the spacing error by 1.2 ps, so it was
+       not kept. The hold stays at 8 ns, because at slow the CK phase comes
+       within 1 ps of its final value up to 6.4 ns after a code change, and
+       the read window starts at 6.5 ns.
+   * - In 7 mismatch samples at typical (make pi-mismatch), with both pi6
+       copies and both clk_buf drawing their own mismatch, the spacing error
+       between the copies' clocks read 9.9 to 60.7 ps (5.6 ps nominal), over
+       the 15 ps row in five samples and over 47 ps in one. INL stayed within
+       1.05 to 1.23 LSB.
+     - Most of it is a skew that holds over all codes (a mean of -31.8 to
+       +52.0 ps over the codes in the worst samples), as the design review
+       found for clk_buf's first stage alone (review of the drawn lane,
+       G7). The spread over the codes is 14 to 21 ps a sample (11 ps
+       nominal).
+     - None yet. No CI row holds the spacing over mismatch samples.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
@@ -444,6 +455,20 @@ block and kept in the order they were met.
        gate of each type at the summed width. The demux bench mirrors it.
        The two-copy pi bench reads 5.6 ps at typical, 7.0 ps at slow and
        3.8 ps at fast (extracted pi6).
+   * - With the equal clock loads mirrored, the demux bench lost 3 bits of
+       384 at slow, one in each of its three runs: the first checked word's
+       180 degree bit (q0), sampled at 7.1 ns. Typical, fast and both
+       crossed points gave no error.
+     - ckdb now carries the load of ckd, so the 180 degree slicer's bit
+       reaches xm180, on data CK, about 19 ps later (capture setup 204.9 ps
+       at slow against 223.5 ps with the former loads). While clk_buf's
+       bias still settles at 7 ns, that bit's falling data_n came 82.5 ps
+       before the inverted local clock fell (101.3 ps with the former
+       loads), against 106 to 109 ps on every later bit, and the master
+       latch's NMOS did not pass it.
+     - None yet; demux_bits stands on signoff/pending. The five gates on D
+       that set this margin also set the 270 degree stream's capture hold,
+       119.9 ps at fast against its 100 ps row.
 
 6 Strobe path
 =============
