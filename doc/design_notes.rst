@@ -574,9 +574,12 @@ block and kept in the order they were met.
        before the inverted local clock fell (101.3 ps with the former
        loads), against 106 to 109 ps on every later bit, and the master
        latch's NMOS did not pass it.
-     - None yet; demux_bits stands on signoff/pending. The five gates on D
-       that set this margin also set the 270 degree stream's capture hold,
-       119.9 ps at fast against its 100 ps row.
+     - The D-input delay was left alone, since the five gates on D that set
+       this margin also set the 270 degree stream's capture hold, 119.9 ps
+       at fast against its 100 ps row. With the self-biased clk_buf of this
+       section the demux bench reads 0 of 384 at slow again (capture setup
+       191 ps, LD close setup 205.8 ps; a signoff sim run of the bench at
+       slow on the merged slice).
 
 6 Strobe path
 =============

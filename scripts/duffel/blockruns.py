@@ -36,13 +36,12 @@ CLOCK_SEED      = 1
 CODE_OHMS       = 1000
 CODE_EDGE       = 100e-12
 
-# Clock loads of the data copy: one slicer, two demux4 and div4 on CK, and one
-# slicer on CKB. Each pin is taken as the charge that it draws on a rising
-# edge at typical, divided by VDD.
+# Clock loads of the data copy, equal on CK and CKB as in read_slice: one
+# slicer, two demux4, div4 (on CKB its dummy) and 15 fF of wire. Each pin is
+# taken as the charge that it draws on a rising edge at typical, divided by VDD.
 SLICER_CLOCK_FF = 19
 DEMUX_CLOCK_FF  = 4
 WIRE_CK_FF      = 15
-WIRE_CKB_FF     = 6
 WIRE_PI_FF      = 5
 WIRE_LD_FF      = 20
 LD_LOADS_FF     = 4 * 3      # LD pins of four demux4
@@ -54,7 +53,7 @@ PI_START        = 6e-9       # first code held while the bias and clk_buf coupli
 CODE_TIME       = 6e-9       # six output edges: the drawn pi6 takes a code up to the fifth at slow
 JITTER_EDGES    = 8          # last code held for the jitter
 PI_OUTPUT_GUESS = 140e-12    # pi6 output crossing at code 0, typical
-CLKBUF_GUESS    = 300e-12    # pi6 output to CK, typical
+CLKBUF_GUESS    = 400e-12    # pi6 output to CK, typical (380 ps; 520 at slow, 280 at fast)
 PI_STEP         = 20e-12
 SETTLE_LIMIT    = 5e-12      # last code's edge against its held phase
 
@@ -232,14 +231,14 @@ def pi_schedule(codes):
     ends.append(changes[-1][0] + CODE_TIME + LSB)
     windows = [(end + PERIOD + CLKBUF_GUESS, end + 2 * PERIOD + CLKBUF_GUESS) for end in ends]
     tail = (windows[-1][1], windows[-1][1] + JITTER_EDGES * PERIOD)
-    return changes, windows, tail, tail[1] + 0.2e-9
+    # a period after the last held edge, for its CK fall and CKB rise
+    return changes, windows, tail, tail[1] + PERIOD
 
 
 def pi_deck(corner, index, codes):
     changes, _, _, stop = pi_schedule(codes)
     cycles = int(np.ceil(stop / PERIOD)) + 1
     ck_load = SLICER_CLOCK_FF + 2 * DEMUX_CLOCK_FF + WIRE_CK_FF
-    ckb_load = SLICER_CLOCK_FF + WIRE_CKB_FF
     return f"""duffel-phase block run: PI table, codes {codes[0]} to {codes[-1]}, corner {corner.name}
 {includes(corner)}
 
@@ -253,7 +252,8 @@ Xdiv ck rclk ld vdd 0 div4
 Cw_pd_p    pd_p 0 {WIRE_PI_FF}f
 Cw_pd_n    pd_n 0 {WIRE_PI_FF}f
 Cload_ck   ck   0 {ck_load:g}f
-Cload_ckb  ckb  0 {ckb_load:g}f
+Cload_ckb  ckb  0 {ck_load:g}f
+Xdummy_ckb ckb vdd 0 div4_dummy
 Cload_ld   ld   0 {WIRE_LD_FF + LD_LOADS_FF:g}f
 Cload_rclk rclk 0 {RCLK_LOAD_FF:g}f
 
