@@ -69,16 +69,17 @@ XMN2          Q            first        VSS          VSS  sky130_fd_pr__nfet_01v
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* Constant-gm core: XMCORE and its eight-fold copy share a gate, and the
-* resistor under the copy sets the current, so a pair's gm moves as 1/R like
-* the load's conductance. A plain resistor reference held the current at
-* (VDD - Vgs)/R, and the pairs' gain then moved the swing from 216 to 497 mV
-* over the corners. The loop alone gave 1.8 times more current at 125 C than
-* at -40 C, so XRCORE adds a part that does not rise with temperature; it
-* also starts the loop, which has a second state at zero current.
-* The tails take their gate from a copy of the core's diode branch, because
-* the loop settles in about 3 ns: on the tails' own line, a fold bit's edge
-* coupled onto it was still there when the next output edges were read.
+* Constant-gm core. XMCORE and its eight-fold copy share a gate, and the
+* resistor under the copy sets the current, so the gm of a pair moves as
+* 1/R, as the load's conductance does. With a plain resistor reference the
+* current followed (VDD - Vgs)/R, and the pairs' gain moved the swing from
+* 216 to 497 mV over the corners. The loop alone gave 1.8 times more current
+* at 125 C than at -40 C, so XRCORE adds a part that does not rise with
+* temperature. It also starts the loop, which has a second state at zero
+* current.
+* The tails take their gate from a copy of the core's diode branch. The loop
+* settles in about 3 ns, and on its own diode a fold bit's edge coupled onto
+* the tails' line was still there when the next output edges were read.
 XMCORE        bias_core    bias_core    VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ as XMREF
 XMWIDE0       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
 XMWIDE1       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
