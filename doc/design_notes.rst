@@ -340,6 +340,129 @@ block and kept in the order they were met.
      - The deck holds the code before the first for 6 ns and enters every code
        by a one-code step. pi6 keeps about 4 ps of history dependence at codes
        where one axis is empty.
+   * - The extracted pi6 swung 216 to 497 mV over the corners (216 at slow
+       against the 250 mV floor, 497 at fast against the 500 mV ceiling, and
+       235 mV at fast transistors, 125 C and 1.71 V).
+     - Not the load against the tail. Reference and load are the same poly,
+       and DC runs of the load, the 34 kohm reference and a full-weight pair
+       at the five points put the fully steered swing within 0.82 to 1.00 of
+       its typical value. The pairs never steer fully: their small-signal
+       gain ran from 0.88 (ff, 125 C) to 1.36 (ss, -40 C), and the shaped
+       input swing from 0.34 V at slow to 0.48 V at fast.
+     - The attempts below, each on the extracted netlist edited by hand and
+       run in the pi bench's deck (64 codes).
+   * - Attempt 1, a replica bias that holds the drop across a copy of the
+       load at a fixed part of VDD.
+     - Not built. From the DC runs above it would narrow the fully steered
+       swing from 0.82 to 1.00 to the supply ratio (0.90 to 1.05), and it
+       leaves the pairs' gain alone.
+     - None.
+   * - Attempt 2, larger shaped swing alone: shaping tails at 6.5 um (25 %
+       more current) gave 262 to 348 mV at slow, 284 to 370 at fast
+       transistors, 125 C and 1.71 V, but 436 to 530 at fast. Shaping
+       resistors 25 % longer gave 222 to 304 mV at slow.
+     - The swing at fast is already near the fully steered limit, while
+       slow and hot gain with the input. The longer resistors mostly slowed
+       the shaped edge.
+     - None kept. The ratio of the largest to the smallest swing stays
+       above 2.
+   * - Attempt 3, a constant-gm reference for the unit tails. With standard-
+       Vt mirror devices the loop stayed near zero current at ss and -40 C
+       (0.15 mA for the whole pi6, no output edge).
+     - The standard-Vt PMOS diode needs about 1.1 V at ss and -40 C, which
+       leaves the NMOS diode and resistor no headroom at 1.71 V.
+     - Low-Vt mirror devices (pfet_01v8_lvt 4/1 um). Every tail on that
+       reference with the shaping tails at 5.2 um: 297 to 409 mV at slow
+       and 247 to 365 mV at ss and -40 C. Shaping tails at 6 um: 275 to 395
+       mV at ss and -40 C, 336 to 436 at fast, 336 to 452 at slow and 368
+       to 500 at fast transistors, 125 C and 1.71 V. The loop gives 1.8
+       times more current at 125 C than at -40 C. An earlier trial put the
+       unit tails alone on the loop and kept the shaping tails, at 6.5 um,
+       on the resistor reference: 291 to 389 mV at slow, 372 to 458 at
+       fast, 305 to 412 at ss and -40 C and 308 to 412 at fast transistors,
+       125 C and 1.71 V, at 1.91 and 2.32 mA at slow and fast. It was not
+       kept, because it needs a second shielded bias line through the
+       array.
+   * - Attempt 4, the constant-gm loop with a 70 kohm xhigh-poly resistor
+       from VDD into its diode (7.5 kohm under the wide side, 31 uA at
+       typical): 298 to 399 mV at slow, 393 to 493 at fast, 288 to 402 at
+       ss and -40 C and 337 to 453 at fast transistors, 125 C and 1.71 V.
+       Supply 1.86, 2.30, 1.67 and 2.23 mA there.
+     - The resistor's part of the current does not rise with temperature,
+       so the hot points get less and the cold points more than from the
+       loop alone. It also starts the loop.
+     - Kept, drawn as section 11 describes. The trial decks drew the wide
+       side as one 16 um device, and the drawn eight 2 um fingers carry
+       about 10 % less (another model bin), so the resistors were shortened
+       to 7.8 and 12.3 um by a DC run with the fingers.
+
+The following table gives the figures of the kept bias from ``signoff sim``
+runs of bench pi on the extracted layout (the drawing of section 11), beside
+those of the resistor reference before it (section 11's table and revision
+4fd088a). Each point is one run of 4.1 to 5.1 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Slow, -40 C
+     - Fast, 125 C, 1.71 V
+   * - codes, backward steps
+     - 64, 0
+     - 64, 0
+     - 64, 0
+     - 64, 0
+     - 64, 0
+   * - output swing (mV)
+     - 326 to 431
+     - 279 to 377
+     - 371 to 468
+     - 260 to 375
+     - 330 to 438
+   * - before
+     - 300 to 399
+     - 216 to 295
+     - 391 to 497
+     - 280 to 384
+     - 235 to 318
+   * - INL (LSB), before
+     - 1.11, 1.09
+     - 1.27, 1.46
+     - 1.17, 1.12
+     - 1.24, 0.90
+     - 1.22, 1.37
+   * - spacing error (ps), before
+     - 5.7, 5.9
+     - 7.3, 7.2
+     - 6.1, 4.5
+     - 19.7, 9.1
+     - 4.5, 4.3
+   * - common-mode drop (mV)
+     - 212 to 248
+     - 221 to 255
+     - 213 to 248
+     - 171 to 217
+     - 228 to 263
+   * - supply (mA), before
+     - 2.07, 1.99
+     - 1.85, 1.70
+     - 2.33, 2.30
+     - 1.58, 1.65
+     - 2.27, 2.02
+
+The swing now meets both limits at every point, with 10 mV to spare at slow
+transistors and -40 C and 32 mV under the ceiling at fast. The supply rose
+by 0.08 mA at typical, 0.15 at slow and 0.25 at fast transistors, 125 C and
+1.71 V, where the loop gives more current, and it is open as before
+(pi_supply on signoff/pending). The spacing error at slow transistors and
+-40 C doubled to 19.7 ps, inside its 47 ps row there; it was not traced.
+signoff/pi6.toml ends in SIGNOFF PASS on the same layout, with pi6_inl at
+1.32, 1.51 and 1.69 LSB at typical, slow and fast (1.58, 1.83 and 1.67
+before), in 14.3 CPU minutes.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
@@ -1257,6 +1380,34 @@ points and a settle spare of 4.69, 4.46, 5.61, 4.73 and 3.30 ns. The cold
 point's short pulses are low pulses 4.4 to 4.5 ns after the steps 59 to 55
 and 27 to 23 (365.0 and 366.8 ps), where pi6 takes the code after 7 output
 edges (5.98 ns).
+
+The constant-gm bias of section 4 met the following on its way into the
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - With the resistors lying along the compare row, LVS found CKI shorted
+       to CKQ and CKIB to CKQB.
+     - The compare row grew to 115 um, and the matched clock tracks, sized
+       to the widest row, then overlapped in the middle of the phase
+       channel.
+     - The three poly resistors of the bias stand upright. The compare row
+       is 72.8 um and the block 18,165 um2 (18,692 before).
+   * - The first drawing with the tails on the loop's own diode swung 262 to
+       366 mV at slow, the odd codes 15 to 35 mV below the even ones.
+     - The update moves fold0 about 3.5 ns after each code change, and its
+       spine ran 2.1 um from the bias spine (4.1 fF). The kick of about 10
+       mV took over 3 ns to settle, because the loop's positive feedback
+       slows its diode node (the resistor reference settled in about 1 ns),
+       and it was still there in the window that bench pi reads.
+     - The tails take their gate from a copy of the core's diode branch
+       (XMREF, XMPREF and XRREF). The code-to-code steps of the swing are
+       then smooth again.
 
 12 Logic flow
 ==============
