@@ -760,7 +760,7 @@ if {[catch {
     # The shaping capacitors lie over the shaping devices and their resistors.
     row phase n {
         {m XMHIP nfet_01v8 2   0.15 in      CKI  shape_i}
-        {m XMHIT nfet_01v8 6   0.5  shape_i bias VSS}
+        {m XMHIT nfet_01v8 5.2 0.5  shape_i bias VSS}
         {m XMHIN nfet_01v8 2   0.15 shape_i CKIB ip}
         {r XRHIN sky130_fd_pr__res_high_po_0p35 4.63 VDD in}
         {r XRHIP sky130_fd_pr__res_high_po_0p35 4.63 VDD ip}
@@ -783,7 +783,7 @@ if {[catch {
         {r XRHQP sky130_fd_pr__res_high_po_0p35 4.63 VDD qp -1}
         {r XRHQN sky130_fd_pr__res_high_po_0p35 4.63 VDD qn -1}
         {m XMHQN nfet_01v8 2   0.15 qp      CKQB shape_q}
-        {m XMHQT nfet_01v8 6   0.5  VSS     bias shape_q}
+        {m XMHQT nfet_01v8 5.2 0.5  VSS     bias shape_q}
         {m XMHQP nfet_01v8 2   0.15 shape_q CKQ  qn}
         {c XCHQP 2 2 qp VDD -7.49}
         {c XCHQN 2 2 qn VDD -2.23}
@@ -804,19 +804,8 @@ if {[catch {
         {m XMNSK nfet_01v8_lvt 4.4 0.15 VSS        amplified_n clock_n}
         {m XMNCK nfet_01v8 6   0.15 VSS        clock_n   clock}
         {m XMREF nfet_01v8 2   0.5  VSS        bias      bias}
-        {r XRREF  sky130_fd_pr__res_xhigh_po_0p35 12.3 VDD bias}
-        {m XMCORE  nfet_01v8 2 0.5  VSS        bias_core bias_core}
-        {m XMWIDE0 nfet_01v8 2 0.5  bias_source bias_core bias_p}
-        {m XMWIDE1 nfet_01v8 2 0.5  bias_p     bias_core bias_source}
-        {m XMWIDE2 nfet_01v8 2 0.5  bias_source bias_core bias_p}
-        {m XMWIDE3 nfet_01v8 2 0.5  bias_p     bias_core bias_source}
-        {m XMWIDE4 nfet_01v8 2 0.5  bias_source bias_core bias_p}
-        {m XMWIDE5 nfet_01v8 2 0.5  bias_p     bias_core bias_source}
-        {m XMWIDE6 nfet_01v8 2 0.5  bias_source bias_core bias_p}
-        {m XMWIDE7 nfet_01v8 2 0.5  bias_p     bias_core bias_source}
-        {c XCBIAS 8 8 bias VSS -9.2}
-        {r XRWIDE sky130_fd_pr__res_high_po_0p35 7.8 bias_source VSS}
-        {r XRCORE sky130_fd_pr__res_xhigh_po_0p35 12.3 VDD bias_core}
+        {h XRREF sky130_fd_pr__res_high_po_0p35 30.15 bias VDD}
+        {c XCBIAS 8 8 bias VSS -17.75}
     }
     row compare_p p {
         {m XMOM  pfet_01v8 3    0.15 VDD mirror    mirror}
@@ -825,9 +814,6 @@ if {[catch {
         {m XMPAI pfet_01v8_lvt 3    0.35 VDD coupled     amplified_n}
         {m XMPSK pfet_01v8_lvt 6.6  0.35 VDD amplified_n clock_n}
         {m XMPCK pfet_01v8 12   0.15 VDD clock_n   clock}
-        {m XMPREF  pfet_01v8_lvt 4 1 bias bias_p   VDD}
-        {m XMPWIDE pfet_01v8_lvt 4 1 VDD bias_p    bias_p}
-        {m XMPCORE pfet_01v8_lvt 4 1 bias_core bias_p VDD}
     }
 
     set gates {}
@@ -904,7 +890,7 @@ if {[catch {
     set lone_spines {bias}
     place_spines $rows $xmax
     set fixed_tracks(phase) [concat [matched_tracks phase $xmax] [shielded_track phase bias $xmax]]
-    foreach row {array0 array1 compare compare_p} {
+    foreach row {array0 array1 compare} {
         set fixed_tracks($row) [shielded_track $row bias $xmax]
     }
     foreach row {newer_n newer_p older_n older_p} {

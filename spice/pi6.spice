@@ -69,35 +69,8 @@ XMN2          Q            first        VSS          VSS  sky130_fd_pr__nfet_01v
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* Constant-gm core. XMCORE and its eight-fold copy share a gate, and the
-* resistor under the copy sets the current, so the gm of a pair moves as
-* 1/R, as the load's conductance does. With a plain resistor reference the
-* current followed (VDD - Vgs)/R, and the pairs' gain moved the swing from
-* 216 to 497 mV over the corners. The loop alone gave 1.8 times more current
-* at 125 C than at -40 C, so XRCORE adds a part that does not rise with
-* temperature. It also starts the loop, which has a second state at zero
-* current.
-* The tails take their gate from a copy of the core's diode branch. The loop
-* settles in about 3 ns, and on its own diode a fold bit's edge coupled onto
-* the tails' line was still there when the next output edges were read.
-XMCORE        bias_core    bias_core    VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ as XMREF
-XMWIDE0       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE1       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE2       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE3       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE4       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE5       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE6       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XMWIDE7       bias_p       bias_core    bias_source  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ eight fingers, 8x XMCORE
-XRWIDE        bias_source  VSS                       VSS  sky130_fd_pr__res_high_po_0p35 l=7.8                                                  $ about 7.3 kohm, 18 uA of the 30 uA at typical
-XRCORE        VDD          bias_core                 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=12.3                                                $ about 70 kohm, 12 uA that does not rise with temperature
-XMPWIDE       bias_p       bias_p       VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58          $ low Vt: a standard-Vt diode needs 1.1 V at ss and -40 C, which left the loop near zero current
-XMPCORE       bias_core    bias_p       VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58          $ 1:1 mirror of XMPWIDE
-
-* copy of the core's diode branch
+XRREF         VDD          bias                      VSS  sky130_fd_pr__res_high_po_0p35 l=30.15                                                $ 34 kohm, 30 uA reference
 XMREF         bias         bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58          $ long L for mirror match
-XMPREF        bias         bias_p       VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58          $ as XMPCORE
-XRREF         VDD          bias                      VSS  sky130_fd_pr__res_xhigh_po_0p35 l=12.3                                                $ as XRCORE
 XCBIAS        bias         VSS                            sky130_fd_pr__cap_mim_m3_1  w=8    l=8                                                $ holds bias against tail steps
 
 * ----------------------------------------------------------------------------
@@ -107,17 +80,17 @@ XCBIAS        bias         VSS                            sky130_fd_pr__cap_mim_
 * slow the edges until two phases 250 ps apart sum near-linearly.
 XMHIP         in           CKI          shape_i      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHIN         ip           CKIB         shape_i      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
-XMHIT         shape_i      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference: at 2.6x the cold slow corner swung 247 mV
-XRHIP         VDD          ip                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.54 V swing
-XRHIN         VDD          in                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.54 V swing
+XMHIT         shape_i      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=5.2  l=0.5  ad=1.508 as=1.508 pd=10.98 ps=10.98         $ 78 uA, 2.6x reference
+XRHIP         VDD          ip                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XRHIN         VDD          in                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
 XCHIP         ip           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 XCHIN         in           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 
 XMHQP         qn           CKQ          shape_q      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
 XMHQN         qp           CKQB         shape_q      VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58          $ full switching, 4 fF input
-XMHQT         shape_q      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58         $ 90 uA, 3x reference: at 2.6x the cold slow corner swung 247 mV
-XRHQP         VDD          qp                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.54 V swing
-XRHQN         VDD          qn                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.54 V swing
+XMHQT         shape_q      bias         VSS          VSS  sky130_fd_pr__nfet_01v8     w=5.2  l=0.5  ad=1.508 as=1.508 pd=10.98 ps=10.98         $ 78 uA, 2.6x reference
+XRHQP         VDD          qp                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
+XRHQN         VDD          qn                        VSS  sky130_fd_pr__res_high_po_0p35 l=4.63                                                 $ 6 kohm, 0.47 V swing
 XCHQP         qp           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 XCHQN         qn           VDD                            sky130_fd_pr__cap_mim_m3_1  w=2    l=2                                                $ 9.5 fF, the kit's smallest, edge with the gate load
 
