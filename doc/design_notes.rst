@@ -391,15 +391,16 @@ block and kept in the order they were met.
      - The resistor's part of the current does not rise with temperature,
        so the hot points get less and the cold points more than from the
        loop alone. It also starts the loop.
-     - Kept, drawn as section 11 describes. The trial decks drew the wide
-       side as one 16 um device, and the drawn eight 2 um fingers carry
-       about 10 % less (another model bin), so the resistors were shortened
-       to 7.8 and 12.3 um by a DC run with the fingers.
+     - Drawn as section 11 describes, run at the five points (table below)
+       and not kept (revision e080da9). The trial decks drew the wide side
+       as one 16 um device, and the drawn eight 2 um fingers carry about
+       10 % less (another model bin), so the resistors were shortened to 7.8
+       and 12.3 um by a DC run with the fingers.
 
-The following table gives the figures of the kept bias from ``signoff sim``
-runs of bench pi on the extracted layout (the drawing of section 11), beside
-those of the resistor reference before it (section 11's table and revision
-4fd088a). Each point is one run of 4.1 to 5.1 CPU minutes.
+The following table gives the figures of attempt 4 from ``signoff sim``
+runs of bench pi on its extracted layout (revision e080da9, the drawing of
+section 11), beside those of the resistor reference (section 11's table,
+revision 4fd088a). Each point is one run of 4.1 to 5.1 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -454,15 +455,23 @@ those of the resistor reference before it (section 11's table and revision
      - 1.58, 1.65
      - 2.27, 2.02
 
-The swing now meets both limits at every point, with 10 mV to spare at slow
+The swing met both limits at every point, with 10 mV to spare at slow
 transistors and -40 C and 32 mV under the ceiling at fast. The supply rose
-by 0.08 mA at typical, 0.15 at slow and 0.25 at fast transistors, 125 C and
-1.71 V, where the loop gives more current, and it is open as before
-(pi_supply on signoff/pending). The spacing error at slow transistors and
--40 C doubled to 19.7 ps, inside its 47 ps row there; it was not traced.
-signoff/pi6.toml ends in SIGNOFF PASS on the same layout, with pi6_inl at
+by 0.08 mA at typical, 0.15 at slow, 0.03 at fast and 0.25 at fast
+transistors, 125 C and 1.71 V, where the loop gives more current. The spacing error at slow
+transistors and -40 C doubled to 19.7 ps, inside its 47 ps row there. On
+the same layout signoff/pi6.toml ended in SIGNOFF PASS, with pi6_inl at
 1.32, 1.51 and 1.69 LSB at typical, slow and fast (1.58, 1.83 and 1.67
-before), in 14.3 CPU minutes.
+before), in 14.3 CPU minutes. Bench codestep read a shortest CK pulse of
+408.0 ps at typical (416.2 before), no word out of order and 4.69 ns of
+settle spare (5.2 CPU minutes), but at slow transistors and -40 C its step
+from 68 to 64 moved CK by only -1.9 ps, so the code was not taken within
+the hold and the bench gave no figures (5.0 CPU minutes). It was not
+traced. One difference there is the comparator tail, which gets about 8 %
+less current from the loop than from the resistor reference, and a 60 uA
+tail had already put demux words out of order at that point (section 11).
+With the supply higher at every corner and that step lost, pi6 stays on the
+resistor reference, and pi_swing_low stays open.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
@@ -1397,7 +1406,8 @@ layout.
        to the widest row, then overlapped in the middle of the phase
        channel.
      - The three poly resistors of the bias stand upright. The compare row
-       is 72.8 um and the block 18,165 um2 (18,692 before).
+       is 72.8 um and the block 18,165 um2 (18,692 before, revision
+       e080da9).
    * - The first drawing with the tails on the loop's own diode swung 262 to
        366 mV at slow, the odd codes 15 to 35 mV below the even ones.
      - The update moves fold0 about 3.5 ns after each code change, and its
