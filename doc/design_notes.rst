@@ -458,8 +458,9 @@ revision 4fd088a). Each point is one run of 4.1 to 5.1 CPU minutes.
 The swing met both limits at every point, with 10 mV to spare at slow
 transistors and -40 C and 32 mV under the ceiling at fast. The supply rose
 by 0.08 mA at typical, 0.15 at slow, 0.03 at fast and 0.25 at fast
-transistors, 125 C and 1.71 V, where the loop gives more current. The spacing error at slow
-transistors and -40 C doubled to 19.7 ps, inside its 47 ps row there. On
+transistors, 125 C and 1.71 V, where the loop gives more current. The
+spacing error at slow transistors and -40 C doubled to 19.7 ps, inside its
+47 ps row there. On
 the same layout signoff/pi6.toml ended in SIGNOFF PASS, with pi6_inl at
 1.32, 1.51 and 1.69 LSB at typical, slow and fast (1.58, 1.83 and 1.67
 before), in 14.3 CPU minutes. Bench codestep read a shortest CK pulse of
@@ -470,8 +471,8 @@ the hold and the bench gave no figures (5.0 CPU minutes). It was not
 traced. One difference there is the comparator tail, which gets about 8 %
 less current from the loop than from the resistor reference, and a 60 uA
 tail had already put demux words out of order at that point (section 11).
-With the supply higher at every corner and that step lost, pi6 stays on the
-resistor reference, and pi_swing_low stays open.
+With the supply higher at the three corners and that step lost, pi6 stays on
+the resistor reference, and pi_swing_low stays open.
 
 5 Clock buffer, divider and demultiplexer
 =========================================
