@@ -74,7 +74,7 @@ Cw_ld ld   0 20f        $ wire, about 150 um to four demux
 Crclk rclk 0 40f        $ logic clock root and wire
 Xm000 s000 ckeb ld s000_q0 s000_q1 s000_q2 s000_q3 vdd_logic 0 demux4
 Xm090 s090 ckd  ld s090_q0 s090_q1 s090_q2 s090_q3 vdd_logic 0 demux4
-Xm180 s180 ckd  ld s180_q0 s180_q1 s180_q2 s180_q3 vdd_logic 0 demux4
+Xm180 s180 ckd  ld s180_q0 s180_q1 s180_q2 s180_q3 vdd_logic 0 demux4 hold_l=0.15
 Xm270 s270 ckeb ld s270_q0 s270_q1 s270_q2 s270_q3 vdd_logic 0 demux4
 
 * clock load dummies, as in the read slice

@@ -713,6 +713,28 @@ the resistor reference, and pi_swing_low stays open.
        section the demux bench reads 0 of 384 at slow again (capture setup
        191 ps, LD close setup 205.8 ps; a signoff sim run of the bench at
        slow on the merged slice).
+   * - With the equal slicer clock loads and the self-biased clk_buf, the
+       slow lane lost 3 of 136 bits (signoff sim of bench lane at slow on
+       the merged slice), each the second 1 of a 0 1 1 run on the 180
+       degree stream, read as the 0 before it. The slicer's input held at
+       least 227 mV at every ckdb edge, and RCLK sampled every RD output at
+       least 1.69 ns from its transitions.
+     - xm180 captured the old bit. The 180 degree bit leaves its slicer half
+       a period before data CK, and the five gates on D, two of them 0.37 um
+       long for the 270 degree stream's hold, left 92.1 ps from the bit to
+       the fall of the inverted local clock that shuts the master latch's
+       NMOS (bench demux at slow, printed and held by no row). ckdb's
+       equal load took about 19 ps of it, and the lane's supply bounce the
+       rest.
+     - demux4 takes the long gates' length as a parameter, hold_l, 0.37 um
+       by default, and xm180 takes 0.15 um in the slice and in bench demux.
+       The worst close setup of the four demux4 is then 262.5 ps at slow,
+       249.1 at slow -40 C, 325.2 at
+       typical, 370.9 at fast and 348.9 at fast 125 C 1.71 V with no bit
+       error (signoff sim of bench demux at each point), and the new rows
+       demux_capture_close_setup and its _cold and _hot copies hold it to
+       100 ps as the other capture rows. The 270 degree capture hold is
+       unchanged at 119.1 ps at fast.
 
 6 Strobe path
 =============

@@ -1,7 +1,7 @@
 * ============================================================================
 * demux4.spice   1:4 shift register demux with load enable
 * ============================================================================
-.subckt demux4 D CK LD Q0 Q1 Q2 Q3 VDD VSS
+.subckt demux4 D CK LD Q0 Q1 Q2 Q3 VDD VSS hold_l=0.37
 
 * ----------------------------------------------------------------------------
 * Local clock
@@ -19,17 +19,18 @@ Cw_clock_p  clock_p  VSS 3f                          $ wire, about 20 um
 * In the slice the 270 degree slicer shares CK with its demux4, so its bit
 * moves only a slicer clock-to-Q after the edge that the master latch here
 * closes on, while the 180 degree bit leaves its slicer half a period ahead
-* of this CK. Five gates on D, two of them long, put the 270 degree bit
-* about 120 ps behind the local clock at fast and keep the 180 degree bit
-* 220 ps ahead of it at slow (240 ps at slow and -40 C).
+* of this CK. Five gates on D, two of them long (hold_l), put the 270 degree
+* bit about 120 ps behind the local clock at fast. The 180 degree copy needs
+* setup, not hold, and takes hold_l = 0.15: with the long gates and the equal
+* slicer clock loads its bit shut the master latch with 92 ps to spare at slow.
 XMPIN      data_in_n          D                  VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNIN      data_in_n          D                  VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, light load on the slicer
 XMPDLY     data_in            data_in_n          VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNDLY     data_in            data_in_n          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, hold delay
-XMPHD1     data_mid           data_in            VDD                VDD sky130_fd_pr__pfet_01v8 w=1    l=0.37 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, hold delay; wider as it drives the second
-XMNHD1     data_mid           data_in            VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, hold delay
-XMPHD2     data_late          data_mid           VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.37 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ long, hold delay, balances rise and fall
-XMNHD2     data_late          data_mid           VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, hold delay
+XMPHD1     data_mid           data_in            VDD                VDD sky130_fd_pr__pfet_01v8 w=1    l={hold_l} ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, hold delay; wider as it drives the second
+XMNHD1     data_mid           data_in            VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l={hold_l} ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, hold delay
+XMPHD2     data_late          data_mid           VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l={hold_l} ad=0.189 as=0.189 pd=1.88 ps=1.88  $ long, hold delay, balances rise and fall
+XMNHD2     data_late          data_mid           VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l={hold_l} ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, hold delay
 XMPDAT     data_n             data_late          VDD                VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 1.5x, balances rise and fall
 XMNDAT     data_n             data_late          VSS                VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, one pass gate
 * The register holds the inverted bit; the output drivers restore it.

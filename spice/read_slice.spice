@@ -58,7 +58,7 @@ xs270 dq_in vref ckeb s270 s270b VDD VSS                    sa_slicer
 * for a cycle, so the 0 degree stream is captured on edge CKB and the 90
 * degree stream on data CK. Edge bit RE(k) is the sample just before RD(k).
 xm000 s000 ckeb ld RD0 RD2 RD4 RD6 VDD VSS                  demux4
-xm180 s180 ckd  ld RD1 RD3 RD5 RD7 VDD VSS                  demux4
+xm180 s180 ckd  ld RD1 RD3 RD5 RD7 VDD VSS                  demux4 hold_l=0.15
 xm090 s090 ckd  ld RE1 RE3 RE5 RE7 VDD VSS                  demux4
 xm270 s270 ckeb ld RE0 RE2 RE4 RE6 VDD VSS                  demux4
 xdiv  ckd RCLK ld VDD VSS                                   div4

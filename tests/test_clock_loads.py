@@ -33,6 +33,9 @@ def clock_loads(text, clocks):
     for line in joined_lines(text):
         fields = line.split()
         name = fields[0].lower()
+        # instance parameters (demux4 hold_l=...) follow the subcircuit's name
+        while len(fields) > 1 and "=" in fields[-1]:
+            fields.pop()
         if name.startswith("x") and fields[-1] in CLOCK_PORT:
             node = fields[1 + CLOCK_PORT[fields[-1]]].lower()
             if node in loads:
@@ -44,7 +47,7 @@ def clock_loads(text, clocks):
 
 def test_loads_of_a_known_netlist():
     text = """xa in ref ck q qb vdd vss sa_slicer
-xb d ck ld q0 q1 q2 q3 vdd vss demux4
+xb d ck ld q0 q1 q2 q3 vdd vss demux4 hold_l=0.15
 xc ck
 + vdd vss demux4_dummy
 * xd ck vdd vss div4_dummy
