@@ -729,9 +729,9 @@ the resistor reference, and pi_swing_low stays open.
      - demux4 takes the long gates' length as a parameter, hold_l, 0.37 um
        by default, and xm180 takes 0.15 um in the slice and in bench demux.
        The worst close setup of the four demux4 is then 262.5 ps at slow,
-       249.1 at slow -40 C, 325.2 at
-       typical, 370.9 at fast and 348.9 at fast 125 C 1.71 V with no bit
-       error (signoff sim of bench demux at each point), and the new rows
+       249.1 at slow -40 C, 325.2 at typical, 370.9 at fast and 348.9 at
+       fast 125 C 1.71 V with no bit error (signoff sim of bench demux at
+       each point), and the new rows
        demux_capture_close_setup and its _cold and _hot copies hold it to
        100 ps as the other capture rows. The 270 degree capture hold is
        unchanged at 119.1 ps at fast.
