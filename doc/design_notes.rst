@@ -405,7 +405,11 @@ block and kept in the order they were met.
        found for clk_buf's first stage alone (review of the drawn lane,
        G7). The spread over the codes is 14 to 21 ps a sample (11 ps
        nominal).
-     - None yet. No CI row holds the spacing over mismatch samples.
+     - clk_buf's self-biased first stages of section 5. With them the same
+       7 samples (make pi-mismatch on the merged slice, typical) read 7.0 to
+       16.1 ps of spacing error (5.8 ps nominal), one sample over the 15 ps
+       row, and INL 0.71 to 0.91 LSB. The run stays outside CI, and the
+       sample over 15 ps is listed on signoff/pending (pi_spacing_mismatch).
    * - The extracted pi6 swung 216 to 497 mV over the corners (216 at slow
        against the 250 mV floor, 497 at fast against the 500 mV ceiling, and
        235 mV at fast transistors, 125 C and 1.71 V).

@@ -15,7 +15,7 @@ worked case, and the plan was fixed. A second set of cases (C1 to C5) came
 from a later reading of the plan and the specification, and a reading of the
 first transistor lane and of the revised plan added D1 to D4 and E1 to E3,
 and a review of the drawn lane and the logic added G1 to G10 and H1 to H5,
-of which G1, G6, G9, H4 and H5 are listed here with their tests.
+of which G1, G6 to G10, H4 and H5 are listed here with their tests.
 No limit was eased.
 
 2 Findings
@@ -281,6 +281,34 @@ the test or run that covers it and its status at this revision.
      - vref_tone: a 100 mV peak-to-peak, 159 MHz tone on VDDQ,
        \|v(vref) - 0.7 v(vddq)\| peak to peak at most 5 mV.
      - See section 3.
+   * - G7
+     - clk_buf's first stage was a minimum low-Vt inverter a side, biased
+       at a shared replica's trip point, so 50 mismatch samples at the
+       smallest pi6 swing (216 mV) gave a duty error of 14.9 % and a CK to
+       CKB spacing error of -112.0 ps as \|mean\| + 3 sigma.
+     - serious
+     - Two AC-coupled inverter stages a side, each biased at its own trip
+       point through a poly resistor from its own output, the first stage
+       of each side driving the other side's second, at less supply than
+       before at all five points.
+     - Bench clk_buf: clkbuf_mm_duty, clkbuf_mm_duty_ckb and
+       clkbuf_mm_spacing over 50 mismatch samples at typical, and the
+       clkbuf_alone rows at the five points.
+     - See section 3.
+   * - G8
+     - The four slicer clocks carried unequal loads, the lane took the 180
+       degree slicer's instants from ckd's fall, and the pi bench took the
+       data-to-edge spacing from one copy.
+     - moderate
+     - Every slicer clock carries one slicer, two demux4 clock inputs, one
+       div4 clock input and 15 fF of wire, with clock-input dummies where
+       the block is absent. The lane writes the four clocks and gives each
+       data slicer's margin on its own clock, and the pi bench runs both
+       copies under those loads.
+     - lane_clock_spacing and the per-slicer margins in the lane;
+       pi_spacing, pi_spacing_tight and their crossed copies on bench pi
+       with both copies; make pi-mismatch outside CI.
+     - See section 3.
    * - G9
      - The demux made 14 bit errors at slow transistors and -40 C, and the
        pad leaked 51 uA through the driver and 64 uA through the ODT legs in
@@ -290,6 +318,17 @@ the test or run that covers it and its status at this revision.
        ODT switches. The driver's leakage is not mended (section 3).
      - Named copies of the short benches' function rows at slow
        transistors -40 C and fast transistors 125 C 1.71 V.
+     - See section 3.
+   * - G10
+     - CI had no room left for the flow, IBIS, the write strobe and the
+       crossed points against CI's 120-minute limit.
+     - serious
+     - The CPU budget of architecture section 8: faults aimed at the
+       shortest bench that catches them, the faults on the model at
+       lock_time_typical, and the two sign-off configurations run side by
+       side.
+     - The clean-clone run's wall and CPU minutes, per bench, in the README
+       (section 2.1).
      - See section 3.
    * - H4
      - The settle time was sized at the wrong slow point: the extracted
