@@ -95,10 +95,11 @@ table lists the blocks.
      - quadrant select and 16-unit current interpolation, taking a new code
        only when two successive output edges see it
    * - clk_buf
-     - CML to CMOS converter and inverter chain
+     - CML to CMOS converter: two AC-coupled inverter stages a side, each
+       biased at its own trip point, then a cross-coupled stage and drivers
    * - demux4
      - four static master-slave flops and a parallel register loaded on its
-       own clock
+       own clock, with a hold delay on D that the 180 degree copy takes short
    * - div4
      - self-correcting divide-by-four that makes RCLK and the load strobe
    * - dqs_rx, dqs_gate

@@ -1048,6 +1048,18 @@ loads on the 90 degree clocks.
        source stepping completes at fast without the warning, and gmin
        stepping at typical and slow (decks of that run). The model at fast
        read a worst lock of 33 word clocks.
+   * - In the clean-clone run of 31e199f the model bench at fast failed 186
+       of 200 starts (lock_time 72 word clocks): from start 14 on, the code
+       stayed at the search's first code and every start timed out.
+     - The mended clk_buf put CKB's rise at 50.16 % of the period at fast
+       (48.9 % before). A code set at reset that moved the model clock's
+       next rise back by nearly half a turn then placed it before CK's
+       fall, and pi_clock's negative delay stopped the clock for good.
+       Starts at 49.5 % and below ran clean in lock_tb on the same
+       parameters, 50.5 % and above failed.
+     - pi_clock moves such a rise one period on, so no rise comes before
+       the previous fall. lock_tb on the fast, typical and slow parameters
+       of that run then failed no start of 200.
 
 10 Crossed corners
 ==================

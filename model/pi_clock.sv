@@ -56,6 +56,12 @@ module pi_clock (
       next_ps = rise_ps + period_ps - pi_phase_ps[applied];
       next_ps = pi_phase_ps[applied] + period_ps * $floor(next_ps / period_ps + 0.5);
 
+      // A step of nearly half a turn back (the code set at reset) would put
+      // the next rise before this fall, and a negative delay stops the
+      // clock, so such a rise moves one period on.
+      if (next_ps <= rise_ps + clkbuf_duty_pct * 0.01 * period_ps)
+        next_ps = next_ps + period_ps;
+
       #(rise_ps + clkbuf_duty_pct * 0.01 * period_ps - $realtime);
       CK  = 0;
       CKB = 1;
