@@ -16,7 +16,7 @@ filter then keeps tracking.
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. Unless a row
 says otherwise, the figures come from the clean-clone CI run of commit
-df29c28 (``bash .ci/run``), which ends in ``signoff run`` on
+d7b723b (``bash .ci/run``), which ends in ``signoff run`` on
 signoff/duffel.toml and on signoff/pi6.toml. A source given as "CI bench"
 names a bench of that run. In that run pi6 is simulated from its extracted
 netlist (capacitance only) in both copies, and every other block from its
@@ -400,32 +400,50 @@ devices are silent in transient.
    * - Read eye on v(dq_in) − v(vref), height
      -
      - 569 mV
-     - 546 mV
-     - 605 mV
+     - 544 mV
+     - 606 mV
      - CI bench lane, extracted pi6 and schematics
    * - Read eye, width
      -
-     - 0.859 UI
+     - 0.864 UI
      - 0.858 UI
-     - 0.861 UI
+     - 0.859 UI
      - CI bench lane, extracted pi6 and schematics
-   * - Sampling margin of the data clock
+   * - Sampling margin, 0 degree slicer on ckd
      -
-     - 201.1 ps
-     - 178.8 ps
-     - 203.4 ps
+     - 195.0 ps
+     - 182.0 ps
+     - 205.8 ps
      - CI bench lane, extracted pi6 and schematics
+   * - Sampling margin, 180 degree slicer on ckdb
+     -
+     - 198.4 ps
+     - 181.3 ps
+     - 206.1 ps
+     - CI bench lane, extracted pi6 and schematics
+   * - Slicer clocks' rising edges against a quarter period, worst
+     - 47 ps
+     - −4.5 ps
+     - 3.0 ps
+     - 1.3 ps
+     - CI bench lane, extracted pi6 and schematics
+   * - Votes at the trained code + 4, disagreements with the model
+     -
+     - 0 of 34
+     - 0 of 34
+     - 0 of 33
+     - CI bench lane, model and transistors
    * - Recovered-clock jitter, peak to peak
      - 50 ps at slow
-     - 20.6 ps
-     - 41.4 ps
-     - 15.9 ps
+     - 23.1 ps
+     - 19.0 ps
+     - 10.1 ps
      - CI bench lane, extracted pi6 and schematics
    * - Model against transistors, eye height / width / margin
      - 20 % each
-     - 4.6 / 2.9 / 1.8 %
-     - 4.5 / 2.8 / 5.6 %
-     - 5.0 / 3.8 / 3.0 %
+     - 4.6 / 2.4 / 8.7 %
+     - 4.9 / 2.9 / 6.7 %
+     - 4.9 / 4.0 / 7.0 %
      - CI bench lane, model and transistors
    * - Timing budget margin
      - 0 ps min
@@ -467,18 +485,18 @@ cell says so, and the row stands open on the project's pending list.
      -
      -
      - CI bench slicer, schematic
-   * - PI codes per turn / backward steps / INL
+   * - PI codes per turn / backward steps / INL, worse copy
      - 64 / 0 / 3 LSB
-     - 64 / 0 / 1.09
-     - 64 / 0 / 1.46
-     - 64 / 0 / 1.12
-     - CI bench pi, extracted pi6
-   * - PI data-to-edge spacing error
+     - 64 / 0 / 0.75
+     - 64 / 0 / 1.17
+     - 64 / 0 / 0.47
+     - CI bench pi, extracted pi6 in both copies
+   * - PI data-to-edge spacing error between the copies' clocks
      - 15 ps
-     - 5.9 ps
+     - 5.8 ps
      - 7.2 ps
-     - 4.5 ps
-     - CI bench pi, extracted pi6
+     - 2.2 ps
+     - CI bench pi, extracted pi6 in both copies
    * - pi6 supply current
      - 1.5 mA
      - 1.99 mA (missed)
@@ -487,34 +505,46 @@ cell says so, and the row stands open on the project's pending list.
      - CI bench pi, extracted pi6
    * - pi6 single-ended output swing over the codes
      - 250 to 500 mV
-     - 300 to 399 mV
-     - 216 (missed) to 295 mV
-     - 391 to 497 mV
+     - 303 to 404 mV
+     - 219 (missed) to 297 mV
+     - 397 to 499 mV
      - CI bench pi, extracted pi6
    * - Shortest CK pulse during code steps / words out of order
      - 375 ps / 0
-     - 416.2 ps / 0
-     - 418.8 ps / 0
-     - 425.3 ps / 0
+     - 429.5 ps / 0
+     - 420.8 ps / 0
+     - 437.9 ps / 0
      - CI bench codestep, extracted pi6
    * - Settle spare of the logic's 18 ns after pi6's update latency
      - 1.5 ns
-     - 4.69 ns
-     - 4.46 ns
-     - 5.61 ns
+     - 4.59 ns
+     - 3.71 ns
+     - 5.52 ns
      - CI bench codestep, extracted pi6
    * - Demultiplexer bit errors, load strobe margin
      - 0, 150 ps
-     - 0 of 432, 254 ps
-     - 0 of 384, 204 ps
-     - 0 of 384, 185 ps
+     - 0 of 384, 254 ps
+     - 0 of 384, 206 ps
+     - 0 of 384, 186 ps
+     - CI bench demux, schematic
+   * - Slicer bit before the demux master latch shuts, worst
+     - 100 ps
+     - 325 ps
+     - 263 ps
+     - 371 ps
      - CI bench demux, schematic
    * - Clock buffer duty error / supply current
      - 3 % / 1.2 mA
-     - 1.28 % / 0.40 mA
-     - 2.43 % / 0.35 mA
-     - 1.07 % / 0.48 mA
-     - CI bench demux, schematic
+     - 0.53 % / 0.412 mA
+     - 1.30 % / 0.381 mA
+     - 0.09 % / 0.467 mA
+     - CI bench clk_buf, schematic, 205 mV peak to peak a side
+   * - Clock buffer duty / CK to CKB spacing error, \|mean\| + 3σ over 50 mismatch samples
+     - 3 % / 15 ps
+     - 1.44 % / 11.66 ps
+     -
+     -
+     - CI bench clk_buf, schematic
 
 6.3 Pad, termination and strobe path
 ------------------------------------
@@ -608,8 +638,8 @@ mismatch are left out. The following table gives the opening at 1e-12.
 
 The following table gives the copies of the function rows at the two
 crossed points of section 5. The ODT and driver codes are those of the DC
-search at each point, four legs and six segments at both. Two rows miss
-their limits and stand open on the project's pending list.
+search at each point, four legs and six segments at both. One row misses
+its limit and stands open on the project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -620,41 +650,41 @@ their limits and stand open on the project's pending list.
      - Slow, −40 °C
      - Fast, 125 °C, VDD 1.71 V
      - Run and source
-   * - PI codes per turn / backward steps / INL
+   * - PI codes per turn / backward steps / INL, worse copy
      - 64 / 0 / 3 LSB
-     - 64 / 0 / 0.90
-     - 64 / 0 / 1.37
-     - CI bench pi, extracted pi6
-   * - PI data-to-edge spacing error
+     - 64 / 0 / 0.48
+     - 64 / 0 / 1.17
+     - CI bench pi, extracted pi6 in both copies
+   * - PI data-to-edge spacing error between the copies' clocks
      - 47 ps
-     - 9.1 ps
-     - 4.3 ps
-     - CI bench pi, extracted pi6
+     - 4.1 ps
+     - 4.0 ps
+     - CI bench pi, extracted pi6 in both copies
    * - Shortest CK pulse during code steps / words out of order
      - 375 ps / 0
-     - 365.0 ps (missed) / 0
-     - 428.0 ps / 0
+     - 448.0 ps / 0
+     - 438.1 ps / 0
      - CI bench codestep, extracted pi6
    * - Settle spare of the logic's 18 ns after pi6's update latency
      - 1.5 ns
-     - 3.30 ns
-     - 4.73 ns
+     - 3.11 ns
+     - 4.65 ns
      - CI bench codestep, extracted pi6
    * - Demultiplexer bit errors, load strobe margin
      - 0, 150 ps
-     - 0 of 432, 186 ps
+     - 0 of 432, 163 ps
      - 0 of 432, 218 ps
      - CI bench demux, schematic
-   * - Demultiplexer capture setup / hold at the master latch
+   * - Demultiplexer capture setup / hold / close setup at the master latch
      - 100 ps each
-     - 240 / 244 ps
-     - 323 / 168 ps
+     - 361 / 244 / 249 ps
+     - 425 / 168 / 349 ps
      - CI bench demux, schematic
    * - Clock buffer duty error / supply current
      - 3 % / 1.2 mA
-     - 2.33 % / 0.30 mA
-     - 1.63 % / 0.46 mA
-     - CI bench demux, schematic
+     - 1.38 % / 0.331 mA
+     - 0.87 % / 0.449 mA
+     - CI bench clk_buf, schematic
    * - Slicer resolution time, 20 mV / hold of the old output
      - 300 ps / 50 ps min
      - 212.5 / 147.9 ps
@@ -717,10 +747,11 @@ their limits and stand open on the project's pending list.
      - 559 ps / 68.9 mV
      - CI bench strobe, schematic
 
-At the cold point pi6 takes a new code after 7 output edges (5.98 ns). Its
-short CK pulses there were low pulses after the steps 59 to 55 and 27 to 23
-in a bench codestep run of revision 819d5b4 (duffel-phase design notes,
-section 11). The driver's leakage at the hot point is the subthreshold
+At the cold point pi6 and clk_buf take a new code after 7 output edges
+(6.13 ns). The short CK pulses of 365.0 ps that the replica-biased clk_buf
+let through there in a bench codestep run of revision 819d5b4 are gone with
+the self-biased clk_buf (duffel-phase design notes, sections 5 and 11). The
+driver's leakage at the hot point is the subthreshold
 current of its 350 µm of 0.15 µm pull-up PMOS.
 
 7 Training sequence and lock time
@@ -772,9 +803,9 @@ gives the lock figures.
      - Run and source
    * - Lock time over 200 starts, worst / median
      - 48 word clocks (stretch 24)
-     - 45 / 19 (stretch missed)
-     - 44 / 15 (stretch missed)
-     - 33 / 15 (stretch missed)
+     - LOCKTYP
+     - LOCKSLOW
+     - LOCKFAST
      - CI bench model, model on the extracted pi6's table
    * - Starts that failed to lock
      - 0
@@ -784,22 +815,22 @@ gives the lock figures.
      - CI bench model, model
    * - LOCK_TIME register over 200 starts
      -
-     - 32 to 38
-     - 32 to 33
-     - 32 to 36
+     - REGTYP
+     - REGSLOW
+     - REGFAST
      - CI bench model, model
    * - Code found in the lane's training run from code 0, and its lock time
      -
-     - 26, 22 word clocks
-     - 16, 20
-     - 1, 20
+     - 18, 22 word clocks
+     - 6, 10
+     - 27, 16
      - CI bench lane, model on the extracted pi6's table
 
 The LOCK_TIME figures are read from the register values that the model
 bench writes for each start. The trace below shows the data code of four of
 the 200 starts of a typical model run: the slowest, the median, the fastest
 and the start whose code at the gate opening lay farthest from its ideal
-code. In the slowest start the logic declares lock at word 33 and the
+code, from the run of df29c28 (not redrawn). In the slowest start the logic declares lock at word 33 and the
 code enters the +-2 window at word 45.
 
 .. figure:: plots/training_trace.png
@@ -827,9 +858,9 @@ path, which serves eight slices. The following table gives it at each corner.
      - Run and source
    * - Read-path energy
      - 25 pJ/bit at typical (stretch 15)
-     - 14.6 pJ/bit
-     - 13.0 pJ/bit
-     - 16.7 pJ/bit
+     - 15.3 pJ/bit
+     - 13.2 pJ/bit
+     - 16.6 pJ/bit
      - CI bench lane, extracted pi6 and schematics
 
 The following table splits the typical figure by supply.
@@ -843,12 +874,12 @@ The following table splits the typical figure by supply.
      - Run and source
    * - Slice from VDD (interpolators, clock buffers, slicers, demultiplexers
        and divider)
-     - 9.7 mW
+     - 11.0 mW
      - CI bench lane, extracted pi6 and schematics
    * - Slice from VDDQ, mostly the DQ termination
      - 15.4 mW
      - CI bench lane, extracted pi6 and schematics
-   * - One eighth of the strobe path's 33.4 mW
+   * - One eighth of the strobe path's 33.3 mW
      - 4.2 mW
      - CI bench lane, extracted pi6 and schematics
 
@@ -1144,7 +1175,7 @@ shaped phases ip and in in the layout fails LVS in the same run (section
 The plan was reviewed before design work against the requirements alone,
 and later readings of the plan, of the first transistor lane and of the
 drawn lane and the logic added further cases. Each finding was shown by a
-worked failing case and fixed in the plan, and 28 of them are listed with
+worked failing case and fixed in the plan, and 31 of them are listed with
 their tests. The following table gives their status at this revision, from
 duffel-phase design review findings, section 3, with the figures of the CI
 run.
@@ -1157,18 +1188,17 @@ run.
      - Findings
      - Note
    * - Met
-     - R1, R2, R4 to R11, C1 to C5, D2 to D4, E1 to E3, G6, H4
+     - R1 to R11, C1 to C5, D2 to D4, E1 to E3, G1, G6 to G8, G10, H4
      - held by their rows at every corner and by their crossed copies, or
        by logic bench cases. The 50-sample strobe mismatch run (R10) and the
-       lane's vote check (C1) are not run.
+       pi bench's mismatch samples (G8, make pi-mismatch) run outside CI.
    * - Not met
-     - R3 and G1, G9, D1, H5
-     - the code-step pulse at the cold point, 365.0 ps against 375 ps (R3
-       and G1, met at the other four points), the driver's leakage at the
-       hot point, 51.35 µA against 1 µA (G9, whose demux, ODT, slicer,
-       strobe and pi rows are met), a lane cost of 2.4, 2.4 and 2.9 CPU
-       seconds a simulated bit at typical, slow and fast against 1.5 (D1),
-       and a CI run of 31.3 minutes against the 30 that CI aims at (H5)
+     - G9, D1, H5
+     - the driver's leakage at the hot point, 51.35 µA against 1 µA (G9,
+       whose demux, ODT, slicer, strobe and pi rows are met), a lane cost
+       of 2.5, 2.3 and 2.7 CPU seconds a simulated bit at typical, slow and
+       fast against 1.5 (D1), and a CI run of WALL minutes against the 30
+       that CI aims at (H5)
 
 14 Planted faults
 =================

@@ -380,25 +380,27 @@ def sampling_margin(time, vdiff, clock, clock_level, ui, t_start, t_stop, direct
     return sampling_margin_at(time, vdiff, instants[window], ui, t_start, t_stop)
 
 
-def sampling_margin_at(time, vdiff, instants, ui, t_start, t_stop):
-    """sampling_margin() for sampling INSTANTS given as times, such as a model's."""
+def _folded_instants(time, vdiff, instants, ui, t_start, t_stop):
+    """(eye, instants in the window, ui, t_start) after checking every input."""
     time, vdiff = _record(time, vdiff, "vdiff")
     instants = _vector(instants, "instants")
     ui = _scalar(ui, "ui")
     if ui <= 0:
         raise ValueError(f"ui: {ui:g} s is not positive")
     t_start, t_stop = _window(time, t_start, t_stop)
-
-    # eye edges at zero
     opening = eye(time, vdiff, ui, 0.0, t_start, t_stop)
     if opening.width <= 0:
         raise ValueError("vdiff: the eye is closed at zero, no edges to measure from")
-    half = opening.width * ui / 2
-
-    # sampling instants in the window
     instants = instants[(instants >= t_start) & (instants <= t_stop)]
     if instants.size == 0:
         raise ValueError("instants: none in the window")
+    return opening, instants, ui, t_start
+
+
+def sampling_margin_at(time, vdiff, instants, ui, t_start, t_stop):
+    """sampling_margin() for sampling INSTANTS given as times, such as a model's."""
+    opening, instants, ui, t_start = _folded_instants(time, vdiff, instants, ui, t_start, t_stop)
+    half = opening.width * ui / 2
 
     # distances in the fold
     offset = (instants - t_start - opening.centre + ui / 2) % ui - ui / 2
@@ -416,20 +418,7 @@ def edge_offset(time, vdiff, instants, ui, t_start, t_stop):
     half a UI of that middle. Returns seconds, positive when the instants
     fall after the crossings (an edge slicer that votes late).
     """
-    time, vdiff = _record(time, vdiff, "vdiff")
-    instants = _vector(instants, "instants")
-    ui = _scalar(ui, "ui")
-    if ui <= 0:
-        raise ValueError(f"ui: {ui:g} s is not positive")
-    t_start, t_stop = _window(time, t_start, t_stop)
-
-    opening = eye(time, vdiff, ui, 0.0, t_start, t_stop)
-    if opening.width <= 0:
-        raise ValueError("vdiff: the eye is closed at zero, no crossings to measure from")
-    instants = instants[(instants >= t_start) & (instants <= t_stop)]
-    if instants.size == 0:
-        raise ValueError("instants: none in the window")
-
+    opening, instants, ui, t_start = _folded_instants(time, vdiff, instants, ui, t_start, t_stop)
     middle = opening.centre + ui / 2
     offset = (instants - t_start - middle + ui / 2) % ui - ui / 2
     return float(np.mean(offset))

@@ -103,12 +103,16 @@ def run_vvp(program, folder, plusargs, timeout=TIMEOUT_S):
 # ----------------------------------------------------------------------------
 # Reading the runs
 # ----------------------------------------------------------------------------
-def parse_starts(path):
-    """(header, starts) of a lock_tb output file; raises on anything garbled."""
+def _output_lines(path):
+    """(number, words) of each line of a bench's output file before its end line.
+
+    Blank and comment lines are skipped. A missing file, text after the end
+    line or no end line at all (a run that stopped early) raises.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelRunError(f"{path} was not written")
-    header, starts, ended = {}, [], False
+    ended = False
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -118,6 +122,15 @@ def parse_starts(path):
         if words == ["end"]:
             ended = True
             continue
+        yield number, words
+    if not ended:
+        raise ModelRunError(f"{path}: no end line, the run stopped early")
+
+
+def parse_starts(path):
+    """(header, starts) of a lock_tb output file; raises on anything garbled."""
+    header, starts = {}, []
+    for number, words in _output_lines(path):
         if words[0] != "start":
             if len(words) != 2:
                 raise ModelRunError(f"{path} line {number}: not 'name value'")
@@ -138,8 +151,6 @@ def parse_starts(path):
             raise ModelRunError(f"{path} line {number}: {len(record['codes'])} codes for "
                                 f"{record['words']} words")
         starts.append(record)
-    if not ended:
-        raise ModelRunError(f"{path}: no end line, the run stopped early")
     for name in ("starts", "run_words", "params"):
         if name not in header:
             raise ModelRunError(f"{path}: header {name} missing")
@@ -259,19 +270,8 @@ def parse_vote_words(path, code=None):
     Raises on a missing or garbled file, a word count other than the header's,
     or a code other than CODE.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ModelRunError(f"{path} was not written")
-    header, data, edge, ended = {}, [], [], False
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if ended:
-            raise ModelRunError(f"{path} line {number}: text after the end line")
-        if words == ["end"]:
-            ended = True
-            continue
+    header, data, edge = {}, [], []
+    for number, words in _output_lines(path):
         try:
             if words[0] == "word" and len(words) == 4:
                 float(words[1])
@@ -286,8 +286,6 @@ def parse_vote_words(path, code=None):
                 raise ValueError("unknown line")
         except ValueError as error:
             raise ModelRunError(f"{path} line {number}: garbled ({error})") from error
-    if not ended:
-        raise ModelRunError(f"{path}: no end line, the run stopped early")
     missing = [name for name in ("code", "edge_code", "words") if name not in header]
     if missing:
         raise ModelRunError(f"{path}: header {', '.join(missing)} missing")

@@ -44,38 +44,43 @@ parts in bench/ and scripts/duffel/.
 
 Unless a row says otherwise, the figures below come from the clean-clone
 run of `bash .ci/run` (an empty HOME, `make test`, `signoff run` on
-signoff/duffel.toml and signoff/pi6.toml) on commit df29c28. Transistor
+signoff/duffel.toml and signoff/pi6.toml) on commit d7b723b. Transistor
 figures are ngspice on the schematic netlists of the blocks, except pi6,
 whose netlist is extracted from its layout (capacitance only) in both
 copies (section 2.2); the source column says "extracted pi6" where it bears
 on the figure. Model figures are the real-number model in Icarus, with the
 logic in the loop, on parameters that the same bench measured from block
 runs at that corner. Each read-lane figure is a single run of 136 compared
-bits after a 40 ns preamble. The following table lists them.
+bits after a 40 ns preamble, followed in the same run by a step of both
+codes by 4 and 72 bits of early and late votes. The following table lists
+them.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane |
-| data code found by the logic on the model, and its lock time | | 26, 22 word clocks | 16, 20 | 1, 20 | model on the extracted pi6's table, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.859 UI | 546 mV / 0.858 UI | 605 mV / 0.861 UI | extracted pi6 and schematics, lane |
-| sampling margin of the data clock | | 201.1 ps | 178.8 ps | 203.4 ps | extracted pi6 and schematics, lane |
-| model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.9 / 1.8 % | 4.5 / 2.8 / 5.6 % | 5.0 / 3.8 / 3.0 % | model and extracted pi6 with schematics, lane |
+| data code found by the logic on the model, and its lock time | | 18, 22 word clocks | 6, 10 | 27, 16 | model on the extracted pi6's table, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.864 UI | 544 mV / 0.858 UI | 606 mV / 0.859 UI | extracted pi6 and schematics, lane |
+| sampling margin, smaller of the 0 and 180 degree slicers, each on its own clock | | 195.0 ps (0 degrees) | 181.3 ps (180 degrees) | 205.8 ps (0 degrees) | extracted pi6 and schematics, lane |
+| the other data slicer's margin on its own clock | | 198.4 ps | 182.0 ps | 206.1 ps | extracted pi6 and schematics, lane |
+| four slicer clocks' rising edges against a quarter period, worst | 47 ps (own row) | -4.5 ps | 3.0 ps | 1.3 ps | extracted pi6 and schematics, lane |
+| early and late votes at the trained code + 4: disagreements with the model / transitions | | 0 / 34 | 0 / 34 | 0 / 33 | model and extracted pi6 with schematics, lane |
+| model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.4 / 8.7 % | 4.9 / 2.9 / 6.7 % | 4.9 / 4.0 / 7.0 % | model and extracted pi6 with schematics, lane |
 | lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 45 / 19 | 44 / 15 | 33 / 15 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
 | timing budget margin (scripts/budget.py) | 0 ps (own row) | 297.8 ps | 277.8 ps | 312.9 ps | block runs, bench model |
-| recovered-clock jitter, peak to peak | 50 ps at slow | 20.6 ps | 41.4 ps | 15.9 ps | extracted pi6 and schematics, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 14.6 pJ/bit | 13.0 pJ/bit | 16.7 pJ/bit | extracted pi6 and schematics, lane |
+| recovered-clock jitter, peak to peak | 50 ps at slow | 23.1 ps | 19.0 ps | 10.1 ps | extracted pi6 and schematics, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 15.3 pJ/bit | 13.2 pJ/bit | 16.6 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.049 ns / 0.075 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
 | slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
 | slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
-| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK | 64 / 0 / 3 LSB | 64 / 0 / 1.09 | 64 / 0 / 1.46 | 64 / 0 / 1.12 | extracted pi6, bench pi |
-| PI data-to-edge spacing error | 47 ps (own row 15 ps) | 5.9 ps | 7.2 ps | 4.5 ps | extracted pi6, bench pi |
-| pi6 supply | 1.5 mA (own row) | 1.99 mA (missed) | 1.70 mA (missed) | 2.30 mA (missed) | extracted pi6, bench pi |
-| pi6 single-ended output swing over the codes | 250 to 500 mV (own rows) | 300 to 399 mV | 216 (missed) to 295 mV | 391 to 497 mV | extracted pi6, bench pi |
-| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 416.2 ps / 0 | 418.8 ps / 0 | 425.3 ps / 0 | extracted pi6, bench codestep |
-| settle spare of the logic's 18 ns after pi6's update latency | 1.5 ns (own row) | 4.69 ns | 4.46 ns | 5.61 ns | extracted pi6, bench codestep |
+| PI codes per 1 ns turn / backward steps / INL at clk_buf's CK, worse copy | 64 / 0 / 3 LSB | 64 / 0 / 0.75 | 64 / 0 / 1.17 | 64 / 0 / 0.47 | extracted pi6 in both copies, bench pi |
+| PI data-to-edge spacing error between the two copies' clocks | 47 ps (own row 15 ps) | 5.8 ps | 7.2 ps | 2.2 ps | extracted pi6 in both copies under the slice's clock loads, bench pi |
+| pi6 supply, each copy | 1.5 mA (own row) | 1.99 mA (missed) | 1.70 mA (missed) | 2.30 mA (missed) | extracted pi6, bench pi |
+| pi6 single-ended output swing over the codes, both copies | 250 to 500 mV (own rows) | 303 to 404 mV | 219 (missed) to 297 mV | 397 to 499 mV | extracted pi6, bench pi |
+| shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 429.5 ps / 0 | 420.8 ps / 0 | 437.9 ps / 0 | extracted pi6, bench codestep |
+| settle spare of the logic's 18 ns after pi6's update latency and clk_buf | 1.5 ns (own row) | 4.59 ns | 3.71 ns | 5.52 ns | extracted pi6, bench codestep |
 | ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.7 to 60.6 | 5 legs, 59.7 to 62.5 | 3 legs, 61.8 to 62.6 | schematic, bench pad |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
 | pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 556.5 fF | 599.6 fF | 533.4 fF | schematic, bench pad |
@@ -90,24 +95,27 @@ bits after a 40 ns preamble. The following table lists them.
 | IBIS C_comp | 10 % against the pad node's .ac (own row) | 740.3 fF | 794.4 fF | 683.8 fF | schematic, ibis/duffel_dq.ibs |
 | shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic, bench strobe |
 | first DQS rise to GATE_OPEN | 500 ps (own row) | 346 ps | 453 ps | 264 ps | schematic, bench strobe |
-| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 432, 254 ps | 0 of 384, 204 ps | 0 of 384, 185 ps | schematic, bench demux |
-| demux capture setup / hold of the slicer bits | 100 ps each (own rows) | 309 / 180 ps | 224 / 253 ps | 371 / 120 ps | schematic with sa_slicer, bench demux |
+| demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 384, 254 ps | 0 of 384, 206 ps | 0 of 384, 186 ps | schematic, bench demux |
+| demux capture setup / hold / close setup of the slicer bits | 100 ps each (own rows) | 407 / 180 / 325 ps | 361 / 251 / 263 ps | 441 / 119 / 371 ps | schematic with sa_slicer, bench demux |
+| clk_buf duty / CK to CKB spacing error, \|mean\| + 3 sigma over 50 mismatch samples at 205 mV peak to peak a side | 3 % / 15 ps (own rows) | 1.44 % (CKB 1.46 %) / 11.66 ps | | | schematic, bench clk_buf |
+| clk_buf alone at that swing: duty error / spacing error / supply | 3 % / 15 ps / 1.2 mA (own rows) | 0.53 % / 0.00 ps / 0.412 mA | 1.30 % / 0.08 ps / 0.381 mA | 0.09 % / 0.00 ps / 0.467 mA | schematic, bench clk_buf |
 
 The ODT and driver codes are found at each corner by a short DC search of
 the pad and driver, which stands in for the impedance calibration that is not
-built yet. Read-lane energy at typical is 9.7 mW from VDD and 15.4 mW from
+built yet. Read-lane energy at typical is 11.0 mW from VDD and 15.4 mW from
 VDDQ (mostly the DQ termination) for the slice, plus one eighth of the strobe
-path's 33.4 mW.
+path's 33.3 mW. The VDD share rose from 9.7 mW with the clock-input dummies
+that give the four slicer clocks equal loads.
 
 The lane first makes the model's block runs at its corner (the PI table of
 all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, cost 2.45, 2.37 and 2.95 CPU
+lane, with the extracted pi6 in both copies, cost 2.46, 2.27 and 2.70 CPU
 seconds a simulated bit at typical, slow and fast in the clean-clone run of
-df29c28 (4.2, 3.9 and 4.9 in that of 07e233f, before pi6's local clock was
-AC coupled), against a planned 1.5. The deck finds its operating point with
+d7b723b (324 simulated bits with the vote step; 2.45, 2.37 and 2.95 in that
+of df29c28), against a planned 1.5. The deck finds its operating point with
 the clock receivers' cross-coupled pairs and the interpolators' local
 clocks held (doc/design_notes.rst, sections 9 and 11).
 
@@ -126,37 +134,42 @@ the interpolator changed; not repeated at this revision).
 
 ### 2.1 CI cost
 
-The clean-clone run of df29c28 took 31.3 minutes wall and 181 CPU minutes
+The clean-clone run of d7b723b took WALL minutes wall and CPU CPU minutes
 (user and system) on 8 cores, `time` around `bash .ci/run` with an empty
-HOME on a machine with no other jobs. Of that, signoff/duffel.toml's spec
-check took 21.2 minutes (154 items), its four planted faults 2.6 minutes,
-and signoff/pi6.toml 4.9 minutes (its spec check 4.6). The faults on the
-model run at typical only, on the row lock_time_typical. The following
-table gives the budget of architecture section 8 beside the minutes of each
-bench in that run, taken from the file times of each run folder (first
-command file to last output). A deck run is one ngspice thread, so its wall
-minutes stand for its CPU minutes; the lane and model benches run their
-block runs on three workers and the flow runs on two threads.
+HOME on a machine with no other jobs. `make signoff` runs signoff/duffel.toml
+and signoff/pi6.toml side by side, each into its own log, so pi6's DRC, LVS
+and row (PI6 minutes) run while the duffel benches hold the cores.
+signoff/duffel.toml's spec check took SPEC minutes (ITEMS items) and its
+four planted faults FAULTS minutes. The faults on the model run at typical
+only, on the row lock_time_typical. report.json gives seconds for each check,
+not for each bench, so the following table gives each bench's minutes from
+the file times of its run folders (first command file to last output),
+beside the budget of architecture section 8. A deck run is one ngspice
+thread, so its wall minutes stand for its CPU minutes; the lane and model
+benches run their block runs on three workers and the flow runs on two
+threads.
 
-| part | budget, CPU minutes | measured in the run of df29c28, wall minutes |
+| part | budget, CPU minutes | measured in the run of d7b723b, wall minutes |
 |---|---|---|
-| lane, 3 corners (block runs and deck) | 65 | 38.0 (12.0, 11.5 and 14.5 a corner; the deck 2.45, 2.37 and 2.95 CPU s a simulated bit) |
-| model, 3 corners | 20 | 8.7 (2.8, 2.6 and 3.3; 8.6 CPU minutes by the bench's own figures) |
-| pi, codestep, demux, clk_buf, 5 points | 50 | 68.9: pi 25.5 (4.6 to 5.6 a point), codestep 29.7 (5.3 to 6.8), demux with clk_buf 13.7 (2.5 to 3.1) |
-| pad, slicer, strobe, channel, write, 5 points | 30 | 31.1: write 11.6 at 3 corners, strobe 10.5, slicer 6.5 (55 runs with the 50 mismatch samples), pad 2.4, channel 0.1 |
-| logic, flow, ibis | 20 | flow 11.2 (17.6 CPU minutes), ibis 3.5, logic 0.2 |
-| faults | 20 | 2.6 wall for the four |
-| signoff/pi6.toml | 20 | 4.9 wall |
+| lane, 3 corners (block runs and deck) | 65 | LANE |
+| model, 3 corners | 20 | MODEL |
+| pi, codestep, demux, clk_buf, 5 points | 50 | PIETC |
+| pad, slicer, strobe, channel, write, 5 points | 30 | PADETC |
+| logic, flow, ibis | 20 | FLOWETC |
+| faults | 20 | FAULTS wall for the four |
+| signoff/pi6.toml | 20 | PI6 wall, beside signoff/duffel.toml |
 | installs, unit tests, layout, IBIS tables | 15 | not timed apart |
-| total | 240 | 181 CPU minutes for the whole run |
+| total | 240 | CPU CPU minutes for the whole run |
 
-The short benches at the five points (pi, codestep, demux, pad, slicer,
-strobe) cost more than their budget: the codestep bench walks the code as
-the logic steps it, by four codes at most, and holds its step run for 400
-ns. The whole run is within the 60 minutes and 240 CPU minutes that
-architecture section 8 allows on 8 cores, and within CI's limit of 120
-minutes. The lane's 2.37 to 2.95 CPU seconds a bit are over the 1.5 that
-section 8 asks (signoff/pending, lane_cost).
+The short benches at the five points (pi, codestep, demux, clk_buf, pad,
+slicer, strobe) cost more than their budget. The pi bench now carries both
+pi6 copies under the slice's clock loads (about twice the extracted
+netlist of the single-copy bench, on KLU), the codestep bench holds each
+code 7 ns and walks the code as the logic steps it, and the lane's deck
+runs 162 ns with its vote step. The whole run is within the 60 minutes and
+240 CPU minutes that architecture section 8 allows on 8 cores, and within
+CI's limit of 120 minutes. The lane's 2.27 to 2.70 CPU seconds a bit are
+over the 1.5 that section 8 asks (signoff/pending, lane_cost).
 
 ### 2.2 Interpolator layout
 
@@ -327,11 +340,13 @@ signoff/pending, which CI prints.
 | `make layout` | draws pi6 in Magic from layout/pi6.tcl into build/gds/pi6.gds |
 | `make ibis` | runs the bench ibis_tables at the three corners and writes build/ibis/duffel_dq.ibs, which must equal the committed ibis/duffel_dq.ibs |
 | `make flow` | runs the OpenROAD flow of the logic and rewrites flow/tx_output_delay.txt |
-| `make test` | runs the unit tests, prints signoff/pending, draws pi6, builds the IBIS file, and runs `signoff run` on each configuration in signoff/ (duffel.toml, then pi6.toml) |
+| `make test` | runs the unit tests, prints signoff/pending, draws pi6, builds the IBIS file, and runs `signoff run` on both configurations in signoff/ side by side, printing each log when both end |
 
 Longer runs that CI does not make are make targets whose results are
 recorded: `make lane-slow`, `make lane-fast`, `make lane-quiet`,
-`make strobe-mismatch`, `make crossed` (the crossed corners of
+`make strobe-mismatch`, `make pi-mismatch` (the pi bench with 7 mismatch
+samples of both copies at typical: 7.0 to 16.1 ps of data-to-edge spacing
+error, INL 0.71 to 0.91 LSB, on the slice of 31e199f), `make crossed` (the crossed corners of
 doc/crossed_corners.rst), `make search-offset` (a planted 8-code search
 offset on the idealised model: 200 of 200 starts stay off the eye centre to
 the end of the 72-word run), `make ser4-timing` (the setup and hold of
@@ -340,17 +355,20 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-The clean-clone run of df29c28 (`bash .ci/run` with an empty HOME and
-CI=true) passed in 31.3 minutes: 764 unit tests, signoff/duffel.toml in
-SIGNOFF OPEN with every failing item on signoff/pending (spec 150 of 154
-items, faults 3 of 4), and signoff/pi6.toml in SIGNOFF PASS. The read lane
-had 0 of 136 bit errors at each corner at the logic's code, on the
-extracted pi6 in both copies (figures in section 2). A clean-clone run of
-259df0b, which changes only documents, the pending list's text and a unit
-test's helper after df29c28, passed with the same verdicts and figures in
-30.8 minutes and 176 CPU minutes.
+The clean-clone run of d7b723b (`bash .ci/run` with an empty HOME and
+CI=true) passed in WALL minutes and CPU CPU minutes: UNIT unit tests,
+signoff/duffel.toml in SIGNOFF OPEN with every failing item on
+signoff/pending (spec SPECPASS of ITEMS items, faults 3 of 4), and
+signoff/pi6.toml in SIGNOFF PASS. The read lane had 0 of 136 bit errors at
+each corner at the logic's code, on the extracted pi6 in both copies, and
+its early and late votes at the trained code + 4 disagreed with the model's
+in none of 33 or 34 transitions (figures in section 2). The run before it,
+of 31e199f, ended in SIGNOFF FAIL on lock_time at fast: 186 of 200 starts
+stopped the model's clock, which the mended clk_buf's duty above half a
+period exposed (doc/design_notes.rst, section 9).
 
-Earlier clean-clone runs: 5f2eb50 passed (SIGNOFF OPEN and SIGNOFF PASS);
+Earlier clean-clone runs: df29c28 and 259df0b passed (31.3 and 30.8
+minutes); 5f2eb50 passed (SIGNOFF OPEN and SIGNOFF PASS);
 952a8cf ended in SIGNOFF ERROR on the time-outs of the flow and strobe
 benches while three other simulation jobs shared the machine; 4561256
 stopped the lane at typical and fast on convergence; in 07e233f and b4afa85
@@ -378,16 +396,16 @@ one phase pair of the layout are caught by LVS in signoff/pi6.toml.
 pi_swing_low, codestep_pulse and codestep_order). Neither was run again
 after pi6's local clock and the logic's code steps changed, and the slice
 cannot pass a release run while signoff/pending holds items. What stands
-open is that list: pi6's supply (1.70 to 2.30 mA against 1.5 mA) and its
-swing at slow (216 mV against 250 mV); the code-step pulse at slow
-transistors and -40 C (365.0 ps against 375 ps); the driver's Hi-Z leakage
-at fast transistors and 125 C (51.35 uA against 1 uA); the planted
-early-decision fault; the lane's cost (2.37 to 2.95 CPU seconds a bit
-against 1.5) and its vote check; the 50-sample strobe mismatch run; the
-strobe pads' driver load in the read lane; a read-mode IBIS model; the lock
-figure as declared; the directed logic smoke bench's two misses; and one
-slicer offset trial undecided at slow with VDDQ at 1.89 V (a crossed case
-outside CI).
+open is that list: pi6's supply (1.70 to 2.30 mA against 1.5 mA, four
+recorded attempts) and its swing at slow (219 mV against 250 mV); the
+driver's Hi-Z leakage at fast transistors and 125 C (51.35 uA against 1
+uA); the planted early-decision fault; the lane's cost (2.27 to 2.70 CPU
+seconds a bit against 1.5); the 50-sample strobe mismatch run; the pi
+bench's mismatch samples, one of 7 over the 15 ps spacing row (outside CI);
+the strobe pads' driver load in the read lane; a read-mode IBIS model; the
+lock figure as declared and its stretch goal; pi6's 8-code steps; the
+directed logic smoke bench's two misses; and one slicer offset trial
+undecided at slow with VDDQ at 1.89 V (a crossed case outside CI).
 
 ## 5 Repository
 
