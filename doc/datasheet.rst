@@ -803,9 +803,9 @@ gives the lock figures.
      - Run and source
    * - Lock time over 200 starts, worst / median
      - 48 word clocks (stretch 24)
-     - LOCKTYP
-     - LOCKSLOW
-     - LOCKFAST
+     - 24 / 15
+     - 25 / 15 (stretch missed)
+     - 25 / 15 (stretch missed)
      - CI bench model, model on the extracted pi6's table
    * - Starts that failed to lock
      - 0
@@ -815,9 +815,9 @@ gives the lock figures.
      - CI bench model, model
    * - LOCK_TIME register over 200 starts
      -
-     - REGTYP
-     - REGSLOW
-     - REGFAST
+     - 32 to 37
+     - 32 to 33
+     - 32 to 37
      - CI bench model, model
    * - Code found in the lane's training run from code 0, and its lock time
      -
@@ -1097,7 +1097,7 @@ stage and the faster update path take the block from 16,673 to
 
 The following table gives the checks of signoff/pi6.toml and pi6 alone on
 its extracted netlist, from ``signoff run signoff/pi6.toml`` in the same
-clean-clone CI run of df29c28, which is not a release run. It ended in
+clean-clone CI run of d7b723b, which is not a release run. It ended in
 SIGNOFF PASS. The supply current is that of the slice's bench pi in the
 same run, on the same extracted netlist.
 
@@ -1137,21 +1137,21 @@ same run, on the same extracted netlist.
      - CI run of signoff/pi6.toml, extracted
    * - INL over the 64 codes at OUTP − OUTN
      - 3 LSB
-     - 1.58 LSB
-     - 1.83 LSB
-     - 1.67 LSB
+     - 1.56 LSB
+     - 1.80 LSB
+     - 1.72 LSB
      - bench pi6 of that run, extracted
    * - DNL
      -
-     - 0.77 LSB
-     - 0.81 LSB
+     - 0.75 LSB
+     - 0.82 LSB
      - 1.10 LSB
      - bench pi6 of that run, extracted
-   * - Data-to-edge spacing error
+   * - Codes c and c + 16 of one copy against a quarter period
      - 15 ps
-     - 7.6 ps
+     - 7.5 ps
      - 7.7 ps
-     - 6.4 ps
+     - 6.5 ps
      - bench pi6 of that run, extracted
    * - Supply current
      - 1.5 mA
@@ -1197,7 +1197,7 @@ run.
      - the driver's leakage at the hot point, 51.35 µA against 1 µA (G9,
        whose demux, ODT, slicer, strobe and pi rows are met), a lane cost
        of 2.5, 2.3 and 2.7 CPU seconds a simulated bit at typical, slow and
-       fast against 1.5 (D1), and a CI run of WALL minutes against the 30
+       fast against 1.5 (D1), and a CI run of 31.2 minutes against the 30
        that CI aims at (H5)
 
 14 Planted faults
@@ -1243,6 +1243,7 @@ The early-decision fault no longer moves lock, because with the 18 ns
 settle time the word before an epoch's first word is sampled mostly at the
 new code. Icarus runs of lock_tb on the parameters of the model bench read
 a worst lock of 30 word clocks at each corner with it (duffel-phase design
-notes, section 11). The fault that drops the epoch compare stands in as the
+notes, section 11), and in the CI run lock_time_typical read 29 word clocks
+with it against 24 without. The fault that drops the epoch compare stands in as the
 logic's caught fault, and the miss stands open on the project's pending
 list.

@@ -467,7 +467,7 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - lane cpu_seconds_per_bit
      - 2.46, 2.27 and 2.70 CPU seconds a simulated bit (typical, slow,
        fast) with the extracted pi6 in both copies and the vote step;
-       whole clean-clone CI run of d7b723b WALL minutes and CPU CPU minutes
+       whole clean-clone CI run of d7b723b 31.2 minutes and 209 CPU minutes
        on 8 cores
      - Not met against 1.5, after twelve recorded attempts; on
        signoff/pending (lane_cost).
@@ -541,7 +541,7 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        ps row outside CI and is on signoff/pending (pi_spacing_mismatch).
    * - G10
      - the clean-clone run's wall and CPU minutes, each bench's minutes
-     - WALL minutes wall and CPU CPU minutes on 8 cores (clean-clone run
+     - 31.2 minutes wall and 209 CPU minutes on 8 cores (clean-clone run
        of d7b723b; README, section 2.1)
      - Met against 60 minutes and 240 CPU minutes.
    * - H5

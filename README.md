@@ -65,9 +65,9 @@ them.
 | four slicer clocks' rising edges against a quarter period, worst | 47 ps (own row) | -4.5 ps | 3.0 ps | 1.3 ps | extracted pi6 and schematics, lane |
 | early and late votes at the trained code + 4: disagreements with the model / transitions | | 0 / 34 | 0 / 34 | 0 / 33 | model and extracted pi6 with schematics, lane |
 | model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.4 / 8.7 % | 4.9 / 2.9 / 6.7 % | 4.9 / 4.0 / 7.0 % | model and extracted pi6 with schematics, lane |
-| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 45 / 19 | 44 / 15 | 33 / 15 | model on the extracted pi6's table, bench model |
+| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 24 / 15 | 25 / 15 | 25 / 15 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
-| timing budget margin (scripts/budget.py) | 0 ps (own row) | 297.8 ps | 277.8 ps | 312.9 ps | block runs, bench model |
+| timing budget margin (scripts/budget.py) | 0 ps (own row) | 314.0 ps | 298.1 ps | 323.3 ps | block runs, bench model |
 | recovered-clock jitter, peak to peak | 50 ps at slow | 23.1 ps | 19.0 ps | 10.1 ps | extracted pi6 and schematics, lane |
 | read-path energy | 25 pJ/bit at typical (stretch 15) | 15.3 pJ/bit | 13.2 pJ/bit | 16.6 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
@@ -134,13 +134,13 @@ the interpolator changed; not repeated at this revision).
 
 ### 2.1 CI cost
 
-The clean-clone run of d7b723b took WALL minutes wall and CPU CPU minutes
+The clean-clone run of d7b723b took 31.2 minutes wall and 209 CPU minutes
 (user and system) on 8 cores, `time` around `bash .ci/run` with an empty
 HOME on a machine with no other jobs. `make signoff` runs signoff/duffel.toml
 and signoff/pi6.toml side by side, each into its own log, so pi6's DRC, LVS
-and row (PI6 minutes) run while the duffel benches hold the cores.
-signoff/duffel.toml's spec check took SPEC minutes (ITEMS items) and its
-four planted faults FAULTS minutes. The faults on the model run at typical
+and row (7.1 minutes) run while the duffel benches hold the cores.
+signoff/duffel.toml's spec check took 25.5 minutes (170 items) and its
+four planted faults 2.8 minutes. The faults on the model run at typical
 only, on the row lock_time_typical. report.json gives seconds for each check,
 not for each bench, so the following table gives each bench's minutes from
 the file times of its run folders (first command file to last output),
@@ -151,15 +151,15 @@ threads.
 
 | part | budget, CPU minutes | measured in the run of d7b723b, wall minutes |
 |---|---|---|
-| lane, 3 corners (block runs and deck) | 65 | LANE |
-| model, 3 corners | 20 | MODEL |
-| pi, codestep, demux, clk_buf, 5 points | 50 | PIETC |
-| pad, slicer, strobe, channel, write, 5 points | 30 | PADETC |
-| logic, flow, ibis | 20 | FLOWETC |
-| faults | 20 | FAULTS wall for the four |
-| signoff/pi6.toml | 20 | PI6 wall, beside signoff/duffel.toml |
+| lane, 3 corners (block runs and deck) | 65 | 49.6 (16.1, 15.0 and 18.6 a corner; the deck 2.46, 2.27 and 2.70 CPU s a simulated bit) |
+| model, 3 corners | 20 | 7.6 (2.4, 2.3 and 3.0) |
+| pi, codestep, demux, clk_buf, 5 points | 50 | 97.0: pi 53.2 (9.1 to 13.0 a point, both copies), codestep 30.4 (5.6 to 6.5), demux 12.4 (2.4 to 2.6), clk_buf 1.0 (55 runs) |
+| pad, slicer, strobe, channel, write, 5 points | 30 | 30.7: write 11.2 at 3 corners, strobe 10.1, slicer 7.1 (55 runs with the 50 mismatch samples), pad 2.2, channel 0.1 |
+| logic, flow, ibis | 20 | flow 10.4, ibis 3.0, logic 0.2 |
+| faults | 20 | 2.8 wall for the four |
+| signoff/pi6.toml | 20 | 7.1 wall, beside signoff/duffel.toml |
 | installs, unit tests, layout, IBIS tables | 15 | not timed apart |
-| total | 240 | CPU CPU minutes for the whole run |
+| total | 240 | 209 CPU minutes for the whole run |
 
 The short benches at the five points (pi, codestep, demux, clk_buf, pad,
 slicer, strobe) cost more than their budget. The pi bench now carries both
@@ -192,8 +192,8 @@ the decode. The load resistors sit together at the centre of the phase row,
 and the reference resistor lies beside its mirror. doc/plots/pi6_layout.png
 (scripts/plot_layout.py, with KLayout) shows the drawing.
 
-The following figures come from `signoff run signoff/pi6.toml` in the same
-clean-clone run of df29c28, which ended in SIGNOFF PASS: DRC, LVS and
+The following figures come from `signoff run signoff/pi6.toml` in the
+clean-clone run of d7b723b, which ended in SIGNOFF PASS: DRC, LVS and
 extraction, and the bench pi6 at each corner on the extracted netlist
 (capacitance only). The bench pi6 loads pi6 with clk_buf's input, holds each
 code 8 ns and reads the phase at the zero crossing of OUTP - OUTN against
@@ -206,11 +206,11 @@ pi in the same run.
 | LVS against spice/pi6.spice | match | pass: 385 devices and 14 ports match | | | layout |
 | area | | 18,692 um2 | | | layout |
 | wiring capacitance | | 2,253 fF | | | extracted |
-| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.58 LSB | 1.83 LSB | 1.67 LSB | extracted, bench pi6 |
-| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.77 LSB | 64 / 0 / 0.81 LSB | 64 / 0 / 1.10 LSB | extracted, bench pi6 |
-| data-to-edge spacing error (C4) | 15 ps (own row in the slice) | 7.6 ps | 7.7 ps | 6.4 ps | extracted, bench pi6 |
+| INL over the 64 codes at OUTP - OUTN (pi6_inl) | 3 LSB | 1.56 LSB | 1.80 LSB | 1.72 LSB | extracted, bench pi6 |
+| codes per turn / backward steps / DNL | 64 / 0 / | 64 / 0 / 0.75 LSB | 64 / 0 / 0.82 LSB | 64 / 0 / 1.10 LSB | extracted, bench pi6 |
+| codes c and c+16 of one copy against a quarter period | 15 ps (own row in the slice) | 7.5 ps | 7.7 ps | 6.5 ps | extracted, bench pi6 |
 | supply | 1.5 mA (own row in the slice) | 1.99 mA | 1.70 mA | 2.30 mA | extracted, bench pi of the slice |
-| single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 300 to 399 mV | 216 to 295 mV | 391 to 497 mV | extracted, bench pi6 |
+| single-ended output swing over the codes | 250 to 500 mV (own rows in the slice) | 308 to 409 mV | 221 to 302 mV | 401 to 504 mV | extracted, bench pi6 |
 
 In the slice, signoff/duffel.toml gives pi6 its layout key, so the pi,
 codestep, model and lane benches simulate the extracted pi6 in both copies,
@@ -293,19 +293,19 @@ two points between them are run in CI as named copies of the function rows
 of the benches pad, slicer, strobe, pi, codestep and demux (rows ending in
 `_cold`, slow transistors at -40 C, and `_hot`, fast transistors at 125 C
 and 1.71 V). The demux bench also holds clk_buf's duty error and supply
-there. The following table gives their figures from the clean-clone run of
-df29c28.
+there, and bench clk_buf its own rows. The following table gives their
+figures from the clean-clone run of d7b723b.
 
 | figure | limit | slow, -40 C | fast, 125 C, 1.71 V | source |
 |---|---|---|---|---|
-| demux bit errors / LD setup / capture hold | 0 / 150 ps / 100 ps | 0 of 432 / 296.2 ps / 243.7 ps | 0 of 432 / 455.5 ps / 168.4 ps | schematic, bench demux |
-| clk_buf duty error | 3 % (own row) | 2.33 % | 1.63 % | schematic, bench demux |
+| demux bit errors / LD setup / capture hold / capture close setup | 0 / 150 ps / 100 ps / 100 ps | 0 of 432 / 272.3 ps / 243.8 ps / 249.1 ps | 0 of 432 / 458.1 ps / 167.6 ps / 348.9 ps | schematic, bench demux |
+| clk_buf duty error in the demux bench / alone, supply alone | 3 %, 1.2 mA (own rows) | 0.27 % / -1.38 %, 0.331 mA | 1.16 % / 0.87 %, 0.449 mA | schematic, benches demux and clk_buf |
 | pad node capacitance / VREF tone | 600 fF / 5 mV | 584.2 fF / 0.31 mV | 522.7 fF / 0.38 mV | schematic, bench pad |
 | Hi-Z leakage, driver / ODT legs | 1 uA each | 0.00004 / 0.00002 uA | 51.35 (missed) / 0.058 uA | schematic, bench pad |
 | slicer valid / hold | 300 ps / 50 ps (own rows) | 212.5 / 147.9 ps | 178.9 / 121.0 ps | schematic, bench slicer |
 | strobe open delay / offset / false opens | 500 ps / 30 mV / 0 (own rows) | 393.4 ps / 49.4 mV / 0 | 360.6 ps / 68.9 mV / 0 | schematic, bench strobe |
-| PI codes / backward steps / INL / spacing error | 64 / 0 / 3 LSB / 15 ps | 64 / 0 / 0.90 LSB / 9.1 ps | 64 / 0 / 1.37 LSB / 4.3 ps | extracted pi6, bench pi |
-| shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | 365.0 ps (missed) / 0 / 3.30 ns | 428.0 ps / 0 / 4.73 ns | extracted pi6, bench codestep |
+| PI codes / backward steps / INL / spacing error | 64 / 0 / 3 LSB / 15 ps | 64 / 0 / 0.48 LSB / 4.1 ps | 64 / 0 / 1.17 LSB / 4.0 ps | extracted pi6 in both copies, bench pi |
+| shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | 448.0 ps / 0 / 3.11 ns | 438.1 ps / 0 / 4.65 ns | extracted pi6, bench codestep |
 
 pi6's local clock stopped at slow transistors and -40 C with its former
 first stage, a skewed inverter on the comparator, since the comparator's
@@ -313,9 +313,10 @@ output range falls by about 0.2 V from 125 C to -40 C while the inverter's
 trip rises. Its first stage is now an inverter pair that is AC coupled
 through a MIM capacitor and biased at its own trip by a high-resistance
 poly resistor, and pi6 takes every code there (doc/design_notes.rst,
-section 11). The code steps at that point still make a low CK pulse of
-365.0 ps, 4.4 ns after a step of four codes down; the three recorded
-attempts are in design notes section 11. The driver's Hi-Z leakage at the
+section 11). The code steps at that point made a low CK pulse of 365.0 ps
+with the replica-biased clk_buf (revision 819d5b4), and with the
+self-biased clk_buf and a 7 ns code hold in the bench the shortest pulse is
+448.0 ps. The driver's Hi-Z leakage at the
 hot point is subthreshold leakage of its pull-up PMOS; the four attempts
 recorded in design notes section 2 each lost the pull-down's linearity or
 the pad node's capacitance.
@@ -356,9 +357,9 @@ and `make rtl-lint`, `make rtl-synth`.
 ## 4 Status
 
 The clean-clone run of d7b723b (`bash .ci/run` with an empty HOME and
-CI=true) passed in WALL minutes and CPU CPU minutes: UNIT unit tests,
+CI=true) passed in 31.2 minutes and 209 CPU minutes: 897 unit tests,
 signoff/duffel.toml in SIGNOFF OPEN with every failing item on
-signoff/pending (spec SPECPASS of ITEMS items, faults 3 of 4), and
+signoff/pending (spec 167 of 170 items, faults 3 of 4), and
 signoff/pi6.toml in SIGNOFF PASS. The read lane had 0 of 136 bit errors at
 each corner at the logic's code, on the extracted pi6 in both copies, and
 its early and late votes at the trained code + 4 disagreed with the model's
