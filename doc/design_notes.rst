@@ -1060,6 +1060,17 @@ loads on the 90 degree clocks.
      - pi_clock moves such a rise one period on, so no rise comes before
        the previous fall. lock_tb on the fast, typical and slow parameters
        of that run then failed no start of 200.
+   * - With the self-biased clk_buf, the model bench at slow stopped in its
+       block runs on "an edge has no later edge to pair with" (signoff sim
+       of bench model at slow on the merged slice).
+     - The PI table deck ended 0.2 ns after the last held CK edge, and its
+       windows assumed 300 ps from pi6's output to CK. The mended clk_buf
+       takes about 520 ps at slow, so the last held edge's fall and CKB rise
+       lay past the end of the run.
+     - The deck runs one period past the last held edge, the guess is 400
+       ps (380 ps at typical), and CK and CKB carry the slice's equal loads
+       with a div4 dummy on CKB. The model bench at slow then locked every
+       start, 25 word clocks worst.
 
 10 Crossed corners
 ==================
