@@ -17,20 +17,29 @@ from duffel.ngspice import SimulationError  # noqa: E402
 # ----------------------------------------------------------------------------
 # Settings of bench/slicer_bench.spice
 # ----------------------------------------------------------------------------
-PERIOD         = 1e-9      # 1 GHz sampling clock, rising at PERIOD/2
+PERIOD         = 1e-9      # 1 GHz sampling clock; edge k at k x PERIOD + the clock delay
+LEAD           = 100e-12   # the input is read this long before each clock edge
+DECISION_AT    = 0.95      # of a period after the edge, Q and QB must be full
 
-# Signs of the differential input, one per rising clock edge
+# Servo: the trials of edges 6 to 28 fall in its fine part, 3 mV a cycle, and
+# a pair of trials on either side of a trip may differ by at most MAX_STEP
+SERVO_EDGES    = (6, 28)
+FINE_STEP      = 3e-3
+MAX_STEP       = 1.5 * FINE_STEP
+
+# Resolution: 20 mV about the held level on edges 29 to 36
+RESOLVE_FIRST  = 29
+RESOLVE_SWING  = 0.020
 PATTERN        = [-1, +1, -1, +1, +1, -1, -1, +1]
-SUPPLY_WINDOW  = (1.0e-9, 4.0e-9)      # three cycles, each a flip
+CENTRE_LIMIT   = 1.5e-3    # held level against the offset that the trips give
+SUPPLY_EDGES   = (30, 33)  # three cycles, each a flip
 
-# Capacitance: INP steps in the middle of CLK high (latched) and low (reset)
-CAP_STEP       = 0.020
+# Input load: (edge, time after it, step at the input); each step's
+# baseline is the same window one period later
+CAP_STEPS      = [(37, 0.25e-9, -0.020), (37, 0.75e-9, +0.020),
+                  (41, 0.25e-9, +0.020), (41, 0.75e-9, -0.020)]
 CAP_WINDOW     = (-20e-12, 130e-12)
-CAP_STEPPED    = [1, 5]    # the cycle after each is its baseline
-
-SEARCH_RANGE   = 0.100     # the offset search starts at +-100 mV
-SEARCH_STEPS   = 10        # halvings, 0.2 mV final bracket
-PRESET         = 0.150     # differential of the edge before each trial
+STEP_TOLERANCE = 0.15      # of the nominal step, at dq_in
 
 
 # ----------------------------------------------------------------------------
@@ -137,58 +146,24 @@ def worst_of_signs(delays, signs):
 
 
 def charge(time, current, start, stop):
-    """Integral of CURRENT from START to STOP (trapezoids, ends interpolated)."""
+    """Integral of CURRENT between the time points nearest START and STOP.
+
+    The current of a 0 V source into a capacitive node rings from one time
+    point to the next under trapezoidal integration, while its trapezoidal
+    sum between time points adds up to the charge exactly; a window cut
+    between time points would take half a ring with it.
+    """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or len(time) < 2 or not np.all(np.diff(time) > 0):
         raise ValueError("time and current must be equal arrays, time increasing")
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(np.diff(points) * (values[:-1] + values[1:]) / 2))
-
-
-def parse_trials(log, vdd):
-    """Offset trials from the log, as {preset: [(differential, decision), ...]}.
-
-    Each trial line reads 'trial PRESET DIFFERENTIAL Q QB'. The decision is +1
-    for Q high and -1 for QB high; a trial whose outputs are less than 10 % of
-    VDD apart raises.
-    """
-    trials = {}
-    for line in log.splitlines():
-        if not line.startswith("trial"):
-            continue
-        fields = line.split()
-        if len(fields) != 5:
-            raise ValueError(f"garbled trial line: {line!r}")
-        preset, differential, q, qb = (float(text) for text in fields[1:])
-        if abs(q - qb) < 0.1 * vdd:
-            raise ValueError(f"undecided trial at {differential:.6g} V: Q {q:.3g}, QB {qb:.3g}")
-        trials.setdefault(preset, []).append((differential, 1 if q > qb else -1))
-    if not trials:
-        raise ValueError("no offset trials in the log")
-    return trials
-
-
-def trip_point(trials, resolution):
-    """Input at which the decision flips, from trials of a bounded search.
-
-    The highest input that gave -1 and the lowest that gave +1 must bracket the
-    flip within RESOLUTION, and no -1 may lie above a +1.
-    """
-    low = [x for x, decision in trials if decision < 0]
-    high = [x for x, decision in trials if decision > 0]
-    if not low or not high:
-        raise ValueError("the search did not bracket the offset")
-    below, above = max(low), min(high)
-    if below >= above:
-        raise ValueError(f"decisions not monotonic: -1 at {below:.6g} V, +1 at {above:.6g} V")
-    if above - below > resolution:
-        raise ValueError(f"bracket {1e3 * (above - below):.3g} mV is wider than {1e3 * resolution:.3g} mV")
-    return (below + above) / 2
+    first, last = int(np.argmin(np.abs(time - start))), int(np.argmin(np.abs(time - stop)))
+    if last <= first:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s holds no time step")
+    span, values = time[first:last + 1], current[first:last + 1]
+    return float(np.sum(np.diff(span) * (values[:-1] + values[1:]) / 2))
 
 
 def step_capacitance(time, current, step_time, step, window, period):
@@ -203,40 +178,169 @@ def step_capacitance(time, current, step_time, step, window, period):
     return (stepped - baseline) / step
 
 
-def edge_times(count):
-    return [PERIOD / 2 + k * PERIOD for k in range(count)]
+# ----------------------------------------------------------------------------
+# Clock edges, trials and trips
+# ----------------------------------------------------------------------------
+def numbered_edges(edges, delay, period, first, last):
+    """{k: time} of edges FIRST to LAST, where edge k lies near k x PERIOD + DELAY.
+
+    Every edge from FIRST - 1 on must lie within a quarter period of its
+    place, and each of the range must be there exactly once. Edges before
+    that, while the clock starts, are left out.
+    """
+    numbered = {}
+    for edge in edges:
+        k = int(round((edge - delay) / period))
+        if k < first - 1:
+            continue
+        if abs(edge - delay - k * period) > period / 4:
+            raise ValueError(f"clock edge at {edge:.4g} s is off the {period:.3g} s grid")
+        if first <= k <= last:
+            if k in numbered:
+                raise ValueError(f"two clock edges near edge {k}")
+            numbered[k] = edge
+    missing = [k for k in range(first, last + 1) if k not in numbered]
+    if missing:
+        raise ValueError(f"clock edges {missing} are missing")
+    return numbered
 
 
-def deck_centre(log):
-    """Differential centre that the deck's timing runs used, from its log."""
-    found = re.findall(r"^timing centre\s+(\S+)\s*$", log, flags=re.MULTILINE)
+def trials(time, difference, q, qb, vdd, edges, lead, decide_at):
+    """(input, decision) for each edge: the input LEAD before it, the decision
+    from Q and QB DECIDE_AT after it, +1 for Q high and -1 for QB high."""
+    results = []
+    for edge in edges:
+        moment = edge + decide_at
+        if not (time[0] <= edge - lead and moment <= time[-1]):
+            raise ValueError(f"edge at {edge:.4g} s leaves the run")
+        high = float(np.interp(moment, time, q))
+        low = float(np.interp(moment, time, qb))
+        if high >= 0.9 * vdd and low <= 0.1 * vdd:
+            decision = 1
+        elif low >= 0.9 * vdd and high <= 0.1 * vdd:
+            decision = -1
+        else:
+            raise ValueError(f"undecided at {moment:.4g} s: Q {high:.3g} V, QB {low:.3g} V")
+        results.append((float(np.interp(edge - lead, time, difference)), decision))
+    return results
+
+
+def trip_points(sequence, max_step):
+    """Trips passed going up and going down in a sequence of (input, decision).
+
+    A -1 followed by a +1 is a trip passed going up, taken halfway between
+    the two inputs, which may differ by no more than MAX_STEP; a +1 followed
+    by a -1 is one passed going down. Both kinds must occur. Near a trip a
+    slow decision can come a cycle late, so the input may have moved either
+    way between the two.
+    """
+    ups, downs = [], []
+    for (before, first), (after, second) in zip(sequence, sequence[1:]):
+        if first == second:
+            continue
+        if abs(after - before) > max_step:
+            raise ValueError(f"decision turned from {first:+d} to {second:+d} between inputs "
+                             f"{1e3 * before:.3f} and {1e3 * after:.3f} mV")
+        (ups if second > 0 else downs).append((before + after) / 2)
+    if not ups or not downs:
+        raise ValueError(f"{len(ups)} trips passed going up and {len(downs)} going down")
+    return ups, downs
+
+
+def offset_and_hysteresis(ups, downs):
+    """Offset, the mean of the two trips, and hysteresis, the trip after a
+    high decision less the trip after a low one."""
+    if not ups or not downs:
+        raise ValueError("both trips are needed")
+    up, down = float(np.mean(ups)), float(np.mean(downs))
+    return (up + down) / 2, down - up
+
+
+def log_value(log, pattern, name):
+    """The one number that PATTERN's group reads from the deck's log."""
+    found = re.findall(pattern, log, flags=re.MULTILINE)
     if len(found) != 1:
-        raise ValueError(f"{len(found)} 'timing centre' lines in the log, expected 1")
+        raise ValueError(f"{len(found)} {name} lines in the log, expected 1")
     return float(found[0])
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def measure_timing(folder, vdd):
-    time, wave = ngspice.read_wrdata(folder / "timing.dat", ["ck", "q", "qb", "idd", "ick", "in"])
-    edges = edge_times(len(PATTERN))
-    flips = [(edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] != PATTERN[k - 1]]
-    flip_edges = [first_crossing(time, wave["ck"], vdd / 2, "rise", t - PERIOD / 4, t + PERIOD / 4)
-                  for t, _ in flips]
+SIGNALS = ["ck", "q", "qb", "dq_in", "vref", "idd", "ick", "iinp", "iinn"]
+
+
+def read_run(folder, log, vdd):
+    delay = log_value(log, r"^clock delay\s+(\S+)\s*$", "clock delay")
+    if not 0 <= delay < PERIOD:
+        raise ValueError(f"clock delay {delay:.4g} s is outside a period")
+    time, wave = ngspice.read_wrdata(folder / "slicer_wave.txt", SIGNALS)
+    rises = crossings(time, wave["ck"], vdd / 2, "rise")
+    falls = crossings(time, wave["ck"], vdd / 2, "fall")
+    edge = numbered_edges(rises, delay, PERIOD, SERVO_EDGES[0], CAP_STEPS[-1][0] + 1)
+    return delay, time, wave, np.concatenate([rises, falls]), edge
+
+
+def measure_offset(time, wave, edge, vdd):
+    """Offset and hysteresis from the servo's trips."""
+    servo = [edge[k] for k in range(SERVO_EDGES[0], SERVO_EDGES[1] + 1)]
+    sequence = trials(time, wave["dq_in"] - wave["vref"], wave["q"], wave["qb"], vdd, servo,
+                      LEAD, DECISION_AT * PERIOD)
+    ups, downs = trip_points(sequence, MAX_STEP)
+    return offset_and_hysteresis(ups, downs)
+
+
+def measure_timing(time, wave, edge, clock_edges, delay, offset, vdd):
+    """Resolution, hold, supply, clock and reference charge, input load."""
+    difference = wave["dq_in"] - wave["vref"]
+
+    # resolution pattern, centred on the held level
+    pattern_edges = [edge[RESOLVE_FIRST + index] for index in range(len(PATTERN))]
+    inputs = trials(time, difference, wave["q"], wave["qb"], vdd, pattern_edges, LEAD,
+                    DECISION_AT * PERIOD)
+    for (level, decision), sign in zip(inputs, PATTERN):
+        if abs(sign * (level - offset) - RESOLVE_SWING) > CENTRE_LIMIT:
+            raise ValueError(f"resolution input {1e3 * (level - offset):.2f} mV from the offset, "
+                             f"not {sign * 1e3 * RESOLVE_SWING:+.0f} mV")
+        if decision != sign:
+            raise ValueError(f"decision {decision:+d} at {1e3 * (level - offset):+.2f} mV from the "
+                             f"offset, where the pattern asks {sign:+d}")
+    flips = [(pattern_edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] != PATTERN[k - 1]]
+    repeats = [(pattern_edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] == PATTERN[k - 1]]
+    flip_edges = [moment for moment, _ in flips]
     flip_signs = [sign for _, sign in flips]
-    check_decisions(time, wave["q"], wave["qb"], vdd,
-                    [t + PERIOD - PERIOD / 20 for t in edges], PATTERN)
-    repeats = [(edges[k], PATTERN[k]) for k in range(1, len(PATTERN)) if PATTERN[k] == PATTERN[k - 1]]
-    disturbance = glitch(time, wave["q"], wave["qb"], vdd, [t for t, _ in repeats],
+    disturbance = glitch(time, wave["q"], wave["qb"], vdd, [moment for moment, _ in repeats],
                          [sign for _, sign in repeats], PERIOD - PERIOD / 20)
     resolve = edge_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs)
     hold = fall_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs, 0.9)
     settle = fall_delays(time, wave["q"], wave["qb"], vdd, flip_edges, flip_signs, 0.1)
     valid = [max(rise, fall) for rise, fall in zip(resolve, settle)]
-    supply = -charge(time, wave["idd"], *SUPPLY_WINDOW) / (SUPPLY_WINDOW[1] - SUPPLY_WINDOW[0])
-    clock_charges = [-charge(time, wave["ick"], t - PERIOD / 4, t + PERIOD / 4) for t in flip_edges]
-    kickback = [abs(charge(time, wave["in"], t - PERIOD / 4, t + PERIOD / 4)) for t in flip_edges]
+    start, stop = edge[SUPPLY_EDGES[0]] - PERIOD / 2, edge[SUPPLY_EDGES[1]] - PERIOD / 2
+    supply = -charge(time, wave["idd"], start, stop) / (stop - start)
+    clock_charges = [charge(time, wave["ick"], moment - PERIOD / 4, moment + PERIOD / 4)
+                     for moment in flip_edges]
+    kickback = [abs(charge(time, wave["iinn"], moment - PERIOD / 4, moment + PERIOD / 4))
+                for moment in flip_edges]
+
+    # input load: no clock edge may fall in a step's window or its baseline's
+    values = []
+    for k, after, step in CAP_STEPS:
+        moment = k * PERIOD + delay + after
+        moved = []
+        for start in (moment, moment + PERIOD):
+            window = (start + CAP_WINDOW[0], start + CAP_WINDOW[1])
+            if np.any((clock_edges > window[0]) & (clock_edges < window[1])):
+                raise ValueError(f"a clock edge falls in the input-load window at {start:.4g} s")
+            ends = np.interp(window, time, wave["dq_in"])
+            moved.append(ends[1] - ends[0])
+        applied = moved[0] - moved[1]
+        if abs(applied - step) > STEP_TOLERANCE * abs(step):
+            raise ValueError(f"input step of {1e3 * applied:.2f} mV at {moment:.4g} s, "
+                             f"expected {1e3 * step:+.0f} mV")
+        values.append(step_capacitance(time, wave["iinp"], moment, applied, CAP_WINDOW, PERIOD))
+    if min(values) <= 0:
+        raise ValueError(f"non-positive input capacitance {min(values):.3g} F")
+
     return {
         "resolve_ps": 1e12 * worst_of_signs(resolve, flip_signs),
         "valid_ps": 1e12 * max(valid),
@@ -245,40 +349,14 @@ def measure_timing(folder, vdd):
         "supply_ua": 1e6 * supply,
         "clock_ff": 1e15 * float(np.mean(clock_charges)) / vdd,
         "kickback_fc": 1e15 * max(kickback),
-    }
-
-
-def measure_capacitance(folder):
-    time, wave = ngspice.read_wrdata(folder / "capacitance.dat", ["ip"])
-    drawn = -wave["ip"]
-    values = []
-    for k in CAP_STEPPED:
-        values.append(step_capacitance(time, drawn, k * PERIOD + 3 * PERIOD / 4, CAP_STEP, CAP_WINDOW, PERIOD))
-        values.append(step_capacitance(time, drawn, (k + 1) * PERIOD + PERIOD / 4, -CAP_STEP, CAP_WINDOW, PERIOD))
-    if min(values) <= 0:
-        raise SimulationError(f"non-positive input capacitance {min(values):.3g} F")
-    return {"input_ff": 1e15 * max(values)}
-
-
-def measure_offset(log, vdd):
-    trials = parse_trials(log, vdd)
-    resolution = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS * 1.001
-    if sorted(trials) != sorted([PRESET, -PRESET]):
-        raise SimulationError(f"offset trials for presets {sorted(trials)}")
-    for preset, runs in trials.items():
-        if len(runs) != SEARCH_STEPS + 2:
-            raise SimulationError(f"{len(runs)} offset trials after preset {preset}")
-    after_high = trip_point(trials[PRESET], resolution)
-    after_low = trip_point(trials[-PRESET], resolution)
-
-    # Negative hysteresis means the slicer leans toward its last decision
-    return {
-        "offset_mv": 1e3 * (after_high + after_low) / 2,
-        "hysteresis_mv": 1e3 * (after_high - after_low),
+        "input_ff": 1e15 * max(values),
     }
 
 
 def main():
+    """Print the offset, then the rest; a failed offset fails the run, while a
+    failed resolution or load measurement leaves its figures out, so that
+    every row that reads them fails and the sample's offset still counts."""
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR") or "")
         vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
@@ -287,19 +365,18 @@ def main():
         log_path = folder / "run.log"
         if not log_path.exists():
             raise SimulationError(f"{log_path} was not written")
-        log = log_path.read_text()
-        figures = measure_offset(log, vdd)
-
-        # the deck centres its timing runs on the offset that it found itself
-        centre = deck_centre(log)
-        if abs(centre - 1e-3 * figures["offset_mv"]) > 1e-6:
-            raise ValueError(f"deck centred on {1e3 * centre:.4g} mV, trials give "
-                             f"{figures['offset_mv']:.4g} mV")
-        figures.update(measure_timing(folder, vdd))
-        figures.update(measure_capacitance(folder))
+        delay, time, wave, clock_edges, edge = read_run(folder, log_path.read_text(), vdd)
+        offset, hysteresis = measure_offset(time, wave, edge, vdd)
     except (SimulationError, ValueError) as error:
         print(f"slicer post failed: {error}", file=sys.stderr)
         return 1
+    print(f"offset_mv = {1e3 * offset:.4g}")
+    print(f"hysteresis_mv = {1e3 * hysteresis:.4g}")
+    try:
+        figures = measure_timing(time, wave, edge, clock_edges, delay, offset, vdd)
+    except ValueError as error:
+        print(f"slicer post: resolution and input load not measured: {error}", file=sys.stderr)
+        return 0
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

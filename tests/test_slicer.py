@@ -157,11 +157,20 @@ def test_charge_of_a_constant_current():
     assert bench.charge(time, current, 0.5e-9, 1.5e-9) == pytest.approx(1e-12)
 
 
-def test_charge_interpolates_its_window():
+def test_charge_of_a_ringing_current_adds_up_between_time_points():
+    # A 0 V source's current rings from point to point under trapezoidal
+    # integration; between time points the ring cancels in the sum.
+    time = np.cumsum(np.r_[0, np.full(40, 10 * PS)])
+    ring = np.where(np.arange(time.size) % 2 == 0, 30e-6, -30e-6)
+    current = 5e-6 + ring
+    value = bench.charge(time, current, 52 * PS, 348 * PS)
+    assert value == pytest.approx(5e-6 * (350 - 50) * PS, rel=1e-9)
+
+
+def test_charge_needs_a_time_step_in_its_window():
     time = np.array([0.0, 1e-9, 2e-9])
-    current = np.array([0.0, 1e-3, 0.0])
-    # Triangle from 0.5 ns to 1.5 ns: 0.75 of the peak times 1 ns
-    assert bench.charge(time, current, 0.5e-9, 1.5e-9) == pytest.approx(0.75e-12)
+    with pytest.raises(ValueError):
+        bench.charge(time, np.zeros(3), 0.9e-9, 1.1e-9)
 
 
 def test_charge_of_a_capacitor_step():
@@ -193,89 +202,254 @@ def test_charge_rejects_a_window_outside_the_run():
 
 
 # ----------------------------------------------------------------------------
-# Offset search
+# Clock edges and trials
 # ----------------------------------------------------------------------------
-def bisect(trip, steps=bench.SEARCH_STEPS, span=bench.SEARCH_RANGE):
-    """The trials that the deck's search makes on a slicer tripping at TRIP."""
-    decide = lambda x: 1 if x > trip else -1  # noqa: E731
-    trials = [(-span, decide(-span)), (span, decide(span))]
-    low, high = -span, span
-    for _ in range(steps):
-        x = (low + high) / 2
-        trials.append((x, decide(x)))
-        low, high = (low, x) if decide(x) > 0 else (x, high)
-    return trials
+DELAY = 0.42e-9
+PERIOD = bench.PERIOD
 
 
-RESOLUTION = 2 * bench.SEARCH_RANGE / 2 ** bench.SEARCH_STEPS * 1.001
+def test_edges_are_numbered_from_the_clock_delay():
+    edges = [k * PERIOD + DELAY + 3 * PS for k in range(12)]
+    numbered = bench.numbered_edges(edges, DELAY, PERIOD, 3, 9)
+    assert sorted(numbered) == list(range(3, 10))
+    assert numbered[5] == pytest.approx(5 * PERIOD + DELAY + 3 * PS)
 
 
-@pytest.mark.parametrize("trip", [0.0133, -0.0072, 0.0])
-def test_trip_point_of_a_known_slicer(trip):
-    assert bench.trip_point(bisect(trip), RESOLUTION) == pytest.approx(trip, abs=RESOLUTION / 2)
+def test_edges_leave_out_the_clock_start():
+    edges = [0.31e-9] + [k * PERIOD + DELAY for k in range(1, 12)]
+    assert sorted(bench.numbered_edges(edges, DELAY, PERIOD, 3, 9)) == list(range(3, 10))
 
 
-def test_trip_point_keeps_the_sign():
-    assert bench.trip_point(bisect(0.021), RESOLUTION) > 0.02
-    assert bench.trip_point(bisect(-0.021), RESOLUTION) < -0.02
-
-
-def test_trip_point_rejects_an_unbracketed_search():
-    with pytest.raises(ValueError):
-        bench.trip_point(bisect(0.15), RESOLUTION)
-    with pytest.raises(ValueError):
-        bench.trip_point([(0.0, 1), (0.01, 1)], RESOLUTION)
-
-
-def test_trip_point_rejects_non_monotonic_decisions():
-    trials = bisect(0.005) + [(0.02, -1)]
-    with pytest.raises(ValueError):
-        bench.trip_point(trials, RESOLUTION)
-
-
-def test_trip_point_rejects_a_wide_bracket():
-    with pytest.raises(ValueError):
-        bench.trip_point(bisect(0.005, steps=4), RESOLUTION)
-
-
-def test_trials_of_a_recorded_run():
-    log = (ROOT / "tests" / "cases" / "slicer_offset_trials.log").read_text()
-    trials = bench.parse_trials(log, 1.89)
-    assert sorted(trials) == [-0.15, 0.15]
-    assert all(len(runs) == bench.SEARCH_STEPS + 2 for runs in trials.values())
-    after_high = bench.trip_point(trials[0.15], RESOLUTION)
-    after_low = bench.trip_point(trials[-0.15], RESOLUTION)
-    assert after_high == pytest.approx(-3.418e-3, abs=0.1e-3)
-    assert after_low == pytest.approx(3.418e-3, abs=0.1e-3)
-
-
-@pytest.mark.parametrize("log", [
-    "",
-    "no trials here\n",
-    "trial 0.15 0.01 1.8\n",
-    "trial 0.15 0.01 1.8 zero\n",
-    "trial 0.15 0.01 0.95 0.85\n",
+@pytest.mark.parametrize("edges", [
+    [k * PERIOD + DELAY for k in range(12) if k != 6],
+    [k * PERIOD + DELAY for k in range(12)] + [6.5 * PERIOD + DELAY],
+    [k * PERIOD + DELAY for k in range(12)] + [6.2 * PERIOD + DELAY],
 ])
-def test_trials_reject_garbled_logs(log):
+def test_edges_missing_doubled_or_off_the_grid_fail(edges):
     with pytest.raises(ValueError):
-        bench.parse_trials(log, VDD)
+        bench.numbered_edges(sorted(edges), DELAY, PERIOD, 3, 9)
 
 
-def test_trial_decision_follows_q():
-    trials = bench.parse_trials("trial 0.15 0.01 1.8 0.0\ntrial 0.15 -0.01 0.0 1.8\n", VDD)
-    assert trials == {0.15: [(0.01, 1), (-0.01, -1)]}
+def held_outputs(time, edges, decisions, delay=150 * PS, rise=40 * PS):
+    """Q and QB that take each decision DELAY after its edge, over RISE."""
+    q = np.full_like(time, VDD if decisions[0] < 0 else 0.0)
+    for edge, decision in zip(edges, decisions):
+        target = VDD if decision > 0 else 0.0
+        late = time >= edge + delay
+        q[late] = np.interp(time[late], [edge + delay, edge + delay + rise], [q[late][0], target])
+    return q, VDD - q
+
+
+def test_trials_read_the_input_before_the_edge_and_q_after_it():
+    time = np.arange(0, 4e-9, PS)
+    edges = [0.5e-9, 1.5e-9, 2.5e-9]
+    # the input jumps by 10 mV at each edge, so a read after the edge would show
+    difference = 0.010 * np.floor((time - 0.5e-9) / PERIOD + 1) - 0.005
+    q, qb = held_outputs(time, edges, [+1, -1, +1])
+    found = bench.trials(time, difference, q, qb, VDD, edges, bench.LEAD, 0.95 * PERIOD)
+    assert [decision for _, decision in found] == [+1, -1, +1]
+    assert [x for x, _ in found] == pytest.approx([-0.005, 0.005, 0.015], abs=1e-9)
+    swapped = bench.trials(time, difference, qb, q, VDD, edges, bench.LEAD, 0.95 * PERIOD)
+    assert [decision for _, decision in swapped] == [-1, +1, -1]
+
+
+def test_trials_fail_on_an_undecided_output_or_a_short_run():
+    time = np.arange(0, 3e-9, PS)
+    half = np.full_like(time, VDD / 2)
+    with pytest.raises(ValueError):
+        bench.trials(time, np.zeros_like(time), half, half, VDD, [0.5e-9], bench.LEAD, 0.95 * PERIOD)
+    q, qb = held_outputs(time, [0.5e-9, 1.5e-9, 2.5e-9], [+1, -1, +1])
+    with pytest.raises(ValueError):
+        bench.trials(time, np.zeros_like(time), q, qb, VDD, [2.5e-9], bench.LEAD, 0.95 * PERIOD)
 
 
 # ----------------------------------------------------------------------------
-# Deck's log and post script
+# Trips, offset and hysteresis
 # ----------------------------------------------------------------------------
-def test_deck_centre_is_read_once():
-    assert bench.deck_centre("trial 0.15 0.1 1.8 0\ntiming centre -0.00341797\n") \
-        == pytest.approx(-3.41797e-3)
+def servo(trip_up, trip_down, start=0.0, step=3e-3, count=40):
+    """Trials of a servo stepping STEP a cycle against a slicer that trips at
+    TRIP_UP after a low decision and at TRIP_DOWN after a high one."""
+    level, last, sequence = start, -1, []
+    for _ in range(count):
+        decision = 1 if level > (trip_up if last < 0 else trip_down) else -1
+        sequence.append((level, decision))
+        level -= step * decision
+        last = decision
+    return sequence
+
+
+@pytest.mark.parametrize("trip_up, trip_down", [(0.0155, 0.0112), (-0.0040, -0.0135), (0.002, 0.002)])
+def test_trips_of_a_known_slicer(trip_up, trip_down):
+    ups, downs = bench.trip_points(servo(trip_up, trip_down), bench.MAX_STEP)
+    assert np.mean(ups) == pytest.approx(trip_up, abs=bench.FINE_STEP / 2)
+    assert np.mean(downs) == pytest.approx(trip_down, abs=bench.FINE_STEP / 2)
+    offset, hysteresis = bench.offset_and_hysteresis(ups, downs)
+    assert offset == pytest.approx((trip_up + trip_down) / 2, abs=bench.FINE_STEP / 2)
+    assert hysteresis == pytest.approx(trip_down - trip_up, abs=bench.FINE_STEP)
+
+
+def test_offset_and_hysteresis_in_either_order():
+    assert bench.offset_and_hysteresis([0.016, 0.014], [0.010]) == pytest.approx((0.0125, -0.005))
+    assert bench.offset_and_hysteresis([0.010], [0.016, 0.014]) == pytest.approx((0.0125, 0.005))
     with pytest.raises(ValueError):
-        bench.deck_centre("trial 0.15 0.1 1.8 0\n")
+        bench.offset_and_hysteresis([], [0.01])
+
+
+def test_trips_need_both_directions():
     with pytest.raises(ValueError):
-        bench.deck_centre("timing centre 0.001\ntiming centre 0.002\n")
+        bench.trip_points([(0.0, -1), (0.003, -1), (0.006, 1), (0.003, 1)], bench.MAX_STEP)
+    with pytest.raises(ValueError):
+        bench.trip_points([(0.0, -1), (0.003, -1)], bench.MAX_STEP)
+
+
+def test_trips_reject_a_coarse_bracket():
+    with pytest.raises(ValueError):
+        bench.trip_points(servo(0.015, 0.011, step=8e-3), bench.MAX_STEP)
+
+
+def test_log_value_is_read_once():
+    pattern = r"^clock delay\s+(\S+)\s*$"
+    assert bench.log_value("gain 0.55 0.8\nclock delay 4.19E-10\n", pattern, "delay") == pytest.approx(4.19e-10)
+    with pytest.raises(ValueError):
+        bench.log_value("gain 0.55 0.8\n", pattern, "delay")
+    with pytest.raises(ValueError):
+        bench.log_value("clock delay 4e-10\nclock delay 5e-10\n", pattern, "delay")
+    with pytest.raises(ValueError):
+        bench.log_value("clock delay\n", r"^clock delay\s+(\S*)\s*$", "delay")
+
+
+# ----------------------------------------------------------------------------
+# A whole run of known answers through the post script
+# ----------------------------------------------------------------------------
+def write_run(folder, trip_up=0.0155, trip_down=0.0112, capacitance=13e-15, delay=DELAY,
+              turn=None, step=2 * PS):
+    """A deck's log and waveforms for a slicer of known trips and input load,
+    driven by the deck's schedule. TURN, if given, is the input above the
+    offset at which the slicer still says -1 in the resolution pattern."""
+    ns = 1e-9
+    hold = (bench.RESOLVE_FIRST - 0.25) * ns
+    first, second = bench.CAP_STEPS[0][0], bench.CAP_STEPS[2][0]
+    stop = (second + 2) * PERIOD
+    tau = np.arange(0, stop, step)
+    level = np.zeros_like(tau)
+    decisions = {}
+    value, last, k = 0.0, -1, 1
+    trials = []
+    for index, moment in enumerate(tau):
+        if moment >= k * PERIOD - bench.LEAD and k <= bench.SERVO_EDGES[1]:
+            trip = trip_up if last < 0 else trip_down
+            last = 1 if value > trip else -1
+            decisions[k] = last
+            trials.append((k, value, last))
+            k += 1
+        rate = 0.0 if moment < 0.5 * ns or moment > hold else (8e6 if moment < 5 * ns else 3e6)
+        value -= rate * step * (last if k > 1 else -1)
+        level[index] = value
+    servo_trials = [(x, d) for k, x, d in trials if bench.SERVO_EDGES[0] <= k <= bench.SERVO_EDGES[1]]
+    ups, downs = bench.trip_points(servo_trials, bench.MAX_STEP)
+    centre, _ = bench.offset_and_hysteresis(ups, downs)
+
+    # resolution pattern and input-load steps, about the centre
+    points = [(hold, 0.0)]
+    for index, sign in enumerate(bench.PATTERN):
+        points.append((hold + index * ns, sign * 0.020))
+    points += [((first - 0.25) * ns, 0.030), ((first + 0.25) * ns, 0.010), ((first + 0.75) * ns, 0.030),
+               ((second - 1.25) * ns, -0.030), ((second + 0.25) * ns, -0.010), ((second + 0.75) * ns, -0.030)]
+    late = tau >= hold
+    pattern = np.zeros_like(tau)
+    for moment, amount in points:
+        pattern[tau >= moment + 10 * PS] = amount
+    level[late] = centre + pattern[late]
+    for k in range(bench.SERVO_EDGES[1] + 1, second + 2):
+        x = centre + pattern[np.searchsorted(tau, k * PERIOD - bench.LEAD)]
+        decisions[k] = 1 if x > centre else -1
+        if turn is not None and 0 < x - centre <= turn:
+            decisions[k] = -1
+
+    time = tau + delay
+    numbers = range(1, second + 2)
+    edges = [k * PERIOD + delay for k in numbers]
+    q, qb = held_outputs(time, edges, [decisions[k] for k in numbers])
+    phase = (tau % PERIOD) / PERIOD
+    ck = VDD * np.clip(np.minimum((phase + 0.01) / 0.02, (0.51 - phase) / 0.02), 0, 1)
+    ck[phase > 0.99] = VDD * np.clip((phase[phase > 0.99] - 0.99) / 0.02, 0, 1)
+    vref = np.full_like(time, 1.26)
+    dq_in = vref + level
+    pulses = np.exp(-(((tau + PERIOD / 2) % PERIOD) - PERIOD / 2) ** 2 / (2 * (10 * PS) ** 2))
+    pulses /= np.sum(pulses[(tau > 10.5e-9) & (tau < 11.5e-9)]) * step
+    signals = {
+        "ck": ck, "q": q, "qb": qb, "dq_in": dq_in, "vref": vref,
+        "idd": np.full_like(time, -100e-6),
+        "ick": 19e-15 * VDD * pulses,
+        "iinp": capacitance * np.gradient(dq_in, time),
+        "iinn": -7e-15 * pulses,
+    }
+    columns = []
+    for name in bench.SIGNALS:
+        columns += [time, signals[name]]
+    np.savetxt(folder / "slicer_wave.txt", np.column_stack(columns), fmt="%.12e")
+    (folder / "run.log").write_text(f"slicer: ODT code 4 (60.1 ohm)\ngain 0.5476 0.8105\n"
+                                    f"clock delay {delay:.6E}\n")
+    return centre
+
+
+def run_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    status = bench.main()
+    printed = capsys.readouterr()
+    figures = {}
+    for line in printed.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, printed.err
+
+
+def test_post_reads_a_known_slicer(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx(13.35, abs=1.5)
+    assert figures["hysteresis_mv"] == pytest.approx(-4.3, abs=3.0)
+    assert figures["input_ff"] == pytest.approx(13.0, rel=0.03)
+    assert figures["supply_ua"] == pytest.approx(100.0, rel=0.01)
+    assert figures["clock_ff"] == pytest.approx(19.0, rel=0.02)
+    assert figures["kickback_fc"] == pytest.approx(7.0, rel=0.02)
+    assert figures["resolve_ps"] == pytest.approx(186.0, abs=2.0)
+    assert figures["hold_ps"] == pytest.approx(154.0, abs=2.0)
+
+
+def test_post_reads_a_negative_offset(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, trip_up=-0.020, trip_down=-0.024, capacitance=9e-15)
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx(-22.0, abs=1.5)
+    assert figures["input_ff"] == pytest.approx(9.0, rel=0.03)
+
+
+def test_post_keeps_the_offset_when_the_pattern_is_not_resolved(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, turn=0.025)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert "offset_mv" in figures and "resolve_ps" not in figures and "input_ff" not in figures
+    assert "not measured" in error
+
+
+@pytest.mark.parametrize("spoil", ["no log line", "short wave", "garbled wave", "no wave"])
+def test_post_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch, capsys, spoil):
+    write_run(tmp_path)
+    wave = tmp_path / "slicer_wave.txt"
+    if spoil == "no log line":
+        (tmp_path / "run.log").write_text("gain 0.5476 0.8105\n")
+    elif spoil == "short wave":
+        wave.write_text("".join(wave.read_text().splitlines(keepends=True)[:5000]))
+    elif spoil == "garbled wave":
+        wave.write_text("\n".join(" ".join(line.split()[:-2]) for line in wave.read_text().splitlines()))
+    else:
+        wave.unlink()
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
 
 
 def test_post_fails_without_its_run(tmp_path, monkeypatch):
@@ -283,12 +457,4 @@ def test_post_fails_without_its_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert bench.main() == 1
     monkeypatch.delenv("SIGNOFF_DIR")
-    assert bench.main() == 1
-
-
-def test_post_fails_on_a_centre_that_the_trials_disagree_with(tmp_path, monkeypatch):
-    log = (ROOT / "tests" / "cases" / "slicer_offset_trials.log").read_text()
-    (tmp_path / "run.log").write_text(log + "timing centre 0.002\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
     assert bench.main() == 1
