@@ -11,7 +11,14 @@ XMtail  tail  CLK   VSS   VSS  sky130_fd_pr__nfet_01v8  w=10   l=0.15 ad=2.9    
 
 * input pair
 XMinp   dn    INP   tail  VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1.2 um2, offset within the 15 fF load
-XMinn   dp    INN   tail  VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1.2 um2, offset within the 15 fF load
+XMinn   dp    inn_gate tail VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1.2 um2, offset within the 15 fF load
+
+* The clock edge kicks both gates through the pair. INP sees the pad through
+* dq_pad's series resistor, INN would see VREF's 12.7 pF, and the unequal dips
+* would move the trip by 10 to 19 mV. A resistor of the same poly on INN
+* makes the two dips alike.
+Xrinn   INN   inn_gate  sky130_fd_pr__res_generic_po  w=4 l=3.4 r=30.4       $ 72 ohm: the pad's 55 ohm series resistor and 17 ohm of pad node
+Cw_inn_gate inn_gate VSS 1f                                                  $ poly and wire, about 14 um2
 
 * regenerative latch
 XMln    outn  outp  dn    VSS  sky130_fd_pr__nfet_01v8  w=2.5  l=0.2  ad=0.725  as=0.725  pd=5.58  ps=5.58   $ long L, 0.4 of its offset reaches the input
