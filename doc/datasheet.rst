@@ -90,7 +90,9 @@ table lists the blocks.
        to VDDQ and three to VSS, so VREF follows 0.7 VDDQ at high frequency
        as well
    * - sa_slicer
-     - StrongARM comparator with NMOS inputs and a NAND SR latch
+     - StrongARM comparator with NMOS inputs and a NAND SR latch, INN taken
+       through a poly resistor that matches the pad's source impedance at
+       INP, so that the clock edge's kickback is common mode
    * - pi6
      - quadrant select and 16-unit current interpolation, taking a new code
        only when two successive output edges see it
@@ -459,9 +461,16 @@ at typical of the clean-clone run of df29c28).
 6.2 Slicer, interpolator and clock path
 ---------------------------------------
 
-The following table gives the receive blocks. The interpolator figures are
-taken at clk_buf's output in the slice. Where a figure misses its limit the
-cell says so, and the row stands open on the project's pending list.
+The following table gives the receive blocks. The slicer figures are
+taken with the slicer as read_slice connects it: INP on the pad's output
+with the driver (OE low) and the channel's 50 Ω on the pad, INN on VREF
+with a second slicer on the opposite clock phase, its clock from clk_buf
+under the slice's clock loads and its output into demux4. The offset is
+the mean of the trips passed going up and going down by a slow servo of
+the pad level, each read from the input 100 ps before the clock edge. The
+interpolator figures are taken at clk_buf's output in the slice. Where a
+figure misses its limit the cell says so, and the row stands open on the
+project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -475,16 +484,29 @@ cell says so, and the row stands open on the project's pending list.
      - Run and source
    * - Slicer resolution time, 20 mV
      - 300 ps at slow
-     - 178.9 ps
-     - 222.5 ps
-     - 137.3 ps
-     - CI bench slicer, schematic
+     - 169.8 ps
+     - 206.7 ps
+     - 146.0 ps
+     - bench slicer, signoff sim at a7a5c7d, schematic
    * - Slicer offset, \|mean\| + 3σ over 50 samples
      - 40 mV
-     - 28.7 mV
+     - 24.3 mV
+     - 24.9 mV
+     - 28.8 mV
+     - bench slicer, signoff sim at a7a5c7d, schematic
+   * - Slicer offset, mean and σ of the 50 samples / nominal
      -
+     - 0.3 and 8.0 mV / 1.1 mV
+     - 0.9 and 8.0 mV / 0.7 mV
+     - −1.0 and 9.3 mV / −0.3 mV
+     - bench slicer, signoff sim at a7a5c7d, schematic
+   * - Slicer trip after a high decision less the trip after a low one,
+       nominal
      -
-     - CI bench slicer, schematic
+     - −4.1 mV
+     - −1.1 mV
+     - −11.5 mV
+     - bench slicer, signoff sim at a7a5c7d, schematic
    * - PI codes per turn / backward steps / INL, worse copy
      - 64 / 0 / 3 LSB
      - 64 / 0 / 0.75

@@ -313,6 +313,54 @@ block and kept in the order they were met.
      - The outputs were read 450 ps after the edge.
      - They are read 950 ps after; a trial is undecided only when Q and QB
        are within 10 % of VDD.
+   * - In the slice the offset read 44.4, 39.9 and 57.0 mV as \|mean\| + 3
+       sigma over 50 samples at typical, slow and fast, against 40 mV
+       (nominal 14.1, 9.9 and 19.2 mV; bench slicer at revision 4903ad4).
+       The slicer bench had read 0.0 mV nominal and 28.7 mV at typical.
+     - The clock edge kicks both gates through the pair. INP reaches the
+       pad through dq_pad's 54.8 ohm series resistor (24.4 ohm of body and
+       30.4 ohm of contact heads) and the pad node, INN sat on VREF's 12.7
+       pF, so INP dipped alone while the pair integrated. The bench drove
+       both inputs through equal 50 ohm, where the kick is common mode.
+     - The bench holds the slicer as read_slice connects it. INN goes
+       through a res_generic_po of the pad resistor's width. The same device
+       as the pad's left 3.3, 2.8 and 3.3 mV nominal, 69 ohm left 0.7, 0.9
+       and 0.0 mV, and 72 ohm is kept: 24.3, 24.9 and 28.8 mV over 50
+       samples (revision a7a5c7d).
+   * - The servo bench's pad level ran away once the servo stopped.
+     - ngspice's pwl() in a B source extends its last segment's slope, and
+       the rate table ended on a step down to zero.
+     - Every table ends on a flat point at 1 s.
+   * - The held level of the servo lay up to 10 mV from the offset at fast.
+     - It took the last trip passed each way, and at fast the trips move by
+       several mV from one pass to the next. A slow decision that swung part
+       way and back was also taken for a turn.
+     - A turn counts once Q - QB passes 80 % of the swing, and the held
+       level is the middle of the mean trips of the fine servo.
+   * - The clock delay measure found no second CK rise at slow.
+     - clk_buf's first rise came at 1.6 ns, not 0.6 ns.
+     - The delay is taken from the last rise in 3.2 ns.
+   * - The input load in the slice read 6 to 15 fF from one step to the
+       next.
+     - The current of a 0 V sense source rings from one time point to the
+       next under trapezoidal integration, and the windows were cut between
+       time points.
+     - Charges are summed between time points, where the ring cancels:
+       13.50 fF at typical, as the isolated bench's 13.48 fF.
+   * - The steps at -30 mV read 6 and 19 fF at fast.
+     - Their cycle flipped the decision while the baseline cycle repeated
+       it.
+     - Those steps come one cycle later, after a repeated decision.
+   * - At fast the trip after a high decision lies 5.8 to 25.5 mV below the
+       one after a low decision (50 samples of the mended slicer), and in
+       one sample the pattern of +-20 mV about the mean trip was not
+       resolved, so that sample gives no resolution figure.
+     - Not traced. In one fast sample of the slicer before the mend, dn
+       and dp before each edge followed the input level (1 to 6 mV apart)
+       and showed no drift, while the trip moved by several mV between
+       passes of the servo.
+     - None yet. The offset, the mean of the two trips, is met; the point
+       stands on signoff/pending (slicer_memory_fast).
 
 4 Interpolator
 ==============

@@ -484,6 +484,12 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - model_eye_height, model_eye_width, model_margin
      - 5.0 %, 3.8 % and 5.6 % worst (fast, fast, slow)
      - Met at every corner, both eyes on v(dq_in) - v(vref).
+   * - D4
+     - slicer_offset at typical, slow and fast, the slicer in the slice's
+       networks
+     - 24.3, 24.9 and 28.8 mV (44.4, 39.9 and 57.0 before INN took a 72 ohm
+       resistor; signoff sim at a7a5c7d)
+     - Met at every corner.
    * - E2, E3
      - logic bench cases train_write_read, read_write_read,
        train_during_read, train_during_read_gap

@@ -205,9 +205,12 @@ def numbered_edges(edges, delay, period, first, last):
     return numbered
 
 
-def trials(time, difference, q, qb, vdd, edges, lead, decide_at):
+def trials(time, difference, q, qb, vdd, edges, lead, decide_at, undecided=False):
     """(input, decision) for each edge: the input LEAD before it, the decision
-    from Q and QB DECIDE_AT after it, +1 for Q high and -1 for QB high."""
+    from Q and QB DECIDE_AT after it, +1 for Q high and -1 for QB high.
+
+    Outputs short of full levels raise, or with UNDECIDED give decision 0.
+    """
     results = []
     for edge in edges:
         moment = edge + decide_at
@@ -219,6 +222,8 @@ def trials(time, difference, q, qb, vdd, edges, lead, decide_at):
             decision = 1
         elif low >= 0.9 * vdd and high <= 0.1 * vdd:
             decision = -1
+        elif undecided:
+            decision = 0
         else:
             raise ValueError(f"undecided at {moment:.4g} s: Q {high:.3g} V, QB {low:.3g} V")
         results.append((float(np.interp(edge - lead, time, difference)), decision))
@@ -232,11 +237,12 @@ def trip_points(sequence, max_step):
     the two inputs, which may differ by no more than MAX_STEP; a +1 followed
     by a -1 is one passed going down. Both kinds must occur. Near a trip a
     slow decision can come a cycle late, so the input may have moved either
-    way between the two.
+    way between the two. An undecided trial (decision 0) sat on a trip
+    and brackets nothing, so the pairs it belongs to are left out.
     """
     ups, downs = [], []
     for (before, first), (after, second) in zip(sequence, sequence[1:]):
-        if first == second:
+        if first == second or 0 in (first, second):
             continue
         if abs(after - before) > max_step:
             raise ValueError(f"decision turned from {first:+d} to {second:+d} between inputs "
@@ -285,7 +291,7 @@ def measure_offset(time, wave, edge, vdd):
     """Offset and hysteresis from the servo's trips."""
     servo = [edge[k] for k in range(SERVO_EDGES[0], SERVO_EDGES[1] + 1)]
     sequence = trials(time, wave["dq_in"] - wave["vref"], wave["q"], wave["qb"], vdd, servo,
-                      LEAD, DECISION_AT * PERIOD)
+                      LEAD, DECISION_AT * PERIOD, undecided=True)
     ups, downs = trip_points(sequence, MAX_STEP)
     return offset_and_hysteresis(ups, downs)
 

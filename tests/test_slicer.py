@@ -258,6 +258,9 @@ def test_trials_fail_on_an_undecided_output_or_a_short_run():
     half = np.full_like(time, VDD / 2)
     with pytest.raises(ValueError):
         bench.trials(time, np.zeros_like(time), half, half, VDD, [0.5e-9], bench.LEAD, 0.95 * PERIOD)
+    found = bench.trials(time, np.zeros_like(time), half, half, VDD, [0.5e-9], bench.LEAD,
+                         0.95 * PERIOD, undecided=True)
+    assert found == [(0.0, 0)]
     q, qb = held_outputs(time, [0.5e-9, 1.5e-9, 2.5e-9], [+1, -1, +1])
     with pytest.raises(ValueError):
         bench.trials(time, np.zeros_like(time), q, qb, VDD, [2.5e-9], bench.LEAD, 0.95 * PERIOD)
@@ -293,6 +296,17 @@ def test_offset_and_hysteresis_in_either_order():
     assert bench.offset_and_hysteresis([0.010], [0.016, 0.014]) == pytest.approx((0.0125, 0.005))
     with pytest.raises(ValueError):
         bench.offset_and_hysteresis([], [0.01])
+
+
+def test_trips_leave_out_an_undecided_trial():
+    sequence = servo(0.0155, 0.0112)
+    turns = [index for index in range(1, len(sequence)) if sequence[index][1] != sequence[index - 1][1]]
+    level, _ = sequence[turns[0]]
+    sequence[turns[0]] = (level, 0)
+    ups, downs = bench.trip_points(sequence, bench.MAX_STEP)
+    full_ups, full_downs = bench.trip_points(servo(0.0155, 0.0112), bench.MAX_STEP)
+    assert len(ups) + len(downs) == len(full_ups) + len(full_downs) - 1
+    assert bench.offset_and_hysteresis(ups, downs)[0] == pytest.approx(0.01335, abs=bench.FINE_STEP / 2)
 
 
 def test_trips_need_both_directions():

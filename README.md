@@ -73,8 +73,8 @@ them.
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.049 ns / 0.075 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
-| slicer resolution, 20 mV | 300 ps at slow | 178.9 ps | 222.5 ps | 137.3 ps | schematic |
-| slicer offset, \|mean\| + 3 sigma, 50 samples | 40 mV | 28.7 mV | | | schematic |
+| slicer resolution, 20 mV | 300 ps at slow | 169.8 ps | 206.7 ps | 146.0 ps | schematic in the slice's input and clock networks, bench slicer, signoff sim at a7a5c7d |
+| slicer offset, \|mean\| + 3 sigma, 50 samples (mean, sigma) | 40 mV | 24.3 mV (0.3, 8.0) | 24.9 mV (0.9, 8.0) | 28.8 mV (-1.0, 9.3) | schematic in the slice's input and clock networks, bench slicer, signoff sim at a7a5c7d |
 | PI codes per 1 ns turn / backward steps / INL at clk_buf's CK, worse copy | 64 / 0 / 3 LSB | 64 / 0 / 0.75 | 64 / 0 / 1.17 | 64 / 0 / 0.47 | extracted pi6 in both copies, bench pi |
 | PI data-to-edge spacing error between the two copies' clocks | 47 ps (own row 15 ps) | 5.8 ps | 7.2 ps | 2.2 ps | extracted pi6 in both copies under the slice's clock loads, bench pi |
 | pi6 supply, each copy | 1.5 mA (own row) | 1.99 mA (missed) | 1.70 mA (missed) | 2.30 mA (missed) | extracted pi6, bench pi |
@@ -405,8 +405,9 @@ seconds a bit against 1.5); the 50-sample strobe mismatch run; the pi
 bench's mismatch samples, one of 7 over the 15 ps spacing row (outside CI);
 the strobe pads' driver load in the read lane; a read-mode IBIS model; the
 lock figure as declared and its stretch goal; pi6's 8-code steps; the
-directed logic smoke bench's two misses; and one slicer offset trial
-undecided at slow with VDDQ at 1.89 V (a crossed case outside CI).
+directed logic smoke bench's two misses; and the slicer's memory at fast,
+where its trip after a high decision lies up to 25.5 mV below the one after
+a low decision.
 
 ## 5 Repository
 
