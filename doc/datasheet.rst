@@ -129,7 +129,8 @@ The following table gives the pad, clock and supply ports of the slice.
      - Function
    * - DQ
      - io
-     - data pad, ODT to VDDQ when receiving, driver when OE is high
+     - data pad, ODT to VDDQ at DRIVE.ODT_CODE (also while driving), driver
+       when OE is high
    * - DQS, DQS#
      - io
      - strobe pads, received by dqs_rx, driven in writes
@@ -747,7 +748,7 @@ its limit and stands open on the project's pending list.
      - 34.8 µA / 1.74 / 0.31 mV
      - 46.1 µA / 2.69 / 0.38 mV
      - CI bench pad, schematic
-   * - GATE_OPEN edges with the strobe undriven / openings at the first
+   * - GATE_OPEN edges with a strobe never driven / openings at the first
        DQS rise
      - 0 / 1
      - 0 / 1
@@ -913,7 +914,10 @@ serialises it through two 2:1 stages, each a flop and a half-cycle latch,
 and sends it from a final 2:1 stage on the 1 GHz 0° clock, D0 first.
 dq_drv drives DQ through seven 240 Ω push-pull segments, each a MOS device
 with series poly, and six on give 40 Ω at typical. The segment code is a
-register setting, and OE low leaves the pad Hi-Z.
+register setting, and OE low leaves the pad Hi-Z. The logic does not clear
+ODT_CODE in a write. The write figures and the IBIS model assume every leg
+off, so the host clears DRIVE.ODT_CODE before WRITE_START and restores it
+before the next read.
 
 A second ser4 on the 90° clock turns the strobe nibbles on TX_DQS into DQS,
 and a third, fed the complement nibbles on TX_DQS_B from their own register

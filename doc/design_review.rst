@@ -433,6 +433,11 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
      - Met at every corner without mismatch; 8 mismatch samples were run
        with signoff sim after the D2 repair, none opened; the 50-sample run
        is a make target (make strobe-mismatch) and was not run.
+   * - R10
+     - a strobe released by the DRAM while GATE_EN rises
+     - the gate opens as both pads settle toward VDDQ; not held by a CI row
+     - Not mended: the host sets READ_EN only after the last strobe has
+       settled at VDDQ (logic registers, section 3).
    * - R11, C1
      - demux_bits, demux_ld_setup, demux_ld_hold, demux_window
      - 0 errors in 384 to 432 data and edge bits; LD margin 185.3 ps (fast)

@@ -472,6 +472,9 @@ in the last word of the running burst before its postamble, and it sets
 READ_EN again for the next read, whose preamble starts the search. A read
 that follows back to back, its preamble in the postamble, needs no such
 write.
+GATE_EN that rises while a strobe released by the DRAM settles toward
+VDDQ opens the gate, so the host sets READ_EN for the next read only once
+the last burst's strobe has settled at VDDQ.
 
 4 Data conventions
 ==================
