@@ -16,9 +16,11 @@ filter then keeps tracking.
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. Unless a row
 says otherwise, the figures come from the clean-clone CI run of commit
-d7b723b (``bash .ci/run``), which ends in ``signoff run`` on
+4920e5f (``bash .ci/run``), which ends in ``signoff run`` on
 signoff/duffel.toml and on signoff/pi6.toml. A source given as "CI bench"
-names a bench of that run. In that run pi6 is simulated from its extracted
+names a bench of that run. Its one failing item was the committed IBIS
+file, which differed in the fourth digit from the file that the run
+rebuilt; the committed file is now that one. In that run pi6 is simulated from its extracted
 netlist (capacitance only) in both copies, and every other block from its
 schematic. A figure from elsewhere, such as a make target outside CI or a
 mismatch run, keeps its own run label, and each plot names the run that it
@@ -38,14 +40,14 @@ with a standard is claimed.
 - Successive-approximation phase search over five code bits, then a
   proportional-integral loop filter with decimation. The trained code is
   held between read bursts.
-- Lock within ±2 codes in at most 45 word clocks over 200 start phases at
+- Lock within ±2 codes in at most 25 word clocks over 200 start phases at
   every corner (model).
 - 60 Ω on-die termination of five trimmable legs and a seven-segment 40 Ω
   push-pull driver.
 - Write path with DQS and DQS# from two matched serialisers on the 90°
   clock, each strobe crossing at least 185 ps inside the DQ eye at the
   DRAM pin (schematic).
-- Read-path energy of 14.6 pJ/bit at typical, termination included.
+- Read-path energy of 15.3 pJ/bit at typical, termination included.
 - Logic in SystemVerilog on a 62.5 MHz word clock with a 32-bit word,
   PRBS-7 and PRBS-15 generation and checking, and sixteen registers,
   routed by the PDK's stock OpenROAD flow with positive setup and hold
@@ -404,31 +406,31 @@ devices are silent in transient.
      -
      - 569 mV
      - 544 mV
-     - 606 mV
+     - 607 mV
      - CI bench lane, extracted pi6 and schematics
    * - Read eye, width
      -
      - 0.864 UI
-     - 0.858 UI
+     - 0.857 UI
      - 0.859 UI
      - CI bench lane, extracted pi6 and schematics
    * - Sampling margin, 0 degree slicer on ckd
      -
      - 195.0 ps
-     - 182.0 ps
-     - 205.8 ps
+     - 181.9 ps
+     - 192.1 ps
      - CI bench lane, extracted pi6 and schematics
    * - Sampling margin, 180 degree slicer on ckdb
      -
      - 198.4 ps
      - 181.3 ps
-     - 206.1 ps
+     - 192.7 ps
      - CI bench lane, extracted pi6 and schematics
    * - Slicer clocks' rising edges against a quarter period, worst
      - 47 ps
      - −4.5 ps
      - 3.0 ps
-     - 1.3 ps
+     - 2.4 ps
      - CI bench lane, extracted pi6 and schematics
    * - Votes at the trained code + 4, disagreements with the model
      -
@@ -445,14 +447,14 @@ devices are silent in transient.
    * - Model against transistors, eye height / width / margin
      - 20 % each
      - 4.6 / 2.4 / 8.7 %
-     - 4.9 / 2.9 / 6.7 %
-     - 4.9 / 4.0 / 7.0 %
+     - 4.9 / 2.9 / 6.8 %
+     - 4.7 / 4.0 / 7.7 %
      - CI bench lane, model and transistors
    * - Timing budget margin
      - 0 ps min
-     - 297.8 ps
-     - 277.8 ps
-     - 312.9 ps
+     - 314.8 ps
+     - 299.4 ps
+     - 327.6 ps
      - CI bench model, block runs
 
 The read eye of the typical lane on both the transistors and the model is
@@ -488,26 +490,26 @@ project's pending list.
      - 169.8 ps
      - 206.7 ps
      - 146.0 ps
-     - bench slicer, signoff sim at a7a5c7d, schematic
+     - CI bench slicer, schematic
    * - Slicer offset, \|mean\| + 3σ over 50 samples
      - 40 mV
      - 24.3 mV
      - 24.9 mV
      - 28.8 mV
-     - bench slicer, signoff sim at a7a5c7d, schematic
+     - CI bench slicer, schematic
    * - Slicer offset, mean and σ of the 50 samples / nominal
      -
      - 0.3 and 8.0 mV / 1.1 mV
      - 0.9 and 8.0 mV / 0.7 mV
      - −1.0 and 9.3 mV / −0.3 mV
-     - bench slicer, signoff sim at a7a5c7d, schematic
+     - CI bench slicer, schematic
    * - Slicer trip after a high decision less the trip after a low one,
        nominal
      -
      - −4.1 mV
      - −1.1 mV
      - −11.5 mV
-     - bench slicer, signoff sim at a7a5c7d, schematic
+     - CI bench slicer, schematic
    * - PI codes per turn / backward steps / INL, worse copy
      - 64 / 0 / 3 LSB
      - 64 / 0 / 0.75
@@ -518,7 +520,7 @@ project's pending list.
      - 15 ps
      - 5.8 ps
      - 7.2 ps
-     - 2.2 ps
+     - 2.5 ps
      - CI bench pi, extracted pi6 in both copies
    * - pi6 supply current
      - 1.5 mA
@@ -710,8 +712,8 @@ its limit and stands open on the project's pending list.
      - CI bench clk_buf, schematic
    * - Slicer resolution time, 20 mV / hold of the old output
      - 300 ps / 50 ps min
-     - 212.5 / 147.9 ps
-     - 178.9 / 121.0 ps
+     - 199.0 / 148.1 ps
+     - 170.6 / 114.2 ps
      - CI bench slicer, schematic
    * - Slicer input load
      - 15 fF
@@ -745,8 +747,8 @@ its limit and stands open on the project's pending list.
      - CI bench pad, schematic
    * - VREF divider current / kickback / error under a VDDQ tone
      - 100 µA / 5 mV / 5 mV
-     - 34.8 µA / 1.74 / 0.31 mV
-     - 46.1 µA / 2.69 / 0.38 mV
+     - 34.8 µA / 1.73 / 0.33 mV
+     - 46.1 µA / 2.68 / 0.41 mV
      - CI bench pad, schematic
    * - GATE_OPEN edges with a strobe never driven / openings at the first
        DQS rise
@@ -826,7 +828,7 @@ gives the lock figures.
      - Run and source
    * - Lock time over 200 starts, worst / median
      - 48 word clocks (stretch 24)
-     - 24 / 15
+     - 25 / 16 (stretch missed)
      - 25 / 15 (stretch missed)
      - 25 / 15 (stretch missed)
      - CI bench model, model on the extracted pi6's table
@@ -838,7 +840,7 @@ gives the lock figures.
      - CI bench model, model
    * - LOCK_TIME register over 200 starts
      -
-     - 32 to 37
+     - 32 to 38
      - 32 to 33
      - 32 to 37
      - CI bench model, model
@@ -846,7 +848,7 @@ gives the lock figures.
      -
      - 18, 22 word clocks
      - 6, 10
-     - 27, 16
+     - 26, 16
      - CI bench lane, model on the extracted pi6's table
 
 The LOCK_TIME figures are read from the register values that the model
@@ -883,7 +885,7 @@ path, which serves eight slices. The following table gives it at each corner.
      - 25 pJ/bit at typical (stretch 15)
      - 15.3 pJ/bit
      - 13.2 pJ/bit
-     - 16.6 pJ/bit
+     - 16.8 pJ/bit
      - CI bench lane, extracted pi6 and schematics
 
 The following table splits the typical figure by supply.
@@ -1123,7 +1125,7 @@ stage and the faster update path take the block from 16,673 to
 
 The following table gives the checks of signoff/pi6.toml and pi6 alone on
 its extracted netlist, from ``signoff run signoff/pi6.toml`` in the same
-clean-clone CI run of d7b723b, which is not a release run. It ended in
+clean-clone CI run of 4920e5f, which is not a release run. It ended in
 SIGNOFF PASS. The supply current is that of the slice's bench pi in the
 same run, on the same extracted netlist.
 
@@ -1270,6 +1272,6 @@ settle time the word before an epoch's first word is sampled mostly at the
 new code. Icarus runs of lock_tb on the parameters of the model bench read
 a worst lock of 30 word clocks at each corner with it (duffel-phase design
 notes, section 11), and in the CI run lock_time_typical read 29 word clocks
-with it against 24 without. The fault that drops the epoch compare stands in as the
+with it against 25 without. The fault that drops the epoch compare stands in as the
 logic's caught fault, and the miss stands open on the project's pending
 list.

@@ -552,9 +552,11 @@ with the logic. The C4 row also gives pi6 alone from the bench pi6 of
        ps row outside CI and is on signoff/pending (pi_spacing_mismatch).
    * - G10
      - the clean-clone run's wall and CPU minutes, each bench's minutes
-     - 31.2 minutes wall and 209 CPU minutes on 8 cores (clean-clone run
-       of d7b723b; README, section 2.1)
-     - Met against 60 minutes and 240 CPU minutes.
+     - 49.4 minutes wall and 335.8 CPU minutes on 8 cores (clean-clone run
+       of 4920e5f, with the slicer's 150 samples in the slice's networks;
+       31.2 and 209 in that of d7b723b; README, section 2.1)
+     - Not met against 40 minutes and 150 CPU minutes on the faster host;
+       on signoff/pending (ci_cpu_budget).
    * - H5
      - the crossed copies run at two points only
      - the CI run's wall and CPU minutes (README, section 2.1)

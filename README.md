@@ -44,7 +44,9 @@ parts in bench/ and scripts/duffel/.
 
 Unless a row says otherwise, the figures below come from the clean-clone
 run of `bash .ci/run` (an empty HOME, `make test`, `signoff run` on
-signoff/duffel.toml and signoff/pi6.toml) on commit d7b723b. Transistor
+signoff/duffel.toml and signoff/pi6.toml) on commit 4920e5f, whose only
+failure was the committed IBIS file against the one the run rebuilt
+(section 4). Transistor
 figures are ngspice on the schematic netlists of the blocks, except pi6,
 whose netlist is extracted from its layout (capacitance only) in both
 copies (section 2.2); the source column says "extracted pi6" where it bears
@@ -58,25 +60,25 @@ them.
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | lane bit errors, PRBS-7 at 2 Gb/s, at the logic's code | 0 | 0 of 136 | 0 of 136 | 0 of 136 | extracted pi6 and schematics, lane |
-| data code found by the logic on the model, and its lock time | | 18, 22 word clocks | 6, 10 | 27, 16 | model on the extracted pi6's table, lane |
-| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.864 UI | 544 mV / 0.858 UI | 606 mV / 0.859 UI | extracted pi6 and schematics, lane |
-| sampling margin, smaller of the 0 and 180 degree slicers, each on its own clock | | 195.0 ps (0 degrees) | 181.3 ps (180 degrees) | 205.8 ps (0 degrees) | extracted pi6 and schematics, lane |
-| the other data slicer's margin on its own clock | | 198.4 ps | 182.0 ps | 206.1 ps | extracted pi6 and schematics, lane |
-| four slicer clocks' rising edges against a quarter period, worst | 47 ps (own row) | -4.5 ps | 3.0 ps | 1.3 ps | extracted pi6 and schematics, lane |
+| data code found by the logic on the model, and its lock time | | 18, 22 word clocks | 6, 10 | 26, 16 | model on the extracted pi6's table, lane |
+| read eye on v(dq_in) - v(vref), height / width | | 569 mV / 0.864 UI | 544 mV / 0.857 UI | 607 mV / 0.859 UI | extracted pi6 and schematics, lane |
+| sampling margin, smaller of the 0 and 180 degree slicers, each on its own clock | | 195.0 ps (0 degrees) | 181.3 ps (180 degrees) | 192.1 ps (0 degrees) | extracted pi6 and schematics, lane |
+| the other data slicer's margin on its own clock | | 198.4 ps | 181.9 ps | 192.7 ps | extracted pi6 and schematics, lane |
+| four slicer clocks' rising edges against a quarter period, worst | 47 ps (own row) | -4.5 ps | 3.0 ps | 2.4 ps | extracted pi6 and schematics, lane |
 | early and late votes at the trained code + 4: disagreements with the model / transitions | | 0 / 34 | 0 / 34 | 0 / 33 | model and extracted pi6 with schematics, lane |
-| model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.4 / 8.7 % | 4.9 / 2.9 / 6.7 % | 4.9 / 4.0 / 7.0 % | model and extracted pi6 with schematics, lane |
-| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 24 / 15 | 25 / 15 | 25 / 15 | model on the extracted pi6's table, bench model |
+| model against transistors: eye height / width / margin | 20 % each | 4.6 / 2.4 / 8.7 % | 4.9 / 2.9 / 6.8 % | 4.7 / 4.0 / 7.7 % | model and extracted pi6 with schematics, lane |
+| lock within +-2 codes over 200 starts, worst / median | 48 word clocks (stretch 24) | 25 / 16 | 25 / 15 | 25 / 15 | model on the extracted pi6's table, bench model |
 | starts that failed to lock | | 0 of 200 | 0 of 200 | 0 of 200 | model |
-| timing budget margin (scripts/budget.py) | 0 ps (own row) | 314.0 ps | 298.1 ps | 323.3 ps | block runs, bench model |
+| timing budget margin (scripts/budget.py) | 0 ps (own row) | 314.8 ps | 299.4 ps | 327.6 ps | block runs, bench model |
 | recovered-clock jitter, peak to peak | 50 ps at slow | 23.1 ps | 19.0 ps | 10.1 ps | extracted pi6 and schematics, lane |
-| read-path energy | 25 pJ/bit at typical (stretch 15) | 15.3 pJ/bit | 13.2 pJ/bit | 16.6 pJ/bit | extracted pi6 and schematics, lane |
+| read-path energy | 25 pJ/bit at typical (stretch 15) | 15.3 pJ/bit | 13.2 pJ/bit | 16.8 pJ/bit | extracted pi6 and schematics, lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / 19 / 0 | | | model (idealised set), Icarus |
 | logic flow: routing and antenna violations / setup / hold slack, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.049 ns / 0.075 ns over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | | | routed logic, bench flow |
 | bench channel: loss at 1 GHz / pulse against the IFFT of S21 | 4.95 to 5.05 dB / 1 % (own rows) | 5.000 dB / 0.015 % | | | bench model, passive (the same at every corner) |
-| slicer resolution, 20 mV | 300 ps at slow | 169.8 ps | 206.7 ps | 146.0 ps | schematic in the slice's input and clock networks, bench slicer, signoff sim at a7a5c7d |
-| slicer offset, \|mean\| + 3 sigma, 50 samples (mean, sigma) | 40 mV | 24.3 mV (0.3, 8.0) | 24.9 mV (0.9, 8.0) | 28.8 mV (-1.0, 9.3) | schematic in the slice's input and clock networks, bench slicer, signoff sim at a7a5c7d |
+| slicer resolution, 20 mV | 300 ps at slow | 169.8 ps | 206.7 ps | 146.0 ps | schematic in the slice's input and clock networks, bench slicer |
+| slicer offset, \|mean\| + 3 sigma, 50 samples (mean, sigma) | 40 mV | 24.3 mV (0.3, 8.0) | 24.9 mV (0.9, 8.0) | 28.8 mV (-1.0, 9.3) | schematic in the slice's input and clock networks, bench slicer |
 | PI codes per 1 ns turn / backward steps / INL at clk_buf's CK, worse copy | 64 / 0 / 3 LSB | 64 / 0 / 0.75 | 64 / 0 / 1.17 | 64 / 0 / 0.47 | extracted pi6 in both copies, bench pi |
-| PI data-to-edge spacing error between the two copies' clocks | 47 ps (own row 15 ps) | 5.8 ps | 7.2 ps | 2.2 ps | extracted pi6 in both copies under the slice's clock loads, bench pi |
+| PI data-to-edge spacing error between the two copies' clocks | 47 ps (own row 15 ps) | 5.8 ps | 7.2 ps | 2.5 ps | extracted pi6 in both copies under the slice's clock loads, bench pi |
 | pi6 supply, each copy | 1.5 mA (own row) | 1.99 mA (missed) | 1.70 mA (missed) | 2.30 mA (missed) | extracted pi6, bench pi |
 | pi6 single-ended output swing over the codes, both copies | 250 to 500 mV (own rows) | 303 to 404 mV | 219 (missed) to 297 mV | 397 to 499 mV | extracted pi6, bench pi |
 | shortest CK pulse during code steps / words out of order | 375 ps / 0 (own rows) | 429.5 ps / 0 | 420.8 ps / 0 | 437.9 ps / 0 | extracted pi6, bench codestep |
@@ -84,7 +86,7 @@ them.
 | ODT code and resistance over the swing | 51 to 69 ohm (own rows) | 4 legs, 59.7 to 60.6 | 5 legs, 59.7 to 62.5 | 3 legs, 61.8 to 62.6 | schematic, bench pad |
 | driver code, pull-up / pull-down | 34 to 46 ohm (own rows) | 6, 40.5 / 38.0 | 7, 42.2 / 42.7 | 5, 41.1 / 36.4 | schematic, bench pad |
 | pad node capacitance at 1 GHz, at the ODT code | 600 fF (own row) | 556.5 fF | 599.6 fF | 533.4 fF | schematic, bench pad |
-| VREF against 0.7 VDDQ with a 100 mV, 159 MHz tone on VDDQ, peak to peak | 5 mV (own row) | 0.34 mV | 0.31 mV | 0.38 mV | schematic, bench pad |
+| VREF against 0.7 VDDQ with a 100 mV, 159 MHz tone on VDDQ, peak to peak | 5 mV (own row) | 0.37 mV | 0.33 mV | 0.41 mV | schematic, bench pad |
 | Hi-Z leakage, driver with OE low / ODT legs off | 1 uA each (own rows) | 0.037 / 0.00005 uA | 0.58 / 0.0086 uA | 0.0095 / 0.0001 uA | schematic, bench pad |
 | write eye at the far-end DQ pin, height / width | 250 mV / 0.6 UI | 618 mV / 0.886 UI | 545 mV / 0.878 UI | 660 mV / 0.868 UI | schematic, bench write |
 | write bursts: bit errors of 128 / first and last bit errors | 0 / 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, bench write |
@@ -96,7 +98,7 @@ them.
 | shortest DQS-alone low that opens the gate | 400 ps (own row) | 546 ps | 654 ps | 456 ps | schematic, bench strobe |
 | first DQS rise to GATE_OPEN | 500 ps (own row) | 346 ps | 453 ps | 264 ps | schematic, bench strobe |
 | demux data and edge bits, LD margin | 0 errors, 150 ps (own rows) | 0 of 384, 254 ps | 0 of 384, 206 ps | 0 of 384, 186 ps | schematic, bench demux |
-| demux capture setup / hold / close setup of the slicer bits | 100 ps each (own rows) | 407 / 180 / 325 ps | 361 / 251 / 263 ps | 441 / 119 / 371 ps | schematic with sa_slicer, bench demux |
+| demux capture setup / hold / close setup of the slicer bits | 100 ps each (own rows) | 407 / 180 / 325 ps | 361 / 252 / 263 ps | 441 / 120 / 371 ps | schematic with sa_slicer, bench demux |
 | clk_buf duty / CK to CKB spacing error, \|mean\| + 3 sigma over 50 mismatch samples at 205 mV peak to peak a side | 3 % / 15 ps (own rows) | 1.44 % (CKB 1.46 %) / 11.66 ps | | | schematic, bench clk_buf |
 | clk_buf alone at that swing: duty error / spacing error / supply | 3 % / 15 ps / 1.2 mA (own rows) | 0.53 % / 0.00 ps / 0.412 mA | 1.30 % / 0.08 ps / 0.381 mA | 0.09 % / 0.00 ps / 0.467 mA | schematic, bench clk_buf |
 
@@ -112,10 +114,11 @@ all 64 codes at clk_buf's output, the pulse response of DRAM driver, channel
 and pad at the slicer input, the slicer with the slice's own input networks,
 the strobe path), trains the logic once on the model from code 0, and then
 runs the transistor deck at the code that the logic found. The transistor
-lane, with the extracted pi6 in both copies, cost 2.46, 2.27 and 2.70 CPU
+lane, with the extracted pi6 in both copies, cost 3.19, 2.89 and 3.43 CPU
 seconds a simulated bit at typical, slow and fast in the clean-clone run of
-d7b723b (324 simulated bits with the vote step; 2.45, 2.37 and 2.95 in that
-of df29c28), against a planned 1.5. The deck finds its operating point with
+4920e5f (324 simulated bits with the vote step; 2.46, 2.27 and 2.70 in that
+of d7b723b on a host about 1.4 times faster, section 2.1), against a
+planned 1.5. The deck finds its operating point with
 the clock receivers' cross-coupled pairs and the interpolators' local
 clocks held (doc/design_notes.rst, sections 9 and 11).
 
@@ -134,42 +137,49 @@ the interpolator changed; not repeated at this revision).
 
 ### 2.1 CI cost
 
-The clean-clone run of d7b723b took 31.2 minutes wall and 209 CPU minutes
-(user and system) on 8 cores, `time` around `bash .ci/run` with an empty
-HOME on a machine with no other jobs. `make signoff` runs signoff/duffel.toml
-and signoff/pi6.toml side by side, each into its own log, so pi6's DRC, LVS
-and row (7.1 minutes) run while the duffel benches hold the cores.
-signoff/duffel.toml's spec check took 25.5 minutes (170 items) and its
-four planted faults 2.8 minutes. The faults on the model run at typical
-only, on the row lock_time_typical. report.json gives seconds for each check,
-not for each bench, so the following table gives each bench's minutes from
-the file times of its run folders (first command file to last output),
-beside the budget of architecture section 8. A deck run is one ngspice
-thread, so its wall minutes stand for its CPU minutes; the lane and model
-benches run their block runs on three workers and the flow runs on two
-threads.
+The clean-clone run of 4920e5f took 49.4 minutes wall and 335.8 CPU
+minutes (user and system) on 8 cores, `time` around `bash .ci/run` with an
+empty HOME on a machine with no other jobs. The reference deck of
+../shared/tools/host-speed read 25.9 CPU seconds just before that run (18.6
+earlier the same day on the same machine; the slower recorded host reads 48
+to 53). The benches that its change does not touch (pi, codestep, write,
+strobe) took 1.2 to 1.6 times their minutes in the run of d7b723b (31.2
+minutes and 209 CPU minutes), so that machine ran slower than d7b723b's.
+`make signoff` runs signoff/duffel.toml and signoff/pi6.toml side by side,
+each into its own log, so pi6's DRC, LVS and row (9.7 minutes) run while the
+duffel benches hold the cores. signoff/duffel.toml's spec check took 43.3
+minutes (170 items) and its four planted faults 3.0 minutes. The faults on
+the model run at typical only, on the row lock_time_typical. report.json
+gives seconds for each check, not for each bench, so the following table
+gives each bench's minutes as the sum over its run folders of each
+folder's file times (first command file to last output), beside the CPU
+budget of architecture section 8. A deck run is one ngspice thread, so its
+wall minutes stand for its CPU minutes; the lane and model benches run
+their block runs on three workers and the flow runs on two threads.
 
-| part | budget, CPU minutes | measured in the run of d7b723b, wall minutes |
+| part | budget, CPU minutes | measured in the run of 4920e5f, minutes |
 |---|---|---|
-| lane, 3 corners (block runs and deck) | 65 | 49.6 (16.1, 15.0 and 18.6 a corner; the deck 2.46, 2.27 and 2.70 CPU s a simulated bit) |
-| model, 3 corners | 20 | 7.6 (2.4, 2.3 and 3.0) |
-| pi, codestep, demux, clk_buf, 5 points | 50 | 97.0: pi 53.2 (9.1 to 13.0 a point, both copies), codestep 30.4 (5.6 to 6.5), demux 12.4 (2.4 to 2.6), clk_buf 1.0 (55 runs) |
-| pad, slicer, strobe, channel, write, 5 points | 30 | 30.7: write 11.2 at 3 corners, strobe 10.1, slicer 7.1 (55 runs with the 50 mismatch samples), pad 2.2, channel 0.1 |
-| logic, flow, ibis | 20 | flow 10.4, ibis 3.0, logic 0.2 |
-| faults | 20 | 2.8 wall for the four |
-| signoff/pi6.toml | 20 | 7.1 wall, beside signoff/duffel.toml |
-| installs, unit tests, layout, IBIS tables | 15 | not timed apart |
-| total | 240 | 209 CPU minutes for the whole run |
+| lane, 3 corners (block runs and deck) | 35 | 67.7 (23.0, 20.5 and 24.2 a corner; the deck 3.19, 2.89 and 3.43 CPU s a simulated bit) |
+| model, 3 corners (its own block runs and 200 starts) | 15 | 9.5 (3.0, 2.9 and 3.6) |
+| pi, codestep, demux, clk_buf, 5 points | 45 | 140.9: pi 85.4 (14.1 to 20.8 a point, both copies), codestep 38.5 (7.2 to 8.3), demux 15.7 (3.0 to 3.5), clk_buf 1.3 (55 runs) |
+| pad, slicer (with 50 samples), strobe, channel, write, 5 points | 20 | 91.6: slicer 63.5 (155 runs: 50 samples at each of three corners and five nominal points), write 14.7, strobe 10.9, pad 2.4, channel 0.1 |
+| logic, flow, ibis | 20 | flow 11.9, ibis 3.2, logic 0.2 |
+| faults | 7 | 3.0 wall for the four |
+| signoff/pi6.toml | 5 | 9.7 wall, beside signoff/duffel.toml |
+| installs, unit tests, layout, IBIS tables | 3 | not timed apart |
+| total | 150 | 335.8 CPU minutes for the whole run |
 
-The short benches at the five points (pi, codestep, demux, clk_buf, pad,
-slicer, strobe) cost more than their budget. The pi bench now carries both
-pi6 copies under the slice's clock loads (about twice the extracted
-netlist of the single-copy bench, on KLU), the codestep bench holds each
-code 7 ns and walks the code as the logic steps it, and the lane's deck
-runs 162 ns with its vote step. The whole run is within the 60 minutes and
-240 CPU minutes that architecture section 8 allows on 8 cores, and within
-CI's limit of 120 minutes. The lane's 2.27 to 2.70 CPU seconds a bit are
-over the 1.5 that section 8 asks (signoff/pending, lane_cost).
+Every share but the model's and the logic's is over its budget, and so is
+the total, against 150 CPU minutes and 40 minutes on 8 cores of the faster
+host (signoff/pending, ci_cpu_budget). The slicer bench holds the slicer in
+the slice's input and clock networks (pad, driver, VREF, clk_buf, demux4),
+and its 150 mismatch samples run one transient of about 43 ns each, 14 to
+25 s a sample. The pi bench carries both pi6 copies under the slice's
+clock loads, the codestep bench holds each code 7 ns and walks the code as
+the logic steps it, and the lane's deck runs 162 ns with its vote step.
+The run stays within CI's limit of 120 minutes. The lane's 2.89 to 3.43 CPU
+seconds a bit are over the 1.5 that section 8 asks (signoff/pending,
+lane_cost).
 
 ### 2.2 Interpolator layout
 
@@ -294,15 +304,15 @@ of the benches pad, slicer, strobe, pi, codestep and demux (rows ending in
 `_cold`, slow transistors at -40 C, and `_hot`, fast transistors at 125 C
 and 1.71 V). The demux bench also holds clk_buf's duty error and supply
 there, and bench clk_buf its own rows. The following table gives their
-figures from the clean-clone run of d7b723b.
+figures from the clean-clone run of 4920e5f.
 
 | figure | limit | slow, -40 C | fast, 125 C, 1.71 V | source |
 |---|---|---|---|---|
-| demux bit errors / LD setup / capture hold / capture close setup | 0 / 150 ps / 100 ps / 100 ps | 0 of 432 / 272.3 ps / 243.8 ps / 249.1 ps | 0 of 432 / 458.1 ps / 167.6 ps / 348.9 ps | schematic, bench demux |
+| demux bit errors / LD setup / capture hold / capture close setup | 0 / 150 ps / 100 ps / 100 ps | 0 of 432 / 272.3 ps / 244.3 ps / 249.2 ps | 0 of 432 / 458.1 ps / 168.0 ps / 348.5 ps | schematic, bench demux |
 | clk_buf duty error in the demux bench / alone, supply alone | 3 %, 1.2 mA (own rows) | 0.27 % / -1.38 %, 0.331 mA | 1.16 % / 0.87 %, 0.449 mA | schematic, benches demux and clk_buf |
-| pad node capacitance / VREF tone | 600 fF / 5 mV | 584.2 fF / 0.31 mV | 522.7 fF / 0.38 mV | schematic, bench pad |
+| pad node capacitance / VREF tone | 600 fF / 5 mV | 584.2 fF / 0.33 mV | 522.7 fF / 0.41 mV | schematic, bench pad |
 | Hi-Z leakage, driver / ODT legs | 1 uA each | 0.00004 / 0.00002 uA | 51.35 (missed) / 0.058 uA | schematic, bench pad |
-| slicer valid / hold | 300 ps / 50 ps (own rows) | 212.5 / 147.9 ps | 178.9 / 121.0 ps | schematic, bench slicer |
+| slicer valid / hold | 300 ps / 50 ps (own rows) | 199.0 / 148.1 ps | 170.6 / 114.2 ps | schematic in the slice's networks, bench slicer |
 | strobe open delay / offset / false opens | 500 ps / 30 mV / 0 (own rows) | 393.4 ps / 49.4 mV / 0 | 360.6 ps / 68.9 mV / 0 | schematic, bench strobe |
 | PI codes / backward steps / INL / spacing error | 64 / 0 / 3 LSB / 15 ps | 64 / 0 / 0.48 LSB / 4.1 ps | 64 / 0 / 1.17 LSB / 4.0 ps | extracted pi6 in both copies, bench pi |
 | shortest CK pulse / words out of order / settle spare | 375 ps / 0 / 1.5 ns | 448.0 ps / 0 / 3.11 ns | 438.1 ps / 0 / 4.65 ns | extracted pi6, bench codestep |
@@ -356,17 +366,23 @@ and `make rtl-lint`, `make rtl-synth`.
 
 ## 4 Status
 
-The clean-clone run of d7b723b (`bash .ci/run` with an empty HOME and
-CI=true) passed in 31.2 minutes and 209 CPU minutes: 897 unit tests,
-signoff/duffel.toml in SIGNOFF OPEN with every failing item on
-signoff/pending (spec 167 of 170 items, faults 3 of 4), and
-signoff/pi6.toml in SIGNOFF PASS. The read lane had 0 of 136 bit errors at
-each corner at the logic's code, on the extracted pi6 in both copies, and
-its early and late votes at the trained code + 4 disagreed with the model's
-in none of 33 or 34 transitions (figures in section 2). The run before it,
-of 31e199f, ended in SIGNOFF FAIL on lock_time at fast: 186 of 200 starts
-stopped the model's clock, which the mended clk_buf's duty above half a
-period exposed (doc/design_notes.rst, section 9).
+The clean-clone run of 4920e5f (`bash .ci/run` with an empty HOME and
+CI=true) took 49.4 minutes and 335.8 CPU minutes: 904 unit tests passed,
+signoff/pi6.toml ended in SIGNOFF PASS, and signoff/duffel.toml in SIGNOFF
+FAIL on one item, the rebuilt check of ibis/duffel_dq.ibs. The mended
+slicer moves the IBIS tables in their fourth digit at fast, and the
+committed file was not regenerated; it is now the file that run built.
+Every other failing item of signoff/duffel.toml is on signoff/pending
+(spec 167 of 170 items, faults 3 of 4). The read lane had 0 of 136 bit
+errors at each corner at the logic's code, on the extracted pi6 in both
+copies, and its early and late votes at the trained code + 4 disagreed
+with the model's in none of 33 or 34 transitions (figures in section 2).
+
+The run before it, of d7b723b, passed in 31.2 minutes and 209 CPU minutes
+with the slicer bench of equal input resistors. The run of 31e199f ended in
+SIGNOFF FAIL on lock_time at fast: 186 of 200 starts stopped the model's
+clock, which the mended clk_buf's duty above half a period exposed
+(doc/design_notes.rst, section 9).
 
 Earlier clean-clone runs: df29c28 and 259df0b passed (31.3 and 30.8
 minutes); 5f2eb50 passed (SIGNOFF OPEN and SIGNOFF PASS);
@@ -400,8 +416,9 @@ cannot pass a release run while signoff/pending holds items. What stands
 open is that list: pi6's supply (1.70 to 2.30 mA against 1.5 mA, four
 recorded attempts) and its swing at slow (219 mV against 250 mV); the
 driver's Hi-Z leakage at fast transistors and 125 C (51.35 uA against 1
-uA); the planted early-decision fault; the lane's cost (2.27 to 2.70 CPU
-seconds a bit against 1.5); the 50-sample strobe mismatch run; the pi
+uA); the planted early-decision fault; the lane's cost (2.89 to 3.43 CPU
+seconds a bit against 1.5) and the CI run's (335.8 CPU minutes against
+150); the 50-sample strobe mismatch run; the pi
 bench's mismatch samples, one of 7 over the 15 ps spacing row (outside CI);
 the strobe pads' driver load in the read lane; a read-mode IBIS model; the
 lock figure as declared and its stretch goal; pi6's 8-code steps; the
