@@ -372,6 +372,11 @@ signoff/pi6.toml ended in SIGNOFF PASS, and signoff/duffel.toml in SIGNOFF
 FAIL on one item, the rebuilt check of ibis/duffel_dq.ibs. The mended
 slicer moves the IBIS tables in their fourth digit at fast, and the
 committed file was not regenerated; it is now the file that run built.
+The clean-clone run of c4a5391, with that file, passed in 46.0 minutes and
+319.0 CPU minutes: signoff/duffel.toml in SIGNOFF OPEN with every failing
+item on signoff/pending (spec 167 of 170, faults 3 of 4), signoff/pi6.toml
+in SIGNOFF PASS, 904 unit tests, and the same figures as the run of
+4920e5f to at least five digits.
 Every other failing item of signoff/duffel.toml is on signoff/pending
 (spec 167 of 170 items, faults 3 of 4). The read lane had 0 of 136 bit
 errors at each corner at the logic's code, on the extracted pi6 in both
