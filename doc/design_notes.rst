@@ -351,6 +351,13 @@ block and kept in the order they were met.
      - Their cycle flipped the decision while the baseline cycle repeated
        it.
      - Those steps come one cycle later, after a repeated decision.
+   * - At slow transistors and -40 C (crossed case A, outside CI) four of
+       50 samples failed: one servo trial each was undecided 950 ps after
+       its clock edge.
+     - Such a trial sits on the sample's trip, and the slicer there settles
+       slowly from an input on its trip.
+     - An undecided servo trial is left out of the trips; resolution and
+       load trials must still decide. Case A: 22.6 mV, every row met.
    * - At fast the trip after a high decision lies 5.8 to 25.5 mV below the
        one after a low decision (50 samples of the mended slicer), and in
        one sample the pattern of +-20 mV about the mean trip was not
@@ -1811,3 +1818,10 @@ failures of 19 cases after each change.
        capacitance through the poly legs.
      - None. The model is a write-mode model with the ODT off, and its
        C_comp is the pad node in that state.
+   * - The clean-clone run of 4920e5f failed the rebuilt check of
+       ibis/duffel_dq.ibs.
+     - The IBIS tables carry the four slicer inputs on the pad, and the
+       slicer's new INN resistor moved some V-t and ramp entries in their
+       fourth digit; the committed file had not been built again.
+     - The committed file is the one that run rebuilt (c4a5391), and that
+       check passed in the next run.

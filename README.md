@@ -177,7 +177,12 @@ and its 150 mismatch samples run one transient of about 43 ns each, 14 to
 25 s a sample. The pi bench carries both pi6 copies under the slice's
 clock loads, the codestep bench holds each code 7 ns and walks the code as
 the logic steps it, and the lane's deck runs 162 ns with its vote step.
-The run stays within CI's limit of 120 minutes. The lane's 2.89 to 3.43 CPU
+The run stays within CI's limit of 120 minutes. Each bench's time-out in
+signoff/duffel.toml is at least four times its longest run in that CI run
+(lane 100 minutes against 24.6 a corner, pi 90 against 20.8 a point,
+codestep 40 against 8.3, flow 60 against 11.9, write 20 against 5.0, the
+slicer 10 against 0.7 a sample), so that a host two to three times slower
+still finishes. The lane's 2.89 to 3.43 CPU
 seconds a bit are over the 1.5 that section 8 asks (signoff/pending,
 lane_cost).
 
@@ -373,7 +378,7 @@ FAIL on one item, the rebuilt check of ibis/duffel_dq.ibs. The mended
 slicer moves the IBIS tables in their fourth digit at fast, and the
 committed file was not regenerated; it is now the file that run built.
 The clean-clone run of c4a5391, with that file, passed in 46.0 minutes and
-319.0 CPU minutes: signoff/duffel.toml in SIGNOFF OPEN with every failing
+319.0 CPU minutes (host-speed 23.8 CPU seconds just before it): signoff/duffel.toml in SIGNOFF OPEN with every failing
 item on signoff/pending (spec 167 of 170, faults 3 of 4), signoff/pi6.toml
 in SIGNOFF PASS, 904 unit tests, and the same figures as the run of
 4920e5f to at least five digits.
